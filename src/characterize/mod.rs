@@ -1,0 +1,275 @@
+//! `zetherm characterize`: plans one deck per (cell, process corner, stimulus) covering every
+//! requested (V, T) of that corner, runs them through the pool, and assembles one Liberty per
+//! operating point.
+
+pub mod assemble;
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::cell::{CellSpec, load_cell};
+use crate::deck::stimulus::{DeckScope, render_delay_deck, render_pincap_deck};
+use crate::deck::{DeckPoint, guess_delay};
+use crate::kit::Kit;
+use crate::kit::header::LibertyHeader;
+use crate::kit::liberty_tree::parse_file;
+use crate::kit::netlist::{check_pins, subckt_ports};
+use crate::measure::{Context as MeasureContext, Rows, parse_rows};
+use crate::point::{OperatingPoint, ProcessCorner};
+use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
+
+/// Deliberate mistakes a deck can be built with, so the checks can show they catch them.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Faults {
+    /// write the temperature into the deck in kelvin
+    pub temp_in_kelvin: bool,
+    /// load this cornerMOSlv section instead of the point's own
+    pub corner_section: Option<ProcessCorner>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Options {
+    pub cells: Vec<String>,
+    pub points: Vec<OperatingPoint>,
+    pub out: PathBuf,
+    pub jobs: usize,
+    pub cache: PathBuf,
+    /// a cell netlist to use instead of the kit's (e.g. a modified copy)
+    pub netlist: Option<PathBuf>,
+    pub faults: Faults,
+}
+
+pub struct Outcome {
+    pub libraries: Vec<PathBuf>,
+    pub stats: RunStats,
+}
+
+/// The axes a point's tables use, in SI units.
+#[derive(Debug, Clone)]
+pub struct Axes {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+/// Measurements of one cell at one point.
+#[derive(Debug, Clone, Default)]
+pub struct CellResults {
+    /// stimulus -> (entry -> delay, transition per probe)
+    pub delay: BTreeMap<String, Vec<Vec<f64>>>,
+    /// input pin -> (rise, fall) capacitance in F
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+}
+
+/// Everything one run needs from the kit, read once.
+pub struct Setup {
+    pub kit: Kit,
+    pub header: LibertyHeader,
+    pub inputs: DeckInputs,
+    pub netlist: PathBuf,
+    pub base: Axes,
+}
+
+impl Setup {
+    pub fn new(netlist: Option<&Path>) -> Result<Setup> {
+        let kit = Kit::from_env()?;
+        let tree = parse_file(&kit.typical_liberty())?;
+        let header = LibertyHeader::from_library(&tree).context("reading the kit Liberty header")?;
+        let netlist = netlist.map(Path::to_path_buf).unwrap_or_else(|| kit.stdcell_spice());
+        if !netlist.is_file() {
+            bail!("cell netlist not found: {}", netlist.display());
+        }
+        let mut files = kit.model_files()?;
+        files.push(netlist.clone());
+        let inputs = DeckInputs::new(files)?;
+        let tpl = header.delay_template()?;
+        let base = Axes {
+            slews: tpl.indices[0].iter().map(|x| x * header.units.time_s).collect(),
+            loads: tpl.indices[1].iter().map(|x| x * header.units.cap_f).collect(),
+        };
+        Ok(Setup { kit, header, inputs, netlist, base })
+    }
+}
+
+struct Planned {
+    cell: usize,
+    /// None: the capacitance deck
+    stimulus: Option<String>,
+    points: Vec<OperatingPoint>,
+}
+
+pub fn deck_points(points: &[OperatingPoint], faults: &Faults) -> Vec<DeckPoint> {
+    points
+        .iter()
+        .map(|p| DeckPoint {
+            vdd: p.vdd,
+            temp: if faults.temp_in_kelvin { p.temp + 273.15 } else { p.temp },
+            slew_scale: 1.0,
+            guess_delay: guess_delay(p.vdd, p.temp),
+        })
+        .collect()
+}
+
+pub fn run(opts: &Options) -> Result<Outcome> {
+    if opts.points.is_empty() {
+        bail!("no operating point given: use --vdd/--temp, --kit-corners or --points");
+    }
+    let setup = Setup::new(opts.netlist.as_deref())?;
+    let mut cells: Vec<(CellSpec, Vec<String>)> = Vec::new();
+    for name in &opts.cells {
+        let spec = load_cell(name)?;
+        let ports = subckt_ports(&setup.netlist, name)?;
+        let pins: Vec<&str> = spec.pins.iter().map(|p| p.name.as_str()).collect();
+        check_pins(&ports, &pins, name)?;
+        cells.push((spec, ports));
+    }
+    let mut by_corner: BTreeMap<ProcessCorner, Vec<OperatingPoint>> = BTreeMap::new();
+    for p in &opts.points {
+        by_corner.entry(p.corner).or_default().push(*p);
+        for n in p.extrapolation_notes() {
+            eprintln!("warning: {}: {n}", p.library_name());
+        }
+    }
+    let netlist = setup.netlist.display().to_string();
+    let mut plan = Vec::new();
+    let mut jobs = Vec::new();
+    for (ci, (spec, ports)) in cells.iter().enumerate() {
+        for (corner, pts) in &by_corner {
+            let dpts = deck_points(pts, &opts.faults);
+            let scope = DeckScope {
+                cell: spec,
+                ports,
+                corner: opts.faults.corner_section.unwrap_or(*corner),
+                cell_netlist: &netlist,
+                header: &setup.header,
+                points: &dpts,
+                slews: &setup.base.slews,
+                loads: &setup.base.loads,
+            };
+            let text = render_pincap_deck(&scope)?;
+            jobs.push(DeckJob {
+                label: format!("{} input capacitance, mos_{corner}", spec.cell),
+                key: setup.inputs.key(&text),
+                text,
+                expected_points: 0,
+            });
+            plan.push(Planned { cell: ci, stimulus: None, points: pts.clone() });
+            for st in &spec.stimulus {
+                let text = render_delay_deck(&scope, st)?;
+                jobs.push(DeckJob {
+                    label: format!("{} {}, mos_{corner}", spec.cell, st.name),
+                    key: setup.inputs.key(&text),
+                    text,
+                    expected_points: pts.len() * setup.base.slews.len() * setup.base.loads.len(),
+                });
+                plan.push(Planned { cell: ci, stimulus: Some(st.name.clone()), points: pts.clone() });
+            }
+        }
+    }
+    // longest decks first, so the pool does not end waiting on one late long deck
+    let mut order: Vec<usize> = (0..jobs.len()).collect();
+    order.sort_by_key(|&i| std::cmp::Reverse(jobs[i].expected_points));
+    let sorted: Vec<DeckJob> = order.iter().map(|&i| jobs[i].clone()).collect();
+    let (outs_sorted, stats) = run_decks(&setup.kit, &opts.cache, &sorted, opts.jobs, "characterize")?;
+    let mut outs = vec![None; jobs.len()];
+    for (k, &i) in order.iter().enumerate() {
+        outs[i] = Some(outs_sorted[k].clone());
+    }
+
+    // (cell, point name) -> results
+    let mut results: BTreeMap<(usize, String), CellResults> = BTreeMap::new();
+    let nentry = setup.base.slews.len() * setup.base.loads.len();
+    for (pl, out) in plan.iter().zip(outs.into_iter()) {
+        let out = out.unwrap();
+        let spec = &cells[pl.cell].0;
+        let deck = out.deck_path();
+        let ptxt = |i: usize| pl.points.get(i).map(|p| p.to_string()).unwrap_or_else(|| format!("point {i}"));
+        let base = &setup.base;
+        let etxt = |_: usize, e: usize| {
+            format!(
+                "input slew {:.4} ns, load {:.4} pF",
+                base.slews[e / base.loads.len()] * 1e9,
+                base.loads[e % base.loads.len()] * 1e12
+            )
+        };
+        match &pl.stimulus {
+            None => {
+                let caps = parse_caps(&out.results, spec, &pl.points, &deck)?;
+                for (ipt, p) in pl.points.iter().enumerate() {
+                    results.entry((pl.cell, p.library_name())).or_default().capacitance = caps[ipt].clone();
+                }
+            }
+            Some(st) => {
+                let stim = spec.stimulus(st)?;
+                let ctx = MeasureContext { cell: &spec.cell, arc: st, deck: &deck, point: &ptxt, entry: &etxt };
+                let rows: Rows = parse_rows(&out.results, 3, pl.points.len(), nentry, 2 * stim.probes.len(), &ctx)?;
+                for (ipt, p) in pl.points.iter().enumerate() {
+                    let v: Vec<Vec<f64>> = (0..nentry).map(|e| rows[&(ipt, e)].clone()).collect();
+                    results.entry((pl.cell, p.library_name())).or_default().delay.insert(st.clone(), v);
+                }
+            }
+        }
+    }
+
+    std::fs::create_dir_all(&opts.out).with_context(|| format!("creating {}", opts.out.display()))?;
+    let mut libraries = Vec::new();
+    for p in &opts.points {
+        let mut lib_cells = Vec::new();
+        for (ci, (spec, _)) in cells.iter().enumerate() {
+            let r = &results[&(ci, p.library_name())];
+            let area = setup.kit.cell_area(&spec.cell)?;
+            lib_cells.push(assemble::cell(spec, r, &setup.base, &setup.header, area)?);
+        }
+        let lib = assemble::library(p, &setup.header, lib_cells, &setup.base, &opts.faults);
+        let path = opts.out.join(format!("{}.lib", p.library_name()));
+        crate::liberty::write::write_library(&lib, &path)?;
+        eprintln!("wrote {}", path.display());
+        libraries.push(path);
+    }
+    Ok(Outcome { libraries, stats })
+}
+
+/// `C <ipt> <case> <q_first> <q_second>` -> per point, pin -> (rise, fall) capacitance.
+fn parse_caps(text: &str, spec: &CellSpec, points: &[OperatingPoint], deck: &Path) -> Result<Vec<BTreeMap<String, (f64, f64)>>> {
+    let mut out = vec![BTreeMap::new(); points.len()];
+    for line in text.lines() {
+        let t: Vec<&str> = line.split_whitespace().collect();
+        match t.first() {
+            Some(&"C") => {
+                let ipt: usize = t[1].parse()?;
+                let k: usize = t[2].parse()?;
+                let case = &spec.capacitance[k];
+                let (qa, qb): (f64, f64) = (t[3].parse()?, t[4].parse()?);
+                let v = points[ipt].vdd;
+                let mut lvl = case.init[&case.pin];
+                for s in &case.steps {
+                    if let Some(x) = s.get(&case.pin) {
+                        lvl = *x;
+                    }
+                }
+                // the first switch goes away from the level the steps leave
+                let (rise, fall) = if lvl == 0 { (qa.abs() / v, qb.abs() / v) } else { (qb.abs() / v, qa.abs() / v) };
+                if !(rise > 0.0 && fall > 0.0) {
+                    bail!("{} pin {}: capacitance measurement gave no charge at {}; deck {}", spec.cell, case.pin, points[ipt], deck.display());
+                }
+                out[ipt].insert(case.pin.clone(), (rise, fall));
+            }
+            Some(&"FAIL") => bail!(
+                "{}: capacitance run did not converge ({}) at {}; deck {}",
+                spec.cell,
+                t[3..].join(" "),
+                t.get(1).and_then(|s| s.parse::<usize>().ok()).and_then(|i| points.get(i)).map(|p| p.to_string()).unwrap_or_default(),
+                deck.display()
+            ),
+            _ => {}
+        }
+    }
+    for (ipt, m) in out.iter().enumerate() {
+        for c in &spec.capacitance {
+            if !m.contains_key(&c.pin) {
+                bail!("{} pin {}: no capacitance result at {}; deck {}", spec.cell, c.pin, points[ipt], deck.display());
+            }
+        }
+    }
+    Ok(out)
+}

@@ -1,0 +1,312 @@
+//! Turns a cell file's delay stimulus into deck sources: one 0..1 PWL source per input with its
+//! events at symbolic times the control script evaluates (`per`, `tm0`, `ramp`, `ramp0`).
+
+use anyhow::{Result, bail};
+use serde::Serialize;
+
+use super::{DeckPoint, render, sp};
+use crate::cell::{CellSpec, DelayStimulus, Levels};
+use crate::kit::header::LibertyHeader;
+use crate::point::ProcessCorner;
+
+#[derive(Debug, Serialize)]
+pub struct Event {
+    /// nutmeg names holding this ramp's start and end times
+    pub svar: String,
+    pub evar: String,
+    /// nutmeg expression for the ramp start
+    pub start: String,
+    /// nutmeg name of the ramp duration
+    pub ramp: String,
+    pub from: u8,
+    pub to: u8,
+}
+
+#[derive(Debug, Serialize)]
+pub struct Source {
+    /// lower-case pin name, also the node name
+    pub name: String,
+    pub node: String,
+    pub init: u8,
+    pub events: Vec<Event>,
+    /// level after the last event
+    pub last: u8,
+}
+
+/// Names of every event variable, to be created before the first analysis.
+pub fn event_vars(sources: &[Source]) -> Vec<String> {
+    sources.iter().flat_map(|s| s.events.iter().flat_map(|e| [e.svar.clone(), e.evar.clone()])).collect()
+}
+
+#[derive(Debug, Serialize)]
+struct ProbeCtx {
+    node: String,
+    dir: String,
+    th: f64,
+    slew_from: f64,
+    slew_to: f64,
+    #[serde(rename = "final")]
+    final_level: f64,
+}
+
+#[derive(Debug, Serialize)]
+struct RelatedCtx {
+    node: String,
+    dir: String,
+    th: f64,
+}
+
+#[derive(Debug, Serialize)]
+struct Tie {
+    node: String,
+    level: u8,
+}
+
+/// What every deck template's shared head and control prologue need.
+#[derive(Debug, Serialize)]
+pub struct CommonCtx {
+    cell: String,
+    corner: String,
+    cell_netlist: String,
+    vdd0: String,
+    ports: Vec<String>,
+    sources: Vec<Source>,
+    prelets: Vec<String>,
+    ties: Vec<Tie>,
+    vdd_list: Vec<String>,
+    temp_list: Vec<String>,
+    slew_min: Vec<String>,
+    slew_max: Vec<String>,
+    slew_scale: Vec<String>,
+    guess_delay: Vec<String>,
+    load_min: String,
+    load_max: String,
+    ramp_per_slew: String,
+}
+
+/// The operating points, axes and netlist a deck covers.
+pub struct DeckScope<'a> {
+    pub cell: &'a CellSpec,
+    pub ports: &'a [String],
+    pub corner: ProcessCorner,
+    pub cell_netlist: &'a str,
+    pub header: &'a LibertyHeader,
+    pub points: &'a [DeckPoint],
+    /// base slew axis (s, 20-80 style per the header) and load axis (F)
+    pub slews: &'a [f64],
+    pub loads: &'a [f64],
+}
+
+impl DeckScope<'_> {
+    pub fn common(&self, sources: Vec<Source>, prelets: Vec<String>) -> CommonCtx {
+        let smin = self.slews.iter().cloned().fold(f64::INFINITY, f64::min);
+        let smax = self.slews.iter().cloned().fold(0.0, f64::max);
+        CommonCtx {
+            cell: self.cell.cell.clone(),
+            corner: self.corner.name().to_string(),
+            cell_netlist: self.cell_netlist.to_string(),
+            vdd0: sp(self.points[0].vdd),
+            ports: port_nodes(self.ports),
+            sources,
+            prelets,
+            ties: vec![],
+            vdd_list: self.points.iter().map(|p| sp(p.vdd)).collect(),
+            temp_list: self.points.iter().map(|p| format!("{}", p.temp)).collect(),
+            slew_min: self.points.iter().map(|p| sp(smin * p.slew_scale)).collect(),
+            slew_max: self.points.iter().map(|p| sp(smax * p.slew_scale)).collect(),
+            slew_scale: self.points.iter().map(|p| format!("{}", p.slew_scale)).collect(),
+            guess_delay: self.points.iter().map(|p| sp(p.guess_delay)).collect(),
+            load_min: sp(self.loads.iter().cloned().fold(f64::INFINITY, f64::min)),
+            load_max: sp(self.loads.iter().cloned().fold(0.0, f64::max)),
+            ramp_per_slew: format!("{}", ramp_per_slew(self.header)),
+        }
+    }
+}
+
+#[derive(Debug, Serialize)]
+struct DelayCtx {
+    #[serde(flatten)]
+    common: CommonCtx,
+    stimulus: String,
+    probes: Vec<ProbeCtx>,
+    related: RelatedCtx,
+    entry_slew: Vec<String>,
+    entry_load: Vec<String>,
+    settle_factor: f64,
+    step_factor: f64,
+    step_refine: f64,
+    nslots: usize,
+    max_tries: usize,
+}
+
+pub fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+/// Subckt ports mapped to deck nodes: supplies to `vdd`/`0`, pins to their own names.
+pub fn port_nodes(ports: &[String]) -> Vec<String> {
+    ports
+        .iter()
+        .map(|p| match p.as_str() {
+            "VDD" | "VPWR" => "vdd".to_string(),
+            "VSS" | "VGND" => "0".to_string(),
+            other => node(other),
+        })
+        .collect()
+}
+
+/// Sources for a stimulus: `init` levels at t=0; step j switches at (j+1)*per with the default
+/// ramp `ramp0`; then the `last` edges (pin, level, start expression, ramp name) follow.
+/// `prefix` keeps the event variable names of several stimuli in one deck apart.
+pub fn sources_for(
+    cell: &CellSpec,
+    init: &Levels,
+    steps: &[Levels],
+    last: &[(&str, u8, &str, &str)],
+    prefix: &str,
+    what: &str,
+) -> Result<Vec<Source>> {
+    let mut out = Vec::new();
+    for pin in cell.inputs() {
+        let name = node(&pin.name);
+        let init_level = *init.get(&pin.name).ok_or_else(|| anyhow::anyhow!("{what}: init does not set {}", pin.name))?;
+        let mut level = init_level;
+        let mut events = Vec::new();
+        let mut push = |start: String, ramp: &str, to: u8, level: &mut u8| {
+            let k = events.len();
+            events.push(Event {
+                svar: format!("{prefix}{name}_s{k}"),
+                evar: format!("{prefix}{name}_e{k}"),
+                start,
+                ramp: ramp.to_string(),
+                from: *level,
+                to,
+            });
+            *level = to;
+        };
+        for (j, step) in steps.iter().enumerate() {
+            if let Some(&v) = step.get(&pin.name) {
+                if v != level {
+                    push(format!("{}*per", j + 1), "ramp0", v, &mut level);
+                }
+            }
+        }
+        for (p, v, start, ramp) in last {
+            if *p == pin.name {
+                if *v == level {
+                    bail!("{what}: the measured edge leaves {p} at {v}");
+                }
+                push(start.to_string(), ramp, *v, &mut level);
+            }
+        }
+        out.push(Source { name: name.clone(), node: name, init: init_level, events, last: level });
+    }
+    Ok(out)
+}
+
+pub fn sources(cell: &CellSpec, st: &DelayStimulus) -> Result<Vec<Source>> {
+    let (rel, to) = st.related()?;
+    sources_for(cell, &st.init, &st.steps, &[(rel, to, "tm0", "ramp")], "", &format!("stimulus {}", st.name))
+}
+
+/// Full ramp time per unit of table slew: slew x derate / (upper - lower threshold).
+pub fn ramp_per_slew(h: &LibertyHeader) -> f64 {
+    let t = &h.thresholds;
+    let frac = (t.slew_upper_rise - t.slew_lower_rise) / 100.0;
+    t.slew_derate / frac
+}
+
+pub fn render_delay_deck(d: &DeckScope, stimulus: &DelayStimulus) -> Result<String> {
+    let th = &d.header.thresholds;
+    let (rel, rel_to) = stimulus.related()?;
+    let probes = stimulus
+        .probes
+        .iter()
+        .map(|p| {
+            let rise = p.edge == "rise";
+            let (lo, hi) = if rise {
+                (th.slew_lower_rise, th.slew_upper_rise)
+            } else {
+                (th.slew_upper_fall, th.slew_lower_fall)
+            };
+            ProbeCtx {
+                node: node(&p.pin),
+                dir: p.edge.clone(),
+                th: if rise { th.output_rise } else { th.output_fall } / 100.0,
+                slew_from: lo / 100.0,
+                slew_to: hi / 100.0,
+                final_level: if rise { 1.0 } else { 0.0 },
+            }
+        })
+        .collect();
+    let mut entry_slew = Vec::new();
+    let mut entry_load = Vec::new();
+    for s in d.slews {
+        for l in d.loads {
+            entry_slew.push(sp(*s));
+            entry_load.push(sp(*l));
+        }
+    }
+    let srcs = sources(d.cell, stimulus)?;
+    let prelets = event_vars(&srcs);
+    let ctx = DelayCtx {
+        common: d.common(srcs, prelets),
+        stimulus: stimulus.name.clone(),
+        probes,
+        related: RelatedCtx {
+            node: node(rel),
+            dir: if rel_to == 1 { "rise".into() } else { "fall".into() },
+            th: if rel_to == 1 { th.input_rise } else { th.input_fall } / 100.0,
+        },
+        entry_slew,
+        entry_load,
+        settle_factor: 1.5,
+        step_factor: 2.0,
+        step_refine: 8.0,
+        nslots: stimulus.steps.len() + 1,
+        max_tries: 8,
+    };
+    render("delay.sp", &ctx)
+}
+
+#[derive(Debug, Serialize)]
+struct CapCase {
+    pin: String,
+    node: String,
+    nslots: usize,
+    sources: Vec<Source>,
+}
+
+#[derive(Debug, Serialize)]
+struct PinCapCtx {
+    #[serde(flatten)]
+    common: CommonCtx,
+    caps: Vec<CapCase>,
+    settle_delays: f64,
+}
+
+/// The input-capacitance deck of a cell: one transient per capacitance case of the cell file.
+pub fn render_pincap_deck(d: &DeckScope) -> Result<String> {
+    let mut caps = Vec::new();
+    for (k, c) in d.cell.capacitance.iter().enumerate() {
+        let mut lvl = *c.init.get(&c.pin).ok_or_else(|| anyhow::anyhow!("capacitance case {}: init lacks the pin", c.pin))?;
+        for st in &c.steps {
+            if let Some(v) = st.get(&c.pin) {
+                lvl = *v;
+            }
+        }
+        let n = c.steps.len() + 1;
+        let last = [(c.pin.as_str(), 1 - lvl, "tm0", "ramp"), (c.pin.as_str(), lvl, "tm1", "ramp")];
+        let srcs = sources_for(d.cell, &c.init, &c.steps, &last, &format!("c{k}"), &format!("capacitance case {}", c.pin))?;
+        caps.push(CapCase { pin: c.pin.clone(), node: node(&c.pin), nslots: n, sources: srcs });
+    }
+    let prelets = caps.iter().flat_map(|c| event_vars(&c.sources)).collect();
+    // the netlist declares one source per input; every case re-alters all of them
+    let decl = d
+        .cell
+        .inputs()
+        .map(|p| Source { name: node(&p.name), node: node(&p.name), init: 0, events: vec![], last: 0 })
+        .collect();
+    let ctx = PinCapCtx { common: d.common(decl, prelets), caps, settle_delays: 6.0 };
+    render("pincap.sp", &ctx)
+}

@@ -1,0 +1,12 @@
+//! zetherm: re-characterises IHP SG13G2 standard cells with ngspice at the supply and
+//! temperature points its user names, and writes Liberty.
+
+pub mod cell;
+pub mod characterize;
+pub mod deck;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod point;
+pub mod sim;
+pub mod validate;

@@ -1,0 +1,174 @@
+use anyhow::{Context, Result, bail};
+use clap::{Args, Parser, Subcommand};
+use std::path::PathBuf;
+
+use zetherm::characterize::{self, Faults};
+use zetherm::kit::{KIT_CORNERS, Kit};
+use zetherm::point::{OperatingPoint, ProcessCorner};
+use zetherm::sim::cache::default_cache_dir;
+use zetherm::validate::{compare, tools};
+
+#[derive(Parser)]
+#[command(name = "zetherm", version, about = "Re-characterise IHP SG13G2 cells with ngspice at named (process, V, T) points and write Liberty")]
+struct Cli {
+    #[command(subcommand)]
+    cmd: Cmd,
+}
+
+#[derive(Args, Clone)]
+struct PointArgs {
+    /// Process corner of cornerMOSlv.lib: tt, ss, ff, sf, fs
+    #[arg(long, default_value = "tt")]
+    corner: String,
+    /// Supply voltages (V), comma separated
+    #[arg(long, value_delimiter = ',', default_value = "1.2")]
+    vdd: Vec<f64>,
+    /// Temperatures (C), comma separated; one Liberty per (V, T)
+    #[arg(long, value_delimiter = ',', default_value = "25")]
+    temp: Vec<f64>,
+    /// The kit's six corners instead: tt 1.20/1.50 V 25 C, ss 1.08/1.35 V 125 C, ff 1.32/1.65 V -40 C
+    #[arg(long)]
+    kit_corners: bool,
+}
+
+impl PointArgs {
+    fn points(&self) -> Result<Vec<OperatingPoint>> {
+        if self.kit_corners {
+            return KIT_CORNERS.iter().map(|(_, c, v, t)| OperatingPoint::new(*c, *v, *t)).collect();
+        }
+        let c = ProcessCorner::parse(&self.corner)?;
+        let mut v = Vec::new();
+        for vdd in &self.vdd {
+            for t in &self.temp {
+                v.push(OperatingPoint::new(c, *vdd, *t)?);
+            }
+        }
+        Ok(v)
+    }
+}
+
+#[derive(Args, Clone)]
+struct RunArgs {
+    /// ngspice processes at once (default: all cores)
+    #[arg(long)]
+    jobs: Option<usize>,
+    /// Cache folder (default: $ZETHERM_CACHE or .zetherm/cache)
+    #[arg(long)]
+    cache: Option<PathBuf>,
+}
+
+impl RunArgs {
+    fn jobs(&self) -> usize {
+        self.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2))
+    }
+    fn cache(&self) -> PathBuf {
+        self.cache.clone().unwrap_or_else(default_cache_dir)
+    }
+}
+
+#[derive(Subcommand)]
+enum Cmd {
+    /// Characterise cells at operating points and write one Liberty per point
+    Characterize {
+        /// Cells, comma separated (default: every cell described under cells/)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[command(flatten)]
+        points: PointArgs,
+        /// Output folder
+        #[arg(long, default_value = "out")]
+        out: PathBuf,
+        /// Use this cell netlist instead of the kit's sg13g2_stdcell.spice
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// Planted fault: write temperatures into the decks in kelvin
+        #[arg(long, hide = true)]
+        fault_kelvin: bool,
+        /// Planted fault: load this cornerMOSlv section instead of the point's
+        #[arg(long, hide = true)]
+        fault_corner_section: Option<String>,
+        /// Skip the OpenSTA/Yosys read-back of the written files
+        #[arg(long)]
+        no_tool_check: bool,
+        #[command(flatten)]
+        run: RunArgs,
+    },
+    /// Compare one of our Liberty files with the kit's shipped tables of the same corner
+    Compare {
+        #[arg(long)]
+        lib: PathBuf,
+        /// The kit Liberty to compare with (default: the one whose corner, V and T match)
+        #[arg(long)]
+        kit_lib: Option<PathBuf>,
+        /// Folder for the Markdown and CSV report (default: beside the library)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// Check that OpenSTA and Yosys read Liberty files with no warning
+    ToolCheck {
+        #[arg(required = true)]
+        libs: Vec<PathBuf>,
+    },
+}
+
+fn main() {
+    if let Err(e) = real_main() {
+        eprintln!("error: {e:#}");
+        std::process::exit(1);
+    }
+}
+
+fn real_main() -> Result<()> {
+    let cli = Cli::parse();
+    match cli.cmd {
+        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, no_tool_check, run } => {
+            let cells = if cells.is_empty() { zetherm::cell::known_cells()? } else { cells };
+            let faults = Faults {
+                temp_in_kelvin: fault_kelvin,
+                corner_section: fault_corner_section.as_deref().map(ProcessCorner::parse).transpose()?,
+            };
+            let opts = characterize::Options {
+                cells,
+                points: points.points()?,
+                out,
+                jobs: run.jobs(),
+                cache: run.cache(),
+                netlist,
+                faults,
+            };
+            let o = characterize::run(&opts)?;
+            if !no_tool_check {
+                tools::tools_read(&o.libraries)?;
+                eprintln!("OpenSTA and Yosys read {} Liberty file(s) with no warning", o.libraries.len());
+            }
+            for l in &o.libraries {
+                println!("{}", l.display());
+            }
+        }
+        Cmd::Compare { lib, kit_lib, out } => {
+            let c = compare::compare(&lib, kit_lib.as_deref())?;
+            let dir = out.unwrap_or_else(|| lib.parent().map(PathBuf::from).unwrap_or_default());
+            std::fs::create_dir_all(&dir)?;
+            let stem = lib.file_stem().context("library path has no file name")?.to_string_lossy().to_string();
+            let md = dir.join(format!("{stem}.compare.md"));
+            zetherm::liberty::write::write_atomic(&md, &c.markdown())?;
+            zetherm::liberty::write::write_atomic(&dir.join(format!("{stem}.compare.csv")), &c.csv())?;
+            for (cell, m, n) in &c.cell_median {
+                println!("{cell}: median |error| of delay and transition {:.1}% over {n} entries", m * 100.0);
+            }
+            if !c.missing.is_empty() {
+                println!("{} kit arcs have no counterpart (see {})", c.missing.len(), md.display());
+            }
+            println!("report: {}", md.display());
+        }
+        Cmd::ToolCheck { libs } => {
+            let _ = Kit::from_env();
+            if libs.is_empty() {
+                bail!("no Liberty file given");
+            }
+            tools::tools_read(&libs)?;
+            println!("OpenSTA and Yosys read {} file(s) with no warning", libs.len());
+        }
+    }
+    Ok(())
+}

@@ -1,0 +1,117 @@
+//! Turns the lines a deck appends to results.txt into measured values, and every failure line
+//! into an error that names the cell, arc, operating point, table entry and deck.
+
+use anyhow::{Result, anyhow, bail};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// What a failure refers to, for the message.
+pub struct Context<'a> {
+    pub cell: &'a str,
+    pub arc: &'a str,
+    pub deck: &'a Path,
+    /// describes point `ipt` (e.g. "tt 1.2 V 25 C")
+    pub point: &'a dyn Fn(usize) -> String,
+    /// describes entry `ie` of that point (e.g. "slew 0.0186 ns, load 0.001 pF")
+    pub entry: &'a dyn Fn(usize, usize) -> String,
+}
+
+/// Results of a delay deck: (point, entry) -> numbers on the line (delay, transition per probe).
+pub type Rows = BTreeMap<(usize, usize), Vec<f64>>;
+
+fn parse_f(s: &str) -> Result<f64> {
+    s.parse::<f64>().map_err(|_| anyhow!("not a number in results: '{s}'"))
+}
+
+/// Parse `R <ipt> <ie> v...` lines; `first_entry` is the first `ie` that is a table entry
+/// (scout runs come before it). Any `FAIL` line, a missing entry, or a value that is not a
+/// positive finite number is an error.
+pub fn parse_rows(text: &str, first_entry: usize, npoints: usize, nentries: usize, nvalues: usize, ctx: &Context) -> Result<Rows> {
+    let mut rows = Rows::new();
+    for line in text.lines() {
+        let t: Vec<&str> = line.split_whitespace().collect();
+        match t.first() {
+            Some(&"R") => {
+                let ipt: usize = t[1].parse()?;
+                let ie: usize = t[2].parse::<usize>()? - first_entry;
+                let vals = t[3..].iter().map(|s| parse_f(s)).collect::<Result<Vec<_>>>()?;
+                if vals.len() != nvalues {
+                    bail!("{}: results line has {} values, expected {nvalues}: {line}", ctx.deck.display(), vals.len());
+                }
+                for v in &vals {
+                    if !v.is_finite() || *v <= 0.0 {
+                        bail!(
+                            "{} {}: measurement failed at {}, {} (value {v}); deck {}",
+                            ctx.cell,
+                            ctx.arc,
+                            (ctx.point)(ipt),
+                            (ctx.entry)(ipt, ie),
+                            ctx.deck.display()
+                        );
+                    }
+                }
+                rows.insert((ipt, ie), vals);
+            }
+            Some(&"FAIL") => {
+                let ipt: usize = t.get(1).and_then(|s| s.parse().ok()).unwrap_or(0);
+                let ie: usize = t.get(2).and_then(|s| s.parse().ok()).unwrap_or(0);
+                let what = if ie < first_entry {
+                    format!("scout run {ie}")
+                } else {
+                    (ctx.entry)(ipt, ie - first_entry)
+                };
+                bail!(
+                    "{} {}: no converged measurement at {}, {}: the output edge did not complete inside the widest window tried, or the transient did not converge ({}); deck {}",
+                    ctx.cell,
+                    ctx.arc,
+                    (ctx.point)(ipt),
+                    what,
+                    t[3..].join(" "),
+                    ctx.deck.display()
+                );
+            }
+            _ => {}
+        }
+    }
+    for ipt in 0..npoints {
+        for ie in 0..nentries {
+            if !rows.contains_key(&(ipt, ie)) {
+                bail!(
+                    "{} {}: no result at {}, {}; deck {}",
+                    ctx.cell,
+                    ctx.arc,
+                    (ctx.point)(ipt),
+                    (ctx.entry)(ipt, ie),
+                    ctx.deck.display()
+                );
+            }
+        }
+    }
+    Ok(rows)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ctx<'a>(p: &'a dyn Fn(usize) -> String, e: &'a dyn Fn(usize, usize) -> String) -> Context<'a> {
+        Context { cell: "sg13g2_dfrbpq_1", arc: "clk_q_rise", deck: Path::new("/tmp/x/deck.sp"), point: p, entry: e }
+    }
+
+    #[test]
+    fn reads_rows_and_rejects_failures() {
+        let p = |i: usize| format!("point {i}");
+        let e = |_: usize, j: usize| format!("entry {j}");
+        let ok = "R 0 3 1.5E-10 2E-11\nR 0 4 2E-10 3E-11\nDONE\n";
+        let r = parse_rows(ok, 3, 1, 2, 2, &ctx(&p, &e)).unwrap();
+        assert_eq!(r[&(0, 1)], vec![2e-10, 3e-11]);
+        let fail = "R 0 3 1.5E-10 2E-11\nFAIL 0 4 tstop=1e-9 tend=1e-9\nDONE\n";
+        let msg = parse_rows(fail, 3, 1, 2, 2, &ctx(&p, &e)).unwrap_err().to_string();
+        assert!(msg.contains("sg13g2_dfrbpq_1") && msg.contains("clk_q_rise") && msg.contains("entry 1") && msg.contains("/tmp/x/deck.sp"), "{msg}");
+        // the sentinel value a failed meas leaves must never pass as a measurement
+        let sentinel = "R 0 3 -1 2E-11\nR 0 4 2E-10 3E-11\nDONE\n";
+        assert!(parse_rows(sentinel, 3, 1, 2, 2, &ctx(&p, &e)).is_err());
+        let missing = "R 0 3 1E-10 2E-11\nDONE\n";
+        assert!(parse_rows(missing, 3, 1, 2, 2, &ctx(&p, &e)).unwrap_err().to_string().contains("no result"));
+    }
+}

@@ -1,0 +1,217 @@
+//! A process pool over ngspice decks: `jobs` worker threads each take the next deck, start one
+//! ngspice process for it and wait. Progress (decks, points, ETA) goes to stderr.
+
+use anyhow::{Context, Result, anyhow, bail};
+use std::io::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::time::{Duration, Instant};
+
+use super::cache::{CacheKey, ngspice_bin};
+use crate::kit::Kit;
+
+/// One deck to run.
+#[derive(Debug, Clone)]
+pub struct DeckJob {
+    /// What the deck measures, for messages: "sg13g2_dfrbpq_1 clk_q_rise tt".
+    pub label: String,
+    pub text: String,
+    pub key: CacheKey,
+    /// Result lines the deck writes when complete (for progress only).
+    pub expected_points: usize,
+}
+
+#[derive(Debug, Clone)]
+pub struct DeckOutcome {
+    /// The deck's folder: deck.sp, .spiceinit, ngspice.log, results.txt
+    pub dir: PathBuf,
+    pub results: String,
+    pub cached: bool,
+}
+
+impl DeckOutcome {
+    pub fn deck_path(&self) -> PathBuf {
+        self.dir.join("deck.sp")
+    }
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct RunStats {
+    pub wall_s: f64,
+    /// user+system CPU of the ngspice processes started (0 when all were cached)
+    pub ngspice_cpu_s: f64,
+    /// CPU of this process itself over the run (the tool's own overhead)
+    pub self_cpu_s: f64,
+    pub decks_run: usize,
+    pub decks_cached: usize,
+}
+
+fn cpu_seconds(who: i32) -> f64 {
+    // SAFETY: getrusage writes into the zeroed struct we pass and has no other effect.
+    unsafe {
+        let mut u: libc::rusage = std::mem::zeroed();
+        libc::getrusage(who, &mut u);
+        let t = |tv: libc::timeval| tv.tv_sec as f64 + tv.tv_usec as f64 * 1e-6;
+        t(u.ru_utime) + t(u.ru_stime)
+    }
+}
+
+/// The environment every ngspice run gets: the kit's `.spiceinit` resolves its OSDI and model
+/// paths from PDK_ROOT and PDK, and this machine's default PDK is another kit's.
+pub fn ngspice_command(kit: &Kit, dir: &Path, deck: &str) -> Command {
+    let mut c = Command::new(ngspice_bin());
+    c.arg("-b")
+        .arg(deck)
+        .current_dir(dir)
+        .env("PDK", crate::kit::KIT_NAME)
+        .env("PDK_ROOT", &kit.pdk_root)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null());
+    c
+}
+
+fn is_complete(dir: &Path) -> bool {
+    dir.join("ok").is_file()
+}
+
+fn count_points(path: &Path) -> usize {
+    std::fs::read_to_string(path).map(|s| s.lines().filter(|l| l.starts_with("R ")).count()).unwrap_or(0)
+}
+
+/// Run one deck in `<cache>/<key>` unless a finished run is there already.
+fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>) -> Result<DeckOutcome> {
+    let dir = cache.join(&job.key.0);
+    if is_complete(&dir) {
+        let results = std::fs::read_to_string(dir.join("results.txt"))?;
+        return Ok(DeckOutcome { dir, results, cached: true });
+    }
+    // Work in a private folder and rename it into place only when the run finished cleanly,
+    // so a killed run never leaves a cache entry that looks complete.
+    let work = cache.join(format!("{}.run{}", job.key.0, std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).with_context(|| format!("creating {}", work.display()))?;
+    std::fs::write(work.join("deck.sp"), &job.text)?;
+    std::fs::copy(kit.spiceinit(), work.join(".spiceinit"))
+        .with_context(|| format!("copying {}", kit.spiceinit().display()))?;
+    let log = std::fs::File::create(work.join("ngspice.log"))?;
+    running.lock().unwrap().push(work.join("results.txt"));
+    let status = ngspice_command(kit, &work, "deck.sp")
+        .stdout(log.try_clone()?)
+        .stderr(log)
+        .status()
+        .with_context(|| format!("cannot start '{}' for {}", ngspice_bin(), job.label))?;
+    running.lock().unwrap().retain(|p| p != &work.join("results.txt"));
+    let results = std::fs::read_to_string(work.join("results.txt")).unwrap_or_default();
+    let failed = cache.join(format!("{}.failed", job.key.0));
+    if !status.success() || !results.lines().any(|l| l == "DONE") {
+        let _ = std::fs::remove_dir_all(&failed);
+        std::fs::rename(&work, &failed)?;
+        let log = std::fs::read_to_string(failed.join("ngspice.log")).unwrap_or_default();
+        let tail: Vec<&str> = log.lines().filter(|l| !l.contains("Reference value")).rev().take(12).collect();
+        bail!(
+            "ngspice failed on {} ({}): deck {}\n  last log lines:\n    {}",
+            job.label,
+            if status.success() { "no DONE line in results.txt".to_string() } else { format!("exit {status}") },
+            failed.join("deck.sp").display(),
+            tail.into_iter().rev().collect::<Vec<_>>().join("\n    ")
+        );
+    }
+    std::fs::write(work.join("ok"), "")?;
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::rename(&work, &dir)?;
+    let _ = std::fs::remove_dir_all(&failed);
+    Ok(DeckOutcome { dir, results, cached: false })
+}
+
+/// Run every deck, `jobs` at a time, in order of submission; outcomes come back in the same
+/// order. The first failure is reported after the running decks finish (nothing is cached
+/// for a failed deck).
+pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: &str) -> Result<(Vec<DeckOutcome>, RunStats)> {
+    std::fs::create_dir_all(cache).with_context(|| format!("creating cache folder {}", cache.display()))?;
+    let t0 = Instant::now();
+    let cpu_children0 = cpu_seconds(libc::RUSAGE_CHILDREN);
+    let cpu_self0 = cpu_seconds(libc::RUSAGE_SELF);
+    let next = AtomicUsize::new(0);
+    let done = AtomicUsize::new(0);
+    let points_done = AtomicUsize::new(0);
+    let finished = AtomicBool::new(false);
+    let running: Mutex<Vec<PathBuf>> = Mutex::new(Vec::new());
+    let results: Mutex<Vec<Option<Result<DeckOutcome>>>> = Mutex::new((0..decks.len()).map(|_| None).collect());
+    let total_points: usize = decks.iter().map(|d| d.expected_points).sum();
+    let jobs = jobs.max(1).min(decks.len().max(1));
+    std::thread::scope(|s| {
+        for _ in 0..jobs {
+            s.spawn(|| {
+                loop {
+                    let i = next.fetch_add(1, Ordering::SeqCst);
+                    if i >= decks.len() {
+                        break;
+                    }
+                    let r = run_one(kit, cache, &decks[i], &running);
+                    if r.is_ok() {
+                        points_done.fetch_add(decks[i].expected_points, Ordering::SeqCst);
+                    }
+                    done.fetch_add(1, Ordering::SeqCst);
+                    results.lock().unwrap()[i] = Some(r);
+                }
+            });
+        }
+        s.spawn(|| {
+            let mut last = Instant::now();
+            while !finished.load(Ordering::SeqCst) {
+                std::thread::sleep(Duration::from_millis(200));
+                if done.load(Ordering::SeqCst) >= decks.len() {
+                    break;
+                }
+                if last.elapsed() < Duration::from_secs(5) {
+                    continue;
+                }
+                last = Instant::now();
+                let partial: usize = running.lock().unwrap().iter().map(|p| count_points(p)).sum();
+                let pts = points_done.load(Ordering::SeqCst) + partial;
+                let el = t0.elapsed().as_secs_f64();
+                let eta = if pts > 0 { el * (total_points as f64 / pts as f64 - 1.0) } else { f64::NAN };
+                let _ = writeln!(
+                    std::io::stderr(),
+                    "{what}: decks {}/{}, points {}/{}, elapsed {:.0} s, ETA {}",
+                    done.load(Ordering::SeqCst),
+                    decks.len(),
+                    pts,
+                    total_points,
+                    el,
+                    if eta.is_finite() { format!("{eta:.0} s") } else { "unknown".into() }
+                );
+            }
+        });
+        // the progress thread stops once every worker is done
+        while done.load(Ordering::SeqCst) < decks.len() {
+            std::thread::sleep(Duration::from_millis(50));
+        }
+        finished.store(true, Ordering::SeqCst);
+    });
+    let mut outs = Vec::new();
+    let mut stats = RunStats::default();
+    for r in results.into_inner().unwrap() {
+        let o = r.ok_or_else(|| anyhow!("internal: a deck was not run"))??;
+        if o.cached {
+            stats.decks_cached += 1;
+        } else {
+            stats.decks_run += 1;
+        }
+        outs.push(o);
+    }
+    stats.wall_s = t0.elapsed().as_secs_f64();
+    stats.ngspice_cpu_s = cpu_seconds(libc::RUSAGE_CHILDREN) - cpu_children0;
+    stats.self_cpu_s = cpu_seconds(libc::RUSAGE_SELF) - cpu_self0;
+    eprintln!(
+        "{what}: {} decks ({} run, {} cached) in {:.1} s wall, ngspice CPU {:.1} s",
+        decks.len(),
+        stats.decks_run,
+        stats.decks_cached,
+        stats.wall_s,
+        stats.ngspice_cpu_s
+    );
+    Ok((outs, stats))
+}

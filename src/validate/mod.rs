@@ -1,0 +1,5 @@
+//! Checks of our Liberty against independent references: the kit's shipped tables
+//! (`compare`), and the timing tools that must read every file we write (`tools`).
+
+pub mod compare;
+pub mod tools;

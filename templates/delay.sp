@@ -1,0 +1,180 @@
+* zetherm delay deck: {{ cell }}, stimulus {{ stimulus }}, mos_{{ corner }}
+* One session: the models load once, then the control loop walks every operating point, input
+* slew and output load, measures each with `meas` and appends one line per entry to
+* results.txt. Generated from templates/delay.sp.
+{% include "common_head.sp" %}
+{% for p in probes %}cload{{ loop.index0 }} {{ p.node }} 0 1f
+{% endfor %}
+.control
+{% include "common_control.sp" %}
+compose eslew values {{ entry_slew | join(" ") }} 0
+compose eload values {{ entry_load | join(" ") }} 0
+let nentry = {{ entry_slew | length }}
+let nscout = 3
+let ipt = 0
+let ie = 0
+let try = 0
+let ok = 0
+let s = 0
+let l = 0
+let fs = 0
+let fl = 0
+let ramp = 0
+let dest = 0
+let test = 0
+let dset = 0
+let per = 0
+let tm0 = 0
+let tstop = 0
+let tmx = 0
+let tend = 0
+let dmax = 0
+let tmaxm = 0
+let tmin = 0
+let da = 0
+let db = 0
+let dc = 0
+let ta = 0
+let tb = 0
+let vend = 0
+let vrel = 0
+{% for p in probes %}let d{{ loop.index0 }} = 0
+let t{{ loop.index0 }} = 0
+let vp{{ loop.index0 }} = 0
+let vf{{ loop.index0 }} = 0
+let vt{{ loop.index0 }} = 0
+{% endfor %}
+while ipt < npt
+  let vv = vlist[ipt]
+  let tt = tlist[ipt]
+  let smin = slew_min[ipt]
+  let smax = slew_max[ipt]
+  let ramp0 = smin*{{ ramp_per_slew }}
+  alter vsupply dc = $&vv
+  * measurement thresholds in volts at this supply (meas takes no expressions)
+  let vrel = vv*{{ related.th }}
+{% for p in probes %}  let vp{{ loop.index0 }} = vv*{{ p.th }}
+  let vf{{ loop.index0 }} = vv*{{ p.slew_from }}
+  let vt{{ loop.index0 }} = vv*{{ p.slew_to }}
+{% endfor %}  option temp = $&tt
+  let ie = 0
+  while ie < nentry + nscout
+    * scouts: A = (smin, lmin), B = (smin, lmax), C = (smax, lmax); each starts from the
+    * previous one's result, the table entries from all three
+    if ie = 0
+      let s = smin
+      let l = lmin
+      let dest = guess_d[ipt]
+      let test = guess_d[ipt]
+      let dset = dest
+    end
+    if ie = 1
+      let s = smin
+      let l = lmax
+      let dest = da*4
+      let test = ta*20
+      let dset = dest
+    end
+    if ie = 2
+      let s = smax
+      let l = lmax
+      let dest = db + smax*{{ ramp_per_slew }}
+      let test = tb
+      let dset = db
+    end
+    if ie >= nscout
+      let s = eslew[ie - nscout]*slew_scale[ipt]
+      let l = eload[ie - nscout]
+      let fl = (l - lmin)/(lmax - lmin)
+      let fs = (s - smin)/(smax - smin)
+      let test = ta + (tb - ta)*fl
+      let dset = da + (db - da)*fl
+      let dest = dset + (dc - db)*fs
+    end
+    let ramp = s*{{ ramp_per_slew }}
+    let try = 0
+    let ok = 0
+    while ok = 0
+      * slot period: edges before the measured one settle within it
+      let per = ramp0 + {{ settle_factor }}*(dset + 2*test)
+      let tm0 = {{ nslots }}*per
+      let tstop = tm0 + ramp + {{ settle_factor }}*(dest + 3*test)
+      let tmx = test*{{ step_factor }}
+      let tstep = tstop/997
+{% for src in sources %}{% if src.events %}{% for e in src.events %}      let {{ e.svar }} = {{ e.start }}
+      let {{ e.evar }} = {{ e.svar }} + {{ e.ramp }}
+{% endfor %}      alter @v{{ src.name }}u[pwl] = [ 0 {{ src.init }}{% for e in src.events %} $&{{ e.svar }} {{ e.from }} $&{{ e.evar }} {{ e.to }}{% endfor %} ]
+{% endif %}{% endfor %}{% for p in probes %}      alter cload{{ loop.index0 }} = $&l
+{% endfor %}      tran $&tstep $&tstop 0 $&tmx
+      let tend = time[length(time) - 1]
+      let ok = 1
+      let dmax = 0
+      let tmaxm = 0
+      let tmin = 1
+{% for p in probes %}      let d{{ loop.index0 }} = -1
+      let t{{ loop.index0 }} = -1
+      meas tran d{{ loop.index0 }} trig v({{ related.node }}) val=$&vrel {{ related.dir }}=1 td=$&tm0 targ v({{ p.node }}) val=$&vp{{ loop.index0 }} {{ p.dir }}=1 td=$&tm0
+      meas tran t{{ loop.index0 }} trig v({{ p.node }}) val=$&vf{{ loop.index0 }} {{ p.dir }}=1 td=$&tm0 targ v({{ p.node }}) val=$&vt{{ loop.index0 }} {{ p.dir }}=1 td=$&tm0
+      let vend = v({{ p.node }})[length(time) - 1]
+      * the output must end at its new rail, else the edge did not complete
+      if abs(vend/vv - {{ p.final }}) > 0.1
+        let d{{ loop.index0 }} = -1
+      end
+      if d{{ loop.index0 }} <= 0 or t{{ loop.index0 }} <= 0
+        let ok = 0
+      else
+        if d{{ loop.index0 }} > dmax
+          let dmax = d{{ loop.index0 }}
+        end
+        if t{{ loop.index0 }} > tmaxm
+          let tmaxm = t{{ loop.index0 }}
+        end
+        if t{{ loop.index0 }} < tmin
+          let tmin = t{{ loop.index0 }}
+        end
+      end
+{% endfor %}      if tend < tstop*0.9999
+        let ok = 0
+      end
+      let try = try + 1
+      if ok = 1
+        * a maximum step far above the transition found: the estimate was off, redo
+        if tmx > tmin*{{ step_refine }}
+          let ok = 0
+          let test = tmin
+        end
+      else
+        * the edge did not complete inside the window: widen it
+        let dest = dest*4
+        let dset = dset*4
+        let test = test*2
+      end
+      if ok = 0 and try > {{ max_tries }}
+        echo "FAIL $&ipt $&ie tstop=$&tstop tend=$&tend" >> results.txt
+        let ok = 1
+        let ie = nentry + nscout
+        let ipt = npt
+      end
+      destroy all
+    end
+    if ie = 0
+      let da = dmax
+      let ta = tmaxm
+    end
+    if ie = 1
+      let db = dmax
+      let tb = tmaxm
+    end
+    if ie = 2
+      let dc = dmax
+    end
+    if ie >= nscout and ie < nentry + nscout
+      echo "R $&ipt $&ie{% for p in probes %} $&d{{ loop.index0 }} $&t{{ loop.index0 }}{% endfor %}" >> results.txt
+    end
+    let ie = ie + 1
+  end
+  let ipt = ipt + 1
+end
+echo "DONE" >> results.txt
+.endc
+.end
