@@ -4,6 +4,8 @@
 pub mod cell;
 pub mod characterize;
 pub mod deck;
+pub mod fit;
+pub mod energy;
 pub mod kit;
 pub mod liberty;
 pub mod measure;

@@ -87,6 +87,10 @@ enum Cmd {
         /// Planted fault: load this cornerMOSlv section instead of the point's
         #[arg(long, hide = true)]
         fault_corner_section: Option<String>,
+        /// Constraint pushout criterion: a constraint is the offset at which the output delay
+        /// grows by this fraction over its relaxed value (or the wrong value is captured)
+        #[arg(long, default_value_t = 0.1)]
+        pushout: f64,
         /// Skip the OpenSTA/Yosys read-back of the written files
         #[arg(long)]
         no_tool_check: bool,
@@ -103,12 +107,24 @@ enum Cmd {
         /// Folder for the Markdown and CSV report (default: beside the library)
         #[arg(long)]
         out: Option<PathBuf>,
+        /// Fail when any cell's median delay/transition error exceeds this fraction (e.g. 0.25)
+        #[arg(long)]
+        max_median: Option<f64>,
     },
     /// Check that OpenSTA and Yosys read Liberty files with no warning
     ToolCheck {
         #[arg(required = true)]
         libs: Vec<PathBuf>,
     },
+    /// Fit every number of our Liberty files against V and T; report inversion voltages
+    Fit(zetherm::fit::cli::FitArgs),
+    /// Write Liberty at (V, T) points from a fit alone, no simulation
+    LibertyFromFit(zetherm::fit::cli::FromFitArgs),
+    /// Characterise at points the fit never saw and report the fit's error per arc and entry
+    Verify(zetherm::fit::cli::VerifyArgs),
+    /// Time paths of the scan register design with a Liberty in OpenSTA and play them back in
+    /// ngspice on the kit's netlists
+    Playback(zetherm::validate::playback::PlaybackArgs),
 }
 
 fn main() {
@@ -121,7 +137,7 @@ fn main() {
 fn real_main() -> Result<()> {
     let cli = Cli::parse();
     match cli.cmd {
-        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, no_tool_check, run } => {
+        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, no_tool_check, run } => {
             let cells = if cells.is_empty() { zetherm::cell::known_cells()? } else { cells };
             let faults = Faults {
                 temp_in_kelvin: fault_kelvin,
@@ -135,7 +151,13 @@ fn real_main() -> Result<()> {
                 cache: run.cache(),
                 netlist,
                 faults,
+                axes: None,
+                pushout,
+                cell_dir: None,
             };
+            if !(0.01..=0.5).contains(&pushout) {
+                bail!("--pushout {pushout} is out of range: give a fraction between 0.01 and 0.5");
+            }
             let o = characterize::run(&opts)?;
             if !no_tool_check {
                 tools::tools_read(&o.libraries)?;
@@ -145,7 +167,7 @@ fn real_main() -> Result<()> {
                 println!("{}", l.display());
             }
         }
-        Cmd::Compare { lib, kit_lib, out } => {
+        Cmd::Compare { lib, kit_lib, out, max_median } => {
             let c = compare::compare(&lib, kit_lib.as_deref())?;
             let dir = out.unwrap_or_else(|| lib.parent().map(PathBuf::from).unwrap_or_default());
             std::fs::create_dir_all(&dir)?;
@@ -160,6 +182,29 @@ fn real_main() -> Result<()> {
                 println!("{} kit arcs have no counterpart (see {})", c.missing.len(), md.display());
             }
             println!("report: {}", md.display());
+            if let Some(bound) = max_median {
+                let bad: Vec<String> = c
+                    .cell_median
+                    .iter()
+                    .filter(|(_, m, _)| !(*m <= bound))
+                    .map(|(cell, m, _)| format!("{cell} {:.1}%", m * 100.0))
+                    .collect();
+                if !bad.is_empty() {
+                    bail!("median error above {:.0}% in {}: {}", bound * 100.0, lib.display(), bad.join(", "));
+                }
+            }
+        }
+        Cmd::Fit(a) => zetherm::fit::cli::fit(a)?,
+        Cmd::LibertyFromFit(a) => zetherm::fit::cli::liberty_from_fit(a)?,
+        Cmd::Verify(a) => {
+            if !zetherm::fit::cli::verify(a)? {
+                bail!("the fit is out of tolerance at an unseen point (see the report)");
+            }
+        }
+        Cmd::Playback(a) => {
+            if !zetherm::validate::playback::run_cli(a)? {
+                bail!("a played-back path is outside its error bound (see the report)");
+            }
         }
         Cmd::ToolCheck { libs } => {
             let _ = Kit::from_env();

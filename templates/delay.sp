@@ -38,6 +38,9 @@ let ta = 0
 let tb = 0
 let vend = 0
 let vrel = 0
+let qdd = 0
+let ilk = 0
+let eint = 0
 {% for p in probes %}let d{{ loop.index0 }} = 0
 let t{{ loop.index0 }} = 0
 let vp{{ loop.index0 }} = 0
@@ -133,7 +136,14 @@ while ipt < npt
           let tmin = t{{ loop.index0 }}
         end
       end
-{% endfor %}      if tend < tstop*0.9999
+{% endfor %}      * internal energy of the event: supply energy from the start of the measured edge, less
+      * the leakage of the settled end state over the same window, less the energy that ends
+      * up in (or passes through) the loads of rising outputs (C V^2 each)
+      let qdd = 0
+      meas tran qdd integ i(vsupply) from=$&tm0 to=$&tend
+      let ilk = i(vsupply)[length(time) - 1]
+      let eint = -vv*(qdd - ilk*(tend - tm0)) - {{ n_rising }}*l*vv*vv
+      if tend < tstop*0.9999
         let ok = 0
       end
       let try = try + 1
@@ -169,7 +179,7 @@ while ipt < npt
       let dc = dmax
     end
     if ie >= nscout and ie < nentry + nscout
-      echo "R $&ipt $&ie{% for p in probes %} $&d{{ loop.index0 }} $&t{{ loop.index0 }}{% endfor %}" >> results.txt
+      echo "R $&ipt $&ie{% for p in probes %} $&d{{ loop.index0 }} $&t{{ loop.index0 }}{% endfor %} $&eint" >> results.txt
     end
     let ie = ie + 1
   end

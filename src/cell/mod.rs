@@ -67,6 +67,55 @@ impl DelayStimulus {
     }
 }
 
+/// A constraint search: from `init` and `steps`, the last slot holds the `reference` edge (the
+/// related pin) and the `constrained` edge, placed `x` before (`relation = "before"`: setup,
+/// recovery, non_seq_setup) or after (`"after"`: hold, removal, non_seq_hold, and
+/// min_pulse_width when both edges are on the same pin) the reference. The constraint is the
+/// smallest `x` that passes `check`:
+/// - `pushout`: the probe's transition happens, its delay from the `delay_from` edge is at most
+///   (1 + pushout) x the relaxed value, and the probe ends at its new level;
+/// - `stay`: the probe never makes its (wrong) transition.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintSpec {
+    pub name: String,
+    pub init: Levels,
+    #[serde(default)]
+    pub steps: Vec<Levels>,
+    pub reference: Levels,
+    pub constrained: Levels,
+    pub relation: String,
+    pub probe: Probe,
+    pub check: String,
+    #[serde(default = "default_delay_from")]
+    pub delay_from: String,
+}
+
+fn default_delay_from() -> String {
+    "reference".into()
+}
+
+fn single(l: &Levels, what: &str) -> Result<(String, u8)> {
+    if l.len() != 1 {
+        bail!("{what} must name exactly one pin");
+    }
+    let (p, v) = l.iter().next().unwrap();
+    Ok((p.clone(), *v))
+}
+
+impl ConstraintSpec {
+    pub fn reference_edge(&self) -> Result<(String, u8)> {
+        single(&self.reference, &format!("constraint {}: reference", self.name))
+    }
+    pub fn constrained_edge(&self) -> Result<(String, u8)> {
+        single(&self.constrained, &format!("constraint {}: constrained", self.name))
+    }
+    /// Both edges on one pin: a pulse width, searched as a 1-D table.
+    pub fn same_pin(&self) -> Result<bool> {
+        Ok(self.reference_edge()?.0 == self.constrained_edge()?.0)
+    }
+}
+
 /// A state in which to measure an input pin's capacitance: after `init` and `steps` the pin
 /// switches once each way while no output moves.
 #[derive(Debug, Clone, Deserialize)]
@@ -76,6 +125,42 @@ pub struct CapacitanceCase {
     pub init: Levels,
     #[serde(default)]
     pub steps: Vec<Levels>,
+}
+
+/// An input pin's internal power in one state: after `init` and `steps` the pin switches away
+/// and back at each slew of the power table. `switching` names the edge ("rise"/"fall") that
+/// moves an output: its energy is in the output's internal_power, so it is written as 0 here.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InputPowerCase {
+    pub pin: String,
+    pub when: String,
+    pub init: Levels,
+    #[serde(default)]
+    pub steps: Vec<Levels>,
+    #[serde(default)]
+    pub switching: Option<String>,
+}
+
+/// A leakage state: `when` names it in Liberty; `init` and `steps` drive the cell into it.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LeakageCase {
+    pub when: String,
+    pub init: Levels,
+    #[serde(default)]
+    pub steps: Vec<Levels>,
+}
+
+/// The level a pin is left at by `init` then `steps`.
+pub fn level_after(pin: &str, init: &Levels, steps: &[Levels]) -> Option<u8> {
+    let mut l = *init.get(pin)?;
+    for s in steps {
+        if let Some(v) = s.get(pin) {
+            l = *v;
+        }
+    }
+    Some(l)
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -91,6 +176,10 @@ pub struct TimingSpec {
     pub cell_rise: Option<String>,
     /// `"<stimulus>.<probe pin>"` giving cell_fall and fall_transition
     pub cell_fall: Option<String>,
+    /// constraint search giving rise_constraint
+    pub rise_constraint: Option<String>,
+    /// constraint search giving fall_constraint
+    pub fall_constraint: Option<String>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -108,6 +197,12 @@ pub struct CellSpec {
     pub timing: Vec<TimingSpec>,
     #[serde(default)]
     pub capacitance: Vec<CapacitanceCase>,
+    #[serde(default)]
+    pub constraint: Vec<ConstraintSpec>,
+    #[serde(default)]
+    pub input_power: Vec<InputPowerCase>,
+    #[serde(default)]
+    pub leakage: Vec<LeakageCase>,
     #[serde(default)]
     pub cell_attrs: BTreeMap<String, String>,
 }
@@ -141,6 +236,13 @@ impl CellSpec {
             .ok_or_else(|| anyhow!("cell {}: no stimulus named '{name}'", self.cell))
     }
 
+    pub fn constraint(&self, name: &str) -> Result<&ConstraintSpec> {
+        self.constraint
+            .iter()
+            .find(|s| s.name == name)
+            .ok_or_else(|| anyhow!("cell {}: no constraint named '{name}'", self.cell))
+    }
+
     /// Consistency: every stimulus sets every input, probes are outputs, references resolve.
     pub fn check(&self) -> Result<()> {
         let inputs: Vec<&str> = self.inputs().map(|p| p.name.as_str()).collect();
@@ -167,6 +269,62 @@ impl CellSpec {
                 }
                 if pr.edge != "rise" && pr.edge != "fall" {
                     bail!("stimulus {}: probe edge must be rise or fall", s.name);
+                }
+            }
+        }
+        for c in &self.constraint {
+            for i in &inputs {
+                if !c.init.contains_key(*i) {
+                    bail!("constraint {}: `init` does not set input {i}", c.name);
+                }
+            }
+            let (r, _) = c.reference_edge()?;
+            let (k, _) = c.constrained_edge()?;
+            for p in [&r, &k] {
+                if !inputs.contains(&p.as_str()) {
+                    bail!("constraint {}: {p} is not an input", c.name);
+                }
+            }
+            if !["before", "after"].contains(&c.relation.as_str()) {
+                bail!("constraint {}: relation must be before or after", c.name);
+            }
+            if !["pushout", "stay"].contains(&c.check.as_str()) {
+                bail!("constraint {}: check must be pushout or stay", c.name);
+            }
+            if !["reference", "constrained"].contains(&c.delay_from.as_str()) {
+                bail!("constraint {}: delay_from must be reference or constrained", c.name);
+            }
+            if c.same_pin()? && c.relation != "after" {
+                bail!("constraint {}: a pulse (both edges on {r}) needs relation = after", c.name);
+            }
+        }
+        for t in &self.timing {
+            for r in [&t.rise_constraint, &t.fall_constraint].into_iter().flatten() {
+                let c = self.constraint(r)?;
+                if c.reference_edge()?.0 != t.related_pin || c.constrained_edge()?.0 != t.pin {
+                    bail!("timing {} {}: constraint {r} does not constrain {} against {}", t.pin, t.timing_type, t.pin, t.related_pin);
+                }
+            }
+        }
+        for c in &self.input_power {
+            if !inputs.contains(&c.pin.as_str()) {
+                bail!("input_power case {}: not an input", c.pin);
+            }
+            for i in &inputs {
+                if !c.init.contains_key(*i) {
+                    bail!("input_power case {} when {}: `init` does not set input {i}", c.pin, c.when);
+                }
+            }
+            if let Some(sw) = &c.switching {
+                if sw != "rise" && sw != "fall" {
+                    bail!("input_power case {} when {}: switching must be rise or fall", c.pin, c.when);
+                }
+            }
+        }
+        for c in &self.leakage {
+            for i in &inputs {
+                if !c.init.contains_key(*i) {
+                    bail!("leakage state {}: `init` does not set input {i}", c.when);
                 }
             }
         }

@@ -26,6 +26,7 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
     let min_load = axes.loads.iter().cloned().fold(f64::INFINITY, f64::min) / h.units.cap_f;
     let max_load = axes.loads.iter().cloned().fold(0.0, f64::max) / h.units.cap_f;
     let mut pins = Vec::new();
+    let mut power_groups: Vec<(String, InternalPower)> = Vec::new();
     for ps in &spec.pins {
         let mut pin = Pin {
             name: ps.name.clone(),
@@ -67,6 +68,49 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
                     table: delay_table(&tpl, axes, h, |e| vals[e][2 * k + 1] / h.units.time_s),
                 });
             }
+            for (c_ref, kind) in [(&t.rise_constraint, "rise_constraint"), (&t.fall_constraint, "fall_constraint")] {
+                let Some(name) = c_ref else { continue };
+                let c = spec.constraint(name)?;
+                let vals = r.constraint.get(name).ok_or_else(|| anyhow!("{}: no results for constraint {name}", spec.cell))?;
+                let idx: Vec<f64> = axes.constraint_slews.iter().map(|s| s / h.units.time_s).collect();
+                let table = if c.same_pin()? {
+                    Table {
+                        template: h.mpw_template()?.name.clone(),
+                        index_1: idx.clone(),
+                        index_2: vec![],
+                        values: vec![vals.iter().map(|v| v.value / h.units.time_s).collect()],
+                    }
+                } else {
+                    let n = idx.len();
+                    Table {
+                        template: h.constraint_template()?.name.clone(),
+                        index_1: idx.clone(),
+                        index_2: idx.clone(),
+                        values: (0..n).map(|i| (0..n).map(|j| vals[i * n + j].value / h.units.time_s).collect()).collect(),
+                    }
+                };
+                tables.push(NamedTable { kind: kind.into(), table });
+            }
+            // output internal power of this arc's events, shared equally among the outputs
+            // the stimulus moves (a timing tool adds the groups of every pin that switches)
+            if t.cell_rise.is_some() || t.cell_fall.is_some() {
+                let ptpl = h.power_template()?.name.clone();
+                let mut ptables = Vec::new();
+                for (r_ref, kind) in [(&t.cell_rise, "rise_power"), (&t.cell_fall, "fall_power")] {
+                    let table = match r_ref {
+                        Some(rf) => {
+                            let (st, _) = split_ref(rf)?;
+                            let stim = spec.stimulus(st)?;
+                            let vals = &r.delay[st];
+                            let share = stim.probes.len() as f64;
+                            delay_table(&ptpl, axes, h, |e| vals[e][2 * stim.probes.len()] / share / h.units.energy_j())
+                        }
+                        None => Table::scalar(0.0),
+                    };
+                    ptables.push(NamedTable { kind: kind.into(), table });
+                }
+                power_groups.push((ps.name.clone(), InternalPower { related_pin: Some(t.related_pin.clone()), when: t.when.clone(), tables: ptables }));
+            }
             pin.timings.push(Timing {
                 related_pin: t.related_pin.clone(),
                 timing_type: t.timing_type.clone(),
@@ -78,12 +122,29 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
         }
         pins.push(pin);
     }
+    for (pin, g) in power_groups {
+        pins.iter_mut().find(|p| p.name == pin).unwrap().internal_power.push(g);
+    }
+    input_power(spec, r, axes, h, &mut pins)?;
+    let leakage: Vec<LeakageState> = spec
+        .leakage
+        .iter()
+        .enumerate()
+        .map(|(k, c)| {
+            r.leakage
+                .get(&k)
+                .map(|w| LeakageState { when: c.when.clone(), value: w / h.units.leakage_power_w })
+                .ok_or_else(|| anyhow!("{}: no leakage for state {}", spec.cell, c.when))
+        })
+        .collect::<Result<_>>()?;
+    let mean_leak = if leakage.is_empty() { None } else { Some(leakage.iter().map(|l| l.value).sum::<f64>() / leakage.len() as f64) };
     Ok(Cell {
         name: spec.cell.clone(),
         area,
         attrs: spec.cell_attrs.iter().map(|(k, v)| (k.clone(), v.clone())).collect(),
-        cell_leakage_power: None,
-        leakage_power: vec![],
+        // the mean over the reachable states, each equally likely
+        cell_leakage_power: mean_leak,
+        leakage_power: leakage,
         pg_pins: vec![
             PgPin { name: "VDD".into(), voltage_name: "VDD".into(), pg_type: "primary_power".into() },
             PgPin { name: "VSS".into(), voltage_name: "VSS".into(), pg_type: "primary_ground".into() },
@@ -129,4 +190,49 @@ pub fn library(p: &OperatingPoint, h: &LibertyHeader, cells: Vec<Cell>, axes: &A
         nom_temperature: p.temp,
         cells,
     }
+}
+
+/// Input pins' internal power: one group per `[[input_power]]` case (rise_power/fall_power over
+/// input slew; the edge that moves an output is 0 here, its energy being in the output's
+/// group), then an unconditioned group with the mean of the measured cases.
+fn input_power(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, pins: &mut [Pin]) -> Result<()> {
+    let tpl = h.passive_power_template()?.name.clone();
+    let idx: Vec<f64> = axes.slews.iter().map(|s| s / h.units.time_s).collect();
+    let row = |v: Vec<f64>| Table { template: tpl.clone(), index_1: idx.clone(), index_2: vec![], values: vec![v] };
+    for pin in pins.iter_mut().filter(|p| p.direction == "input") {
+        let mut sums: [Vec<f64>; 2] = [vec![0.0; idx.len()], vec![0.0; idx.len()]];
+        let mut counts = [0usize; 2];
+        for (k, c) in spec.input_power.iter().enumerate().filter(|(_, c)| c.pin == pin.name) {
+            let vals = r.input_power.get(&k).ok_or_else(|| anyhow!("{}: no input power for {} when {}", spec.cell, c.pin, c.when))?;
+            let mut tables = Vec::new();
+            for (e, kind) in [(0usize, "rise_power"), (1usize, "fall_power")] {
+                let edge = if e == 0 { "rise" } else { "fall" };
+                if c.switching.as_deref() == Some(edge) {
+                    tables.push(NamedTable { kind: kind.into(), table: Table::scalar(0.0) });
+                    continue;
+                }
+                let v: Vec<f64> = vals.iter().map(|x| (if e == 0 { x.0 } else { x.1 }) / h.units.energy_j()).collect();
+                for (s, x) in sums[e].iter_mut().zip(&v) {
+                    *s += x;
+                }
+                counts[e] += 1;
+                tables.push(NamedTable { kind: kind.into(), table: row(v) });
+            }
+            pin.internal_power.push(InternalPower { related_pin: None, when: Some(c.when.clone()), tables });
+        }
+        if counts[0] + counts[1] > 0 {
+            let mean = |e: usize| {
+                if counts[e] == 0 { Table::scalar(0.0) } else { row(sums[e].iter().map(|s| s / counts[e] as f64).collect()) }
+            };
+            pin.internal_power.push(InternalPower {
+                related_pin: None,
+                when: None,
+                tables: vec![
+                    NamedTable { kind: "rise_power".into(), table: mean(0) },
+                    NamedTable { kind: "fall_power".into(), table: mean(1) },
+                ],
+            });
+        }
+    }
+    Ok(())
 }

@@ -9,13 +9,15 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::cell::{CellSpec, load_cell};
-use crate::deck::stimulus::{DeckScope, render_delay_deck, render_pincap_deck};
+use crate::deck::stimulus::{
+    DeckScope, constraint_entries, render_constraint_deck, render_delay_deck, render_inpower_deck, render_leakage_deck,
+    render_pincap_deck,
+};
 use crate::deck::{DeckPoint, guess_delay};
 use crate::kit::Kit;
 use crate::kit::header::LibertyHeader;
-use crate::kit::liberty_tree::parse_file;
 use crate::kit::netlist::{check_pins, subckt_ports};
-use crate::measure::{Context as MeasureContext, Rows, parse_rows};
+use crate::measure::{Context as MeasureContext, Rows, parse_rows, parse_tagged};
 use crate::point::{OperatingPoint, ProcessCorner};
 use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
 
@@ -38,6 +40,12 @@ pub struct Options {
     /// a cell netlist to use instead of the kit's (e.g. a modified copy)
     pub netlist: Option<PathBuf>,
     pub faults: Faults,
+    /// Table axes to use instead of the kit's (tests use a 2x2 grid to stay fast)
+    pub axes: Option<Axes>,
+    /// Constraint pushout criterion: the fraction by which the output delay may grow
+    pub pushout: f64,
+    /// Folder of cell files instead of the default (`cells/`)
+    pub cell_dir: Option<PathBuf>,
 }
 
 pub struct Outcome {
@@ -45,11 +53,24 @@ pub struct Outcome {
     pub stats: RunStats,
 }
 
-/// The axes a point's tables use, in SI units.
+/// The axes a point's tables use, in SI units: delay tables are slew x load, constraint
+/// tables constrained-pin slew x related-pin slew (their own axes, like the kit's 4x4).
 #[derive(Debug, Clone)]
 pub struct Axes {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    pub constraint_slews: Vec<f64>,
+}
+
+/// One constraint table entry's answer.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintValue {
+    /// the constraint (s)
+    pub value: f64,
+    /// simulations the bisection took after calibration (bracketing, bisection, verification)
+    pub steps: u32,
+    /// a pulse width that passed at the floor set by its own ramps
+    pub ramp_limited: bool,
 }
 
 /// Measurements of one cell at one point.
@@ -59,6 +80,12 @@ pub struct CellResults {
     pub delay: BTreeMap<String, Vec<Vec<f64>>>,
     /// input pin -> (rise, fall) capacitance in F
     pub capacitance: BTreeMap<String, (f64, f64)>,
+    /// constraint -> entries (row-major, constrained x related)
+    pub constraint: BTreeMap<String, Vec<ConstraintValue>>,
+    /// input-power case -> per power slew (energy of the rising edge, of the falling edge), J
+    pub input_power: BTreeMap<usize, Vec<(f64, f64)>>,
+    /// leakage state -> power, W
+    pub leakage: BTreeMap<usize, f64>,
 }
 
 /// Everything one run needs from the kit, read once.
@@ -73,8 +100,7 @@ pub struct Setup {
 impl Setup {
     pub fn new(netlist: Option<&Path>) -> Result<Setup> {
         let kit = Kit::from_env()?;
-        let tree = parse_file(&kit.typical_liberty())?;
-        let header = LibertyHeader::from_library(&tree).context("reading the kit Liberty header")?;
+        let header = LibertyHeader::from_file(&kit.typical_liberty())?;
         let netlist = netlist.map(Path::to_path_buf).unwrap_or_else(|| kit.stdcell_spice());
         if !netlist.is_file() {
             bail!("cell netlist not found: {}", netlist.display());
@@ -83,18 +109,27 @@ impl Setup {
         files.push(netlist.clone());
         let inputs = DeckInputs::new(files)?;
         let tpl = header.delay_template()?;
+        let ctpl = header.constraint_template()?;
         let base = Axes {
             slews: tpl.indices[0].iter().map(|x| x * header.units.time_s).collect(),
             loads: tpl.indices[1].iter().map(|x| x * header.units.cap_f).collect(),
+            constraint_slews: ctpl.indices[0].iter().map(|x| x * header.units.time_s).collect(),
         };
         Ok(Setup { kit, header, inputs, netlist, base })
     }
 }
 
+enum DeckKind {
+    Capacitance,
+    InputPower,
+    Leakage,
+    Delay(String),
+    Constraint(String),
+}
+
 struct Planned {
     cell: usize,
-    /// None: the capacitance deck
-    stimulus: Option<String>,
+    kind: DeckKind,
     points: Vec<OperatingPoint>,
 }
 
@@ -114,10 +149,16 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     if opts.points.is_empty() {
         bail!("no operating point given: use --vdd/--temp, --kit-corners or --points");
     }
-    let setup = Setup::new(opts.netlist.as_deref())?;
+    let mut setup = Setup::new(opts.netlist.as_deref())?;
+    if let Some(a) = &opts.axes {
+        setup.base = a.clone();
+    }
     let mut cells: Vec<(CellSpec, Vec<String>)> = Vec::new();
     for name in &opts.cells {
-        let spec = load_cell(name)?;
+        let spec = match &opts.cell_dir {
+            Some(d) => CellSpec::load(&d.join(format!("{name}.toml")))?,
+            None => load_cell(name)?,
+        };
         let ports = subckt_ports(&setup.netlist, name)?;
         let pins: Vec<&str> = spec.pins.iter().map(|p| p.name.as_str()).collect();
         check_pins(&ports, &pins, name)?;
@@ -153,7 +194,27 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 text,
                 expected_points: 0,
             });
-            plan.push(Planned { cell: ci, stimulus: None, points: pts.clone() });
+            plan.push(Planned { cell: ci, kind: DeckKind::Capacitance, points: pts.clone() });
+            if !spec.input_power.is_empty() {
+                let text = render_inpower_deck(&scope, &setup.base.slews)?;
+                jobs.push(DeckJob {
+                    label: format!("{} input internal power, mos_{corner}", spec.cell),
+                    key: setup.inputs.key(&text),
+                    text,
+                    expected_points: 0,
+                });
+                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: pts.clone() });
+            }
+            if !spec.leakage.is_empty() {
+                let text = render_leakage_deck(&scope)?;
+                jobs.push(DeckJob {
+                    label: format!("{} leakage, mos_{corner}", spec.cell),
+                    key: setup.inputs.key(&text),
+                    text,
+                    expected_points: 0,
+                });
+                plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: pts.clone() });
+            }
             for st in &spec.stimulus {
                 let text = render_delay_deck(&scope, st)?;
                 jobs.push(DeckJob {
@@ -162,7 +223,19 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     text,
                     expected_points: pts.len() * setup.base.slews.len() * setup.base.loads.len(),
                 });
-                plan.push(Planned { cell: ci, stimulus: Some(st.name.clone()), points: pts.clone() });
+                plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: pts.clone() });
+            }
+            for c in &spec.constraint {
+                let cs = &setup.base.constraint_slews;
+                let text = render_constraint_deck(&scope, c, cs, cs, opts.pushout)?;
+                jobs.push(DeckJob {
+                    label: format!("{} {}, mos_{corner}", spec.cell, c.name),
+                    key: setup.inputs.key(&text),
+                    text,
+                    // a bisection costs several transients per entry: weigh it for ordering
+                    expected_points: pts.len() * constraint_entries(cs, cs, c.same_pin()?).len(),
+                });
+                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: pts.clone() });
             }
         }
     }
@@ -192,17 +265,50 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 base.loads[e % base.loads.len()] * 1e12
             )
         };
-        match &pl.stimulus {
-            None => {
+        match &pl.kind {
+            DeckKind::Capacitance => {
                 let caps = parse_caps(&out.results, spec, &pl.points, &deck)?;
                 for (ipt, p) in pl.points.iter().enumerate() {
                     results.entry((pl.cell, p.library_name())).or_default().capacitance = caps[ipt].clone();
                 }
             }
-            Some(st) => {
+            DeckKind::InputPower => {
+                let ctext = |_: usize, k: usize| {
+                    spec.input_power.get(k).map(|c| format!("pin {} when {}", c.pin, c.when)).unwrap_or_default()
+                };
+                let ctx = MeasureContext { cell: &spec.cell, arc: "input internal power", deck: &deck, point: &ptxt, entry: &ctext };
+                for (ipt, k, is, v) in parse_tagged(&out.results, "P", true, &ctx)? {
+                    let r = results.entry((pl.cell, pl.points[ipt].library_name())).or_default();
+                    let row = r.input_power.entry(k).or_insert_with(|| vec![(f64::NAN, f64::NAN); setup.base.slews.len()]);
+                    row[is] = (v[0], v[1]);
+                }
+            }
+            DeckKind::Leakage => {
+                let ctext = |_: usize, k: usize| spec.leakage.get(k).map(|c| format!("state {}", c.when)).unwrap_or_default();
+                let ctx = MeasureContext { cell: &spec.cell, arc: "leakage", deck: &deck, point: &ptxt, entry: &ctext };
+                for (ipt, k, _, v) in parse_tagged(&out.results, "L", false, &ctx)? {
+                    results.entry((pl.cell, pl.points[ipt].library_name())).or_default().leakage.insert(k, v[0]);
+                }
+            }
+            DeckKind::Constraint(name) => {
+                let c = spec.constraint(name)?;
+                let cs = &setup.base.constraint_slews;
+                let entries = constraint_entries(cs, cs, c.same_pin()?);
+                let ctext = |_: usize, e: usize| {
+                    let (_, _, sc, sr) = entries[e];
+                    format!("constrained slew {:.4} ns, related slew {:.4} ns", sc * 1e9, sr * 1e9)
+                };
+                let ctx = MeasureContext { cell: &spec.cell, arc: name, deck: &deck, point: &ptxt, entry: &ctext };
+                let vals = crate::measure::parse_constraints(&out.results, pl.points.len(), entries.len(), &ctx)?;
+                for (ipt, p) in pl.points.iter().enumerate() {
+                    results.entry((pl.cell, p.library_name())).or_default().constraint.insert(name.clone(), vals[ipt].clone());
+                }
+            }
+            DeckKind::Delay(st) => {
                 let stim = spec.stimulus(st)?;
                 let ctx = MeasureContext { cell: &spec.cell, arc: st, deck: &deck, point: &ptxt, entry: &etxt };
-                let rows: Rows = parse_rows(&out.results, 3, pl.points.len(), nentry, 2 * stim.probes.len(), &ctx)?;
+                let np = 2 * stim.probes.len();
+                let rows: Rows = parse_rows(&out.results, 3, pl.points.len(), nentry, np, np + 1, &ctx)?;
                 for (ipt, p) in pl.points.iter().enumerate() {
                     let v: Vec<Vec<f64>> = (0..nentry).map(|e| rows[&(ipt, e)].clone()).collect();
                     results.entry((pl.cell, p.library_name())).or_default().delay.insert(st.clone(), v);

@@ -5,7 +5,7 @@ use anyhow::{Result, bail};
 use serde::Serialize;
 
 use super::{DeckPoint, render, sp};
-use crate::cell::{CellSpec, DelayStimulus, Levels};
+use crate::cell::{CellSpec, ConstraintSpec, DelayStimulus, Levels, level_after};
 use crate::kit::header::LibertyHeader;
 use crate::point::ProcessCorner;
 
@@ -137,6 +137,7 @@ struct DelayCtx {
     step_refine: f64,
     nslots: usize,
     max_tries: usize,
+    n_rising: usize,
 }
 
 pub fn node(pin: &str) -> String {
@@ -265,6 +266,7 @@ pub fn render_delay_deck(d: &DeckScope, stimulus: &DelayStimulus) -> Result<Stri
         step_refine: 8.0,
         nslots: stimulus.steps.len() + 1,
         max_tries: 8,
+        n_rising: stimulus.probes.iter().filter(|p| p.edge == "rise").count(),
     };
     render("delay.sp", &ctx)
 }
@@ -302,11 +304,177 @@ pub fn render_pincap_deck(d: &DeckScope) -> Result<String> {
     }
     let prelets = caps.iter().flat_map(|c| event_vars(&c.sources)).collect();
     // the netlist declares one source per input; every case re-alters all of them
-    let decl = d
-        .cell
-        .inputs()
-        .map(|p| Source { name: node(&p.name), node: node(&p.name), init: 0, events: vec![], last: 0 })
-        .collect();
-    let ctx = PinCapCtx { common: d.common(decl, prelets), caps, settle_delays: 6.0 };
+    let ctx = PinCapCtx { common: d.common(declared_inputs(d.cell), prelets), caps, settle_delays: 6.0 };
     render("pincap.sp", &ctx)
+}
+
+#[derive(Debug, Serialize)]
+struct EdgeCtx {
+    pin: String,
+    node: String,
+    dir: String,
+    th: f64,
+    /// nutmeg name of the threshold voltage
+    thv: String,
+    #[serde(rename = "final")]
+    final_level: f64,
+}
+
+#[derive(Debug, Serialize)]
+struct ConstraintCtx {
+    #[serde(flatten)]
+    common: CommonCtx,
+    constraint: String,
+    relation: String,
+    check: String,
+    same_pin: bool,
+    reference: EdgeCtx,
+    constrained: EdgeCtx,
+    probe: EdgeCtx,
+    trigger: EdgeCtx,
+    trigger_var: String,
+    entry_con: Vec<String>,
+    entry_rel: Vec<String>,
+    entry_i: Vec<usize>,
+    entry_j: Vec<usize>,
+    nrel: usize,
+    load: String,
+    pushout: f64,
+    settle_factor: f64,
+    step_factor: f64,
+    nslots: usize,
+    max_tries: usize,
+}
+
+/// Entries of a constraint table, constrained slew (row) x related slew (column); a pulse
+/// width has one column (both edges at the row's slew).
+pub fn constraint_entries(con_slews: &[f64], rel_slews: &[f64], same_pin: bool) -> Vec<(usize, usize, f64, f64)> {
+    let mut v = Vec::new();
+    for (i, c) in con_slews.iter().enumerate() {
+        if same_pin {
+            v.push((i, 0, *c, *c));
+        } else {
+            for (j, r) in rel_slews.iter().enumerate() {
+                v.push((i, j, *c, *r));
+            }
+        }
+    }
+    v
+}
+
+/// A constraint deck: bisection for every table entry of `c` at every point of the scope.
+/// `con_slews`/`rel_slews` are the constraint table's base axes (s); the probe sees the scope's
+/// smallest load.
+pub fn render_constraint_deck(d: &DeckScope, c: &ConstraintSpec, con_slews: &[f64], rel_slews: &[f64], pushout: f64) -> Result<String> {
+    let th = &d.header.thresholds;
+    let (rp, rv) = c.reference_edge()?;
+    let (cp, cv) = c.constrained_edge()?;
+    let same = c.same_pin()?;
+    let edge = |pin: &str, to: u8, thv: &str, input: bool| EdgeCtx {
+        pin: pin.to_string(),
+        node: node(pin),
+        dir: if to == 1 { "rise".into() } else { "fall".into() },
+        th: if input {
+            if to == 1 { th.input_rise } else { th.input_fall }
+        } else if to == 1 {
+            th.output_rise
+        } else {
+            th.output_fall
+        } / 100.0,
+        thv: thv.to_string(),
+        final_level: to as f64,
+    };
+    let probe_to = if c.probe.edge == "rise" { 1 } else { 0 };
+    let reference = edge(&rp, rv, "vthr", true);
+    let constrained = edge(&cp, cv, "vthc", true);
+    let (trigger, trigger_var) = if c.delay_from == "constrained" {
+        (edge(&cp, cv, "vthc", true), "tcon")
+    } else {
+        (edge(&rp, rv, "vthr", true), "tref")
+    };
+    let last = [(rp.as_str(), rv, "tref_s", "rampr"), (cp.as_str(), cv, "tcon_s", "rampc")];
+    let srcs = sources_for(d.cell, &c.init, &c.steps, &last, "", &format!("constraint {}", c.name))?;
+    let prelets = event_vars(&srcs);
+    let entries = constraint_entries(con_slews, rel_slews, same);
+    let ctx = ConstraintCtx {
+        common: d.common(srcs, prelets),
+        constraint: c.name.clone(),
+        relation: c.relation.clone(),
+        check: c.check.clone(),
+        same_pin: same,
+        reference,
+        constrained,
+        probe: edge(&c.probe.pin, probe_to, "vthp", false),
+        trigger,
+        trigger_var: trigger_var.into(),
+        entry_con: entries.iter().map(|e| sp(e.2)).collect(),
+        entry_rel: entries.iter().map(|e| sp(e.3)).collect(),
+        entry_i: entries.iter().map(|e| e.0).collect(),
+        entry_j: entries.iter().map(|e| e.1).collect(),
+        nrel: if same { 1 } else { rel_slews.len() },
+        load: sp(d.loads.iter().cloned().fold(f64::INFINITY, f64::min)),
+        pushout,
+        settle_factor: 1.5,
+        step_factor: 2.0,
+        nslots: c.steps.len() + 1,
+        max_tries: 8,
+    };
+    render("constraint.sp", &ctx)
+}
+
+#[derive(Debug, Serialize)]
+struct ToggleCase {
+    pin: String,
+    when: String,
+    nslots: usize,
+    first_rises: bool,
+    sources: Vec<Source>,
+}
+
+#[derive(Debug, Serialize)]
+struct ToggleCtx {
+    #[serde(flatten)]
+    common: CommonCtx,
+    cases: Vec<ToggleCase>,
+    power_slews: Vec<String>,
+    settle_delays: f64,
+    max_tries: usize,
+}
+
+fn declared_inputs(cell: &CellSpec) -> Vec<Source> {
+    cell.inputs().map(|p| Source { name: node(&p.name), node: node(&p.name), init: 0, events: vec![], last: 0 }).collect()
+}
+
+/// The input internal-power deck: every `[[input_power]]` case at every slew of `slews`.
+pub fn render_inpower_deck(d: &DeckScope, slews: &[f64]) -> Result<String> {
+    let mut cases = Vec::new();
+    for (k, c) in d.cell.input_power.iter().enumerate() {
+        let lvl = level_after(&c.pin, &c.init, &c.steps).unwrap();
+        let last = [(c.pin.as_str(), 1 - lvl, "tm0", "ramp"), (c.pin.as_str(), lvl, "tm1", "ramp")];
+        let what = format!("input_power case {} when {}", c.pin, c.when);
+        let srcs = sources_for(d.cell, &c.init, &c.steps, &last, &format!("p{k}"), &what)?;
+        cases.push(ToggleCase { pin: c.pin.clone(), when: c.when.clone(), nslots: c.steps.len() + 1, first_rises: lvl == 0, sources: srcs });
+    }
+    let prelets = cases.iter().flat_map(|c| event_vars(&c.sources)).collect();
+    let ctx = ToggleCtx {
+        common: d.common(declared_inputs(d.cell), prelets),
+        cases,
+        power_slews: slews.iter().map(|s| sp(*s)).collect(),
+        settle_delays: 10.0,
+        max_tries: 5,
+    };
+    render("inpower.sp", &ctx)
+}
+
+/// The leakage deck: every `[[leakage]]` state of the cell.
+pub fn render_leakage_deck(d: &DeckScope) -> Result<String> {
+    let mut cases = Vec::new();
+    for (k, c) in d.cell.leakage.iter().enumerate() {
+        let what = format!("leakage state {}", c.when);
+        let srcs = sources_for(d.cell, &c.init, &c.steps, &[], &format!("l{k}"), &what)?;
+        cases.push(ToggleCase { pin: String::new(), when: c.when.clone(), nslots: c.steps.len() + 1, first_rises: false, sources: srcs });
+    }
+    let prelets = cases.iter().flat_map(|c| event_vars(&c.sources)).collect();
+    let ctx = ToggleCtx { common: d.common(declared_inputs(d.cell), prelets), cases, power_slews: vec![], settle_delays: 10.0, max_tries: 8 };
+    render("leakage.sp", &ctx)
 }

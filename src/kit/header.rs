@@ -101,6 +101,18 @@ pub fn unit_scale(s: &str) -> Result<f64> {
 }
 
 impl LibertyHeader {
+    /// Read only the library header of a Liberty file (everything before its first cell),
+    /// which is all a characterisation run needs and a fraction of the kit file's size.
+    pub fn from_file(path: &std::path::Path) -> Result<LibertyHeader> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading kit Liberty {}", path.display()))?;
+        let head = match text.find("\n  cell (").or_else(|| text.find("\ncell (")) {
+            Some(i) => format!("{}\n}}\n", &text[..i]),
+            None => text,
+        };
+        let tree = super::liberty_tree::parse_str(&head, &path.display().to_string())?;
+        LibertyHeader::from_library(&tree).with_context(|| format!("reading the header of {}", path.display()))
+    }
+
     pub fn from_library(lib: &Group) -> Result<LibertyHeader> {
         let thresholds = Thresholds {
             input_rise: num(lib, "input_threshold_pct_rise")?,

@@ -23,6 +23,22 @@ impl Table {
     pub fn is_scalar(&self) -> bool {
         self.template == "scalar"
     }
+    /// Every (index_1 value, index_2 value, table value); a 1-D table has index_2 = 0.
+    pub fn entries(&self) -> Vec<(f64, f64, f64)> {
+        let mut v = Vec::new();
+        if self.index_2.is_empty() && self.values.len() == 1 {
+            for (i, x) in self.index_1.iter().enumerate() {
+                v.push((*x, 0.0, self.values[0][i.min(self.values[0].len() - 1)]));
+            }
+            return v;
+        }
+        for (i, x) in self.index_1.iter().enumerate() {
+            for (j, y) in self.index_2.iter().enumerate() {
+                v.push((*x, *y, self.values[i][j]));
+            }
+        }
+        v
+    }
     /// Bilinear interpolation (and linear extrapolation) as a timing tool does it.
     pub fn lookup(&self, x1: f64, x2: f64) -> f64 {
         fn seg(idx: &[f64], x: f64) -> (usize, f64) {
@@ -36,6 +52,13 @@ impl Table {
             (i, (x - idx[i]) / (idx[i + 1] - idx[i]))
         }
         let (i, fi) = seg(&self.index_1, x1);
+        if self.index_2.is_empty() && self.values.len() == 1 {
+            // a 1-D table is written as one row over index_1
+            let row = &self.values[0];
+            let a = row[i.min(row.len() - 1)];
+            let b = row[(i + 1).min(row.len() - 1)];
+            return a + (b - a) * fi;
+        }
         let (j, fj) = seg(&self.index_2, x2);
         let v = |a: usize, b: usize| {
             let row = &self.values[a.min(self.values.len() - 1)];

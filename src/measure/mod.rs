@@ -24,9 +24,10 @@ fn parse_f(s: &str) -> Result<f64> {
 }
 
 /// Parse `R <ipt> <ie> v...` lines; `first_entry` is the first `ie` that is a table entry
-/// (scout runs come before it). Any `FAIL` line, a missing entry, or a value that is not a
-/// positive finite number is an error.
-pub fn parse_rows(text: &str, first_entry: usize, npoints: usize, nentries: usize, nvalues: usize, ctx: &Context) -> Result<Rows> {
+/// (scout runs come before it). The first `npositive` values (delays, transitions) must be
+/// positive and finite, the rest (energies) finite. Any `FAIL` line, a missing entry, or a
+/// value out of range is an error.
+pub fn parse_rows(text: &str, first_entry: usize, npoints: usize, nentries: usize, npositive: usize, nvalues: usize, ctx: &Context) -> Result<Rows> {
     let mut rows = Rows::new();
     for line in text.lines() {
         let t: Vec<&str> = line.split_whitespace().collect();
@@ -38,8 +39,8 @@ pub fn parse_rows(text: &str, first_entry: usize, npoints: usize, nentries: usiz
                 if vals.len() != nvalues {
                     bail!("{}: results line has {} values, expected {nvalues}: {line}", ctx.deck.display(), vals.len());
                 }
-                for v in &vals {
-                    if !v.is_finite() || *v <= 0.0 {
+                for (k, v) in vals.iter().enumerate() {
+                    if !v.is_finite() || (k < npositive && *v <= 0.0) {
                         bail!(
                             "{} {}: measurement failed at {}, {} (value {v}); deck {}",
                             ctx.cell,
@@ -90,6 +91,104 @@ pub fn parse_rows(text: &str, first_entry: usize, npoints: usize, nentries: usiz
     Ok(rows)
 }
 
+/// Parse `<tag> <ipt> <case> [<sub>] values...` lines of the static decks (input power `P`,
+/// leakage `L`): returns (ipt, case, sub, values); `FAIL` lines are errors naming the deck.
+pub fn parse_tagged(text: &str, tag: &str, with_sub: bool, ctx: &Context) -> Result<Vec<(usize, usize, usize, Vec<f64>)>> {
+    let mut out = Vec::new();
+    for line in text.lines() {
+        let t: Vec<&str> = line.split_whitespace().collect();
+        match t.first() {
+            Some(x) if *x == tag => {
+                let ipt: usize = t[1].parse()?;
+                let k: usize = t[2].parse()?;
+                let (sub, rest) = if with_sub { (t[3].parse::<usize>()?, &t[4..]) } else { (0, &t[3..]) };
+                let vals = rest.iter().map(|s| parse_f(s)).collect::<Result<Vec<_>>>()?;
+                if vals.iter().any(|v| !v.is_finite()) {
+                    bail!("{} {}: non-finite result at {}: {line}; deck {}", ctx.cell, ctx.arc, (ctx.point)(ipt), ctx.deck.display());
+                }
+                out.push((ipt, k, sub, vals));
+            }
+            Some(&"FAIL") => {
+                let ipt: usize = t.get(1).and_then(|s| s.parse().ok()).unwrap_or(0);
+                let k: usize = t.get(2).and_then(|s| s.parse().ok()).unwrap_or(0);
+                bail!(
+                    "{} {}: case {k} failed at {}, {}: {}; deck {}",
+                    ctx.cell,
+                    ctx.arc,
+                    (ctx.point)(ipt),
+                    (ctx.entry)(ipt, k),
+                    t[3..].join(" "),
+                    ctx.deck.display()
+                );
+            }
+            _ => {}
+        }
+    }
+    Ok(out)
+}
+
+/// Parse `K <ipt> <ie> <x> <steps> <limited>` lines of a constraint deck into per-point
+/// entry values; `FAIL` lines (calibration, bracketing, verification, convergence) are errors
+/// naming the deck.
+pub fn parse_constraints(
+    text: &str,
+    npoints: usize,
+    nentries: usize,
+    ctx: &Context,
+) -> Result<Vec<Vec<crate::characterize::ConstraintValue>>> {
+    let mut out: Vec<Vec<Option<crate::characterize::ConstraintValue>>> = vec![vec![None; nentries]; npoints];
+    for line in text.lines() {
+        let t: Vec<&str> = line.split_whitespace().collect();
+        match t.first() {
+            Some(&"K") if t.len() >= 6 => {
+                let ipt: usize = t[1].parse()?;
+                let ie: usize = t[2].parse()?;
+                let value = parse_f(t[3])?;
+                let steps = parse_f(t[4])? as u32;
+                let ramp_limited = parse_f(t[5])? != 0.0;
+                out[ipt][ie] = Some(crate::characterize::ConstraintValue { value, steps, ramp_limited });
+            }
+            Some(&"FAIL") => {
+                let ipt: usize = t.get(1).and_then(|s| s.parse().ok()).unwrap_or(0);
+                let ie: usize = t.get(2).and_then(|s| s.parse().ok()).unwrap_or(0);
+                let why = t.get(3).copied().unwrap_or("");
+                let reason = match why {
+                    "calibration" => "the relaxed (or failing) calibration run never showed the expected output edge",
+                    "no_passing_offset_below" => "the search could not bracket its answer: no offset up to the relaxed one passes",
+                    "no_failing_offset_above" => "the search could not bracket its answer: every offset down to the floor passes",
+                    "verify_pass" => "the passing end of the final bracket failed when simulated again",
+                    "verify_fail" => "the failing end of the final bracket passed when simulated again",
+                    "nonconvergence" => "a transient did not converge",
+                    _ => "the search failed",
+                };
+                bail!(
+                    "{} {}: {reason} at {}, {} ({}); deck {}",
+                    ctx.cell,
+                    ctx.arc,
+                    (ctx.point)(ipt),
+                    (ctx.entry)(ipt, ie),
+                    t[3..].join(" "),
+                    ctx.deck.display()
+                );
+            }
+            _ => {}
+        }
+    }
+    out.into_iter()
+        .enumerate()
+        .map(|(ipt, row)| {
+            row.into_iter()
+                .enumerate()
+                .map(|(ie, v)| {
+                    v.ok_or_else(|| {
+                        anyhow!("{} {}: no result at {}, {}; deck {}", ctx.cell, ctx.arc, (ctx.point)(ipt), (ctx.entry)(ipt, ie), ctx.deck.display())
+                    })
+                })
+                .collect()
+        })
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -103,15 +202,15 @@ mod tests {
         let p = |i: usize| format!("point {i}");
         let e = |_: usize, j: usize| format!("entry {j}");
         let ok = "R 0 3 1.5E-10 2E-11\nR 0 4 2E-10 3E-11\nDONE\n";
-        let r = parse_rows(ok, 3, 1, 2, 2, &ctx(&p, &e)).unwrap();
+        let r = parse_rows(ok, 3, 1, 2, 2, 2, &ctx(&p, &e)).unwrap();
         assert_eq!(r[&(0, 1)], vec![2e-10, 3e-11]);
         let fail = "R 0 3 1.5E-10 2E-11\nFAIL 0 4 tstop=1e-9 tend=1e-9\nDONE\n";
-        let msg = parse_rows(fail, 3, 1, 2, 2, &ctx(&p, &e)).unwrap_err().to_string();
+        let msg = parse_rows(fail, 3, 1, 2, 2, 2, &ctx(&p, &e)).unwrap_err().to_string();
         assert!(msg.contains("sg13g2_dfrbpq_1") && msg.contains("clk_q_rise") && msg.contains("entry 1") && msg.contains("/tmp/x/deck.sp"), "{msg}");
         // the sentinel value a failed meas leaves must never pass as a measurement
         let sentinel = "R 0 3 -1 2E-11\nR 0 4 2E-10 3E-11\nDONE\n";
-        assert!(parse_rows(sentinel, 3, 1, 2, 2, &ctx(&p, &e)).is_err());
+        assert!(parse_rows(sentinel, 3, 1, 2, 2, 2, &ctx(&p, &e)).is_err());
         let missing = "R 0 3 1E-10 2E-11\nDONE\n";
-        assert!(parse_rows(missing, 3, 1, 2, 2, &ctx(&p, &e)).unwrap_err().to_string().contains("no result"));
+        assert!(parse_rows(missing, 3, 1, 2, 2, 2, &ctx(&p, &e)).unwrap_err().to_string().contains("no result"));
     }
 }

@@ -29,6 +29,9 @@ pub struct DeckOutcome {
     pub dir: PathBuf,
     pub results: String,
     pub cached: bool,
+    /// ngspice's own CPU and wall time for this deck (0 when cached)
+    pub cpu_s: f64,
+    pub wall_s: f64,
 }
 
 impl DeckOutcome {
@@ -42,6 +45,8 @@ pub struct RunStats {
     pub wall_s: f64,
     /// user+system CPU of the ngspice processes started (0 when all were cached)
     pub ngspice_cpu_s: f64,
+    /// the longest single deck's wall time: the floor on the run's wall time
+    pub longest_deck_s: f64,
     /// CPU of this process itself over the run (the tool's own overhead)
     pub self_cpu_s: f64,
     pub decks_run: usize,
@@ -85,7 +90,7 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
     let dir = cache.join(&job.key.0);
     if is_complete(&dir) {
         let results = std::fs::read_to_string(dir.join("results.txt"))?;
-        return Ok(DeckOutcome { dir, results, cached: true });
+        return Ok(DeckOutcome { dir, results, cached: true, cpu_s: 0.0, wall_s: 0.0 });
     }
     // Work in a private folder and rename it into place only when the run finished cleanly,
     // so a killed run never leaves a cache entry that looks complete.
@@ -97,15 +102,19 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
         .with_context(|| format!("copying {}", kit.spiceinit().display()))?;
     let log = std::fs::File::create(work.join("ngspice.log"))?;
     running.lock().unwrap().push(work.join("results.txt"));
-    let status = ngspice_command(kit, &work, "deck.sp")
+    let t0 = Instant::now();
+    let child = ngspice_command(kit, &work, "deck.sp")
         .stdout(log.try_clone()?)
         .stderr(log)
-        .status()
+        .spawn()
         .with_context(|| format!("cannot start '{}' for {}", ngspice_bin(), job.label))?;
+    let (code, cpu) = wait_with_cpu(child)?;
+    let wall = t0.elapsed().as_secs_f64();
+    std::fs::write(work.join("time.txt"), format!("wall_s {wall:.3}\ncpu_s {cpu:.3}\n"))?;
     running.lock().unwrap().retain(|p| p != &work.join("results.txt"));
     let results = std::fs::read_to_string(work.join("results.txt")).unwrap_or_default();
     let failed = cache.join(format!("{}.failed", job.key.0));
-    if !status.success() || !results.lines().any(|l| l == "DONE") {
+    if code != 0 || !results.lines().any(|l| l == "DONE") {
         let _ = std::fs::remove_dir_all(&failed);
         std::fs::rename(&work, &failed)?;
         let log = std::fs::read_to_string(failed.join("ngspice.log")).unwrap_or_default();
@@ -113,7 +122,7 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
         bail!(
             "ngspice failed on {} ({}): deck {}\n  last log lines:\n    {}",
             job.label,
-            if status.success() { "no DONE line in results.txt".to_string() } else { format!("exit {status}") },
+            if code == 0 { "no DONE line in results.txt".to_string() } else { format!("exit status {code}") },
             failed.join("deck.sp").display(),
             tail.into_iter().rev().collect::<Vec<_>>().join("\n    ")
         );
@@ -122,7 +131,24 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::rename(&work, &dir)?;
     let _ = std::fs::remove_dir_all(&failed);
-    Ok(DeckOutcome { dir, results, cached: false })
+    Ok(DeckOutcome { dir, results, cached: false, cpu_s: cpu, wall_s: wall })
+}
+
+/// Wait for the child and return its exit code (or 128 + signal) and its user+system CPU,
+/// read from the kernel's accounting of that one process.
+fn wait_with_cpu(child: std::process::Child) -> Result<(i32, f64)> {
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: wait4 on our own child's pid, writing into locals we own.
+    let mut ru: libc::rusage = unsafe { std::mem::zeroed() };
+    let r = unsafe { libc::wait4(pid, &mut status, 0, &mut ru) };
+    if r < 0 {
+        bail!("waiting for ngspice (pid {pid}) failed: {}", std::io::Error::last_os_error());
+    }
+    std::mem::forget(child);
+    let t = |tv: libc::timeval| tv.tv_sec as f64 + tv.tv_usec as f64 * 1e-6;
+    let code = if libc::WIFEXITED(status) { libc::WEXITSTATUS(status) } else { 128 + libc::WTERMSIG(status) };
+    Ok((code, t(ru.ru_utime) + t(ru.ru_stime)))
 }
 
 /// Run every deck, `jobs` at a time, in order of submission; outcomes come back in the same
@@ -131,7 +157,6 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
 pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: &str) -> Result<(Vec<DeckOutcome>, RunStats)> {
     std::fs::create_dir_all(cache).with_context(|| format!("creating cache folder {}", cache.display()))?;
     let t0 = Instant::now();
-    let cpu_children0 = cpu_seconds(libc::RUSAGE_CHILDREN);
     let cpu_self0 = cpu_seconds(libc::RUSAGE_SELF);
     let next = AtomicUsize::new(0);
     let done = AtomicUsize::new(0);
@@ -161,7 +186,7 @@ pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: 
         s.spawn(|| {
             let mut last = Instant::now();
             while !finished.load(Ordering::SeqCst) {
-                std::thread::sleep(Duration::from_millis(200));
+                std::thread::sleep(Duration::from_millis(10));
                 if done.load(Ordering::SeqCst) >= decks.len() {
                     break;
                 }
@@ -187,7 +212,7 @@ pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: 
         });
         // the progress thread stops once every worker is done
         while done.load(Ordering::SeqCst) < decks.len() {
-            std::thread::sleep(Duration::from_millis(50));
+            std::thread::sleep(Duration::from_millis(5));
         }
         finished.store(true, Ordering::SeqCst);
     });
@@ -200,10 +225,11 @@ pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: 
         } else {
             stats.decks_run += 1;
         }
+        stats.ngspice_cpu_s += o.cpu_s;
+        stats.longest_deck_s = stats.longest_deck_s.max(o.wall_s);
         outs.push(o);
     }
     stats.wall_s = t0.elapsed().as_secs_f64();
-    stats.ngspice_cpu_s = cpu_seconds(libc::RUSAGE_CHILDREN) - cpu_children0;
     stats.self_cpu_s = cpu_seconds(libc::RUSAGE_SELF) - cpu_self0;
     eprintln!(
         "{what}: {} decks ({} run, {} cached) in {:.1} s wall, ngspice CPU {:.1} s",

@@ -35,6 +35,10 @@ pub struct Comparison {
     pub missing: Vec<String>,
     /// per cell: median relative error over every delay and transition entry
     pub cell_median: Vec<(String, f64, usize)>,
+    /// per cell: (median relative error of internal-power entries, entries, ours/kit
+    /// cell_leakage_power, median relative error of state leakage, states matched) — reported,
+    /// no pass mark
+    pub power: Vec<(String, f64, usize, f64, f64, usize)>,
 }
 
 pub fn median(v: &mut [f64]) -> f64 {
@@ -66,16 +70,13 @@ fn is_constraint_kind(k: &str) -> bool {
 /// Entry-wise errors of `ours` against `kit` at the kit's index points (ours interpolated
 /// when its axes differ).
 pub fn entry_errors(ours: &Table, kit: &Table, relative: bool, time_s: f64) -> Vec<f64> {
-    let mut v = Vec::new();
-    let idx2: Vec<f64> = if kit.index_2.is_empty() { vec![0.0] } else { kit.index_2.clone() };
-    for (i, x1) in kit.index_1.iter().enumerate() {
-        for (j, x2) in idx2.iter().enumerate() {
-            let k = kit.values[i][j.min(kit.values[i].len() - 1)];
-            let o = ours.lookup(*x1, *x2);
-            v.push(if relative { (o - k) / k } else { (o - k) * time_s / 1e-12 });
-        }
-    }
-    v
+    kit.entries()
+        .into_iter()
+        .map(|(x1, x2, k)| {
+            let o = ours.lookup(x1, x2);
+            if relative { (o - k) / k } else { (o - k) * time_s / 1e-12 }
+        })
+        .collect()
 }
 
 pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> {
@@ -94,6 +95,7 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
     let mut tables = Vec::new();
     let mut missing = Vec::new();
     let mut cell_median = Vec::new();
+    let mut power = Vec::new();
     for oc in &ours.cells {
         let Some(kc) = kit.cell(&oc.name) else {
             bail!("the kit Liberty {} has no cell {}", kit_path.display(), oc.name)
@@ -136,8 +138,44 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
         }
         let n = all_rel.len();
         cell_median.push((oc.name.clone(), median(&mut all_rel), n));
+
+        // internal power, matched by pin, related_pin and when; scalars (0) skipped
+        let mut pe = Vec::new();
+        for kp in &kc.pins {
+            let Some(op) = oc.pin(&kp.name) else { continue };
+            for kg in &kp.internal_power {
+                let Some(og) = op.internal_power.iter().find(|g| g.related_pin == kg.related_pin && g.when == kg.when) else {
+                    missing.push(format!("{} internal_power pin {} related {:?} when {:?}", oc.name, kp.name, kg.related_pin, kg.when));
+                    continue;
+                };
+                for kt in &kg.tables {
+                    if kt.table.is_scalar() {
+                        continue;
+                    }
+                    if let Some(ot) = og.tables.iter().find(|t| t.kind == kt.kind) {
+                        if !ot.table.is_scalar() {
+                            pe.extend(entry_errors(&ot.table, &kt.table, true, time_s).into_iter().filter(|x| x.is_finite()).map(f64::abs));
+                        }
+                    }
+                }
+            }
+        }
+        let np = pe.len();
+        let leak_ratio = match (oc.cell_leakage_power, kc.cell_leakage_power) {
+            (Some(o), Some(k)) if k != 0.0 => o / k,
+            _ => f64::NAN,
+        };
+        let mut le: Vec<f64> = kc
+            .leakage_power
+            .iter()
+            .filter_map(|kl| {
+                oc.leakage_power.iter().find(|l| l.when.replace(' ', "") == kl.when.replace(' ', "")).map(|l| ((l.value - kl.value) / kl.value).abs())
+            })
+            .collect();
+        let nl = le.len();
+        power.push((oc.name.clone(), median(&mut pe), np, leak_ratio, median(&mut le), nl));
     }
-    Ok(Comparison { ours: ours_path.to_path_buf(), kit: kit_path, tables, missing, cell_median })
+    Ok(Comparison { ours: ours_path.to_path_buf(), kit: kit_path, tables, missing, cell_median, power })
 }
 
 impl Comparison {
@@ -148,6 +186,10 @@ impl Comparison {
         let _ = writeln!(s, "| cell | median abs. relative error, delay+transition | entries |\n|---|---|---|");
         for (c, m, n) in &self.cell_median {
             let _ = writeln!(s, "| {c} | {:.1}% | {n} |", m * 100.0);
+        }
+        let _ = writeln!(s, "\nPower (reported, no pass mark):\n\n| cell | internal power median abs. rel. error | entries | cell_leakage_power ours/kit | state leakage median abs. rel. error | states |\n|---|---|---|---|---|---|");
+        for (c, m, n, r, lm, ln) in &self.power {
+            let _ = writeln!(s, "| {c} | {:.1}% | {n} | {r:.3} | {:.1}% | {ln} |", m * 100.0, lm * 100.0);
         }
         let _ = writeln!(s, "\n| cell | arc | table | median | worst | signed median (ours-kit) |\n|---|---|---|---|---|---|");
         for t in &self.tables {

@@ -2,4 +2,5 @@
 //! (`compare`), and the timing tools that must read every file we write (`tools`).
 
 pub mod compare;
+pub mod playback;
 pub mod tools;

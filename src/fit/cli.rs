@@ -1,0 +1,205 @@
+//! The command-line side of `fit`, `liberty-from-fit` and `verify` (clap arguments and what
+//! each command prints and writes), so that `main.rs` only dispatches.
+
+use anyhow::{Result, bail};
+use clap::Args;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use super::from_fit::write_at;
+use super::inversion::{arc_inversions, csv, markdown};
+use super::report::{fit_markdown, write_verify};
+use super::train::{FitFile, FitOptions, run_fit};
+use super::verify::{VerifyOptions, kit_comparison};
+use crate::liberty::write::write_atomic;
+use crate::point::ProcessCorner;
+use crate::validate::tools::tools_read;
+
+fn threads() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)
+}
+
+#[derive(Args, Clone, Debug)]
+pub struct FitArgs {
+    /// Folder of our Liberty files (sg13g2_zetherm_*.lib) over a grid of (V, T) per corner
+    #[arg(long)]
+    pub libs: PathBuf,
+    /// The fit file to write; fit.md and inversion.md/.csv go beside it
+    #[arg(long, default_value = "out/fit/FIT.json")]
+    pub out: PathBuf,
+    /// Effective devices in the drive model (1 to 3)
+    #[arg(long, default_value_t = 2)]
+    pub devices: usize,
+    /// Threads for fitting (default: all cores)
+    #[arg(long)]
+    pub threads: Option<usize>,
+}
+
+pub fn fit(a: FitArgs) -> Result<()> {
+    let t0 = Instant::now();
+    let (f, data) = run_fit(&FitOptions { libs: a.libs.clone(), out: a.out.clone(), devices: a.devices, threads: a.threads.unwrap_or_else(threads) })?;
+    let dir = a.out.parent().map(Path::to_path_buf).unwrap_or_default();
+    write_atomic(&dir.join("fit.md"), &fit_markdown(&f, &a.out))?;
+    let mut md = String::new();
+    let mut cs = String::new();
+    for (c, d) in f.corners.iter().zip(&data) {
+        let train: BTreeMap<String, Vec<f64>> = d.series.iter().map(|(id, v)| (id.to_string(), v.clone())).collect();
+        let rows = arc_inversions(c, &train);
+        md.push_str(&markdown(c, &rows));
+        md.push('\n');
+        let t = csv(c, &rows);
+        cs.push_str(if cs.is_empty() { &t } else { t.split_once('\n').map(|x| x.1).unwrap_or("") });
+        for r in &rows {
+            println!("{} {} {} {}: {}", c.corner, r.cell, r.arc, r.kind, r.statement(c.vdd_range));
+        }
+        for (class, n, rms, worst) in super::train::residual_summary(c) {
+            println!("{} {}: {n} numbers, rms residual {:.2}%, worst {:.2}%", c.corner, class.name(), 100.0 * rms, 100.0 * worst);
+        }
+    }
+    write_atomic(&dir.join("inversion.md"), &md)?;
+    write_atomic(&dir.join("inversion.csv"), &cs)?;
+    println!("wrote {} ({:.1} s); reports fit.md, inversion.md, inversion.csv in {}", a.out.display(), t0.elapsed().as_secs_f64(), dir.display());
+    Ok(())
+}
+
+#[derive(Args, Clone, Debug)]
+pub struct FromFitArgs {
+    #[arg(long)]
+    pub fit: PathBuf,
+    #[arg(long, default_value = "tt")]
+    pub corner: String,
+    /// Supply voltages (V), comma separated
+    #[arg(long, value_delimiter = ',', required = true)]
+    pub vdd: Vec<f64>,
+    /// Temperatures (C), comma separated; one Liberty per (V, T)
+    #[arg(long, value_delimiter = ',', required = true, allow_negative_numbers = true)]
+    pub temp: Vec<f64>,
+    #[arg(long, default_value = "out/fromfit")]
+    pub out: PathBuf,
+    /// Skip the OpenSTA/Yosys read-back of the written files
+    #[arg(long)]
+    pub no_tool_check: bool,
+}
+
+pub fn liberty_from_fit(a: FromFitArgs) -> Result<()> {
+    let f = FitFile::load(&a.fit)?;
+    let c = f.corner(ProcessCorner::parse(&a.corner)?)?;
+    let name = a.fit.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    for v in &a.vdd {
+        for t in &a.temp {
+            c.check_range(*v, *t)?;
+        }
+    }
+    let mut libs = Vec::new();
+    for v in &a.vdd {
+        for t in &a.temp {
+            libs.push(write_at(c, &name, *v, *t, &a.out)?);
+        }
+    }
+    if !a.no_tool_check {
+        tools_read(&libs)?;
+        eprintln!("OpenSTA and Yosys read {} Liberty file(s) with no warning", libs.len());
+    }
+    for l in &libs {
+        println!("{}", l.display());
+    }
+    Ok(())
+}
+
+#[derive(Args, Clone, Debug)]
+pub struct VerifyArgs {
+    #[arg(long)]
+    pub fit: PathBuf,
+    #[arg(long, default_value = "tt")]
+    pub corner: String,
+    /// Supplies (V), paired one to one with --temp (or crossed with --grid)
+    #[arg(long, value_delimiter = ',', required = true)]
+    pub vdd: Vec<f64>,
+    /// Temperatures (C), paired one to one with --vdd (or crossed with --grid)
+    #[arg(long, value_delimiter = ',', required = true, allow_negative_numbers = true)]
+    pub temp: Vec<f64>,
+    /// Every combination of --vdd and --temp instead of pairs
+    #[arg(long)]
+    pub grid: bool,
+    /// Output folder: direct/ and fit/ Liberty, plots/, verify.md, verify.csv
+    #[arg(long, default_value = "out/verify")]
+    pub out: PathBuf,
+    /// Constraint pushout criterion; the one the training libraries were made with
+    #[arg(long, default_value_t = 0.1)]
+    pub pushout: f64,
+    /// ngspice processes at once (default: all cores)
+    #[arg(long)]
+    pub jobs: Option<usize>,
+    /// Cache folder (default: $ZETHERM_CACHE or .zetherm/cache)
+    #[arg(long)]
+    pub cache: Option<PathBuf>,
+    /// Skip the OpenSTA/Yosys read-back of the fit's Liberty files
+    #[arg(long)]
+    pub no_tool_check: bool,
+}
+
+pub fn pairs(vdd: &[f64], temp: &[f64], grid: bool) -> Result<Vec<(f64, f64)>> {
+    if grid {
+        return Ok(vdd.iter().flat_map(|v| temp.iter().map(move |t| (*v, *t))).collect());
+    }
+    if vdd.len() != temp.len() {
+        bail!("--vdd has {} values and --temp {}: give one temperature per supply, or --grid for every combination", vdd.len(), temp.len());
+    }
+    Ok(vdd.iter().cloned().zip(temp.iter().cloned()).collect())
+}
+
+/// Runs verification; Ok(false) when an entry is out of tolerance (the report says which).
+pub fn verify(a: VerifyArgs) -> Result<bool> {
+    let t0 = Instant::now();
+    let points = pairs(&a.vdd, &a.temp, a.grid)?;
+    let o = VerifyOptions {
+        fit: a.fit.clone(),
+        corner: ProcessCorner::parse(&a.corner)?,
+        points,
+        out: a.out.clone(),
+        jobs: a.jobs.unwrap_or_else(threads),
+        cache: a.cache.clone().unwrap_or_else(crate::sim::cache::default_cache_dir),
+        pushout: a.pushout,
+    };
+    if !(0.01..=0.5).contains(&o.pushout) {
+        bail!("--pushout {} is out of range: give a fraction between 0.01 and 0.5", o.pushout);
+    }
+    let v = super::verify::run(&o)?;
+    if !a.no_tool_check {
+        tools_read(&v.fitted)?;
+        eprintln!("OpenSTA and Yosys read {} Liberty file(s) from the fit with no warning", v.fitted.len());
+    }
+    let f = FitFile::load(&a.fit)?;
+    let c = f.corner(o.corner)?;
+    let kit_libs: Vec<&Path> = c.sources.iter().map(Path::new).collect();
+    let kit = kit_comparison(&kit_libs).unwrap_or_default();
+    let md = write_verify(&v, &kit, &a.fit, &a.out)?;
+    let worst = v
+        .entries
+        .iter()
+        .filter(|e| matches!(e.class, super::data::Class::Delay | super::data::Class::Transition))
+        .map(|e| e.err.abs())
+        .fold(0.0, f64::max);
+    println!(
+        "{}: worst delay/transition error {:.2}% over {} points; report {} ({:.0} s)",
+        if v.passed() { "PASS" } else { "FAIL" },
+        100.0 * worst,
+        v.points.len(),
+        md.display(),
+        t0.elapsed().as_secs_f64()
+    );
+    Ok(v.passed())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn points_pair_or_cross() {
+        assert_eq!(pairs(&[0.55, 0.75], &[-40.0, 150.0], false).unwrap(), vec![(0.55, -40.0), (0.75, 150.0)]);
+        assert_eq!(pairs(&[0.55, 0.75], &[-40.0], true).unwrap().len(), 2);
+        let e = pairs(&[0.55, 0.75], &[-40.0], false).unwrap_err().to_string();
+        assert!(e.contains("--grid"), "{e}");
+    }
+}

@@ -1,0 +1,363 @@
+//! Least squares: linear (nalgebra SVD) for the bases that are linear in their coefficients,
+//! and variable projection for the drive model: the Levenberg-Marquardt solver of the
+//! `levenberg-marquardt` crate moves only the nonlinear device parameters, and for each of
+//! its trials the linear amplitudes are solved exactly. Every fit reports why it stopped.
+//!
+//! The crate is built on nalgebra 0.34 while zetherm uses 0.35; the solver's types are
+//! confined to this file (as `nalgebra034`) and everything outside sees plain `Vec<f64>`.
+
+use anyhow::{Result, bail};
+use levenberg_marquardt::{LeastSquaresProblem, LevenbergMarquardt};
+use nalgebra::{DMatrix, DVector};
+use nalgebra034 as na;
+use serde::{Deserialize, Serialize};
+
+use super::model::{Device, LinearBasis, Model, drive_row};
+
+/// One training value: y at (V, T). Residuals are (model - y) / scale, so `scale = |y|` makes
+/// them relative errors and a table-wide scale makes them errors relative to that table.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sample {
+    pub v: f64,
+    pub t: f64,
+    pub y: f64,
+    pub scale: f64,
+}
+
+/// How a fit went: the solver's stopping reason, its evaluations, and the residuals (in units
+/// of each sample's scale) it left.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct FitReport {
+    pub stop: String,
+    pub evaluations: usize,
+    /// samples and parameters
+    pub n: usize,
+    pub p: usize,
+    pub rms: f64,
+    pub max: f64,
+    /// starting points tried (drive fits)
+    pub starts: usize,
+}
+
+#[derive(Debug, Clone)]
+pub struct FitOutcome {
+    pub model: Model,
+    pub report: FitReport,
+    /// covariance of `model.params()`, row-major, from s^2 (J^T J)^+; empty for constants
+    pub covariance: Vec<f64>,
+}
+
+/// Weighted linear least squares by SVD with normalised columns. Returns the coefficients.
+pub fn solve_linear(rows: &[Vec<f64>], samples: &[Sample]) -> Option<Vec<f64>> {
+    let n = rows.len();
+    let k = rows.first()?.len();
+    let mut a = DMatrix::<f64>::zeros(n, k);
+    let mut b = DVector::<f64>::zeros(n);
+    for (i, (r, s)) in rows.iter().zip(samples).enumerate() {
+        for (j, x) in r.iter().enumerate() {
+            a[(i, j)] = x / s.scale;
+        }
+        b[i] = s.y / s.scale;
+    }
+    let mut norms = vec![1.0; k];
+    for j in 0..k {
+        let c = a.column(j).norm();
+        if !c.is_finite() {
+            return None;
+        }
+        if c > 0.0 {
+            norms[j] = c;
+            a.column_mut(j).scale_mut(1.0 / c);
+        }
+    }
+    let svd = a.svd(true, true);
+    let x = svd.solve(&b, 1e-12).ok()?;
+    let out: Vec<f64> = (0..k).map(|j| x[j] / norms[j]).collect();
+    out.iter().all(|v| v.is_finite()).then_some(out)
+}
+
+fn residuals_of(model: &Model, samples: &[Sample]) -> Vec<f64> {
+    samples.iter().map(|s| (model.eval(s.v, s.t) - s.y) / s.scale).collect()
+}
+
+fn stats(r: &[f64]) -> (f64, f64) {
+    let n = r.len().max(1) as f64;
+    ((r.iter().map(|x| x * x).sum::<f64>() / n).sqrt(), r.iter().fold(0.0f64, |m, x| m.max(x.abs())))
+}
+
+/// Covariance s^2 (J^T J)^+ of every parameter of `model` (numeric J, central differences).
+pub fn covariance(model: &Model, samples: &[Sample], steps: &[f64]) -> Vec<f64> {
+    let p0 = model.params();
+    let np = p0.len();
+    let n = samples.len();
+    let mut j = DMatrix::<f64>::zeros(n, np);
+    for k in 0..np {
+        let mut pp = p0.clone();
+        let mut pm = p0.clone();
+        pp[k] += steps[k];
+        pm[k] -= steps[k];
+        let rp = residuals_of(&model.with_params(&pp), samples);
+        let rm = residuals_of(&model.with_params(&pm), samples);
+        for i in 0..n {
+            j[(i, k)] = (rp[i] - rm[i]) / (2.0 * steps[k]);
+        }
+    }
+    let r = residuals_of(model, samples);
+    let dof = (n as f64 - np as f64).max(1.0);
+    let s2 = r.iter().map(|x| x * x).sum::<f64>() / dof;
+    // columns scaled to each parameter's size, so the pseudo-inverse's cut-off is relative
+    let d: Vec<f64> = steps.iter().map(|h| h / 1e-6).collect();
+    for k in 0..np {
+        j.column_mut(k).scale_mut(d[k]);
+    }
+    let jtj = j.transpose() * &j;
+    let tol = 1e-12 * jtj.norm();
+    let mut c = jtj.pseudo_inverse(tol).unwrap_or_else(|_| DMatrix::zeros(np, np)) * s2;
+    for a in 0..np {
+        for b in 0..np {
+            c[(a, b)] *= d[a] * d[b];
+        }
+    }
+    c.as_slice().to_vec() // symmetric, so column-major equals row-major
+}
+
+/// Fit a fixed linear basis. A log basis fits ln(y) (its residuals are relative errors).
+pub fn fit_linear(basis: LinearBasis, samples: &[Sample]) -> Result<FitOutcome> {
+    let work: Vec<Sample> = if basis.is_log() {
+        if let Some(s) = samples.iter().find(|s| !(s.y > 0.0)) {
+            bail!("a log-basis fit needs positive values; got {} at {} V {} C", s.y, s.v, s.t);
+        }
+        samples.iter().map(|s| Sample { y: s.y.ln(), scale: 1.0, ..*s }).collect()
+    } else {
+        samples.to_vec()
+    };
+    let rows: Vec<Vec<f64>> = work.iter().map(|s| basis.eval(s.v, s.t)).collect();
+    let Some(c) = solve_linear(&rows, &work) else { bail!("linear least squares failed (non-finite basis)") };
+    let model = Model::Linear { basis, c };
+    let r = residuals_of(&model, samples);
+    let (rms, max) = stats(&r);
+    let p = model.params().len();
+    let steps: Vec<f64> = model.params().iter().map(|x| 1e-6 * x.abs().max(1e-12)).collect();
+    let covariance = covariance(&model, samples, &steps);
+    Ok(FitOutcome {
+        model,
+        report: FitReport { stop: "linear least squares (SVD)".into(), evaluations: 1, n: samples.len(), p, rms, max, starts: 1 },
+        covariance,
+    })
+}
+
+/// Variable projection: the parameters are the devices' nonlinear ones; the amplitudes are
+/// solved linearly inside every residual evaluation.
+struct VarPro<'a> {
+    samples: &'a [Sample],
+    nd: usize,
+    theta: na::DVector<f64>,
+}
+
+impl VarPro<'_> {
+    fn devices(&self, th: &[f64]) -> Vec<Device> {
+        (0..self.nd).map(|k| Device::from_slice(&th[k * Device::NPAR..])).collect()
+    }
+    fn solve(&self, th: &[f64]) -> Option<(Vec<f64>, Vec<f64>)> {
+        let devs = self.devices(th);
+        let rows: Vec<Vec<f64>> = self.samples.iter().map(|s| drive_row(&devs, s.v, s.t)).collect();
+        let a = solve_linear(&rows, self.samples)?;
+        let r: Vec<f64> = rows
+            .iter()
+            .zip(self.samples)
+            .map(|(row, s)| (row.iter().zip(&a).map(|(x, c)| x * c).sum::<f64>() - s.y) / s.scale)
+            .collect();
+        r.iter().all(|x| x.is_finite()).then_some((a, r))
+    }
+}
+
+fn theta_step(th: &[f64], k: usize) -> f64 {
+    1e-6 * th[k].abs().max(0.05)
+}
+
+impl LeastSquaresProblem<f64, na::Dyn, na::Dyn> for VarPro<'_> {
+    type ResidualStorage = na::storage::Owned<f64, na::Dyn>;
+    type JacobianStorage = na::storage::Owned<f64, na::Dyn, na::Dyn>;
+    type ParameterStorage = na::storage::Owned<f64, na::Dyn>;
+
+    fn set_params(&mut self, x: &na::DVector<f64>) {
+        self.theta.copy_from(x);
+    }
+    fn params(&self) -> na::DVector<f64> {
+        self.theta.clone()
+    }
+    fn residuals(&self) -> Option<na::DVector<f64>> {
+        let (_, r) = self.solve(self.theta.as_slice())?;
+        Some(na::DVector::from_vec(r))
+    }
+    fn jacobian(&self) -> Option<na::DMatrix<f64>> {
+        let th = self.theta.as_slice().to_vec();
+        let n = self.samples.len();
+        let mut j = na::DMatrix::<f64>::zeros(n, th.len());
+        for k in 0..th.len() {
+            let h = theta_step(&th, k);
+            let mut tp = th.clone();
+            let mut tm = th.clone();
+            tp[k] += h;
+            tm[k] -= h;
+            let (_, rp) = self.solve(&tp)?;
+            let (_, rm) = self.solve(&tm)?;
+            for i in 0..n {
+                j[(i, k)] = (rp[i] - rm[i]) / (2.0 * h);
+            }
+        }
+        Some(j)
+    }
+}
+
+/// Starting points for `nd` devices: thresholds spread over the range where the kit's
+/// devices sit, with textbook slope, alpha and mobility exponents.
+pub fn default_starts(nd: usize) -> Vec<Vec<Device>> {
+    let d = |vth0: f64, kappa_mv: f64| Device { vth0, kappa_mv, s: 1.5, alpha: 1.5, m: 1.5 };
+    match nd {
+        1 => vec![vec![d(0.3, 0.8)], vec![d(0.45, 1.0)], vec![d(0.6, 1.2)]],
+        _ => vec![
+            (0..nd).map(|k| d(0.3 + 0.2 * k as f64 / (nd - 1) as f64, 1.0)).collect(),
+            (0..nd).map(|k| d(0.35 + 0.25 * k as f64 / (nd - 1) as f64, 0.7 + 0.6 * k as f64 / (nd - 1) as f64)).collect(),
+            (0..nd).map(|k| d(0.5 - 0.15 * k as f64 / (nd - 1) as f64, 1.0)).collect(),
+        ],
+    }
+}
+
+/// Fit the drive model with `nd` devices from each starting point (the caller's first, e.g. a
+/// neighbouring table entry's solution) and keep the best.
+pub fn fit_drive(samples: &[Sample], nd: usize, extra_starts: &[Vec<Device>]) -> Result<FitOutcome> {
+    let np = nd * Device::NPAR + nd + 1;
+    if samples.len() <= np {
+        bail!("{} training points cannot fit a {}-parameter drive model", samples.len(), np);
+    }
+    let mut starts: Vec<Vec<Device>> = extra_starts.iter().filter(|s| s.len() == nd).cloned().collect();
+    starts.extend(default_starts(nd));
+    let mut best: Option<(f64, Vec<f64>, String, usize)> = None;
+    let mut evaluations = 0;
+    for st in &starts {
+        let th: Vec<f64> = st.iter().flat_map(|d| d.to_vec()).collect();
+        let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th) };
+        if prob.solve(prob.theta.as_slice()).is_none() {
+            continue;
+        }
+        let (prob, rep) = LevenbergMarquardt::new().with_patience(200).minimize(prob);
+        evaluations += rep.number_of_evaluations;
+        let th = prob.theta.as_slice().to_vec();
+        let Some((_, r)) = prob.solve(&th) else { continue };
+        let ssr: f64 = r.iter().map(|x| x * x).sum();
+        if best.as_ref().is_none_or(|b| ssr < b.0) {
+            best = Some((ssr, th, format!("{:?}", rep.termination), rep.number_of_evaluations));
+        }
+    }
+    let Some((_, th, stop, _)) = best else { bail!("no starting point gave a finite drive-model fit") };
+    let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th.clone()) };
+    let (a, r) = prob.solve(&th).expect("checked above");
+    let model = Model::Drive { devices: prob.devices(&th), a };
+    let (rms, max) = stats(&r);
+    let p = model.params();
+    let steps: Vec<f64> = p
+        .iter()
+        .enumerate()
+        .map(|(k, x)| if k < th.len() { theta_step(&th, k) } else { 1e-6 * x.abs().max(1e-30) })
+        .collect();
+    let covariance = covariance(&model, samples, &steps);
+    Ok(FitOutcome {
+        model,
+        report: FitReport { stop, evaluations, n: samples.len(), p: np, rms, max, starts: starts.len() },
+        covariance,
+    })
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use crate::fit::model::Device;
+
+    /// Deterministic pseudo-random numbers (xorshift), so the tests do not need a crate.
+    pub struct Rng(u64);
+    impl Rng {
+        pub fn new(seed: u64) -> Rng {
+            Rng(seed.max(1))
+        }
+        pub fn uniform(&mut self) -> f64 {
+            self.0 ^= self.0 << 13;
+            self.0 ^= self.0 >> 7;
+            self.0 ^= self.0 << 17;
+            (self.0 >> 11) as f64 / (1u64 << 53) as f64
+        }
+        /// standard normal (Box-Muller)
+        pub fn normal(&mut self) -> f64 {
+            let u1 = self.uniform().max(1e-300);
+            let u2 = self.uniform();
+            (-2.0 * u1.ln()).sqrt() * (2.0 * std::f64::consts::PI * u2).cos()
+        }
+    }
+
+    pub fn grid() -> Vec<(f64, f64)> {
+        let mut g = Vec::new();
+        for v in [0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.32] {
+            for t in [-40.0, 0.0, 25.0, 60.0, 100.0, 125.0, 150.0] {
+                g.push((v, t));
+            }
+        }
+        g
+    }
+
+    #[test]
+    fn recovers_one_device_from_noisy_synthetic_data() {
+        let truth = Model::Drive {
+            devices: vec![Device { vth0: 0.42, kappa_mv: 0.9, s: 1.35, alpha: 1.3, m: 1.6 }],
+            a: vec![2e-12, 4e-11],
+        };
+        let mut rng = Rng::new(7);
+        let sigma = 0.003; // 0.3% relative noise, about ngspice's measurement scatter
+        let samples: Vec<Sample> = grid()
+            .iter()
+            .map(|&(v, t)| {
+                let y = truth.eval(v, t) * (1.0 + sigma * rng.normal());
+                Sample { v, t, y, scale: y }
+            })
+            .collect();
+        let f = fit_drive(&samples, 1, &[]).unwrap();
+        assert!(f.report.rms < 1.5 * sigma && f.report.rms > 0.5 * sigma, "rms {}", f.report.rms);
+        let Model::Drive { devices, a } = &f.model else { panic!() };
+        let d = devices[0];
+        let p = f.model.params();
+        let sd = |k: usize| f.covariance[k * p.len() + k].sqrt();
+        // every parameter within 4 standard errors of the truth, and the errors are small
+        for (k, (got, want, tol)) in [(d.vth0, 0.42, 0.02), (d.kappa_mv, 0.9, 0.05), (d.s, 1.35, 0.05), (d.alpha, 1.3, 0.05), (d.m, 1.6, 0.1)]
+            .into_iter()
+            .enumerate()
+        {
+            assert!((got - want).abs() < 4.0 * sd(k).max(1e-9), "param {k}: {got} vs {want} (sd {})", sd(k));
+            assert!(sd(k) < tol, "param {k} sd {}", sd(k));
+        }
+        assert!((a[1] / 4e-11 - 1.0).abs() < 0.1, "a1 {}", a[1]);
+        // and it predicts unseen points to well within 1%
+        for (v, t) in [(0.55, -40.0), (0.75, 150.0), (1.05, 85.0)] {
+            let e = f.model.eval(v, t) / truth.eval(v, t) - 1.0;
+            assert!(e.abs() < 0.01, "{v} V {t} C: {e}");
+        }
+    }
+
+    #[test]
+    fn linear_basis_recovers_coefficients() {
+        let c = vec![1e-15, 2e-15, 5e-16, -1e-16, 3e-17];
+        let truth = Model::Linear { basis: LinearBasis::Capacitance, c: c.clone() };
+        let samples: Vec<Sample> = grid()
+            .iter()
+            .map(|&(v, t)| {
+                let y = truth.eval(v, t);
+                Sample { v, t, y, scale: y }
+            })
+            .collect();
+        let f = fit_linear(LinearBasis::Capacitance, &samples).unwrap();
+        let Model::Linear { c: got, .. } = &f.model else { panic!() };
+        for (g, w) in got.iter().zip(&c) {
+            assert!((g - w).abs() < 1e-6 * w.abs(), "{g} vs {w}");
+        }
+        let bad = vec![Sample { v: 1.0, t: 25.0, y: -1.0, scale: 1.0 }];
+        assert!(fit_linear(LinearBasis::LogLeakage, &bad).unwrap_err().to_string().contains("positive"));
+    }
+}

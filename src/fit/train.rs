@@ -1,0 +1,241 @@
+//! `zetherm fit`: one model per number of the Liberty files (every table entry at its index
+//! position (i, j), every axis value, capacitance and leakage) per process corner, written
+//! to FIT.json.
+
+use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use super::data::{Class, CornerData, NumberId, Pos, load_dir};
+use super::lsq::{FitReport, Sample, fit_drive, fit_linear};
+use super::model::{Device, LinearBasis, Model};
+use crate::liberty::Library;
+use crate::point::ProcessCorner;
+
+/// Format version of FIT.json.
+pub const FIT_FORMAT: u32 = 1;
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct NumberFit {
+    pub id: NumberId,
+    pub model: Model,
+    pub report: FitReport,
+    /// covariance of `model.params()` (row-major), kept for delay entries only: the
+    /// inversion voltage's uncertainty comes from it
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub covariance: Vec<f64>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CornerFit {
+    pub corner: ProcessCorner,
+    /// the supply and temperature range of the training points: the fit's valid range
+    pub vdd_range: (f64, f64),
+    pub temp_range: (f64, f64),
+    /// training points (V, T)
+    pub points: Vec<(f64, f64)>,
+    pub sources: Vec<String>,
+    /// effective devices in the drive model
+    pub devices: usize,
+    /// the structure of the Liberty written from the fit (its numbers are replaced)
+    pub skeleton: Library,
+    pub numbers: Vec<NumberFit>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct FitFile {
+    pub format: u32,
+    pub zetherm: String,
+    pub corners: Vec<CornerFit>,
+}
+
+impl FitFile {
+    pub fn load(path: &Path) -> Result<FitFile> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading fit {}", path.display()))?;
+        let f: FitFile = serde_json::from_str(&text).with_context(|| format!("parsing fit {}", path.display()))?;
+        if f.format != FIT_FORMAT {
+            bail!("{} is fit format {}, this zetherm reads format {FIT_FORMAT}: fit again", path.display(), f.format);
+        }
+        Ok(f)
+    }
+    pub fn corner(&self, c: ProcessCorner) -> Result<&CornerFit> {
+        self.corners.iter().find(|k| k.corner == c).ok_or_else(|| {
+            anyhow!(
+                "the fit has no corner {c}; it has {}",
+                self.corners.iter().map(|k| k.corner.to_string()).collect::<Vec<_>>().join(", ")
+            )
+        })
+    }
+}
+
+impl CornerFit {
+    /// Refuse a point outside the training range, naming the range.
+    pub fn check_range(&self, vdd: f64, temp: f64) -> Result<()> {
+        let (v0, v1) = self.vdd_range;
+        let (t0, t1) = self.temp_range;
+        if vdd < v0 - 1e-9 || vdd > v1 + 1e-9 {
+            bail!("supply {vdd} V is outside the fit's range {v0} V to {v1} V (corner {}); characterise instead", self.corner);
+        }
+        if temp < t0 - 1e-9 || temp > t1 + 1e-9 {
+            bail!("temperature {temp} C is outside the fit's range {t0} C to {t1} C (corner {}); characterise instead", self.corner);
+        }
+        Ok(())
+    }
+    pub fn models(&self) -> BTreeMap<&NumberId, &Model> {
+        self.numbers.iter().map(|n| (&n.id, &n.model)).collect()
+    }
+}
+
+fn constant(vals: &[f64]) -> Option<f64> {
+    let x0 = vals[0];
+    vals.iter().all(|x| (x - x0).abs() <= 1e-9 * x0.abs().max(1e-30)).then_some(x0)
+}
+
+/// Fit one number's series. `scale` is the per-point residual scale for classes judged
+/// against their table (constraint, power).
+fn fit_number(
+    id: &NumberId,
+    pts: &[(f64, f64)],
+    vals: &[f64],
+    scale: Option<&Vec<f64>>,
+    nd: usize,
+    warm: &[Vec<Device>],
+    time_floor: f64,
+) -> Result<(Model, FitReport, Vec<f64>)> {
+    if let Some(v) = constant(vals) {
+        let r = FitReport { stop: "constant over the training points".into(), evaluations: 0, n: vals.len(), p: 1, rms: 0.0, max: 0.0, starts: 0 };
+        return Ok((Model::Constant { value: v }, r, vec![]));
+    }
+    let samples = |sc: &dyn Fn(usize) -> f64| -> Vec<Sample> {
+        pts.iter().zip(vals).enumerate().map(|(k, (&(v, t), &y))| Sample { v, t, y, scale: sc(k) }).collect()
+    };
+    let table_scale = |k: usize| scale.map(|s| s[k]).unwrap_or(vals[k].abs()).max(time_floor);
+    let out = match id.class {
+        Class::Delay | Class::Transition | Class::SlewAxis => {
+            if let Some((k, _)) = vals.iter().enumerate().find(|(_, y)| !(**y > 0.0)) {
+                bail!("{id}: value {} at {} V {} C is not positive", vals[k], pts[k].0, pts[k].1);
+            }
+            fit_drive(&samples(&|k| vals[k]), nd, warm)?
+        }
+        Class::Constraint => fit_drive(&samples(&table_scale), nd, warm)?,
+        Class::Power => fit_linear(LinearBasis::Energy, &samples(&table_scale))?,
+        Class::Leakage => fit_linear(LinearBasis::LogLeakage, &samples(&|k| vals[k].abs()))?,
+        Class::Capacitance | Class::LoadAxis => fit_linear(LinearBasis::Capacitance, &samples(&|k| vals[k].abs().max(1e-30)))?,
+    };
+    let keep_cov = matches!(id.class, Class::Delay | Class::Constraint);
+    Ok((out.model, out.report, if keep_cov { out.covariance } else { vec![] }))
+}
+
+/// Fit every number of one corner. Tables are fitted in parallel; entries of one table in
+/// order, each starting from its neighbour's devices.
+pub fn fit_corner(d: &CornerData, nd: usize, threads: usize) -> Result<CornerFit> {
+    let pts: Vec<(f64, f64)> = d.points.iter().map(|p| (p.vdd, p.temp)).collect();
+    let time_floor = 1e-12 / d.skeleton.header.units.time_s; // 1 ps in library units
+    // group by table, keeping walk order
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    let mut last: Option<(String, String, String)> = None;
+    for (k, (id, _)) in d.series.iter().enumerate() {
+        let key = id.table_key();
+        if last.as_ref() != Some(&key) {
+            groups.push(Vec::new());
+            last = Some(key);
+        }
+        groups.last_mut().unwrap().push(k);
+    }
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: std::sync::Mutex<Vec<Option<Result<NumberFit>>>> = std::sync::Mutex::new(Vec::new());
+    results.lock().unwrap().resize_with(d.series.len(), || None);
+    std::thread::scope(|s| {
+        for _ in 0..threads.max(1) {
+            s.spawn(|| {
+                loop {
+                    let g = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                    let Some(members) = groups.get(g) else { break };
+                    let mut warm: Vec<Vec<Device>> = Vec::new();
+                    for &k in members {
+                        let (id, vals) = &d.series[k];
+                        let scale = d.table_scale.get(&id.table_key());
+                        let r = fit_number(id, &pts, vals, scale, nd, &warm, time_floor).map(|(model, report, covariance)| {
+                            if let Model::Drive { devices, .. } = &model {
+                                warm = vec![devices.clone()];
+                            }
+                            NumberFit { id: id.clone(), model, report, covariance }
+                        });
+                        results.lock().unwrap()[k] = Some(r.with_context(|| format!("fitting {id} ({})", d.corner)));
+                    }
+                }
+            });
+        }
+    });
+    let numbers = results.into_inner().unwrap().into_iter().map(|r| r.expect("every number visited")).collect::<Result<Vec<_>>>()?;
+    let fold = |f: fn(&(f64, f64)) -> f64| {
+        pts.iter().map(f).fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), x| (a.min(x), b.max(x)))
+    };
+    Ok(CornerFit {
+        corner: d.corner,
+        vdd_range: fold(|p| p.0),
+        temp_range: fold(|p| p.1),
+        points: pts.clone(),
+        sources: d.files.iter().map(|f| f.display().to_string()).collect(),
+        devices: nd,
+        skeleton: d.skeleton.clone(),
+        numbers,
+    })
+}
+
+/// Residual summary of a corner's fit per class: (numbers, rms of rms, worst).
+pub fn residual_summary(c: &CornerFit) -> Vec<(Class, usize, f64, f64)> {
+    let mut m: BTreeMap<Class, (usize, f64, f64)> = BTreeMap::new();
+    for n in &c.numbers {
+        if matches!(n.id.pos, Pos::Value(..)) || n.id.class == Class::SlewAxis {
+            let e = m.entry(n.id.class).or_insert((0, 0.0, 0.0));
+            e.0 += 1;
+            e.1 += n.report.rms * n.report.rms;
+            e.2 = e.2.max(n.report.max);
+        }
+    }
+    m.into_iter().map(|(c, (n, s, w))| (c, n, (s / n as f64).sqrt(), w)).collect()
+}
+
+pub struct FitOptions {
+    pub libs: PathBuf,
+    pub out: PathBuf,
+    pub devices: usize,
+    pub threads: usize,
+}
+
+/// Fit every corner found in `libs`, write FIT.json. Returns the fit and its training data.
+pub fn run_fit(o: &FitOptions) -> Result<(FitFile, Vec<CornerData>)> {
+    if !(1..=3).contains(&o.devices) {
+        bail!("--devices must be 1, 2 or 3 (got {})", o.devices);
+    }
+    let data = load_dir(&o.libs)?;
+    let mut corners = Vec::new();
+    for d in &data {
+        let nv = {
+            let mut v: Vec<f64> = d.points.iter().map(|p| p.vdd).collect();
+            v.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+            v.len()
+        };
+        let nt = {
+            let mut t: Vec<f64> = d.points.iter().map(|p| p.temp).collect();
+            t.sort_by(|a, b| a.partial_cmp(b).unwrap());
+            t.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+            t.len()
+        };
+        if nv < 3 || nt < 3 {
+            bail!(
+                "corner {}: {} supplies and {} temperatures in {}; the fit needs at least 3 of each",
+                d.corner,
+                nv,
+                nt,
+                o.libs.display()
+            );
+        }
+        corners.push(fit_corner(d, o.devices, o.threads)?);
+    }
+    let f = FitFile { format: FIT_FORMAT, zetherm: env!("CARGO_PKG_VERSION").into(), corners };
+    crate::liberty::write::write_atomic(&o.out, &serde_json::to_string(&f)?)?;
+    Ok((f, data))
+}

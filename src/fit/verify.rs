@@ -1,0 +1,319 @@
+//! `zetherm verify`: characterise directly at points the fit never saw, write the fit's
+//! Liberty at the same points, and measure the fit's error per arc and table entry, next to
+//! the errors of k-factor derating and corner interpolation from the kit's tables.
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use super::data::{Class, Pos, TableRef, numbers, tables};
+use super::derate::{KitCorners, Method, baseline_table};
+use super::from_fit::library_at;
+use super::train::{CornerFit, FitFile};
+use crate::characterize::{self, Faults};
+use crate::kit::Kit;
+use crate::liberty::read::read_library;
+use crate::liberty::{Library, Table};
+use crate::point::{OperatingPoint, ProcessCorner};
+
+/// One compared number.
+#[derive(Debug, Clone)]
+pub struct EntryError {
+    pub vdd: f64,
+    pub temp: f64,
+    pub cell: String,
+    pub group: String,
+    pub kind: String,
+    pub class: Class,
+    pub pos: Pos,
+    pub direct: f64,
+    pub fit: f64,
+    /// relative error (fit - direct) / direct for delay, transition, axes, capacitance,
+    /// leakage; (fit - direct) in ps for constraints; relative to the table's mean |value|
+    /// for power
+    pub err: f64,
+    /// constraints: the absolute bound (ps) this entry is held to
+    pub bound: Option<f64>,
+    /// the baselines' values and errors (same metric), where the kit has the arc
+    pub baselines: Vec<(Method, f64, f64)>,
+}
+
+impl EntryError {
+    /// Is this entry inside its tolerance? Delay and transition entries: 5%. Constraints: the
+    /// larger of 5% and the absolute bound. Others are reported, not judged.
+    pub fn judged(&self) -> Option<bool> {
+        match self.class {
+            Class::Delay | Class::Transition => Some(self.err.abs() <= TOL_REL),
+            Class::Constraint => {
+                let b = self.bound.unwrap_or(0.0).max(TOL_REL * self.direct.abs() * self.ps_per_unit());
+                Some(self.err.abs() <= b)
+            }
+            _ => None,
+        }
+    }
+    fn ps_per_unit(&self) -> f64 {
+        1.0 // constraint errors are already in ps; `direct` was converted too
+    }
+}
+
+/// The requirement: worst error over unseen points at most 5%.
+pub const TOL_REL: f64 = 0.05;
+
+#[derive(Debug, Clone)]
+pub struct Verification {
+    pub corner: ProcessCorner,
+    pub points: Vec<(f64, f64)>,
+    pub direct: Vec<PathBuf>,
+    pub fitted: Vec<PathBuf>,
+    pub entries: Vec<EntryError>,
+    /// tables present on one side only
+    pub unmatched: Vec<String>,
+    pub kit_files: Vec<String>,
+    pub wall_characterize_s: f64,
+}
+
+impl Verification {
+    pub fn passed(&self) -> bool {
+        self.unmatched.is_empty() && self.entries.iter().all(|e| e.judged() != Some(false))
+    }
+}
+
+fn same_axis(a: &[f64], b: &[f64]) -> bool {
+    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-6 * x.abs().max(y.abs()).max(1e-12))
+}
+
+/// Fit table value at the direct table's index point (i, j): the entry itself when the axes
+/// agree, otherwise the bilinear look-up a timing tool would make.
+fn fit_value(fit: &Table, direct: &Table, i: usize, j: usize) -> f64 {
+    if same_axis(&fit.index_1, &direct.index_1) && same_axis(&fit.index_2, &direct.index_2) {
+        fit.values[i][j]
+    } else {
+        fit.lookup(direct.index_1[i], direct.index_2.get(j).copied().unwrap_or(0.0))
+    }
+}
+
+/// Bisection resolution of a constraint at a point (templates/constraint.sp): the bracket is
+/// closed when narrower than max(1 ps x d/100 ps, 1% of the value), d the point's
+/// clock-to-output delay. We take d as the cell's smallest edge-triggered delay entry at the
+/// point (its fastest CLK->Q), which makes the bound the smallest the deck allows.
+pub fn constraint_resolution_ps(direct: &Library, cell: &str, value_ps: f64) -> f64 {
+    let time_ps = direct.header.units.time_s / 1e-12;
+    let d_ps = direct
+        .cell(cell)
+        .map(|c| {
+            c.arcs()
+                .filter(|(_, t)| t.timing_type.ends_with("_edge"))
+                .flat_map(|(_, t)| t.tables.iter().filter(|nt| nt.kind.starts_with("cell_")))
+                .flat_map(|nt| nt.table.values.iter().flatten().copied())
+                .fold(f64::INFINITY, f64::min)
+                * time_ps
+        })
+        .filter(|d| d.is_finite())
+        .unwrap_or(100.0);
+    (1.0 * d_ps / 100.0).max(1.0).max(0.01 * value_ps.abs())
+}
+
+/// Compare the fit's library with a direct run's at one point.
+pub fn compare_libs(
+    direct: &Library,
+    fitted: &Library,
+    kit: Option<&KitCorners>,
+    vdd: f64,
+    temp: f64,
+    unmatched: &mut Vec<String>,
+) -> Result<Vec<EntryError>> {
+    let time_ps = direct.header.units.time_s / 1e-12;
+    let ft: BTreeMap<(String, String, String), TableRef> =
+        tables(fitted).into_iter().map(|t| ((t.cell.clone(), t.group.clone(), t.kind.clone()), t)).collect();
+    let mut out = Vec::new();
+    let dtabs = tables(direct);
+    for d in &dtabs {
+        let Some(f) = ft.get(&(d.cell.clone(), d.group.clone(), d.kind.clone())) else {
+            unmatched.push(format!("{} {} {}: in the direct run, not in the fit", d.cell, d.group, d.kind));
+            continue;
+        };
+        let dt = &d.table;
+        let scale = dt.values.iter().flatten().map(|x| x.abs()).sum::<f64>() / dt.values.iter().flatten().count().max(1) as f64;
+        let base = match (kit, &d.key) {
+            (Some(k), Some(key)) if matches!(d.class, Class::Delay | Class::Transition | Class::Constraint) => {
+                baseline_table(k, &d.cell, key, &d.kind, dt, vdd, temp).ok()
+            }
+            _ => None,
+        };
+        for (i, row) in dt.values.iter().enumerate() {
+            for (j, &y) in row.iter().enumerate() {
+                let x = fit_value(&f.table, dt, i, j);
+                let metric = |z: f64| match d.class {
+                    Class::Constraint => (z - y) * time_ps,
+                    Class::Power => (z - y) / scale.max(1e-300),
+                    _ => (z - y) / y,
+                };
+                let baselines = base
+                    .as_ref()
+                    .map(|b| b.iter().map(|(m, v)| (*m, v[i][j], metric(v[i][j]))).collect())
+                    .unwrap_or_default();
+                let bound = (d.class == Class::Constraint).then(|| 2.0 * constraint_resolution_ps(direct, &d.cell, y * time_ps));
+                out.push(EntryError {
+                    vdd,
+                    temp,
+                    cell: d.cell.clone(),
+                    group: d.group.clone(),
+                    kind: d.kind.clone(),
+                    class: d.class,
+                    pos: Pos::Value(i, j),
+                    direct: if d.class == Class::Constraint { y * time_ps } else { y },
+                    fit: if d.class == Class::Constraint { x * time_ps } else { x },
+                    err: metric(x),
+                    bound,
+                    baselines,
+                });
+            }
+            let _ = i;
+        }
+        // slew axes: how well the fit predicts them (they are 1x the kit's today)
+        for (i, (a, b)) in dt.index_1.iter().zip(&f.table.index_1).enumerate() {
+            out.push(EntryError {
+                vdd,
+                temp,
+                cell: d.cell.clone(),
+                group: d.group.clone(),
+                kind: d.kind.clone(),
+                class: Class::SlewAxis,
+                pos: Pos::Index1(i),
+                direct: *a,
+                fit: *b,
+                err: (b - a) / a,
+                bound: None,
+                baselines: vec![],
+            });
+        }
+    }
+    for f in ft.values() {
+        if !dtabs.iter().any(|d| d.cell == f.cell && d.group == f.group && d.kind == f.kind) {
+            unmatched.push(format!("{} {} {}: in the fit, not in the direct run", f.cell, f.group, f.kind));
+        }
+    }
+    // scalars: capacitance, leakage
+    let fs: BTreeMap<_, f64> = numbers(fitted)?.into_iter().filter(|(id, _)| id.pos == Pos::Scalar).collect();
+    for (id, y) in numbers(direct)?.into_iter().filter(|(id, _)| id.pos == Pos::Scalar) {
+        if let Some(x) = fs.get(&id) {
+            if y != 0.0 {
+                out.push(EntryError {
+                    vdd,
+                    temp,
+                    cell: id.cell.clone(),
+                    group: id.group.clone(),
+                    kind: id.kind.clone(),
+                    class: id.class,
+                    pos: id.pos,
+                    direct: y,
+                    fit: *x,
+                    err: (x - y) / y,
+                    bound: None,
+                    baselines: vec![],
+                });
+            }
+        }
+    }
+    Ok(out)
+}
+
+pub struct VerifyOptions {
+    pub fit: PathBuf,
+    pub corner: ProcessCorner,
+    pub points: Vec<(f64, f64)>,
+    pub out: PathBuf,
+    pub jobs: usize,
+    pub cache: PathBuf,
+    /// constraint pushout criterion; must be the one the training libraries were made with
+    pub pushout: f64,
+}
+
+/// Check the points before anything runs: inside the fit's range, and not training points.
+pub fn check_points(c: &CornerFit, points: &[(f64, f64)]) -> Result<()> {
+    if points.is_empty() {
+        bail!("no point given to verify");
+    }
+    for &(v, t) in points {
+        OperatingPoint::new(c.corner, v, t)?;
+        c.check_range(v, t)?;
+        if c.points.iter().any(|p| (p.0 - v).abs() < 1e-9 && (p.1 - t).abs() < 1e-9) {
+            bail!("{v} V {t} C is one of the fit's training points; verify needs points the fit never saw");
+        }
+    }
+    Ok(())
+}
+
+pub fn run(o: &VerifyOptions) -> Result<Verification> {
+    let ff = FitFile::load(&o.fit)?;
+    let c = ff.corner(o.corner)?;
+    check_points(c, &o.points)?;
+    let fit_name = o.fit.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    let points: Vec<OperatingPoint> = o.points.iter().map(|&(v, t)| OperatingPoint::new(c.corner, v, t)).collect::<Result<_>>()?;
+    let cells: Vec<String> = c.skeleton.cells.iter().map(|c| c.name.clone()).collect();
+    let t0 = std::time::Instant::now();
+    let outcome = characterize::run(&characterize::Options {
+        cells,
+        points: points.clone(),
+        out: o.out.join("direct"),
+        jobs: o.jobs,
+        cache: o.cache.clone(),
+        netlist: None,
+        faults: Faults::default(),
+        axes: None,
+        pushout: o.pushout,
+        cell_dir: None,
+    })
+    .context("characterising the verification points directly")?;
+    let wall = t0.elapsed().as_secs_f64();
+    let kit = KitCorners::load(&Kit::from_env()?).ok();
+    let mut entries = Vec::new();
+    let mut unmatched = Vec::new();
+    let mut fitted = Vec::new();
+    for (p, path) in points.iter().zip(&outcome.libraries) {
+        let direct = read_library(path)?;
+        let fl = library_at(c, &fit_name, p.vdd, p.temp)?;
+        let fpath = o.out.join("fit").join(format!("{}.lib", fl.name));
+        crate::liberty::write::write_library(&fl, &fpath)?;
+        fitted.push(fpath);
+        entries.extend(compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched)?);
+    }
+    unmatched.sort();
+    unmatched.dedup();
+    Ok(Verification {
+        corner: c.corner,
+        points: o.points.clone(),
+        direct: outcome.libraries,
+        fitted,
+        entries,
+        unmatched,
+        kit_files: kit.map(|k| k.files).unwrap_or_default(),
+        wall_characterize_s: wall,
+    })
+}
+
+/// Entry errors of our own libraries at the kit's corners against the kit's tables (the
+/// `compare` metric: relative for delay and transition), for the kit-comparison histograms.
+pub fn kit_comparison(libs: &[&Path]) -> Result<Vec<(OperatingPoint, String, String, String, f64)>> {
+    let kit = Kit::from_env()?;
+    let mut out = Vec::new();
+    for path in libs {
+        let ours = read_library(path)?;
+        let p = crate::validate::compare::point_of(&ours)?;
+        let Some(kp) = kit.liberty_for(&p) else { continue };
+        let k = read_library(&kp)?;
+        for t in tables(&ours) {
+            if !matches!(t.class, Class::Delay | Class::Transition) {
+                continue;
+            }
+            let Some(key) = &t.key else { continue };
+            let Some(kt) = k.cell(&t.cell).and_then(|c| c.arcs().find(|(pp, tt)| tt.key(&pp.name) == *key)).and_then(|(_, tt)| tt.table(&t.kind)) else {
+                continue;
+            };
+            for e in crate::validate::compare::entry_errors(&t.table, kt, true, k.header.units.time_s) {
+                out.push((p, t.cell.clone(), t.group.clone(), t.kind.clone(), e));
+            }
+        }
+    }
+    Ok(out)
+}

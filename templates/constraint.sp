@@ -1,0 +1,332 @@
+* zetherm constraint deck: {{ cell }}, {{ constraint }} ({{ relation }}, {{ check }}), mos_{{ corner }}
+* One session: the models load once, then for every operating point and table entry
+* (constrained-pin slew x related-pin slew) the offset between the constrained edge and the
+* reference edge is found by bisection inside this control loop:
+*   calibrate: a run at the relaxed offset (pushout) or the failing offset (stay) gives the
+*              point's delay and time scale;
+*   bracket:   from the neighbouring entry's answer, widen until one offset passes and one fails;
+*   bisect:    until the bracket is narrower than max(1 ps, 1% of the value), scaled with the
+*              point's delay;
+*   verify:    both ends are simulated again and must pass and fail.
+* Pass criterion, {{ check }}: {% if check == "pushout" %}the {{ probe.dir }} of {{ probe.pin }} happens and its delay is at most
+* (1 + {{ pushout }}) x the relaxed delay, and {{ probe.pin }} ends at its new level{% else %}{{ probe.pin }} never makes the wrong {{ probe.dir }} transition
+* (it stays on the far side of its {{ probe.th }} threshold){% endif %}.
+* Lines appended to results.txt: K <point> <entry> <offset> <steps> <limited>.
+* Generated from templates/constraint.sp.
+{% include "common_head.sp" %}
+cload {{ probe.node }} 0 {{ load }}
+.control
+{% include "common_control.sp" %}
+compose econ values {{ entry_con | join(" ") }} 0
+compose erel values {{ entry_rel | join(" ") }} 0
+compose ei values {{ entry_i | join(" ") }} 0
+compose ej values {{ entry_j | join(" ") }} 0
+let nentry = {{ entry_con | length }}
+let nrel = {{ nrel }}
+let res = vector(nentry + 1)
+let nstep = vector(nentry + 1)
+let dcalj = vector(nrel + 1)
+let tcalj = vector(nrel + 1)
+let ipt = 0
+let ie = 0
+let phase = 0
+let x = 0
+let xhi = 0
+let xlo = 0
+let xrelax = 0
+let xfloor = 0
+let wstep = 0
+let tol = 0
+let steps = 0
+let limited = 0
+let pass = 0
+let dcal = 0
+let tcal = 0
+let d = 0
+let vend = 0
+let vext = 0
+let tref = 0
+let tcon = 0
+let tref_s = 0
+let tcon_s = 0
+let rampr = 0
+let rampc = 0
+let base = 0
+let per = 0
+let tstop = 0
+let tmx = 0
+let tend = 0
+let guess = 0
+let lokn = 0
+let tries = 0
+let done = 0
+let vthr = 0
+let vthc = 0
+let vthp = 0
+let vfin = 0
+let ii = 0
+let jj = 0
+let k = 0
+while ipt < npt
+  let vv = vlist[ipt]
+  let tt = tlist[ipt]
+  let smin = slew_min[ipt]
+  let ramp0 = smin*{{ ramp_per_slew }}
+  alter vsupply dc = $&vv
+  option temp = $&tt
+  let vthr = vv*{{ reference.th }}
+  let vthc = vv*{{ constrained.th }}
+  let vthp = vv*{{ probe.th }}
+  let dcal = guess_d[ipt]
+  let tcal = guess_d[ipt]
+  let ie = 0
+  while ie < nentry
+    let ii = ei[ie]
+    let jj = ej[ie]
+    let rampc = econ[ie]*slew_scale[ipt]*{{ ramp_per_slew }}
+    let rampr = erel[ie]*slew_scale[ipt]*{{ ramp_per_slew }}
+    let steps = 0
+    let limited = 0
+    let done = 0
+    let tries = 0
+    * calibrate once per related slew (first row), or for every entry of a 1-D table
+    let phase = 0
+    if ii > 0 and nrel > 1
+      let dcal = dcalj[jj]
+      let tcal = tcalj[jj]
+      let phase = 1
+    end
+    while done = 0
+      * --- time scale and search limits of this point
+      let per = ramp0 + {{ settle_factor }}*(dcal + 2*tcal)
+      let xrelax = per + rampr + rampc
+{% if same_pin %}      * a pulse narrower than its two half-ramps never reaches full swing: that is the floor
+      let xfloor = (rampr + rampc)*0.5
+{% else %}      let xfloor = -xrelax
+{% endif %}      if phase = 1
+        * first bracketing step of this entry: start from the neighbouring entry's answer
+        let tol = 1e-12
+        if dcal > 1e-10
+          let tol = 1e-12*dcal/1e-10
+        end
+        if ie = 0
+          let guess = 0
+        else
+          if jj > 0
+            let guess = res[ie - 1]
+            if ii > 0
+              let guess = res[ie - 1] + res[ie - nrel] - res[ie - nrel - 1]
+            end
+          else
+            let guess = res[ie - nrel]
+          end
+        end
+        if guess < xfloor
+          let guess = xfloor
+        end
+        let wstep = 2*tol + 0.02*abs(guess)
+        if ie = 0
+          let wstep = 0.25*(dcal + rampr + rampc)
+        end
+        let xhi = guess + wstep
+        let xlo = guess - wstep
+        if xlo < xfloor
+          let xlo = xfloor
+        end
+        let x = xhi
+        let lokn = 0
+        let phase = 2
+      end
+      * --- offsets for this phase
+      if phase = 0
+{% if check == "pushout" %}        let x = xrelax
+{% else %}        let x = {% if same_pin %}xfloor{% else %}-xrelax{% endif %}
+{% endif %}      end
+      * --- place the edges: reference at its 50% point tref, constrained at tref -/+ x
+      let base = {{ nslots }}*per
+{% if relation == "before" %}      if x > 0
+        let tref = base + x + rampr + rampc
+      else
+        let tref = base + rampr + rampc
+      end
+      let tcon = tref - x
+{% else %}      if x < 0
+        let tref = base - x + rampr + rampc
+      else
+        let tref = base + rampr + rampc
+      end
+      let tcon = tref + x
+{% endif %}      let tref_s = tref - rampr*0.5
+      let tcon_s = tcon - rampc*0.5
+      if tcon > tref
+        let tstop = tcon + rampc + {{ settle_factor }}*(dcal + 3*tcal)
+      else
+        let tstop = tref + rampr + {{ settle_factor }}*(dcal + 3*tcal)
+      end
+{% if check == "pushout" %}      if tstop < {{ trigger_var }} + (1 + {{ pushout }})*dcal*2 + 3*tcal
+        let tstop = {{ trigger_var }} + (1 + {{ pushout }})*dcal*2 + 3*tcal
+      end
+{% endif %}      let tmx = tcal*{{ step_factor }}
+      let tstep = tstop/997
+{% for src in sources %}{% if src.events %}{% for e in src.events %}      let {{ e.svar }} = {{ e.start }}
+      let {{ e.evar }} = {{ e.svar }} + {{ e.ramp }}
+{% endfor %}      alter @v{{ src.name }}u[pwl] = [ 0 {{ src.init }}{% for e in src.events %} $&{{ e.svar }} {{ e.from }} $&{{ e.evar }} {{ e.to }}{% endfor %} ]
+{% endif %}{% endfor %}      tran $&tstep $&tstop 0 $&tmx
+      let tend = time[length(time) - 1]
+      let d = -1
+      let pass = 0
+{% if check == "pushout" %}      meas tran d trig v({{ trigger.node }}) val=$&{{ trigger.thv }} {{ trigger.dir }}=1 td={{ "$&" ~ trigger_var }}_s targ v({{ probe.node }}) val=$&vthp {{ probe.dir }}=1 td={{ "$&" ~ trigger_var }}_s
+      let vend = v({{ probe.node }})[length(time) - 1]
+      if d > 0 and abs(vend/vv - {{ probe.final }}) < 0.1
+        if phase = 0 or d <= (1 + {{ pushout }})*dcal
+          let pass = 1
+        end
+      end
+{% else %}      meas tran d trig v({{ reference.node }}) val=$&vthr {{ reference.dir }}=1 td=$&tref_s targ v({{ probe.node }}) val=$&vthp {{ probe.dir }}=1 td=$&tref_s
+      * stays: no crossing of the probe threshold in the wrong direction
+      if d <= 0
+        let pass = 1
+      end
+      if phase = 0
+        * the calibration run sits at the failing offset: it must show the wrong transition
+        let pass = 1 - pass
+      end
+{% endif %}      if tend < tstop*0.9999
+        let pass = -1
+      end
+      * --- advance the state machine (before `destroy all`: the measured d lives in this plot)
+      if phase > 0 and pass < 0
+        echo "FAIL $&ipt $&ie nonconvergence x=$&x tend=$&tend tstop=$&tstop" >> results.txt
+        let done = 1
+        let ie = nentry
+        let ipt = npt
+        let phase = 9
+      end
+      if phase = 6
+        * verify the failing end (a ramp-limited pulse has none)
+        if pass = 0 or limited = 1
+          let res[ie] = xhi
+          echo "K $&ipt $&ie $&xhi $&steps $&limited" >> results.txt
+          let done = 1
+        else
+          echo "FAIL $&ipt $&ie verify_fail x=$&x" >> results.txt
+          let done = 1
+          let ie = nentry
+          let ipt = npt
+        end
+      end
+      if phase = 5
+        * verify the passing end
+        if pass = 1
+          let phase = 6
+          let x = xlo
+        else
+          echo "FAIL $&ipt $&ie verify_pass x=$&x" >> results.txt
+          let done = 1
+          let ie = nentry
+          let ipt = npt
+        end
+      end
+      if phase = 4
+        let steps = steps + 1
+        if pass = 1
+          let xhi = x
+        else
+          let xlo = x
+        end
+      end
+      if phase = 3
+        * looking for a failing lower end
+        let steps = steps + 1
+        if pass = 1
+          let xhi = xlo
+          if xlo <= xfloor
+{% if same_pin %}            * passes at the floor: the pulse width is limited by its own ramps
+            let limited = 1
+            let phase = 6
+            let x = xlo
+{% else %}            echo "FAIL $&ipt $&ie no_failing_offset_above x=$&xfloor" >> results.txt
+            let done = 1
+            let ie = nentry
+            let ipt = npt
+{% endif %}          else
+            let wstep = wstep*2
+            let xlo = xlo - wstep
+            if xlo < xfloor
+              let xlo = xfloor
+            end
+            let x = xlo
+          end
+        else
+          let phase = 4
+        end
+      end
+      if phase = 2
+        * looking for a passing upper end
+        let steps = steps + 1
+        if pass = 1
+          if lokn = 1
+            let phase = 4
+          else
+            let x = xlo
+            let phase = 3
+          end
+        else
+          let lokn = 1
+          let xlo = xhi
+          let wstep = wstep*2
+          let xhi = xhi + wstep
+          let x = xhi
+          if xhi > xrelax
+            echo "FAIL $&ipt $&ie no_passing_offset_below x=$&xrelax" >> results.txt
+            let done = 1
+            let ie = nentry
+            let ipt = npt
+          end
+        end
+      end
+      if phase = 0
+        if pass = 1
+          let dcal = d
+          let tcal = dcal*0.5
+          let dcalj[jj] = dcal
+          let tcalj[jj] = tcal
+          let phase = 1
+        else
+          let tries = tries + 1
+          let dcal = dcal*4
+          let tcal = tcal*4
+          if tries > {{ max_tries }}
+            echo "FAIL $&ipt $&ie calibration x=$&x tend=$&tend" >> results.txt
+            let done = 1
+            let ie = nentry
+            let ipt = npt
+          end
+        end
+      end
+      if phase = 4 and done = 0
+        * bisect until the bracket is narrower than max(1 ps, 1% of the value), the 1 ps
+        * scaled with the point's delay over 100 ps
+        let tol = 1e-12
+        if dcal > 1e-10
+          let tol = 1e-12*dcal/1e-10
+        end
+        if 0.01*abs(xhi) > tol
+          let tol = 0.01*abs(xhi)
+        end
+        if xhi - xlo > tol
+          let x = 0.5*(xhi + xlo)
+        else
+          let phase = 5
+          let x = xhi
+        end
+      end
+      destroy all
+    end
+    let ie = ie + 1
+  end
+  let ipt = ipt + 1
+end
+echo "DONE" >> results.txt
+.endc
+.end

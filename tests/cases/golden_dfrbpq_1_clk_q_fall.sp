@@ -1,0 +1,242 @@
+* zetherm delay deck: sg13g2_dfrbpq_1, stimulus clk_q_fall, mos_tt
+* One session: the models load once, then the control loop walks every operating point, input
+* slew and output load, measures each with `meas` and appends one line per entry to
+* results.txt. Generated from templates/delay.sp.
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+* supply, altered per operating point
+vsupply vdd 0 1.200000e0
+* every input is a 0..1 PWL source scaled by the live supply, so one `alter vsupply` moves
+* every stimulus level with it
+vclku clku 0 pwl(0 0 1 0)
+bclk clk 0 v = v(vdd)*v(clku)
+vdu du 0 pwl(0 1 1 1)
+bd d 0 v = v(vdd)*v(du)
+vreset_bu reset_bu 0 pwl(0 1 1 1)
+breset_b reset_b 0 v = v(vdd)*v(reset_bu)
+xdut q clk d reset_b vdd 0 sg13g2_dfrbpq_1
+cload0 q 0 1f
+
+.control
+set noaskquit
+* one thread per ngspice: the runner starts one process per core
+set num_threads=1
+* gear integration: converged supply-current integrals where trapezoidal rings. A tight
+* truncation-error control (trtol 0.05) puts time points where the waveforms move: measured
+* on dfrbpq_1 at 1.2 V, delay within 0.05% and transition within 0.8% of a 0.25 ps fixed-step
+* run, with 15-40x fewer time points than a fixed maximum step of the same accuracy.
+option method=gear reltol=1e-4 trtol=0.05
+* every list ends in a pad element: ngspice treats a one-element vector as a scalar that cannot be indexed
+compose vlist values 1.200000e0 0
+compose tlist values 25 0
+compose slew_min values 1.860000e-11 0
+compose slew_max values 2.507400e-9 0
+compose slew_scale values 1 0
+compose guess_d values 5.000000e-11 0
+let npt = 1
+let lmin = 1.000000e-15
+let lmax = 3.000000e-13
+let vv = 0
+let tt = 0
+let smin = 0
+let smax = 0
+let ramp0 = 0
+let tstep = 0
+* loop state: vectors made before the first analysis survive every later one
+let clk_s0 = 0
+let clk_e0 = 0
+let clk_s1 = 0
+let clk_e1 = 0
+let clk_s2 = 0
+let clk_e2 = 0
+let d_s0 = 0
+let d_e0 = 0
+
+compose eslew values 1.860000e-11 1.860000e-11 2.507400e-9 2.507400e-9 0
+compose eload values 1.000000e-15 3.000000e-13 1.000000e-15 3.000000e-13 0
+let nentry = 4
+let nscout = 3
+let ipt = 0
+let ie = 0
+let try = 0
+let ok = 0
+let s = 0
+let l = 0
+let fs = 0
+let fl = 0
+let ramp = 0
+let dest = 0
+let test = 0
+let dset = 0
+let per = 0
+let tm0 = 0
+let tstop = 0
+let tmx = 0
+let tend = 0
+let dmax = 0
+let tmaxm = 0
+let tmin = 0
+let da = 0
+let db = 0
+let dc = 0
+let ta = 0
+let tb = 0
+let vend = 0
+let vrel = 0
+let qdd = 0
+let ilk = 0
+let eint = 0
+let d0 = 0
+let t0 = 0
+let vp0 = 0
+let vf0 = 0
+let vt0 = 0
+
+while ipt < npt
+  let vv = vlist[ipt]
+  let tt = tlist[ipt]
+  let smin = slew_min[ipt]
+  let smax = slew_max[ipt]
+  let ramp0 = smin*1.6666666666666667
+  alter vsupply dc = $&vv
+  * measurement thresholds in volts at this supply (meas takes no expressions)
+  let vrel = vv*0.5
+  let vp0 = vv*0.5
+  let vf0 = vv*0.8
+  let vt0 = vv*0.2
+  option temp = $&tt
+  let ie = 0
+  while ie < nentry + nscout
+    * scouts: A = (smin, lmin), B = (smin, lmax), C = (smax, lmax); each starts from the
+    * previous one's result, the table entries from all three
+    if ie = 0
+      let s = smin
+      let l = lmin
+      let dest = guess_d[ipt]
+      let test = guess_d[ipt]
+      let dset = dest
+    end
+    if ie = 1
+      let s = smin
+      let l = lmax
+      let dest = da*4
+      let test = ta*20
+      let dset = dest
+    end
+    if ie = 2
+      let s = smax
+      let l = lmax
+      let dest = db + smax*1.6666666666666667
+      let test = tb
+      let dset = db
+    end
+    if ie >= nscout
+      let s = eslew[ie - nscout]*slew_scale[ipt]
+      let l = eload[ie - nscout]
+      let fl = (l - lmin)/(lmax - lmin)
+      let fs = (s - smin)/(smax - smin)
+      let test = ta + (tb - ta)*fl
+      let dset = da + (db - da)*fl
+      let dest = dset + (dc - db)*fs
+    end
+    let ramp = s*1.6666666666666667
+    let try = 0
+    let ok = 0
+    while ok = 0
+      * slot period: edges before the measured one settle within it
+      let per = ramp0 + 1.5*(dset + 2*test)
+      let tm0 = 3*per
+      let tstop = tm0 + ramp + 1.5*(dest + 3*test)
+      let tmx = test*2.0
+      let tstep = tstop/997
+      let clk_s0 = 1*per
+      let clk_e0 = clk_s0 + ramp0
+      let clk_s1 = 2*per
+      let clk_e1 = clk_s1 + ramp0
+      let clk_s2 = tm0
+      let clk_e2 = clk_s2 + ramp
+      alter @vclku[pwl] = [ 0 0 $&clk_s0 0 $&clk_e0 1 $&clk_s1 1 $&clk_e1 0 $&clk_s2 0 $&clk_e2 1 ]
+      let d_s0 = 2*per
+      let d_e0 = d_s0 + ramp0
+      alter @vdu[pwl] = [ 0 1 $&d_s0 1 $&d_e0 0 ]
+      alter cload0 = $&l
+      tran $&tstep $&tstop 0 $&tmx
+      let tend = time[length(time) - 1]
+      let ok = 1
+      let dmax = 0
+      let tmaxm = 0
+      let tmin = 1
+      let d0 = -1
+      let t0 = -1
+      meas tran d0 trig v(clk) val=$&vrel rise=1 td=$&tm0 targ v(q) val=$&vp0 fall=1 td=$&tm0
+      meas tran t0 trig v(q) val=$&vf0 fall=1 td=$&tm0 targ v(q) val=$&vt0 fall=1 td=$&tm0
+      let vend = v(q)[length(time) - 1]
+      * the output must end at its new rail, else the edge did not complete
+      if abs(vend/vv - 0.0) > 0.1
+        let d0 = -1
+      end
+      if d0 <= 0 or t0 <= 0
+        let ok = 0
+      else
+        if d0 > dmax
+          let dmax = d0
+        end
+        if t0 > tmaxm
+          let tmaxm = t0
+        end
+        if t0 < tmin
+          let tmin = t0
+        end
+      end
+      * internal energy of the event: supply energy from the start of the measured edge, less
+      * the leakage of the settled end state over the same window, less the energy that ends
+      * up in (or passes through) the loads of rising outputs (C V^2 each)
+      let qdd = 0
+      meas tran qdd integ i(vsupply) from=$&tm0 to=$&tend
+      let ilk = i(vsupply)[length(time) - 1]
+      let eint = -vv*(qdd - ilk*(tend - tm0)) - 0*l*vv*vv
+      if tend < tstop*0.9999
+        let ok = 0
+      end
+      let try = try + 1
+      if ok = 1
+        * a maximum step far above the transition found: the estimate was off, redo
+        if tmx > tmin*8.0
+          let ok = 0
+          let test = tmin
+        end
+      else
+        * the edge did not complete inside the window: widen it
+        let dest = dest*4
+        let dset = dset*4
+        let test = test*2
+      end
+      if ok = 0 and try > 8
+        echo "FAIL $&ipt $&ie tstop=$&tstop tend=$&tend" >> results.txt
+        let ok = 1
+        let ie = nentry + nscout
+        let ipt = npt
+      end
+      destroy all
+    end
+    if ie = 0
+      let da = dmax
+      let ta = tmaxm
+    end
+    if ie = 1
+      let db = dmax
+      let tb = tmaxm
+    end
+    if ie = 2
+      let dc = dmax
+    end
+    if ie >= nscout and ie < nentry + nscout
+      echo "R $&ipt $&ie $&d0 $&t0 $&eint" >> results.txt
+    end
+    let ie = ie + 1
+  end
+  let ipt = ipt + 1
+end
+echo "DONE" >> results.txt
+.endc
+.end
