@@ -29,10 +29,16 @@ struct PointArgs {
     /// The kit's six corners instead: tt 1.20/1.50 V 25 C, ss 1.08/1.35 V 125 C, ff 1.32/1.65 V -40 C
     #[arg(long)]
     kit_corners: bool,
+    /// A TOML file of points instead: [[point]] corner = "tt", vdd = 0.5, temp = -40
+    #[arg(long)]
+    points: Option<PathBuf>,
 }
 
 impl PointArgs {
     fn points(&self) -> Result<Vec<OperatingPoint>> {
+        if let Some(f) = &self.points {
+            return zetherm::point::read_points_file(f);
+        }
         if self.kit_corners {
             return KIT_CORNERS.iter().map(|(_, c, v, t)| OperatingPoint::new(*c, *v, *t)).collect();
         }
@@ -91,6 +97,9 @@ enum Cmd {
         /// grows by this fraction over its relaxed value (or the wrong value is captured)
         #[arg(long, default_value_t = 0.1)]
         pushout: f64,
+        /// Benchmark baseline: one ngspice process per (point, table entry)
+        #[arg(long, hide = true)]
+        process_per_point: bool,
         /// Skip the OpenSTA/Yosys read-back of the written files
         #[arg(long)]
         no_tool_check: bool,
@@ -125,6 +134,9 @@ enum Cmd {
     /// Time paths of the scan register design with a Liberty in OpenSTA and play them back in
     /// ngspice on the kit's netlists
     Playback(zetherm::validate::playback::PlaybackArgs),
+    /// Minimum-energy supply of a 50-stage inverter chain and of a flop bank: SPICE sweeps,
+    /// eta and m fitted, Vmin by model and by sweep
+    Energy(zetherm::energy::cli::EnergyArgs),
 }
 
 fn main() {
@@ -137,7 +149,7 @@ fn main() {
 fn real_main() -> Result<()> {
     let cli = Cli::parse();
     match cli.cmd {
-        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, no_tool_check, run } => {
+        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, process_per_point, no_tool_check, run } => {
             let cells = if cells.is_empty() { zetherm::cell::known_cells()? } else { cells };
             let faults = Faults {
                 temp_in_kelvin: fault_kelvin,
@@ -154,6 +166,7 @@ fn real_main() -> Result<()> {
                 axes: None,
                 pushout,
                 cell_dir: None,
+                process_per_point,
             };
             if !(0.01..=0.5).contains(&pushout) {
                 bail!("--pushout {pushout} is out of range: give a fraction between 0.01 and 0.5");
@@ -204,6 +217,11 @@ fn real_main() -> Result<()> {
         Cmd::Playback(a) => {
             if !zetherm::validate::playback::run_cli(a)? {
                 bail!("a played-back path is outside its error bound (see the report)");
+            }
+        }
+        Cmd::Energy(a) => {
+            if !zetherm::energy::cli::run(a)? {
+                bail!("model and sweep disagree on Vmin beyond the limit (see the report)");
             }
         }
         Cmd::ToolCheck { libs } => {

@@ -126,6 +126,36 @@ impl std::fmt::Display for OperatingPoint {
     }
 }
 
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PointEntry {
+    corner: String,
+    vdd: f64,
+    temp: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PointsFile {
+    point: Vec<PointEntry>,
+}
+
+/// Read `[[point]] corner = "tt", vdd = 0.5, temp = -40` entries; each is checked like a
+/// command-line point (known corner, supply and temperature in range).
+pub fn read_points_file(path: &std::path::Path) -> Result<Vec<OperatingPoint>> {
+    use anyhow::Context;
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading points file {}", path.display()))?;
+    let f: PointsFile = toml::from_str(&text).with_context(|| format!("in points file {}", path.display()))?;
+    f.point
+        .iter()
+        .enumerate()
+        .map(|(i, e)| {
+            OperatingPoint::new(ProcessCorner::parse(&e.corner)?, e.vdd, e.temp)
+                .with_context(|| format!("{}: point {}", path.display(), i + 1))
+        })
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -146,5 +176,17 @@ mod tests {
         let e = OperatingPoint::new(ProcessCorner::Tt, 1.2, 200.0).unwrap_err().to_string();
         assert!(e.contains("-55 C to 175 C"), "{e}");
         assert!(ProcessCorner::parse("xx").is_err());
+    }
+    #[test]
+    fn reads_a_points_file_and_refuses_bad_points() {
+        let d = tempfile::tempdir().unwrap();
+        let f = d.path().join("p.toml");
+        std::fs::write(&f, "[[point]]\ncorner = \"tt\"\nvdd = 0.5\ntemp = -40\n[[point]]\ncorner = \"ss\"\nvdd = 1.08\ntemp = -40\n").unwrap();
+        let p = read_points_file(&f).unwrap();
+        assert_eq!(p.len(), 2);
+        assert_eq!(p[0].library_name(), "sg13g2_zetherm_tt_0p50V_m40C");
+        std::fs::write(&f, "[[point]]\ncorner = \"tt\"\nvdd = 1.8\ntemp = 25\n").unwrap();
+        let e = format!("{:#}", read_points_file(&f).unwrap_err());
+        assert!(e.contains("0.35 V to 1.65 V") && e.contains("point 1"), "{e}");
     }
 }

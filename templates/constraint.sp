@@ -25,8 +25,9 @@ let nentry = {{ entry_con | length }}
 let nrel = {{ nrel }}
 let res = vector(nentry + 1)
 let nstep = vector(nentry + 1)
-let dcalj = vector(nrel + 1)
-let tcalj = vector(nrel + 1)
+let dcalj = vector(nentry + 1)
+let tcalj = vector(nentry + 1)
+let kcal = 0
 let ipt = 0
 let ie = 0
 let phase = 0
@@ -89,13 +90,25 @@ while ipt < npt
     let limited = 0
     let done = 0
     let tries = 0
-    * calibrate once per related slew (first row), or for every entry of a 1-D table
+{% if trigger_var == "tcon" %}    * the delay runs from the constrained edge, so it depends on the constrained slew:
+    * calibrate once per constrained slew (first column), or for every entry of a 1-D table
+    let kcal = ii
     let phase = 0
-    if ii > 0 and nrel > 1
-      let dcal = dcalj[jj]
-      let tcal = tcalj[jj]
+    if jj > 0 and nrel > 1
+      let dcal = dcalj[kcal]
+      let tcal = tcalj[kcal]
       let phase = 1
     end
+{% else %}    * the delay runs from the reference edge, so it depends on the related slew: calibrate
+    * once per related slew (first row), or for every entry of a 1-D table
+    let kcal = jj
+    let phase = 0
+    if ii > 0 and nrel > 1
+      let dcal = dcalj[kcal]
+      let tcal = tcalj[kcal]
+      let phase = 1
+    end
+{% endif %}
     while done = 0
       * --- time scale and search limits of this point
       let per = ramp0 + {{ settle_factor }}*(dcal + 2*tcal)
@@ -289,8 +302,8 @@ while ipt < npt
         if pass = 1
           let dcal = d
           let tcal = dcal*0.5
-          let dcalj[jj] = dcal
-          let tcalj[jj] = tcal
+          let dcalj[kcal] = dcal
+          let tcalj[kcal] = tcal
           let phase = 1
         else
           let tries = tries + 1

@@ -29,7 +29,7 @@ xql{{ f.i }} ql{{ f.i }} q{{ f.i }} vaux 0 sg13g2_inv_1
 {% endfor %}.control
 set noaskquit
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=1
 * every list ends in a pad element: a one-element vector is a scalar in ngspice
 compose vlist values {{ vdd_list | join(" ") }} 0
 compose tlist values {{ temp_list | join(" ") }} 0

@@ -14,8 +14,10 @@ bsrc_{{ s.node }} {{ s.node }} 0 v = v(vdd)*v(src_{{ s.node }})
 .control
 set noaskquit
 set num_threads=1
-* as in the characterisation decks: gear with a tight truncation-error control
-option method=gear reltol=1e-4 trtol=0.05
+* gear with a tight truncation-error control, as in the characterisation decks, but reltol
+* 1e-3: a path deck holds hundreds of transistors. Measured on ff_gates_ff_fall (1.2 V): path
+* delay within 0.11% of a reltol 1e-5, trtol 0.01 run, in 3.6 s instead of 28 s.
+option method=gear reltol=1e-3 trtol=0.05
 option temp = {{ temp }}
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
 let tend = time[length(time) - 1]

@@ -107,6 +107,7 @@ fn small_characterisation_is_read_by_sta_and_yosys_and_cached() {
         // a reduced description of the flop (CLK->Q, one setup search, capacitance, two
         // leakage states) keeps this test to seconds
         cell_dir: Some(cases().join("cells_small")),
+        process_per_point: false,
         points: vec![OperatingPoint::new(ProcessCorner::Tt, 1.2, 25.0).unwrap()],
         out: out.path().to_path_buf(),
         jobs: 4,

@@ -45,7 +45,7 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
             pin.rise_capacitance = Some(cr);
             pin.fall_capacitance = Some(cf);
             pin.max_transition = Some(max_slew);
-        } else {
+        } else if ps.direction == "output" {
             pin.min_capacitance = Some(min_load);
             pin.max_capacitance = Some(max_load);
         }
@@ -166,14 +166,14 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
 
 /// The library of one operating point. Its header says where every number came from and
 /// whether the point extrapolates the models.
-pub fn library(p: &OperatingPoint, h: &LibertyHeader, cells: Vec<Cell>, axes: &Axes, faults: &Faults) -> Library {
+pub fn library(p: &OperatingPoint, h: &LibertyHeader, cells: Vec<Cell>, slew_scales: &[String], faults: &Faults) -> Library {
     let mut comment = vec![format!(
-        "zetherm {}: characterised with ngspice on the kit's cell netlists, cornerMOSlv.lib mos_{}, {} V, {} C. Slew axis: kit index scaled by {:.4}; load axis: kit index.",
+        "zetherm {}: characterised with ngspice on the kit's cell netlists, cornerMOSlv.lib mos_{}, {} V, {} C. Load axes: the kit's. Slew axes (delay and constraint): the kit's index times each cell's own output-transition ratio against tt 1.2 V 25 C at its middle table entry (1 at the kit's corners): {}.",
         env!("CARGO_PKG_VERSION"),
         p.corner,
         p.vdd,
         p.temp,
-        axes.slews[0] / (h.delay_template().map(|t| t.indices[0][0]).unwrap_or(1.0) * h.units.time_s)
+        slew_scales.join(", ")
     )];
     for n in p.extrapolation_notes() {
         comment.push(format!("EXTRAPOLATED: {n}"));

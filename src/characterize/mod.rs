@@ -46,11 +46,16 @@ pub struct Options {
     pub pushout: f64,
     /// Folder of cell files instead of the default (`cells/`)
     pub cell_dir: Option<PathBuf>,
+    /// Benchmark baseline: one ngspice process per (point, table entry) instead of one
+    /// session looping over them all
+    pub process_per_point: bool,
 }
 
 pub struct Outcome {
     pub libraries: Vec<PathBuf>,
     pub stats: RunStats,
+    /// the run's Markdown report (points, extrapolation, slew scales, bisection steps)
+    pub report: PathBuf,
 }
 
 /// The axes a point's tables use, in SI units: delay tables are slew x load, constraint
@@ -131,18 +136,109 @@ struct Planned {
     cell: usize,
     kind: DeckKind,
     points: Vec<OperatingPoint>,
+    /// In one-process-per-point mode: the single table entry this deck measures
+    entry: Option<usize>,
 }
 
-pub fn deck_points(points: &[OperatingPoint], faults: &Faults) -> Vec<DeckPoint> {
+/// Points as a deck sees them; `scale` gives each point's slew-axis scale.
+pub fn deck_points(points: &[OperatingPoint], faults: &Faults, scale: &dyn Fn(&OperatingPoint) -> f64) -> Vec<DeckPoint> {
     points
         .iter()
         .map(|p| DeckPoint {
             vdd: p.vdd,
             temp: if faults.temp_in_kelvin { p.temp + 273.15 } else { p.temp },
-            slew_scale: 1.0,
+            slew_scale: scale(p),
             guess_delay: guess_delay(p.vdd, p.temp),
         })
         .collect()
+}
+
+/// The point at which the kit's index axes are meant: its typical corner.
+pub fn reference_point() -> OperatingPoint {
+    OperatingPoint { corner: ProcessCorner::Tt, vdd: 1.2, temp: 25.0 }
+}
+
+pub fn is_kit_corner(p: &OperatingPoint) -> bool {
+    crate::kit::KIT_CORNERS
+        .iter()
+        .any(|(_, c, v, t)| *c == p.corner && (v - p.vdd).abs() < 1e-9 && (t - p.temp).abs() < 1e-9)
+}
+
+/// Slew-axis scale of each cell at each point away from the kit's corners: the cell's own
+/// output transition at the middle entry of its first delay arc, at the point, over the same
+/// at tt 1.2 V 25 C. So the tables cover the slews the cells really produce there. At the kit's
+/// corners the scale is 1 and the axes are the kit's own, so tables compare point by point.
+fn slew_scales(
+    setup: &Setup,
+    opts: &Options,
+    cells: &[(CellSpec, Vec<String>)],
+    by_corner: &BTreeMap<ProcessCorner, Vec<OperatingPoint>>,
+) -> Result<BTreeMap<(usize, String), f64>> {
+    let mut scales = BTreeMap::new();
+    let netlist = setup.netlist.display().to_string();
+    let mid_s = [setup.base.slews[setup.base.slews.len() / 2]];
+    let mid_l = [setup.base.loads[setup.base.loads.len() / 2]];
+    let mut jobs = Vec::new();
+    let mut plan = Vec::new();
+    for (ci, (spec, ports)) in cells.iter().enumerate() {
+        let Some(st) = spec.stimulus.first() else { continue };
+        let mut groups: Vec<(ProcessCorner, Vec<OperatingPoint>)> = Vec::new();
+        for (corner, pts) in by_corner {
+            let away: Vec<OperatingPoint> = pts.iter().filter(|p| !is_kit_corner(p)).cloned().collect();
+            if !away.is_empty() {
+                groups.push((*corner, away));
+            }
+        }
+        if groups.is_empty() {
+            continue;
+        }
+        groups.push((ProcessCorner::Tt, vec![reference_point()]));
+        for (corner, pts) in groups {
+            let dpts = deck_points(&pts, &opts.faults, &|_| 1.0);
+            let scope = DeckScope {
+                cell: spec,
+                ports,
+                corner: opts.faults.corner_section.unwrap_or(corner),
+                cell_netlist: &netlist,
+                header: &setup.header,
+                points: &dpts,
+                slews: &mid_s,
+                loads: &mid_l,
+            };
+            let text = render_delay_deck(&scope, st)?;
+            jobs.push(DeckJob {
+                label: format!("{} slew scale {}, mos_{corner}", spec.cell, st.name),
+                key: setup.inputs.key(&text),
+                text,
+                expected_points: pts.len(),
+            });
+            plan.push((ci, pts));
+        }
+    }
+    if jobs.is_empty() {
+        return Ok(scales);
+    }
+    let (outs, _) = run_decks(&setup.kit, &opts.cache, &jobs, opts.jobs, "slew scale")?;
+    let mut transition: BTreeMap<(usize, String), f64> = BTreeMap::new();
+    for ((ci, pts), out) in plan.iter().zip(outs) {
+        let spec = &cells[*ci].0;
+        let st = &spec.stimulus[0];
+        let deck = out.deck_path();
+        let ptxt = |i: usize| pts.get(i).map(|p| p.to_string()).unwrap_or_default();
+        let etxt = |_: usize, _: usize| "the middle table entry".to_string();
+        let ctx = MeasureContext { cell: &spec.cell, arc: &st.name, deck: &deck, point: &ptxt, entry: &etxt };
+        let np = 2 * st.probes.len();
+        let rows = parse_rows(&out.results, 3, pts.len(), 1, np, np + 1, &ctx)?;
+        for (ipt, p) in pts.iter().enumerate() {
+            transition.insert((*ci, p.library_name()), rows[&(ipt, 0)][1]);
+        }
+    }
+    let refname = reference_point().library_name();
+    for ((ci, name), t) in &transition {
+        let t0 = transition[&(*ci, refname.clone())];
+        scales.insert((*ci, name.clone()), t / t0);
+    }
+    Ok(scales)
 }
 
 pub fn run(opts: &Options) -> Result<Outcome> {
@@ -160,7 +256,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             None => load_cell(name)?,
         };
         let ports = subckt_ports(&setup.netlist, name)?;
-        let pins: Vec<&str> = spec.pins.iter().map(|p| p.name.as_str()).collect();
+        let pins: Vec<&str> = spec.pins.iter().filter(|p| p.direction != "internal").map(|p| p.name.as_str()).collect();
         check_pins(&ports, &pins, name)?;
         cells.push((spec, ports));
     }
@@ -171,12 +267,16 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             eprintln!("warning: {}: {n}", p.library_name());
         }
     }
+    let scales = slew_scales(&setup, opts, &cells, &by_corner)?;
+    let scale_of = |ci: usize, p: &OperatingPoint| -> f64 {
+        if is_kit_corner(p) { 1.0 } else { scales.get(&(ci, p.library_name())).copied().unwrap_or(1.0) }
+    };
     let netlist = setup.netlist.display().to_string();
     let mut plan = Vec::new();
     let mut jobs = Vec::new();
     for (ci, (spec, ports)) in cells.iter().enumerate() {
         for (corner, pts) in &by_corner {
-            let dpts = deck_points(pts, &opts.faults);
+            let dpts = deck_points(pts, &opts.faults, &|p| scale_of(ci, p));
             let scope = DeckScope {
                 cell: spec,
                 ports,
@@ -194,7 +294,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 text,
                 expected_points: 0,
             });
-            plan.push(Planned { cell: ci, kind: DeckKind::Capacitance, points: pts.clone() });
+            plan.push(Planned { cell: ci, kind: DeckKind::Capacitance, points: pts.clone(), entry: None });
             if !spec.input_power.is_empty() {
                 let text = render_inpower_deck(&scope, &setup.base.slews)?;
                 jobs.push(DeckJob {
@@ -203,7 +303,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     text,
                     expected_points: 0,
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: pts.clone() });
+                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: pts.clone(), entry: None });
             }
             if !spec.leakage.is_empty() {
                 let text = render_leakage_deck(&scope)?;
@@ -213,7 +313,11 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     text,
                     expected_points: 0,
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: pts.clone() });
+                plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: pts.clone(), entry: None });
+            }
+            if opts.process_per_point {
+                plan_per_point(&setup, opts, spec, ports, ci, *corner, pts, &|p| scale_of(ci, p), &netlist, &mut jobs, &mut plan)?;
+                continue;
             }
             for st in &spec.stimulus {
                 let text = render_delay_deck(&scope, st)?;
@@ -223,7 +327,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     text,
                     expected_points: pts.len() * setup.base.slews.len() * setup.base.loads.len(),
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: pts.clone() });
+                plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: pts.clone(), entry: None });
             }
             for c in &spec.constraint {
                 let cs = &setup.base.constraint_slews;
@@ -235,7 +339,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     // a bisection costs several transients per entry: weigh it for ordering
                     expected_points: pts.len() * constraint_entries(cs, cs, c.same_pin()?).len(),
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: pts.clone() });
+                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: pts.clone(), entry: None });
             }
         }
     }
@@ -299,6 +403,15 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     format!("constrained slew {:.4} ns, related slew {:.4} ns", sc * 1e9, sr * 1e9)
                 };
                 let ctx = MeasureContext { cell: &spec.cell, arc: name, deck: &deck, point: &ptxt, entry: &ctext };
+                if let Some(e) = pl.entry {
+                    let one = |_: usize, _: usize| ctext(0, e);
+                    let ctx = MeasureContext { cell: &spec.cell, arc: name, deck: &deck, point: &ptxt, entry: &one };
+                    let vals = crate::measure::parse_constraints(&out.results, 1, 1, &ctx)?;
+                    let r = results.entry((pl.cell, pl.points[0].library_name())).or_default();
+                    let v = r.constraint.entry(name.clone()).or_insert_with(|| vec![ConstraintValue { value: f64::NAN, steps: 0, ramp_limited: false }; entries.len()]);
+                    v[e] = vals[0][0].clone();
+                    continue;
+                }
                 let vals = crate::measure::parse_constraints(&out.results, pl.points.len(), entries.len(), &ctx)?;
                 for (ipt, p) in pl.points.iter().enumerate() {
                     results.entry((pl.cell, p.library_name())).or_default().constraint.insert(name.clone(), vals[ipt].clone());
@@ -308,6 +421,14 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 let stim = spec.stimulus(st)?;
                 let ctx = MeasureContext { cell: &spec.cell, arc: st, deck: &deck, point: &ptxt, entry: &etxt };
                 let np = 2 * stim.probes.len();
+                if let Some(e) = pl.entry {
+                    let one = |_: usize, _: usize| etxt(0, e);
+                    let ctx = MeasureContext { cell: &spec.cell, arc: st, deck: &deck, point: &ptxt, entry: &one };
+                    let rows: Rows = parse_rows(&out.results, 3, 1, 1, np, np + 1, &ctx)?;
+                    let r = results.entry((pl.cell, pl.points[0].library_name())).or_default();
+                    r.delay.entry(st.clone()).or_insert_with(|| vec![vec![]; nentry])[e] = rows[&(0, 0)].clone();
+                    continue;
+                }
                 let rows: Rows = parse_rows(&out.results, 3, pl.points.len(), nentry, np, np + 1, &ctx)?;
                 for (ipt, p) in pl.points.iter().enumerate() {
                     let v: Vec<Vec<f64>> = (0..nentry).map(|e| rows[&(ipt, e)].clone()).collect();
@@ -318,21 +439,132 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     }
 
     std::fs::create_dir_all(&opts.out).with_context(|| format!("creating {}", opts.out.display()))?;
+    let mut report = String::from("# zetherm characterize run\n\n");
+    report.push_str(&format!(
+        "{} decks ({} simulated, {} from the cache), {:.1} s wall, ngspice CPU {:.1} s, longest deck {:.1} s; constraint pushout criterion {:.0}%.\n\n",
+        stats.decks_run + stats.decks_cached,
+        stats.decks_run,
+        stats.decks_cached,
+        stats.wall_s,
+        stats.ngspice_cpu_s,
+        stats.longest_deck_s,
+        opts.pushout * 100.0
+    ));
+    report.push_str("| library | extrapolation | slew-axis scale per cell |\n|---|---|---|\n");
+    for p in &opts.points {
+        let notes = p.extrapolation_notes();
+        let sc: Vec<String> = cells.iter().enumerate().map(|(ci, (c, _))| format!("{} {:.3}", c.cell, scale_of(ci, p))).collect();
+        report.push_str(&format!(
+            "| {} | {} | {} |\n",
+            p.library_name(),
+            if notes.is_empty() { "none".to_string() } else { format!("EXTRAPOLATED: {}", notes.join("; ")) },
+            sc.join(", ")
+        ));
+    }
+    report.push_str("\nBisection steps per constraint entry (simulations after calibration, including the re-simulation of both ends), and entries whose pulse width is limited by its own ramps:\n\n| library | cell | constraint | mean steps | max steps | ramp-limited entries |\n|---|---|---|---|---|---|\n");
+    for p in &opts.points {
+        for (ci, (spec, _)) in cells.iter().enumerate() {
+            if let Some(r) = results.get(&(ci, p.library_name())) {
+                for (name, v) in &r.constraint {
+                    let n = v.len().max(1) as f64;
+                    let mean = v.iter().map(|x| x.steps as f64).sum::<f64>() / n;
+                    let max = v.iter().map(|x| x.steps).max().unwrap_or(0);
+                    let lim = v.iter().filter(|x| x.ramp_limited).count();
+                    report.push_str(&format!("| {} | {} | {name} | {mean:.1} | {max} | {lim} |\n", p.library_name(), spec.cell));
+                }
+            }
+        }
+    }
+    let own = crate::sim::pool::cpu_seconds(libc::RUSAGE_SELF);
+    report.push_str(&format!(
+        "\nzetherm's own CPU over the whole run: {own:.2} s ({:.2}% of ngspice CPU).\n",
+        if stats.ngspice_cpu_s > 0.0 { 100.0 * own / stats.ngspice_cpu_s } else { f64::NAN }
+    ));
+    let report_path = opts.out.join("zetherm_run.md");
+    crate::liberty::write::write_atomic(&report_path, &report)?;
     let mut libraries = Vec::new();
     for p in &opts.points {
         let mut lib_cells = Vec::new();
+        let mut slew_scale_notes = Vec::new();
         for (ci, (spec, _)) in cells.iter().enumerate() {
             let r = &results[&(ci, p.library_name())];
             let area = setup.kit.cell_area(&spec.cell)?;
-            lib_cells.push(assemble::cell(spec, r, &setup.base, &setup.header, area)?);
+            let k = scale_of(ci, p);
+            let axes = Axes {
+                slews: setup.base.slews.iter().map(|s| s * k).collect(),
+                loads: setup.base.loads.clone(),
+                constraint_slews: setup.base.constraint_slews.iter().map(|s| s * k).collect(),
+            };
+            lib_cells.push(assemble::cell(spec, r, &axes, &setup.header, area)?);
+            slew_scale_notes.push(format!("{} x{k:.4}", spec.cell));
         }
-        let lib = assemble::library(p, &setup.header, lib_cells, &setup.base, &opts.faults);
+        let lib = assemble::library(p, &setup.header, lib_cells, &slew_scale_notes, &opts.faults);
         let path = opts.out.join(format!("{}.lib", p.library_name()));
         crate::liberty::write::write_library(&lib, &path)?;
         eprintln!("wrote {}", path.display());
         libraries.push(path);
     }
-    Ok(Outcome { libraries, stats })
+    Ok(Outcome { libraries, stats, report: report_path })
+}
+
+/// The benchmark baseline: every (point, table entry) of every delay and constraint
+/// measurement in its own ngspice process, each finding its own time scale from scratch.
+#[allow(clippy::too_many_arguments)]
+fn plan_per_point(
+    setup: &Setup,
+    opts: &Options,
+    spec: &CellSpec,
+    ports: &[String],
+    ci: usize,
+    corner: ProcessCorner,
+    pts: &[OperatingPoint],
+    scale: &dyn Fn(&OperatingPoint) -> f64,
+    netlist: &str,
+    jobs: &mut Vec<DeckJob>,
+    plan: &mut Vec<Planned>,
+) -> Result<()> {
+    let nl = setup.base.loads.len();
+    for p in pts {
+        let dpts = deck_points(std::slice::from_ref(p), &opts.faults, scale);
+        for st in &spec.stimulus {
+            for (is, s) in setup.base.slews.iter().enumerate() {
+                for (il, l) in setup.base.loads.iter().enumerate() {
+                    let scope = DeckScope {
+                        cell: spec,
+                        ports,
+                        corner: opts.faults.corner_section.unwrap_or(corner),
+                        cell_netlist: netlist,
+                        header: &setup.header,
+                        points: &dpts,
+                        slews: std::slice::from_ref(s),
+                        loads: std::slice::from_ref(l),
+                    };
+                    let text = render_delay_deck(&scope, st)?;
+                    jobs.push(DeckJob { label: format!("{} {} {p} entry {is},{il}", spec.cell, st.name), key: setup.inputs.key(&text), text, expected_points: 1 });
+                    plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: vec![*p], entry: Some(is * nl + il) });
+                }
+            }
+        }
+        for c in &spec.constraint {
+            let cs = &setup.base.constraint_slews;
+            for (e, (_, _, sc, sr)) in constraint_entries(cs, cs, c.same_pin()?).into_iter().enumerate() {
+                let scope = DeckScope {
+                    cell: spec,
+                    ports,
+                    corner: opts.faults.corner_section.unwrap_or(corner),
+                    cell_netlist: netlist,
+                    header: &setup.header,
+                    points: &dpts,
+                    slews: &setup.base.slews,
+                    loads: &setup.base.loads,
+                };
+                let text = render_constraint_deck(&scope, c, &[sc], &[sr], opts.pushout)?;
+                jobs.push(DeckJob { label: format!("{} {} {p} entry {e}", spec.cell, c.name), key: setup.inputs.key(&text), text, expected_points: 1 });
+                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: vec![*p], entry: Some(e) });
+            }
+        }
+    }
+    Ok(())
 }
 
 /// `C <ipt> <case> <q_first> <q_second>` -> per point, pin -> (rise, fall) capacitance.

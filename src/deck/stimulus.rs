@@ -140,8 +140,11 @@ struct DelayCtx {
     n_rising: usize,
 }
 
+/// Deck node of a cell pin: `p_` + the pin in lower case. The prefix keeps node vectors apart
+/// from the control script's own variables (ngspice resolves `v(d)` to a vector `d` if one
+/// exists, so a pin D and a loop variable d would collide).
 pub fn node(pin: &str) -> String {
-    pin.to_ascii_lowercase()
+    format!("p_{}", pin.to_ascii_lowercase())
 }
 
 /// Subckt ports mapped to deck nodes: supplies to `vdd`/`0`, pins to their own names.

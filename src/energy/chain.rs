@@ -19,7 +19,7 @@ use super::device::{DeviceData, tkey};
 use super::fit::{DelayPoint, FitReport, fit_eta, fit_slope_factor};
 use super::model::{EnergyModel, thermal_voltage};
 use super::sweep::{SweepMin, refine_grid, sweep_minimum};
-use super::{ALPHAS, RunConfig, chunks, round_v, rows, steps};
+use super::{list_num, ALPHAS, RunConfig, chunks, round_v, rows, steps};
 use crate::deck::{guess_delay, render, sp};
 use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
 
@@ -29,6 +29,8 @@ pub const CONV_TOL: f64 = 1e-3;
 /// Maximum step of the first integral: window / BASE_STEPS.
 pub const BASE_STEPS: usize = 1000;
 pub const MAX_HALVINGS: usize = 4;
+/// Rounds of re-centred refinement around the minima.
+pub const MAX_REFINE_ROUNDS: usize = 4;
 /// Supply range of the eta fit and of the model's C_S (V): the subthreshold region where the
 /// minimum lies (the inverter's V_th is about 0.43 V at tt).
 pub const ETA_RANGE: (f64, f64) = (0.15, 0.40);
@@ -163,9 +165,9 @@ pub fn render_chain_deck(cfg: &RunConfig, pts: &[(f64, f64)]) -> Result<String> 
         corner: cfg.corner.name().into(),
         cell_netlist: cfg.kit.stdcell_spice().display().to_string(),
         vdd0: sp(pts[0].0),
-        vdd_list: pts.iter().map(|p| sp(p.0)).collect(),
-        temp_list: pts.iter().map(|p| sp(p.1)).collect(),
-        guess_tp: pts.iter().map(|p| sp(guess_tp(p.0, p.1))).collect(),
+        vdd_list: pts.iter().map(|p| list_num(p.0)).collect(),
+        temp_list: pts.iter().map(|p| list_num(p.1)).collect(),
+        guess_tp: pts.iter().map(|p| list_num(guess_tp(p.0, p.1))).collect(),
         conv_tol: sp(CONV_TOL),
         nsteps: BASE_STEPS,
         max_halvings: MAX_HALVINGS,
@@ -232,26 +234,30 @@ pub fn run(cfg: &RunConfig) -> Result<ChainOutcome> {
     let (mut all, s) = simulate(cfg, &pts, "energy chain (coarse)")?;
     stats.push(("chain coarse sweep".to_string(), s));
 
-    // refined sweep around each activity's coarse minimum
+    // refined sweep around each activity's minimum, re-centred until the lowest point has
+    // refined neighbours on both sides
     let (half, step, _) = refine_params(cfg.quick);
-    let mut extra: Vec<(f64, f64)> = Vec::new();
-    for &t in &cfg.temps {
-        for &a in &ALPHAS {
-            let curve: Vec<(f64, f64)> = all.iter().filter(|p| p.temp == t).map(|p| (p.vdd, p.energy(a))).collect();
-            let low = curve.iter().min_by(|x, y| x.1.total_cmp(&y.1)).unwrap().0;
-            for v in refine_grid(low, half, step, 0.10) {
-                let have = all.iter().any(|p| p.temp == t && (p.vdd - v).abs() < 1e-6) || extra.contains(&(v, t));
-                if !have {
-                    extra.push((v, t));
+    for round in 1..=MAX_REFINE_ROUNDS {
+        let mut extra: Vec<(f64, f64)> = Vec::new();
+        for &t in &cfg.temps {
+            for &a in &ALPHAS {
+                let curve: Vec<(f64, f64)> = all.iter().filter(|p| p.temp == t).map(|p| (p.vdd, p.energy(a))).collect();
+                let low = curve.iter().min_by(|x, y| x.1.total_cmp(&y.1)).unwrap().0;
+                for v in refine_grid(low, half, step, 0.10) {
+                    let have = all.iter().any(|p| p.temp == t && (p.vdd - v).abs() < 1e-6) || extra.contains(&(v, t));
+                    if !have {
+                        extra.push((v, t));
+                    }
                 }
             }
         }
-    }
-    eprintln!("energy chain: {} refined points around the minima", extra.len());
-    if !extra.is_empty() {
-        let (more, s) = simulate(cfg, &extra, "energy chain (refined)")?;
+        if extra.is_empty() {
+            break;
+        }
+        eprintln!("energy chain: refinement round {round}: {} points around the minima", extra.len());
+        let (more, s) = simulate(cfg, &extra, &format!("energy chain (refined, round {round})"))?;
         all.extend(more);
-        stats.push(("chain refined sweep".to_string(), s));
+        stats.push((format!("chain refined sweep, round {round}"), s));
     }
     all.sort_by(|a, b| a.temp.total_cmp(&b.temp).then(a.vdd.total_cmp(&b.vdd)));
 
@@ -316,4 +322,28 @@ fn analyse(cfg: &RunConfig, t: f64, points: Vec<ChainPoint>, dev: &DeviceData, g
 /// Per-temperature lookup used by the report.
 pub fn by_temp(o: &ChainOutcome) -> BTreeMap<i64, &ChainTemp> {
     o.temps.iter().map(|t| (tkey(t.temp), t)).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// ngspice reads `-40 -40` in a compose list as -80: negative temperatures must be
+    /// parenthesised, and every list padded.
+    #[test]
+    fn negative_temperatures_survive_the_compose_list() {
+        let cfg = RunConfig {
+            kit: crate::kit::Kit::from_env().expect("the kit must be installed for the test suite"),
+            corner: crate::point::ProcessCorner::Tt,
+            temps: vec![-40.0],
+            out: "unused".into(),
+            cache: "unused".into(),
+            jobs: 1,
+            quick: true,
+        };
+        let d = render_chain_deck(&cfg, &[(0.2, -40.0), (0.3, -40.0)]).unwrap();
+        assert!(d.contains("compose tlist values (-4.000000e1) (-4.000000e1) 0\n"), "{d}");
+        assert!(d.contains("compose vlist values 2.000000e-1 3.000000e-1 0\n"));
+        assert_eq!(d.matches(" sg13g2_inv_1\n").count(), STAGES + 3, "chain, two drivers and the load");
+    }
 }

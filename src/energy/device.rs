@@ -5,7 +5,7 @@ use anyhow::{Result, bail};
 use serde::Serialize;
 use std::collections::BTreeMap;
 
-use super::{RunConfig, round_v, rows};
+use super::{list_num, RunConfig, round_v, rows};
 use crate::deck::{render, sp};
 use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
 
@@ -85,9 +85,9 @@ pub fn measure(cfg: &RunConfig, vdds: &[f64], temps: &[f64]) -> Result<DeviceDat
             corner: cfg.corner.name().into(),
             cell_netlist: cfg.kit.stdcell_spice().display().to_string(),
             vdd0: sp(1.2),
-            vdd_list: vdds.iter().map(|v| sp(*v)).collect(),
-            temp_list: vdds.iter().map(|_| sp(t)).collect(),
-            m_temps: vec![sp(t)],
+            vdd_list: vdds.iter().map(|v| list_num(*v)).collect(),
+            temp_list: vdds.iter().map(|_| list_num(t)).collect(),
+            m_temps: vec![list_num(t)],
             vds_m: sp(VDS_M),
             vg_max: sp(VG_MAX),
             vg_step: sp(VG_STEP),

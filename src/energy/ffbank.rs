@@ -17,13 +17,13 @@ use serde::Serialize;
 use super::fit::{FitReport, fit_leak_factor};
 use super::model::{EnergyModel, thermal_voltage};
 use super::sweep::{SweepMin, refine_grid, sweep_minimum};
-use super::{RunConfig, chunks, round_v, rows, steps};
+use super::{list_num, RunConfig, chunks, round_v, rows, steps};
 use crate::deck::{guess_delay, render, sp};
 use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
 
 pub const CONV_TOL: f64 = 1e-3;
 /// Maximum step of the first integral: T / BASE_STEPS.
-pub const BASE_STEPS: usize = 100;
+pub const BASE_STEPS: usize = 50;
 pub const MAX_HALVINGS: usize = 4;
 /// Clock cycles with the data static and with the pattern.
 pub const QUIET_CYCLES: usize = 3;
@@ -194,9 +194,9 @@ pub fn render_bank_deck(cfg: &RunConfig, o: &BankOptions, pts: &[(f64, f64)]) ->
         corner: cfg.corner.name().into(),
         cell_netlist: cfg.kit.stdcell_spice().display().to_string(),
         vdd0: sp(pts[0].0),
-        vdd_list: pts.iter().map(|p| sp(p.0)).collect(),
-        temp_list: pts.iter().map(|p| sp(p.1)).collect(),
-        guess_cq: pts.iter().map(|p| sp(guess_delay(p.0, p.1))).collect(),
+        vdd_list: pts.iter().map(|p| list_num(p.0)).collect(),
+        temp_list: pts.iter().map(|p| list_num(p.1)).collect(),
+        guess_cq: pts.iter().map(|p| list_num(guess_delay(p.0, p.1))).collect(),
         q_final: pat.iter().map(|r| r.last().unwrap().to_string()).collect(),
         idle0: s.idle.0.to_string(),
         idle1: s.idle.1.to_string(),
@@ -208,7 +208,7 @@ pub fn render_bank_deck(cfg: &RunConfig, o: &BankOptions, pts: &[(f64, f64)]) ->
         tstop_t: s.tstop.to_string(),
         period_factor: sp(o.period_factor),
         scout_factor: sp(4.0 * o.period_factor),
-        scout_steps: 40,
+        scout_steps: 20,
         nsteps: BASE_STEPS,
         conv_tol: sp(CONV_TOL),
         max_halvings: MAX_HALVINGS,
@@ -341,20 +341,23 @@ pub fn run(cfg: &RunConfig, o: &BankOptions, m_of: &dyn Fn(f64) -> Result<f64>) 
     let (mut all, s) = simulate(cfg, o, &pts, "energy ffbank (coarse)")?;
     stats.push(("flop bank coarse sweep".to_string(), s));
     let (half, step) = if cfg.quick { (0.02, 0.01) } else { (0.02, 0.005) };
-    let mut extra = Vec::new();
-    for &t in &cfg.temps {
-        let low = all.iter().filter(|p| p.temp == t).min_by(|a, b| a.e_total.total_cmp(&b.e_total)).unwrap().vdd;
-        for v in refine_grid(low, half, step, 0.12) {
-            if !all.iter().any(|p| p.temp == t && (p.vdd - v).abs() < 1e-6) {
-                extra.push((v, t));
+    for round in 1..=super::chain::MAX_REFINE_ROUNDS {
+        let mut extra = Vec::new();
+        for &t in &cfg.temps {
+            let low = all.iter().filter(|p| p.temp == t).min_by(|a, b| a.e_total.total_cmp(&b.e_total)).unwrap().vdd;
+            for v in refine_grid(low, half, step, 0.12) {
+                if !all.iter().any(|p| p.temp == t && (p.vdd - v).abs() < 1e-6) {
+                    extra.push((v, t));
+                }
             }
         }
-    }
-    if !extra.is_empty() {
-        eprintln!("energy ffbank: {} refined points around the minimum", extra.len());
-        let (more, s) = simulate(cfg, o, &extra, "energy ffbank (refined)")?;
+        if extra.is_empty() {
+            break;
+        }
+        eprintln!("energy ffbank: refinement round {round}: {} points around the minimum", extra.len());
+        let (more, s) = simulate(cfg, o, &extra, &format!("energy ffbank (refined, round {round})"))?;
         all.extend(more);
-        stats.push(("flop bank refined sweep".to_string(), s));
+        stats.push((format!("flop bank refined sweep, round {round}"), s));
     }
     all.sort_by(|a, b| a.temp.total_cmp(&b.temp).then(a.vdd.total_cmp(&b.vdd)));
     let mut temps = Vec::new();

@@ -115,7 +115,7 @@ pub fn fit_slope_factor(curve: &[(f64, f64)], vt: f64, range: (f64, f64)) -> Res
     if sel.len() < 3 {
         bail!("slope-factor fit: {} points in {:?} V, need at least 3", sel.len(), range);
     }
-    if let Some(p) = sel.iter().find(|p| !(p.1 > 0.0)) {
+    if let Some(p) = sel.iter().find(|p| p.1.is_nan() || p.1 <= 0.0) {
         bail!("slope-factor fit: non-positive current {} A at V_g = {} V", p.1, p.0);
     }
     let mut a = DMatrix::zeros(sel.len(), 2);

@@ -8,9 +8,11 @@
 //! `sweep` finds the minimum of the SPICE points, `report` and `plot` write the results.
 
 pub mod chain;
+pub mod cli;
 pub mod device;
 pub mod ffbank;
 pub mod fit;
+pub mod integral;
 pub mod model;
 pub mod plot;
 pub mod report;
@@ -59,6 +61,12 @@ pub fn rows(o: &DeckOutcome, tag: &str) -> Result<Vec<Vec<f64>>> {
         }
     }
     Ok(v)
+}
+
+/// A number for a `compose ... values` list: ngspice reads `-40 -40` in such a list as the
+/// expression -40 - 40, so negative values go in parentheses.
+pub fn list_num(x: f64) -> String {
+    if x < 0.0 { format!("({})", crate::deck::sp(x)) } else { crate::deck::sp(x) }
 }
 
 /// Round to 0.1 mV so that grid points computed two ways compare equal.

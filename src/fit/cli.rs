@@ -202,4 +202,38 @@ mod tests {
         let e = pairs(&[0.55, 0.75], &[-40.0], false).unwrap_err().to_string();
         assert!(e.contains("--grid"), "{e}");
     }
+
+    #[test]
+    fn fit_writes_the_fit_and_its_reports_from_a_folder_of_libraries() {
+        use crate::fit::data::tests::tiny_library;
+        use crate::fit::model::{Device, Model};
+        let m = Model::Drive { devices: vec![Device { vth0: 0.42, kappa_mv: 0.9, s: 1.35, alpha: 1.3, m: 1.6 }], a: vec![0.0, 1.0] };
+        let d = tempfile::tempdir().unwrap();
+        for v in [0.45, 0.6, 0.8, 1.0, 1.2, 1.32] {
+            for t in [-40.0, 25.0, 85.0, 150.0] {
+                let lib = tiny_library(v, t, &|v, t, i, j| 0.01 * m.eval(v, t) / m.eval(1.2, 25.0) * (1.0 + 0.3 * i as f64 + 0.2 * j as f64));
+                crate::liberty::write::write_library(&lib, &d.path().join(format!("{}.lib", lib.name))).unwrap();
+            }
+        }
+        let out = d.path().join("fit/FIT.json");
+        fit(FitArgs { libs: d.path().to_path_buf(), out: out.clone(), devices: 1, threads: Some(2) }).unwrap();
+        let f = FitFile::load(&out).unwrap();
+        assert_eq!(f.corners.len(), 1);
+        assert_eq!(f.corners[0].vdd_range, (0.45, 1.32));
+        let inv = std::fs::read_to_string(d.path().join("fit/inversion.csv")).unwrap();
+        let row: Vec<&str> = inv.lines().nth(1).unwrap().split(',').collect();
+        let v: f64 = row[5].parse().unwrap();
+        // the model's own inversion voltage at 25 C
+        let mut lo = 0.45;
+        let mut hi = 1.32;
+        for _ in 0..60 {
+            let mid = 0.5 * (lo + hi);
+            if m.d_dt(mid, 25.0) < 0.0 { lo = mid } else { hi = mid }
+        }
+        assert!((v - lo).abs() < 0.01, "{v} vs {lo}");
+        assert!(std::fs::read_to_string(d.path().join("fit/fit.md")).unwrap().contains("| delay |"));
+        // a second fit of the same folder into a folder of only three supplies is refused
+        let e = run_fit(&FitOptions { libs: d.path().join("fit"), out: out.clone(), devices: 1, threads: 1 }).unwrap_err().to_string();
+        assert!(e.contains("no sg13g2_zetherm_*.lib"), "{e}");
+    }
 }

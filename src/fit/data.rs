@@ -354,14 +354,16 @@ pub(crate) mod tests {
     /// A one-cell library with one 2x2 delay table whose values follow `f(V,T)`.
     pub fn tiny_library(v: f64, t: f64, f: &dyn Fn(f64, f64, usize, usize) -> f64) -> Library {
         let header = LibertyHeader::from_file(&Kit::from_env().unwrap().typical_liberty()).unwrap();
-        let vals = (0..2).map(|i| (0..2).map(|j| f(v, t, i, j)).collect()).collect();
+        let vals: Vec<Vec<f64>> = (0..2).map(|i| (0..2).map(|j| f(v, t, i, j)).collect()).collect();
+        let trans: Vec<Vec<f64>> = vals.iter().map(|r| r.iter().map(|x| 0.8 * x).collect()).collect();
+        let tab = |values| Table { template: "TIMING_DELAY_7x7ds1".into(), index_1: vec![0.0186, 0.0966], index_2: vec![0.001, 0.0234], values };
         let timing = Timing {
             related_pin: "CLK".into(),
             timing_type: "rising_edge".into(),
-            tables: vec![NamedTable {
-                kind: "cell_rise".into(),
-                table: Table { template: "TIMING_DELAY_7x7ds1".into(), index_1: vec![0.0186, 0.0966], index_2: vec![0.001, 0.0234], values: vals },
-            }],
+            tables: vec![
+                NamedTable { kind: "cell_rise".into(), table: tab(vals) },
+                NamedTable { kind: "rise_transition".into(), table: tab(trans) },
+            ],
             ..Default::default()
         };
         let q = Pin { name: "Q".into(), direction: "output".into(), timings: vec![timing], max_capacitance: Some(0.3), ..Default::default() };
@@ -382,10 +384,10 @@ pub(crate) mod tests {
     fn walk_addresses_every_number_once_and_classifies_it() {
         let lib = tiny_library(1.2, 25.0, &|_, _, i, j| 0.1 + 0.01 * (i * 2 + j) as f64);
         let n = numbers(&lib).unwrap();
-        // 2 + 2 axis values, 4 entries, max_capacitance, capacitance
-        assert_eq!(n.len(), 10);
+        // per table 2 + 2 axis values and 4 entries; max_capacitance, capacitance
+        assert_eq!(n.len(), 18);
         let count = |c: Class| n.iter().filter(|(id, _)| id.class == c).count();
-        assert_eq!((count(Class::Delay), count(Class::SlewAxis), count(Class::LoadAxis), count(Class::Capacitance)), (4, 2, 3, 1));
+        assert_eq!((count(Class::Delay), count(Class::Transition), count(Class::SlewAxis), count(Class::LoadAxis), count(Class::Capacitance)), (4, 4, 4, 5, 1));
         let e = n.iter().find(|(id, _)| id.pos == Pos::Value(1, 0)).unwrap();
         assert!((e.1 - 0.12).abs() < 1e-15, "{}", e.1);
         assert_eq!(e.0.group, "CLK->Q rising_edge");

@@ -103,3 +103,55 @@ pub fn write_at(c: &CornerFit, fit_name: &str, vdd: f64, temp: f64, dir: &Path) 
 pub fn is_entry(pos: &Pos) -> bool {
     matches!(pos, Pos::Value(..))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::fit::data::{corner_data, tests::tiny_library};
+    use crate::fit::model::{Device, Model};
+    use crate::fit::train::fit_corner;
+    use crate::point::ProcessCorner;
+
+    fn truth() -> Model {
+        Model::Drive { devices: vec![Device { vth0: 0.42, kappa_mv: 0.9, s: 1.35, alpha: 1.3, m: 1.6 }], a: vec![0.0, 1.0] }
+    }
+
+    /// A fitted corner from synthetic libraries whose delays follow the model exactly.
+    fn fitted() -> CornerFit {
+        let m = truth();
+        let f = move |v: f64, t: f64, i: usize, j: usize| 1e-2 * m.eval(v, t) * (1.0 + 0.3 * i as f64 + 0.5 * j as f64) / m.eval(1.2, 25.0);
+        let mut libs = Vec::new();
+        for v in [0.45, 0.6, 0.8, 1.0, 1.2, 1.32] {
+            for t in [-40.0, 25.0, 85.0, 150.0] {
+                let p = OperatingPoint::new(ProcessCorner::Tt, v, t).unwrap();
+                libs.push((p, PathBuf::from(format!("{}.lib", p.library_name())), tiny_library(v, t, &f)));
+            }
+        }
+        fit_corner(&corner_data(libs).unwrap(), 1, 2).unwrap()
+    }
+
+    #[test]
+    fn writes_the_point_from_the_fit_and_the_tools_read_it() {
+        let c = fitted();
+        let d = tempfile::tempdir().unwrap();
+        let path = write_at(&c, "FIT.json", 0.55, -40.0, d.path()).unwrap();
+        assert_eq!(path.file_name().unwrap(), "sg13g2_zetherm_tt_0p55V_m40C.lib");
+        let lib = crate::liberty::read::read_library(&path).unwrap();
+        assert_eq!((lib.nom_voltage, lib.nom_temperature), (0.55, -40.0));
+        assert!(lib.comment[0].contains("no simulation"), "{}", lib.comment[0]);
+        let m = truth();
+        let want = 1e-2 * m.eval(0.55, -40.0) / m.eval(1.2, 25.0) * 1.8; // entry [1][1]
+        let got = lib.cells[0].pins[0].timings[0].tables[0].table.values[1][1];
+        assert!((got / want - 1.0).abs() < 0.005, "{got} vs {want}");
+        crate::validate::tools::tools_read(&[path]).unwrap();
+    }
+
+    #[test]
+    fn refuses_points_outside_the_fit_with_its_range() {
+        let c = fitted();
+        let e = library_at(&c, "FIT.json", 0.4, 25.0).unwrap_err().to_string();
+        assert!(e.contains("0.45 V to 1.32 V"), "{e}");
+        let e = library_at(&c, "FIT.json", 1.0, 160.0).unwrap_err().to_string();
+        assert!(e.contains("-40 C to 150 C"), "{e}");
+    }
+}

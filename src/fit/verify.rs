@@ -252,25 +252,45 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
     let points: Vec<OperatingPoint> = o.points.iter().map(|&(v, t)| OperatingPoint::new(c.corner, v, t)).collect::<Result<_>>()?;
     let cells: Vec<String> = c.skeleton.cells.iter().map(|c| c.name.clone()).collect();
     let t0 = std::time::Instant::now();
-    let outcome = characterize::run(&characterize::Options {
-        cells,
-        points: points.clone(),
-        out: o.out.join("direct"),
-        jobs: o.jobs,
-        cache: o.cache.clone(),
-        netlist: None,
-        faults: Faults::default(),
-        axes: None,
-        pushout: o.pushout,
-        cell_dir: None,
-    })
-    .context("characterising the verification points directly")?;
+    // one characterisation per point (its decks cover that point only, so a point already run
+    // on its own comes from the cache), several points at once
+    let per = 4usize.min(o.jobs.max(1));
+    let at_once = (o.jobs / per).max(1);
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let libs: std::sync::Mutex<Vec<Option<Result<PathBuf>>>> = std::sync::Mutex::new((0..points.len()).map(|_| None).collect());
+    std::thread::scope(|s| {
+        for _ in 0..at_once {
+            s.spawn(|| {
+                loop {
+                    let k = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                    let Some(p) = points.get(k) else { break };
+                    let r = characterize::run(&characterize::Options {
+                        cells: cells.clone(),
+                        points: vec![*p],
+                        out: o.out.join("direct"),
+                        jobs: per,
+                        cache: o.cache.clone(),
+                        netlist: None,
+                        faults: Faults::default(),
+                        axes: None,
+                        pushout: o.pushout,
+                        cell_dir: None,
+        process_per_point: false,
+                    })
+                    .and_then(|out| out.libraries.into_iter().next().ok_or_else(|| anyhow::anyhow!("no library written")))
+                    .with_context(|| format!("characterising {p} directly"));
+                    libs.lock().unwrap()[k] = Some(r);
+                }
+            });
+        }
+    });
+    let direct: Vec<PathBuf> = libs.into_inner().unwrap().into_iter().map(|r| r.expect("every point run")).collect::<Result<_>>()?;
     let wall = t0.elapsed().as_secs_f64();
     let kit = KitCorners::load(&Kit::from_env()?).ok();
     let mut entries = Vec::new();
     let mut unmatched = Vec::new();
     let mut fitted = Vec::new();
-    for (p, path) in points.iter().zip(&outcome.libraries) {
+    for (p, path) in points.iter().zip(&direct) {
         let direct = read_library(path)?;
         let fl = library_at(c, &fit_name, p.vdd, p.temp)?;
         let fpath = o.out.join("fit").join(format!("{}.lib", fl.name));
@@ -283,7 +303,7 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
     Ok(Verification {
         corner: c.corner,
         points: o.points.clone(),
-        direct: outcome.libraries,
+        direct,
         fitted,
         entries,
         unmatched,
@@ -316,4 +336,32 @@ pub fn kit_comparison(libs: &[&Path]) -> Result<Vec<(OperatingPoint, String, Str
         }
     }
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::fit::data::tests::tiny_library;
+
+    #[test]
+    fn entry_errors_are_relative_for_timing_and_tables_missing_on_one_side_are_listed() {
+        let direct = tiny_library(0.8, 60.0, &|_, _, i, j| 0.1 * (1 + i + j) as f64);
+        let mut fitted = tiny_library(0.8, 60.0, &|_, _, i, j| 0.1 * (1 + i + j) as f64 * if (i, j) == (1, 0) { 1.04 } else { 1.0 });
+        let mut un = Vec::new();
+        let e = compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un).unwrap();
+        let d: Vec<&EntryError> = e.iter().filter(|x| x.class == Class::Delay).collect();
+        assert_eq!(d.len(), 4);
+        let w = d.iter().find(|x| x.pos == Pos::Value(1, 0)).unwrap();
+        assert!((w.err - 0.04).abs() < 1e-12, "{}", w.err);
+        assert_eq!(w.judged(), Some(true));
+        assert!(un.is_empty());
+        // a 6% error fails the 5% limit
+        fitted.cells[0].pins[0].timings[0].tables[0].table.values[0][0] *= 1.06;
+        let e = compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un).unwrap();
+        assert!(e.iter().any(|x| x.judged() == Some(false)));
+        // a table the fit lacks is reported
+        fitted.cells[0].pins[0].timings[0].tables.pop();
+        compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un).unwrap();
+        assert!(un.iter().any(|u| u.contains("rise_transition") && u.contains("not in the fit")), "{un:?}");
+    }
 }

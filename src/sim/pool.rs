@@ -53,7 +53,8 @@ pub struct RunStats {
     pub decks_cached: usize,
 }
 
-fn cpu_seconds(who: i32) -> f64 {
+/// CPU seconds (user + system) of this process (`RUSAGE_SELF`) or its waited-for children.
+pub fn cpu_seconds(who: i32) -> f64 {
     // SAFETY: getrusage writes into the zeroed struct we pass and has no other effect.
     unsafe {
         let mut u: libc::rusage = std::mem::zeroed();

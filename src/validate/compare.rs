@@ -60,6 +60,21 @@ pub fn point_of(lib: &Library) -> Result<OperatingPoint> {
     OperatingPoint::new(ProcessCorner::parse(corner)?, lib.nom_voltage, lib.nom_temperature)
 }
 
+/// Two `when` strings name the same state if they hold the same literals, whatever their
+/// order or operator spelling (`A&!B` = `!B * A`).
+pub fn same_state(a: &str, b: &str) -> bool {
+    let lits = |w: &str| {
+        let mut v: Vec<String> = w
+            .split(|c: char| c == '&' || c == '*')
+            .map(|t| t.trim().trim_matches(|c| c == '(' || c == ')').replace(' ', ""))
+            .filter(|t| !t.is_empty())
+            .collect();
+        v.sort();
+        v
+    };
+    lits(a) == lits(b)
+}
+
 fn is_delay_kind(k: &str) -> bool {
     matches!(k, "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition")
 }
@@ -144,7 +159,12 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
         for kp in &kc.pins {
             let Some(op) = oc.pin(&kp.name) else { continue };
             for kg in &kp.internal_power {
-                let Some(og) = op.internal_power.iter().find(|g| g.related_pin == kg.related_pin && g.when == kg.when) else {
+                let same_when = |a: &Option<String>, b: &Option<String>| match (a, b) {
+                    (Some(x), Some(y)) => same_state(x, y),
+                    (None, None) => true,
+                    _ => false,
+                };
+                let Some(og) = op.internal_power.iter().find(|g| g.related_pin == kg.related_pin && same_when(&g.when, &kg.when)) else {
                     missing.push(format!("{} internal_power pin {} related {:?} when {:?}", oc.name, kp.name, kg.related_pin, kg.when));
                     continue;
                 };
@@ -169,7 +189,7 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
             .leakage_power
             .iter()
             .filter_map(|kl| {
-                oc.leakage_power.iter().find(|l| l.when.replace(' ', "") == kl.when.replace(' ', "")).map(|l| ((l.value - kl.value) / kl.value).abs())
+                oc.leakage_power.iter().find(|l| same_state(&l.when, &kl.when)).map(|l| ((l.value - kl.value) / kl.value).abs())
             })
             .collect();
         let nl = le.len();

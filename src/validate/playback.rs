@@ -403,7 +403,9 @@ pub struct Window {
 impl Window {
     pub fn at(vdd: f64, temp: f64, ramp: f64, scale: f64) -> Window {
         let g = guess_delay(vdd, temp);
-        Window { slot: (40.0 * g).max(10.0 * ramp) * scale, after: (40.0 * g + 2.0 * ramp) * scale, tmax: (g / 10.0).min(ramp / 4.0) }
+        // the time step follows the edges (trtol); tmax only bounds it on flat stretches, and
+        // from 5 ps to 100 ps it moved no crossing by more than 0.02 ps (ff_gates_ff_fall, 1.2 V)
+        Window { slot: (20.0 * g).max(10.0 * ramp) * scale, after: (20.0 * g + 2.0 * ramp) * scale, tmax: 2.0 * g }
     }
 }
 

@@ -8,14 +8,14 @@
 vsupply vdd 0 1.200000e0
 * every input is a 0..1 PWL source scaled by the live supply, so one `alter vsupply` moves
 * every stimulus level with it
-vclku clku 0 pwl(0 0 1 0)
-bclk clk 0 v = v(vdd)*v(clku)
-vdu du 0 pwl(0 1 1 1)
-bd d 0 v = v(vdd)*v(du)
-vreset_bu reset_bu 0 pwl(0 1 1 1)
-breset_b reset_b 0 v = v(vdd)*v(reset_bu)
-xdut q clk d reset_b vdd 0 sg13g2_dfrbpq_1
-cload0 q 0 1f
+vp_clku p_clku 0 pwl(0 0 1 0)
+bp_clk p_clk 0 v = v(vdd)*v(p_clku)
+vp_du p_du 0 pwl(0 1 1 1)
+bp_d p_d 0 v = v(vdd)*v(p_du)
+vp_reset_bu p_reset_bu 0 pwl(0 1 1 1)
+bp_reset_b p_reset_b 0 v = v(vdd)*v(p_reset_bu)
+xdut p_q p_clk p_d p_reset_b vdd 0 sg13g2_dfrbpq_1
+cload0 p_q 0 1f
 
 .control
 set noaskquit
@@ -43,14 +43,14 @@ let smax = 0
 let ramp0 = 0
 let tstep = 0
 * loop state: vectors made before the first analysis survive every later one
-let clk_s0 = 0
-let clk_e0 = 0
-let clk_s1 = 0
-let clk_e1 = 0
-let clk_s2 = 0
-let clk_e2 = 0
-let d_s0 = 0
-let d_e0 = 0
+let p_clk_s0 = 0
+let p_clk_e0 = 0
+let p_clk_s1 = 0
+let p_clk_e1 = 0
+let p_clk_s2 = 0
+let p_clk_e2 = 0
+let p_d_s0 = 0
+let p_d_e0 = 0
 
 compose eslew values 1.860000e-11 1.860000e-11 2.507400e-9 2.507400e-9 0
 compose eload values 1.000000e-15 3.000000e-13 1.000000e-15 3.000000e-13 0
@@ -149,16 +149,16 @@ while ipt < npt
       let tstop = tm0 + ramp + 1.5*(dest + 3*test)
       let tmx = test*2.0
       let tstep = tstop/997
-      let clk_s0 = 1*per
-      let clk_e0 = clk_s0 + ramp0
-      let clk_s1 = 2*per
-      let clk_e1 = clk_s1 + ramp0
-      let clk_s2 = tm0
-      let clk_e2 = clk_s2 + ramp
-      alter @vclku[pwl] = [ 0 0 $&clk_s0 0 $&clk_e0 1 $&clk_s1 1 $&clk_e1 0 $&clk_s2 0 $&clk_e2 1 ]
-      let d_s0 = 2*per
-      let d_e0 = d_s0 + ramp0
-      alter @vdu[pwl] = [ 0 1 $&d_s0 1 $&d_e0 0 ]
+      let p_clk_s0 = 1*per
+      let p_clk_e0 = p_clk_s0 + ramp0
+      let p_clk_s1 = 2*per
+      let p_clk_e1 = p_clk_s1 + ramp0
+      let p_clk_s2 = tm0
+      let p_clk_e2 = p_clk_s2 + ramp
+      alter @vp_clku[pwl] = [ 0 0 $&p_clk_s0 0 $&p_clk_e0 1 $&p_clk_s1 1 $&p_clk_e1 0 $&p_clk_s2 0 $&p_clk_e2 1 ]
+      let p_d_s0 = 2*per
+      let p_d_e0 = p_d_s0 + ramp0
+      alter @vp_du[pwl] = [ 0 1 $&p_d_s0 1 $&p_d_e0 0 ]
       alter cload0 = $&l
       tran $&tstep $&tstop 0 $&tmx
       let tend = time[length(time) - 1]
@@ -168,9 +168,9 @@ while ipt < npt
       let tmin = 1
       let d0 = -1
       let t0 = -1
-      meas tran d0 trig v(clk) val=$&vrel rise=1 td=$&tm0 targ v(q) val=$&vp0 fall=1 td=$&tm0
-      meas tran t0 trig v(q) val=$&vf0 fall=1 td=$&tm0 targ v(q) val=$&vt0 fall=1 td=$&tm0
-      let vend = v(q)[length(time) - 1]
+      meas tran d0 trig v(p_clk) val=$&vrel rise=1 td=$&tm0 targ v(p_q) val=$&vp0 fall=1 td=$&tm0
+      meas tran t0 trig v(p_q) val=$&vf0 fall=1 td=$&tm0 targ v(p_q) val=$&vt0 fall=1 td=$&tm0
+      let vend = v(p_q)[length(time) - 1]
       * the output must end at its new rail, else the edge did not complete
       if abs(vend/vv - 0.0) > 0.1
         let d0 = -1

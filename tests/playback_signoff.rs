@@ -1,0 +1,83 @@
+//! Sign-off runs against Liberty files named in `ZETHERM_SIGNOFF_LIBS` (space separated; every
+//! cell of scan_regs.v must be in them). Slow (OpenSTA, Yosys and six ngspice decks, about a
+//! minute on 2 cores), so ignored by default:
+//!   ZETHERM_SIGNOFF_LIBS="out/x/sg13g2_zetherm_tt_1p20V_25C.lib" cargo test --release --test playback_signoff -- --ignored
+//! Each check fails on any line of the tool's output that reports a problem.
+
+use std::path::PathBuf;
+use std::process::Command;
+
+use zetherm::validate::playback::{Options, default_paths_file, playback};
+use zetherm::validate::tools::{problem_lines, repo_file};
+
+fn libs() -> Vec<PathBuf> {
+    let v = std::env::var("ZETHERM_SIGNOFF_LIBS").expect("set ZETHERM_SIGNOFF_LIBS to the Liberty files under test");
+    v.split_whitespace().map(PathBuf::from).collect()
+}
+
+fn libs_env() -> String {
+    libs().iter().map(|p| p.display().to_string()).collect::<Vec<_>>().join(" ")
+}
+
+fn run(mut c: Command, yosys: bool) -> String {
+    let out = c.output().expect("tool starts");
+    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    let bad = problem_lines(&text, yosys);
+    let shown = if bad.is_empty() { text.clone() } else { bad.join("\n") };
+    assert!(out.status.success() && bad.is_empty(), "{c:?} failed:\n{shown}");
+    text
+}
+
+#[test]
+#[ignore]
+fn opensta_times_scan_regs_and_round_trips_sdf() {
+    let d = tempfile::tempdir().unwrap();
+    let mut c = Command::new("sta");
+    c.args(["-no_init", "-no_splash", "-exit"]).arg(repo_file("tcl/sta_signoff.tcl")).env("ZETHERM_LIBS", libs_env()).env("ZETHERM_SDF", d.path().join("scan_regs.sdf"));
+    let t = run(c, false);
+    for want in ["Path Group: asynchronous", "recovery check", "removal check", "clock gating-check end-point", "level-sensitive latch", "wrote and read back"] {
+        assert!(t.contains(want), "no '{want}' in the sign-off report");
+    }
+}
+
+#[test]
+#[ignore]
+fn yosys_maps_shift_latch_and_opensta_times_it() {
+    let d = tempfile::tempdir().unwrap();
+    let mapped = d.path().join("shift_latch_mapped.v");
+    let mut y = Command::new("yosys");
+    y.args(["-q", "-c"]).arg(repo_file("yosys/map.tcl")).env("ZETHERM_LIBS", libs_env()).env("ZETHERM_MAPPED", &mapped).env("TMPDIR", "/tmp");
+    run(y, true);
+    let v = std::fs::read_to_string(&mapped).unwrap();
+    assert!(v.contains("sg13g2_dlhq_1") || v.contains("sg13g2_dllrq_1"), "no latch cell mapped");
+    assert!(v.contains("sg13g2_df") || v.contains("sg13g2_sdf"), "no flop cell mapped");
+    let mut s = Command::new("sta");
+    s.args(["-no_init", "-no_splash", "-exit"]).arg(repo_file("tcl/sta_mapped.tcl")).env("ZETHERM_LIBS", libs_env()).env("ZETHERM_DESIGN", &mapped);
+    let t = run(s, false);
+    assert!(t.contains("worst slack max"), "{t}");
+}
+
+#[test]
+#[ignore]
+fn played_back_paths_within_ten_percent() {
+    let libs = libs();
+    let lib = read_point(&libs[0]);
+    let d = tempfile::tempdir().unwrap();
+    let opts = Options {
+        extra_libs: libs[1..].to_vec(),
+        paths_file: default_paths_file(),
+        jobs: 2,
+        cache: zetherm::sim::cache::default_cache_dir(),
+        work: d.path().to_path_buf(),
+    };
+    let res = playback(&libs[0], lib.corner, lib.vdd, lib.temp, &opts).unwrap();
+    assert!(res.len() >= 3);
+    for r in &res {
+        assert!(r.error.abs() <= 0.10, "{}: STA off ngspice by {:+.1}%", r.name, r.error * 100.0);
+    }
+}
+
+fn read_point(lib: &std::path::Path) -> zetherm::point::OperatingPoint {
+    let l = zetherm::liberty::read::read_library(lib).unwrap();
+    zetherm::validate::compare::point_of(&l).unwrap()
+}

@@ -1,0 +1,176 @@
+# zetherm
+
+```
+cargo run --release -- characterize
+bash scripts/test.sh
+```
+
+The first command characterises every cell described under `cells/` at the kit's typical
+point (mos_tt, 1.20 V, 25 C) and writes `out/sg13g2_zetherm_tt_1p20V_25C.lib` plus a run
+report `out/zetherm_run.md`; OpenSTA and Yosys read the file back before the command returns.
+The second runs the unit and integration tests, then the fixed ngspice sample that CI runs on
+every landing (`.ci/run` installs what a fresh machine lacks and calls it), printing the time
+of each stage.
+
+`zetherm` re-characterises IHP SG13G2 standard cells with ngspice at the (process, supply,
+temperature) points its user names and writes one Liberty file per point, for timing sign-off
+where linear `k_volt`/`k_temp` derating and interpolation between the kit's six corners are
+wrong: near threshold, where on-current turns exponential in Vdd, and wherever temperature
+inversion makes the cold corner the slow one.
+
+It needs the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice 45 (OSDI), OpenSTA
+(`sta`) and Yosys. It sets `PDK=ihp-sg13g2` for every ngspice run itself (this machine's
+environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `zetherm characterize [--cells a,b] [--corner tt] [--vdd 0.5,1.2] [--temp -40,25,150]` | one Liberty per (V, T): `sg13g2_zetherm_<corner>_<V>V_<T>C.lib` (`1p20V`, `m40C`) |
+| `zetherm characterize --kit-corners` | the kit's six corners: tt 1.20/1.50 V 25 C, ss 1.08/1.35 V 125 C, ff 1.32/1.65 V -40 C |
+| `zetherm characterize --points points.toml` | `[[point]] corner = "tt", vdd = 0.5, temp = -40` entries |
+| `zetherm compare --lib OURS.lib [--kit-lib K.lib] [--max-median 0.25]` | our tables against the kit's shipped tables of the same corner: Markdown and CSV beside the library |
+| `zetherm tool-check FILES...` | OpenSTA and Yosys read the files with no `Warning`/`Error` line |
+
+Common options: `--jobs N` (ngspice processes at once, default all cores), `--cache DIR`
+(default `.zetherm/cache`, or `$ZETHERM_CACHE`), `--out DIR`, `--pushout 0.1` (constraint
+criterion), `--netlist FILE` (a cell netlist to use instead of the kit's).
+
+Accepted points: supplies 0.35 V to 1.65 V, temperatures -55 C to 175 C, corners tt, ss, ff,
+sf, fs (the `mos_*` sections of `cornerMOSlv.lib`). Anything else is refused with the allowed
+range. A temperature outside -40 C to 125 C (the models' qualified range) is characterised but
+flagged as extrapolating in three places: a warning on stderr, an `EXTRAPOLATED:` sentence in
+the Liberty header `comment`, and a line in the run report. Supplies outside the kit's corner
+supplies (1.08 V to 1.65 V) are flagged the same way.
+
+## How a cell is described
+
+Everything particular to a cell lives in one file, `cells/<cell>.toml`; Rust knows kinds of
+measurement, never particular cells, so a seventh cell of a known kind is a new file only.
+A cell file holds:
+
+- `[[pins]]` with `direction`, `function`, `clock` and further Liberty attributes;
+  `[[storage]]`: the `ff`, `latch` or `statetable` group;
+- `[[stimulus]]`: a delay measurement. `init` sets every input at t = 0 (the DC operating point
+  settles the cell there), each entry of `steps` is applied one slot later at the smallest
+  table slew, then `edge` switches one input at the entry's slew while the probes' outputs
+  drive the entry's load. Delay and transition of each probe are measured.
+- `[[timing]]`: a Liberty timing group (`pin`, `related_pin`, `timing_type`, `timing_sense`,
+  `when`, `sdf_cond`) whose `cell_rise`/`cell_fall` name a `stimulus.PIN` and whose
+  `rise_constraint`/`fall_constraint` name a constraint search;
+- `[[constraint]]`: a search (see below); `[[capacitance]]`, `[[input_power]]` (with the
+  Liberty `when` and the edge that moves an output, if one does) and `[[leakage]]` (one state
+  each, with its `when`): the states in which those are measured.
+
+The cell file is checked when loaded (every stimulus sets every input, every reference
+resolves, a timing group's stimulus really switches its related pin and moves its pin the
+right way).
+
+## How each number is measured
+
+All numbers come from this project's own ngspice runs on the kit's plain (unextracted) cell
+netlists. The kit's Liberty is read at run time for its header conventions (thresholds, slew
+derate, units, table templates, index values) and, in `compare`, as a reference; none of its
+tables is written into our output.
+
+- **Decks.** Templates in `templates/` (`delay.sp`, `constraint.sp`, `pincap.sp`,
+  `inpower.sp`, `leakage.sp`, sharing `common_head.sp` and `common_control.sp`) are filled by
+  `src/deck/`. One deck covers one cell, one measurement and one process corner: it loads the
+  models once (`.lib cornerMOSlv.lib mos_<corner>`) and loops over every operating point
+  (`alter vsupply`, `option temp`), slew and load inside that ngspice session, measuring each
+  with `meas` and appending a line to `results.txt`. Inputs are 0..1 PWL sources scaled by the
+  live supply through B-sources, so one `alter` moves every level.
+- **Time window and step.** For each point, three scout runs (fastest entry, slowest load,
+  slowest entry) fix the time scale; every table entry then gets its own slot length, window
+  and maximum step from them, and the window widens (x4) if the edge did not complete. A fixed
+  window or step gives wrong transitions at low supply. Integration is gear with
+  `reltol=1e-4 trtol=0.05`: on dfrbpq_1 at 1.2 V this puts delay within 0.05% and transition
+  within 0.8% of a 0.25 ps fixed-step run with 15-40x fewer time points.
+- **Delay and transition** use the header's thresholds (50% for delay, 20-80% for transition,
+  `slew_derate_from_library` 1). Each input edge is a linear ramp of full length
+  slew x derate / 0.6. The output must end at its new rail or the point fails.
+- **Failures.** A failed `meas` leaves a sentinel (-1) that is never accepted; a window that
+  cannot be made to fit, a transient that does not converge, or a search that cannot bracket
+  its answer writes a `FAIL` line. Each becomes an error naming the cell, arc, operating point,
+  table entry and deck path. No default value is ever written.
+- **Constraints** (setup, hold, recovery, removal, non_seq_setup/hold, min_pulse_width) are
+  found by bisection inside the ngspice session (`templates/constraint.sp`, a state machine in
+  the control language). The constrained edge sits `x` before or after the reference edge
+  (50% points). `pushout`: the output transition must happen, with its delay at most
+  (1 + pushout) times the relaxed delay (default 10%, `--pushout`), and the output must end at
+  its new level. `stay`: the output must never make the wrong transition (used where the
+  correct behaviour is no output change: removal, hold of a latch or clock gate,
+  non_seq_hold). A calibration run at the relaxed (or failing) offset gives the time scale;
+  the bracket starts from the neighbouring entry's answer, extrapolated bilinearly, and widens
+  until one end passes and one fails; bisection stops when the bracket is narrower than
+  max(1 ps, 1% of the value), the 1 ps scaled by the point's relaxed delay over 100 ps; both
+  ends are then simulated again and must pass and fail. The reported value is the passing end.
+  The number of simulations per entry is in the run report. Constraint tables have their own
+  axes (constrained-pin x related-pin transition, 4x4 like the kit); a pulse width is 1-D, and
+  a pulse narrower than its own two half-ramps never reaches full swing, so that is the
+  search floor (entries that pass at it are reported as ramp-limited, as the kit's are).
+  The output of a constraint search drives the smallest table load.
+- **Internal power.** Output groups: the supply energy from the start of the measured input
+  edge to the end of the window, less the settled leakage over the same window, less C V^2 for
+  each rising output's load; shared equally among the outputs the event moves (a timing tool
+  adds every switching pin's group). Input groups: the pin switches away and back in each
+  `when` state at each slew; an edge that moves an output is written 0 there, its energy being
+  in the output's group; an unconditioned group holds the mean of the measured states. Units:
+  the header's capacitance x voltage^2 (pJ).
+- **Leakage**: the supply current averaged over the last quarter of a window in each state,
+  accepted when it agrees within 1% with the quarter before (some states settle over
+  microseconds through leakage-driven nodes; the window grows until they do).
+  `cell_leakage_power` is the mean over the states, `leakage_power` one group per state.
+- **Pin capacitance**: the charge the input's source delivers over a switch each way and the
+  settling after it, divided by Vdd, in a state where no output moves.
+
+## Index axes
+
+Load axes are always the kit's. At the kit's six corners the slew axes are the kit's own, so
+tables compare point by point. Elsewhere each cell's slew axes (delay, power and constraint) are
+the kit's index scaled by how that cell's own output transition scales: its first delay arc's
+transition at the middle table entry, at the point, over the same at tt 1.2 V 25 C (a small
+pre-run). Each Liberty's header comment states the scale per cell.
+
+## Cache and parallel runs
+
+`src/sim/` is a process pool (`--jobs` ngspice processes, one per deck, longest decks first,
+progress with points done and ETA on stderr) and a cache: each deck runs in
+`<cache>/<key>/` where the key is SHA-256 over the deck text, the contents of every file it
+includes (model libraries, OSDI binaries, the cell netlist, `.spiceinit`) and
+`ngspice --version`. A deck runs in a private folder renamed into place only when it finished
+cleanly, so an interrupted run never leaves an entry that looks complete; a second identical
+run starts no ngspice. Liberty and reports are written to a temporary name and renamed.
+
+## Kit arcs that look physically wrong
+
+- `sg13g2_dllrq_1`, pin Q, related RESET_B, `timing_type : preset`, positive_unate. An
+  active-low reset cannot preset. What the circuit does on RESET_B rising is pass D = 1
+  through the open latch (GATE_N low), so that edge is measured, under the kit's
+  `timing_type` so that the arcs correspond one to one.
+
+## Layout
+
+`src/kit/` reads the kit (Liberty statement tree, header, netlist ports, LEF areas);
+`src/cell/` cell files; `src/deck/` fills templates; `src/sim/` pool and cache;
+`src/measure/` parses results; `src/characterize/` plans, runs and assembles Liberty;
+`src/liberty/` the Liberty model, writer and reader; `src/validate/` kit comparison and the
+OpenSTA/Yosys read-back; `tcl/` OpenSTA scripts; `yosys/` Yosys scripts; `tests/cases/` inputs
+the project writes itself.
+
+## Dependencies
+
+| crate | why |
+|---|---|
+| clap | the command line (required by the project) |
+| nalgebra | fits (required by the project) |
+| serde, serde_json, toml | cell files, points files, fit files |
+| minijinja | fills the deck templates, which stay real ngspice files (Jinja syntax, Apache-2.0) |
+| sha2, hex | the cache key |
+| libc | per-deck CPU time from `wait4`, for the run report and the benchmark |
+| anyhow, thiserror | errors with context (cell, arc, point, deck) |
+| tempfile | temporary folders in tests |
+
+The kit's Liberty is read with a small statement-tree parser of our own (`src/kit/liberty_tree.rs`):
+the Liberty crates served are either AGPL (liberty-io) or a full typed database whose API
+we would bend to read the kit's quirks (liberty-db); we need only the generic tree.
