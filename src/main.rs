@@ -120,6 +120,17 @@ enum Cmd {
         #[arg(long)]
         max_median: Option<f64>,
     },
+    /// Check a Liberty arc by arc against the cell files, the kit's tables (at its corners) and
+    /// direct transistor-level spot runs; prints each arc in or out of tolerance
+    Check {
+        #[arg(long)]
+        lib: PathBuf,
+        /// Cell netlist for the spot runs (default: the kit's)
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        #[command(flatten)]
+        run: RunArgs,
+    },
     /// Check that OpenSTA and Yosys read Liberty files with no warning
     ToolCheck {
         #[arg(required = true)]
@@ -222,6 +233,12 @@ fn real_main() -> Result<()> {
         Cmd::Energy(a) => {
             if !zetherm::energy::cli::run(a)? {
                 bail!("model and sweep disagree on Vmin beyond the limit (see the report)");
+            }
+        }
+        Cmd::Check { lib, netlist, run } => {
+            let o = zetherm::validate::check::CheckOptions { lib: lib.clone(), jobs: run.jobs(), cache: run.cache(), netlist };
+            if !zetherm::validate::check::run_cli(&o)? {
+                bail!("{}: arcs out of tolerance (see {})", lib.display(), lib.with_extension("check.md").display());
             }
         }
         Cmd::ToolCheck { libs } => {

@@ -44,6 +44,7 @@ let pass = 0
 let dcal = 0
 let tcal = 0
 let d = 0
+let tw = 0
 let vend = 0
 let vext = 0
 let tref = 0
@@ -195,10 +196,22 @@ while ipt < npt
           let pass = 1
         end
       end
-{% else %}      meas tran d trig v({{ reference.node }}) val=$&vthr {{ reference.dir }}=1 td=$&tref_s targ v({{ probe.node }}) val=$&vthp {{ probe.dir }}=1 td=$&tref_s
-      * stays: no crossing of the probe threshold in the wrong direction
-      if d <= 0
-        let pass = 1
+{% else %}      * stays: no crossing of the probe threshold in the wrong direction anywhere in the last
+      * slot (a latch can pass the wrong value before the reference edge, not only after it)
+      let tw = -1
+      meas tran tw when v({{ probe.node }})=$&vthp {{ probe.dir }}=1 td=$&base
+      let pass = 1
+      if tw > 0
+        let pass = 0
+        * time scale: from the earlier of the two edges to the wrong transition
+        if tref_s < tcon_s
+          let d = tw - tref_s
+        else
+          let d = tw - tcon_s
+        end
+        if d < 1e-12
+          let d = 1e-12
+        end
       end
       if phase = 0
         * the calibration run sits at the failing offset: it must show the wrong transition

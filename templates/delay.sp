@@ -136,14 +136,20 @@ while ipt < npt
           let tmin = t{{ loop.index0 }}
         end
       end
-{% endfor %}      * internal energy of the event: supply energy from the start of the measured edge, less
-      * the leakage of the settled end state over the same window, less the energy that ends
-      * up in (or passes through) the loads of rising outputs (C V^2 each)
+{% endfor %}      * internal energy of the event, from the start of the measured edge to the end of the
+      * window, less the settled leakage of the end state over the same window, less C V^2 for
+      * each switching load. An event that raises an output is counted on the supply current
+      * (the rising loads' charge comes from there); one that only lowers outputs on the ground
+      * current (the falling loads' charge goes there), so that neither is skewed by the input
+      * edge coupling through gate capacitance into the other rail.
       let qdd = 0
-      meas tran qdd integ i(vsupply) from=$&tm0 to=$&tend
+{% if n_rising > 0 %}      meas tran qdd integ i(vsupply) from=$&tm0 to=$&tend
       let ilk = i(vsupply)[length(time) - 1]
       let eint = -vv*(qdd - ilk*(tend - tm0)) - {{ n_rising }}*l*vv*vv
-      if tend < tstop*0.9999
+{% else %}      meas tran qdd integ i(vground) from=$&tm0 to=$&tend
+      let ilk = i(vground)[length(time) - 1]
+      let eint = vv*(qdd - ilk*(tend - tm0)) - {{ n_falling }}*l*vv*vv
+{% endif %}      if tend < tstop*0.9999
         let ok = 0
       end
       let try = try + 1

@@ -147,3 +147,35 @@ fn small_characterisation_is_read_by_sta_and_yosys_and_cached() {
     assert!(t_second < t_first / 20.0, "cached run {t_second:.2} s vs first {t_first:.2} s");
     let _ = Setup::new(None).unwrap();
 }
+
+/// ngspice reads `compose t values -40 -40 0` as (-80, 0): every deck list must keep negative
+/// temperatures apart. Renders a deck for two points at -40 C and reads its list back in ngspice.
+#[test]
+fn negative_temperatures_survive_the_deck_lists() {
+    let h = header();
+    let spec = CellSpec::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2_dfrbpq_1.toml")).unwrap();
+    let ports = vec!["Q", "CLK", "D", "RESET_B", "VDD", "VSS"].into_iter().map(String::from).collect::<Vec<_>>();
+    let pts = [
+        DeckPoint { vdd: 1.32, temp: -40.0, slew_scale: 1.0, guess_delay: 5e-11 },
+        DeckPoint { vdd: 1.65, temp: -40.0, slew_scale: 1.0, guess_delay: 5e-11 },
+    ];
+    let scope = DeckScope {
+        cell: &spec,
+        ports: &ports,
+        corner: ProcessCorner::Ff,
+        cell_netlist: "x.spice",
+        header: &h,
+        points: &pts,
+        slews: &[18.6e-12],
+        loads: &[1e-15],
+    };
+    let deck = render_delay_deck(&scope, spec.stimulus("clk_q_rise").unwrap()).unwrap();
+    let line = deck.lines().find(|l| l.starts_with("compose tlist")).unwrap().to_string();
+    let d = tempfile::tempdir().unwrap();
+    let f = d.path().join("t.sp");
+    std::fs::write(&f, format!("* list\n.control\n{line}\necho \"T $&tlist\"\n.endc\n.end\n")).unwrap();
+    let out = std::process::Command::new("ngspice").arg("-b").arg(&f).current_dir(d.path()).output().unwrap();
+    let text = String::from_utf8_lossy(&out.stdout);
+    let got = text.lines().map(|l| l.replace('"', "")).find(|l| l.starts_with("T ")).unwrap_or_default().trim().to_string();
+    assert_eq!(got, "T -40 -40 0", "deck line `{line}` read back as `{got}`");
+}

@@ -34,6 +34,12 @@ pub fn sp(x: f64) -> String {
     format!("{x:.6e}")
 }
 
+/// A number for a `compose ... values` list: negative values in parentheses, because the
+/// control language reads `values -40 -40` as the expression -40 - 40 (one value, -80).
+pub fn list_num(x: f64) -> String {
+    if x < 0.0 { format!("({x})") } else { format!("{x}") }
+}
+
 /// One operating point as a deck sees it: SI units throughout.
 #[derive(Debug, Clone, PartialEq)]
 pub struct DeckPoint {

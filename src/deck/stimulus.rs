@@ -4,7 +4,7 @@
 use anyhow::{Result, bail};
 use serde::Serialize;
 
-use super::{DeckPoint, render, sp};
+use super::{DeckPoint, list_num, render, sp};
 use crate::cell::{CellSpec, ConstraintSpec, DelayStimulus, Levels, level_after};
 use crate::kit::header::LibertyHeader;
 use crate::point::ProcessCorner;
@@ -111,7 +111,7 @@ impl DeckScope<'_> {
             prelets,
             ties: vec![],
             vdd_list: self.points.iter().map(|p| sp(p.vdd)).collect(),
-            temp_list: self.points.iter().map(|p| format!("{}", p.temp)).collect(),
+            temp_list: self.points.iter().map(|p| list_num(p.temp)).collect(),
             slew_min: self.points.iter().map(|p| sp(smin * p.slew_scale)).collect(),
             slew_max: self.points.iter().map(|p| sp(smax * p.slew_scale)).collect(),
             slew_scale: self.points.iter().map(|p| format!("{}", p.slew_scale)).collect(),
@@ -138,6 +138,7 @@ struct DelayCtx {
     nslots: usize,
     max_tries: usize,
     n_rising: usize,
+    n_falling: usize,
 }
 
 /// Deck node of a cell pin: `p_` + the pin in lower case. The prefix keeps node vectors apart
@@ -153,7 +154,8 @@ pub fn port_nodes(ports: &[String]) -> Vec<String> {
         .iter()
         .map(|p| match p.as_str() {
             "VDD" | "VPWR" => "vdd".to_string(),
-            "VSS" | "VGND" => "0".to_string(),
+            // the ground pin goes through a 0 V source so that its current can be measured
+            "VSS" | "VGND" => "vss".to_string(),
             other => node(other),
         })
         .collect()
@@ -270,6 +272,7 @@ pub fn render_delay_deck(d: &DeckScope, stimulus: &DelayStimulus) -> Result<Stri
         nslots: stimulus.steps.len() + 1,
         max_tries: 8,
         n_rising: stimulus.probes.iter().filter(|p| p.edge == "rise").count(),
+        n_falling: stimulus.probes.iter().filter(|p| p.edge == "fall").count(),
     };
     render("delay.sp", &ctx)
 }

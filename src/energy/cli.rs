@@ -87,7 +87,9 @@ pub fn run(a: EnergyArgs) -> Result<bool> {
             super::write_atomic(&cfg.out.join("chain.csv"), &report::chain_csv(&o))?;
             for t in &o.temps {
                 let svg = cfg.out.join(format!("chain_{}C.svg", t.temp));
-                plot::energy_svg(&svg, &format!("50 x sg13g2_inv_1, mos_{}, {} C", cfg.corner, t.temp), &report::chain_plot_series(t))?;
+                let title = format!("50 x sg13g2_inv_1, mos_{}, {} C", cfg.corner, t.temp);
+                plot::energy_svg(&svg, &title, &report::chain_plot_series(t))?;
+                plot::energy_png(&svg.with_extension("png"), &title, &report::chain_plot_series(t))?;
             }
             for t in &o.temps {
                 for r in &t.vmin {
@@ -124,13 +126,15 @@ pub fn run(a: EnergyArgs) -> Result<bool> {
                 let m = t.model();
                 let series = vec![
                     plot::Series { label: "SPICE total".into(), points: t.points.iter().map(|p| (p.vdd, p.e_total)).collect(), line: false, colour: 0 },
-                    plot::Series { label: "model".into(), points: plot::sample(|x| m.energy(x), 0.12, 0.6, 200), line: true, colour: 0 },
+                    plot::Series { label: "model".into(), points: plot::sample(|x| m.energy(x), 0.12, 0.6, 96), line: true, colour: 0 },
                     plot::Series { label: "SPICE E_clock".into(), points: t.points.iter().map(|p| (p.vdd, p.e_clock)).collect(), line: false, colour: 1 },
                     plot::Series { label: "SPICE E_data".into(), points: t.points.iter().map(|p| (p.vdd, p.e_data)).collect(), line: false, colour: 2 },
                     plot::Series { label: "SPICE E_leak".into(), points: t.points.iter().map(|p| (p.vdd, p.e_leak)).collect(), line: false, colour: 4 },
                 ];
                 let svg = cfg.out.join(format!("ffbank_{}C.svg", t.temp));
-                plot::energy_svg(&svg, &format!("{} x sg13g2_dfrbpq_1, mos_{}, {} C", opts.flops, cfg.corner, t.temp), &series)?;
+                let title = format!("{} x sg13g2_dfrbpq_1, mos_{}, {} C", opts.flops, cfg.corner, t.temp);
+                plot::energy_svg(&svg, &title, &series)?;
+                plot::energy_png(&svg.with_extension("png"), &title, &series)?;
                 println!(
                     "{} C: Vmin model {} sweep {:.1} mV, K {:.4e} (rms {:.1}%)",
                     t.temp,

@@ -24,7 +24,8 @@ use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
 pub const CONV_TOL: f64 = 1e-3;
 /// Maximum step of the first integral: T / BASE_STEPS.
 pub const BASE_STEPS: usize = 50;
-pub const MAX_HALVINGS: usize = 4;
+/// Up to T/1600: at 0.4 V the pattern window's integral still moved by 1.0e-3 from T/400 to T/800.
+pub const MAX_HALVINGS: usize = 5;
 /// Clock cycles with the data static and with the pattern.
 pub const QUIET_CYCLES: usize = 3;
 pub const ACTIVE_CYCLES: usize = 8;

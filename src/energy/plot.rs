@@ -1,5 +1,5 @@
 //! E against Vdd on a log energy axis, as 000 Fig. 1 / 001 Fig. 3 draw it: SPICE points as
-//! markers, the model as lines. Written as SVG under a temporary name and renamed.
+//! markers, the model as lines. Written as SVG and PNG under a temporary name and renamed.
 
 use anyhow::{Result, anyhow};
 use plotters::prelude::*;
@@ -52,8 +52,8 @@ where
         .map_err(|e| anyhow!("{e:?}"))?;
     chart
         .configure_mesh()
-        .x_desc("Vdd (V)")
-        .y_desc("energy per operation (J)")
+        .x_desc("Vdd, V")
+        .y_desc("energy per operation, joule")
         .y_label_formatter(&|y| format!("{y:.0e}"))
         .draw()
         .map_err(|e| anyhow!("{e:?}"))?;
@@ -78,7 +78,7 @@ where
         .configure_series_labels()
         .background_style(WHITE.mix(0.85))
         .border_style(BLACK)
-        .position(SeriesLabelPosition::UpperLeft)
+        .position(SeriesLabelPosition::LowerLeft)
         .draw()
         .map_err(|e| anyhow!("{e:?}"))?;
     root.present().map_err(|e| anyhow!("{e:?}"))?;
@@ -90,6 +90,17 @@ pub fn energy_svg(path: &Path, title: &str, series: &[Series]) -> Result<()> {
     let mut s = String::new();
     draw(SVGBackend::with_string(&mut s, (760, 480)).into_drawing_area(), title, series)?;
     super::write_atomic(path, &s)
+}
+
+/// Write a PNG plot to `path` (through a temporary name).
+pub fn energy_png(path: &Path, title: &str, series: &[Series]) -> Result<()> {
+    if let Some(d) = path.parent() {
+        std::fs::create_dir_all(d)?;
+    }
+    let tmp = path.with_extension(format!("tmp{}.png", std::process::id()));
+    draw(BitMapBackend::new(&tmp, (760, 480)).into_drawing_area(), title, series)?;
+    std::fs::rename(&tmp, path)?;
+    Ok(())
 }
 
 /// Model line sampled on [a, b].

@@ -182,7 +182,7 @@ pub fn chain_plot_series(t: &ChainTemp) -> Vec<super::plot::Series> {
         let a = r.alpha;
         v.push(Series { label: format!("SPICE alpha={a}"), points: t.points.iter().map(|p| (p.vdd, p.energy(a))).collect(), line: false, colour: i });
         let m = t.model(a);
-        v.push(Series { label: format!("model alpha={a}"), points: sample(|x| m.energy(x), 0.12, 0.6, 200), line: true, colour: i });
+        v.push(Series { label: format!("model alpha={a}"), points: sample(|x| m.energy(x), 0.12, 0.6, 96), line: true, colour: i });
     }
     v.push(Series { label: "SPICE E_active (alpha=1)".into(), points: t.points.iter().map(|p| (p.vdd, p.e_active)).collect(), line: false, colour: 3 });
     v.push(Series { label: "SPICE E_leak".into(), points: t.points.iter().map(|p| (p.vdd, p.e_leak)).collect(), line: false, colour: 4 });

@@ -137,6 +137,10 @@ pub struct VerifyArgs {
     /// Skip the OpenSTA/Yosys read-back of the fit's Liberty files
     #[arg(long)]
     pub no_tool_check: bool,
+    /// Take the direct libraries from this folder (written by `zetherm characterize` at
+    /// exactly these points) instead of characterising them again
+    #[arg(long)]
+    pub direct_from: Option<PathBuf>,
 }
 
 pub fn pairs(vdd: &[f64], temp: &[f64], grid: bool) -> Result<Vec<(f64, f64)>> {
@@ -161,6 +165,7 @@ pub fn verify(a: VerifyArgs) -> Result<bool> {
         jobs: a.jobs.unwrap_or_else(threads),
         cache: a.cache.clone().unwrap_or_else(crate::sim::cache::default_cache_dir),
         pushout: a.pushout,
+        direct_from: a.direct_from.clone(),
     };
     if !(0.01..=0.5).contains(&o.pushout) {
         bail!("--pushout {} is out of range: give a fraction between 0.01 and 0.5", o.pushout);

@@ -167,11 +167,14 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
     let _ = writeln!(s, "# Fit against direct characterisation, corner {corner}\n");
     let _ = writeln!(
         s,
-        "Fit: `{}`. Unseen points ({}): {}. Direct runs: `zetherm::characterize::run`, {:.0} s wall.\n",
+        "Fit: `{}`. Unseen points ({}): {}. Direct runs: {}.\n",
         fit_path.display(),
         v.points.len(),
         v.points.iter().map(|(a, b)| format!("({a} V, {b} C)")).collect::<Vec<_>>().join(", "),
-        v.wall_characterize_s
+        match &v.direct_from {
+            Some(d) => format!("`zetherm characterize` at each point on its own, read from `{}`", d.display()),
+            None => format!("`zetherm::characterize::run` at each point on its own, {:.0} s wall", v.wall_characterize_s),
+        }
     );
     let _ = writeln!(
         s,

@@ -70,6 +70,7 @@ pub struct Verification {
     pub unmatched: Vec<String>,
     pub kit_files: Vec<String>,
     pub wall_characterize_s: f64,
+    pub direct_from: Option<PathBuf>,
 }
 
 impl Verification {
@@ -87,9 +88,24 @@ fn same_axis(a: &[f64], b: &[f64]) -> bool {
 fn fit_value(fit: &Table, direct: &Table, i: usize, j: usize) -> f64 {
     if same_axis(&fit.index_1, &direct.index_1) && same_axis(&fit.index_2, &direct.index_2) {
         fit.values[i][j]
+    } else if fit.index_2.is_empty() && fit.values.len() == 1 {
+        // a 1-D table as Liberty writes it: one row of values along index_1
+        interp(&fit.index_1, &fit.values[0], direct.index_1[j])
     } else {
         fit.lookup(direct.index_1[i], direct.index_2.get(j).copied().unwrap_or(0.0))
     }
+}
+
+/// Piecewise-linear interpolation (linear extrapolation at the ends).
+fn interp(x: &[f64], y: &[f64], at: f64) -> f64 {
+    if x.len() < 2 {
+        return y[0];
+    }
+    let mut k = 0;
+    while k + 2 < x.len() && at > x[k + 1] {
+        k += 1;
+    }
+    y[k] + (y[k + 1] - y[k]) * (at - x[k]) / (x[k + 1] - x[k])
 }
 
 /// Bisection resolution of a constraint at a point (templates/constraint.sp): the bracket is
@@ -135,7 +151,9 @@ pub fn compare_libs(
         let dt = &d.table;
         let scale = dt.values.iter().flatten().map(|x| x.abs()).sum::<f64>() / dt.values.iter().flatten().count().max(1) as f64;
         let base = match (kit, &d.key) {
-            (Some(k), Some(key)) if matches!(d.class, Class::Delay | Class::Transition | Class::Constraint) => {
+            // 2-D tables only: `Table::lookup` reads a 1-D table (min_pulse_width) as a column,
+            // while Liberty files hold it as one row
+            (Some(k), Some(key)) if matches!(d.class, Class::Delay | Class::Transition | Class::Constraint) && !dt.index_2.is_empty() => {
                 baseline_table(k, &d.cell, key, &d.kind, dt, vdd, temp).ok()
             }
             _ => None,
@@ -227,6 +245,9 @@ pub struct VerifyOptions {
     pub cache: PathBuf,
     /// constraint pushout criterion; must be the one the training libraries were made with
     pub pushout: f64,
+    /// read the direct libraries from this folder (made by `characterize` at exactly these
+    /// points) instead of characterising again
+    pub direct_from: Option<PathBuf>,
 }
 
 /// Check the points before anything runs: inside the fit's range, and not training points.
@@ -252,6 +273,50 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
     let points: Vec<OperatingPoint> = o.points.iter().map(|&(v, t)| OperatingPoint::new(c.corner, v, t)).collect::<Result<_>>()?;
     let cells: Vec<String> = c.skeleton.cells.iter().map(|c| c.name.clone()).collect();
     let t0 = std::time::Instant::now();
+    let direct = match &o.direct_from {
+        Some(dir) => points
+            .iter()
+            .map(|p| {
+                let f = dir.join(format!("{}.lib", p.library_name()));
+                if f.is_file() { Ok(f) } else { bail!("--direct-from {}: no {} for {p}", dir.display(), f.display()) }
+            })
+            .collect::<Result<Vec<_>>>()?,
+        None => characterize_points(o, &points, &cells)?,
+    };
+    let wall = t0.elapsed().as_secs_f64();
+    let kit = KitCorners::load(&Kit::from_env()?).ok();
+    let mut entries = Vec::new();
+    let mut unmatched = Vec::new();
+    let mut fitted = Vec::new();
+    for (p, path) in points.iter().zip(&direct) {
+        let direct = read_library(path)?;
+        if crate::validate::compare::point_of(&direct)? != *p {
+            bail!("{} is not a library of {p}", path.display());
+        }
+        let fl = library_at(c, &fit_name, p.vdd, p.temp)?;
+        let fpath = o.out.join("fit").join(format!("{}.lib", fl.name));
+        crate::liberty::write::write_library(&fl, &fpath)?;
+        fitted.push(fpath);
+        entries.extend(compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched)?);
+    }
+    unmatched.sort();
+    unmatched.dedup();
+    Ok(Verification {
+        corner: c.corner,
+        points: o.points.clone(),
+        direct,
+        fitted,
+        entries,
+        unmatched,
+        kit_files: kit.map(|k| k.files).unwrap_or_default(),
+        wall_characterize_s: wall,
+        direct_from: o.direct_from.clone(),
+    })
+}
+
+/// One `characterize::run` per point (its decks cover that point only, so a point already
+/// run on its own comes from the cache), several points at once.
+fn characterize_points(o: &VerifyOptions, points: &[OperatingPoint], cells: &[String]) -> Result<Vec<PathBuf>> {
     // one characterisation per point (its decks cover that point only, so a point already run
     // on its own comes from the cache), several points at once
     let per = 4usize.min(o.jobs.max(1));
@@ -265,7 +330,7 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
                     let k = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
                     let Some(p) = points.get(k) else { break };
                     let r = characterize::run(&characterize::Options {
-                        cells: cells.clone(),
+                        cells: cells.to_vec(),
                         points: vec![*p],
                         out: o.out.join("direct"),
                         jobs: per,
@@ -284,32 +349,7 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
             });
         }
     });
-    let direct: Vec<PathBuf> = libs.into_inner().unwrap().into_iter().map(|r| r.expect("every point run")).collect::<Result<_>>()?;
-    let wall = t0.elapsed().as_secs_f64();
-    let kit = KitCorners::load(&Kit::from_env()?).ok();
-    let mut entries = Vec::new();
-    let mut unmatched = Vec::new();
-    let mut fitted = Vec::new();
-    for (p, path) in points.iter().zip(&direct) {
-        let direct = read_library(path)?;
-        let fl = library_at(c, &fit_name, p.vdd, p.temp)?;
-        let fpath = o.out.join("fit").join(format!("{}.lib", fl.name));
-        crate::liberty::write::write_library(&fl, &fpath)?;
-        fitted.push(fpath);
-        entries.extend(compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched)?);
-    }
-    unmatched.sort();
-    unmatched.dedup();
-    Ok(Verification {
-        corner: c.corner,
-        points: o.points.clone(),
-        direct,
-        fitted,
-        entries,
-        unmatched,
-        kit_files: kit.map(|k| k.files).unwrap_or_default(),
-        wall_characterize_s: wall,
-    })
+    libs.into_inner().unwrap().into_iter().map(|r| r.expect("every point run")).collect()
 }
 
 /// Entry errors of our own libraries at the kit's corners against the kit's tables (the

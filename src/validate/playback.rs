@@ -437,10 +437,10 @@ impl DeckBuild<'_> {
         let mut nodes_seen: BTreeMap<String, String> = BTreeMap::new();
         let mut check_node = |net: &str| -> Result<String> {
             let nd = node(net);
-            if let Some(other) = nodes_seen.insert(nd.clone(), net.to_string()) {
-                if other != net {
-                    bail!("nets {other} and {net} both become deck node {nd}");
-                }
+            if let Some(other) = nodes_seen.insert(nd.clone(), net.to_string())
+                && other != net
+            {
+                bail!("nets {other} and {net} both become deck node {nd}");
             }
             Ok(nd)
         };

@@ -1,0 +1,446 @@
+//! `zetherm check --lib FILE`: a Liberty file, arc by arc, against independent references:
+//! - the cell descriptions: every arc's timing_type and timing_sense;
+//! - the kit's shipped tables at the kit's corners (median error of each delay and transition
+//!   table at most 25%, the user's bound for plain netlists);
+//! - direct transistor-level spot runs at every point: `templates/spot.sp`, a classic netlist
+//!   with absolute stimuli, fixed-step trapezoidal integration and `.meas` (none of the
+//!   characterisation templates' machinery), at three entries of every delay and transition
+//!   table; worst error at most 5% (the user's bound against direct runs).
+//! Each arc is printed in or out of tolerance with its figure.
+
+use anyhow::{Context, Result, anyhow, bail};
+use serde::Serialize;
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use super::compare::{entry_errors, median, point_of};
+use crate::cell::{CellSpec, DelayStimulus, load_cell, split_ref};
+use crate::characterize::Setup;
+use crate::deck::stimulus::{node, port_nodes};
+use crate::deck::{render, sp};
+use crate::kit::Kit;
+use crate::kit::netlist::subckt_ports;
+use crate::liberty::read::read_library;
+use crate::liberty::{Library, Table};
+use crate::point::OperatingPoint;
+use crate::sim::{DeckJob, run_decks};
+
+/// Tolerance against the kit's tables (median relative error per table, plain netlists).
+pub const KIT_TOLERANCE: f64 = 0.25;
+/// Tolerance against direct spot runs (worst relative error per table).
+pub const SPOT_TOLERANCE: f64 = 0.05;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcCheck {
+    pub cell: String,
+    /// `RELATED->PIN timing_type [when ...]`
+    pub arc: String,
+    /// table kind (cell_rise, ...) or `timing_sense`/`units`
+    pub what: String,
+    /// "cell file", "kit", "spot"
+    pub reference: &'static str,
+    pub figure: String,
+    pub tolerance: String,
+    pub pass: bool,
+}
+
+impl ArcCheck {
+    pub fn line(&self) -> String {
+        format!(
+            "{} {} | {} | {} | vs {} | {} (tolerance {})",
+            if self.pass { "IN " } else { "OUT" },
+            self.cell,
+            self.arc,
+            self.what,
+            self.reference,
+            self.figure,
+            self.tolerance
+        )
+    }
+}
+
+pub struct CheckOptions {
+    pub lib: PathBuf,
+    pub jobs: usize,
+    pub cache: PathBuf,
+    /// cell netlist for the spot runs (default: the kit's)
+    pub netlist: Option<PathBuf>,
+}
+
+#[derive(Serialize)]
+struct SpotSource {
+    node: String,
+    pwl: String,
+}
+
+#[derive(Serialize)]
+struct SpotProbe {
+    node: String,
+    dir: String,
+    vth: String,
+    vfrom: String,
+    vto: String,
+}
+
+#[derive(Serialize)]
+struct SpotCtx {
+    cell: String,
+    stimulus: String,
+    corner: String,
+    vdd: String,
+    temp: String,
+    slew_ns: String,
+    load_pf: String,
+    cell_netlist: String,
+    ports: Vec<String>,
+    sources: Vec<SpotSource>,
+    probes: Vec<SpotProbe>,
+    load: String,
+    related: String,
+    related_dir: String,
+    vrel: String,
+    tedge: String,
+    tstep: String,
+    tstop: String,
+    tmax: String,
+}
+
+/// One spot: a stimulus of a cell at one (slew, load), with the lib's own delay and transition
+/// there setting the window (widened on retry).
+struct Spot {
+    cell: usize,
+    stimulus: String,
+    slew: f64,
+    load: f64,
+    /// index position in the lib's tables
+    at: (usize, usize),
+    /// expected time scale: the lib's delay and transition at this entry (s)
+    d: f64,
+    t: f64,
+}
+
+/// Render one spot deck. `widen` multiplies the window.
+fn spot_deck(
+    spec: &CellSpec,
+    ports: &[String],
+    st: &DelayStimulus,
+    p: &OperatingPoint,
+    lib: &Library,
+    netlist: &str,
+    s: &Spot,
+    ramp0: f64,
+    widen: f64,
+) -> Result<String> {
+    let th = &lib.header.thresholds;
+    let rps = th.slew_derate / ((th.slew_upper_rise - th.slew_lower_rise) / 100.0);
+    let ramp = s.slew * rps;
+    let settle = 3.0 * (s.d.max(1e-12) + 2.0 * s.t.max(1e-12)) * widen;
+    let per = ramp0 + settle;
+    let nsteps = st.steps.len();
+    let tedge = (nsteps + 1) as f64 * per;
+    let tstop = tedge + ramp + settle * 1.5;
+    let (rel, rel_to) = st.related()?;
+    let mut sources = Vec::new();
+    for pin in spec.inputs() {
+        let mut level = st.init[&pin.name];
+        let mut pts = vec![(0.0, level)];
+        let mut push = |t0: f64, r: f64, v: u8, level: &mut u8| {
+            if v != *level {
+                pts.push((t0, *level));
+                pts.push((t0 + r, v));
+                *level = v;
+            }
+        };
+        for (j, step) in st.steps.iter().enumerate() {
+            if let Some(&v) = step.get(&pin.name) {
+                push((j + 1) as f64 * per, ramp0, v, &mut level);
+            }
+        }
+        if pin.name == rel {
+            push(tedge, ramp, rel_to, &mut level);
+        }
+        let pwl = pts.iter().map(|(t, v)| format!("{} {}", sp(*t), sp(*v as f64 * p.vdd))).collect::<Vec<_>>().join(" ");
+        sources.push(SpotSource { node: node(&pin.name), pwl });
+    }
+    let probes = st
+        .probes
+        .iter()
+        .map(|pr| {
+            let rise = pr.edge == "rise";
+            let (from, to) = if rise { (th.slew_lower_rise, th.slew_upper_rise) } else { (th.slew_upper_fall, th.slew_lower_fall) };
+            SpotProbe {
+                node: node(&pr.pin),
+                dir: pr.edge.clone(),
+                vth: sp(p.vdd * if rise { th.output_rise } else { th.output_fall } / 100.0),
+                vfrom: sp(p.vdd * from / 100.0),
+                vto: sp(p.vdd * to / 100.0),
+            }
+        })
+        .collect();
+    // fixed maximum step: a fortieth of the expected transition, and never below the window
+    // over 20000 points (a widened window on retry must not crawl)
+    let tmax = (s.t.max(1e-13) / 40.0).max(tstop / 20000.0);
+    let ctx = SpotCtx {
+        cell: spec.cell.clone(),
+        stimulus: st.name.clone(),
+        corner: p.corner.to_string(),
+        vdd: sp(p.vdd),
+        temp: format!("{}", p.temp),
+        slew_ns: format!("{:.4}", s.slew * 1e9),
+        load_pf: format!("{:.4}", s.load * 1e12),
+        cell_netlist: netlist.to_string(),
+        ports: port_nodes(ports),
+        sources,
+        probes,
+        load: sp(s.load),
+        related: node(rel),
+        related_dir: if rel_to == 1 { "rise".into() } else { "fall".into() },
+        vrel: sp(p.vdd * if rel_to == 1 { th.input_rise } else { th.input_fall } / 100.0),
+        tedge: sp(tedge),
+        tstep: sp(tstop / 2000.0),
+        tstop: sp(tstop),
+        tmax: sp(tmax),
+    };
+    render("spot.sp", &ctx)
+}
+
+fn parse_spot(text: &str, nprobes: usize) -> Option<Vec<(f64, f64)>> {
+    let mut v = vec![None; nprobes];
+    for l in text.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.first() == Some(&"S") && t.len() == 4 {
+            let k: usize = t[1].parse().ok()?;
+            let d: f64 = t[2].parse().ok()?;
+            let tr: f64 = t[3].parse().ok()?;
+            if d > 0.0 && tr > 0.0 && k < nprobes {
+                v[k] = Some((d, tr));
+            }
+        }
+    }
+    v.into_iter().collect()
+}
+
+/// Which probe of which stimulus gives a table of a timing group (from the cell file).
+fn table_source<'a>(spec: &'a CellSpec, pin: &str, related: &str, ttype: &str, when: &Option<String>, kind: &str) -> Option<(&'a str, usize)> {
+    let t = spec.timing.iter().find(|t| t.pin == pin && t.related_pin == related && t.timing_type == ttype && &t.when == when)?;
+    let r = match kind {
+        "cell_rise" | "rise_transition" => t.cell_rise.as_ref()?,
+        "cell_fall" | "fall_transition" => t.cell_fall.as_ref()?,
+        _ => return None,
+    };
+    let (st, probe) = split_ref(r).ok()?;
+    let stim = spec.stimulus.iter().find(|s| s.name == st)?;
+    Some((stim.name.as_str(), stim.probes.iter().position(|p| p.pin == probe)?))
+}
+
+pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
+    let lib = read_library(&o.lib)?;
+    let p = point_of(&lib)?;
+    let setup = Setup::new(o.netlist.as_deref())?;
+    let mut rows = Vec::new();
+    // units: the kit's conventions
+    let (ku, lu) = (&setup.header.units, &lib.header.units);
+    let units_ok = (ku.time_s - lu.time_s).abs() < 1e-18 && (ku.cap_f - lu.cap_f).abs() < 1e-21;
+    rows.push(ArcCheck {
+        cell: "-".into(),
+        arc: "library".into(),
+        what: "units".into(),
+        reference: "kit",
+        figure: format!("time_unit {}, capacitive_load_unit ({},{})", lu.time, lu.cap_args.0, lu.cap_args.1),
+        tolerance: format!("{}, ({},{})", ku.time, ku.cap_args.0, ku.cap_args.1),
+        pass: units_ok,
+    });
+
+    // the cell files: type and sense of every arc
+    let mut specs = Vec::new();
+    for c in &lib.cells {
+        let spec = load_cell(&c.name)?;
+        for (pin, t) in c.arcs() {
+            let key = t.key(&pin.name).to_string();
+            let want = spec.timing.iter().find(|s| {
+                s.pin == pin.name && s.related_pin == t.related_pin && s.timing_type == t.timing_type && s.when == t.when
+            });
+            let (figure, tol, pass) = match want {
+                None => ("no such arc in the cell description".to_string(), "-".to_string(), false),
+                Some(w) => (
+                    format!("timing_sense {}", t.timing_sense.clone().unwrap_or_else(|| "-".into())),
+                    format!("{}", w.timing_sense.clone().unwrap_or_else(|| "-".into())),
+                    w.timing_sense == t.timing_sense,
+                ),
+            };
+            rows.push(ArcCheck { cell: c.name.clone(), arc: key, what: "timing_sense".into(), reference: "cell file", figure, tolerance: tol, pass });
+        }
+        specs.push(spec);
+    }
+
+    // the kit's tables at its corners
+    if let Some(kp) = setup.kit.liberty_for(&p) {
+        let kit = read_library(&kp)?;
+        for c in &lib.cells {
+            let Some(kc) = kit.cell(&c.name) else { continue };
+            for (pin, t) in c.arcs() {
+                let key = t.key(&pin.name);
+                let Some((_, kt)) = kc.arcs().find(|(kp, kt)| kt.key(&kp.name) == key) else { continue };
+                for nt in &t.tables {
+                    if !matches!(nt.kind.as_str(), "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition") {
+                        continue;
+                    }
+                    let Some(ktab) = kt.table(&nt.kind) else { continue };
+                    let mut e: Vec<f64> = entry_errors(&nt.table, ktab, true, 1.0).into_iter().map(f64::abs).collect();
+                    let m = median(&mut e);
+                    rows.push(ArcCheck {
+                        cell: c.name.clone(),
+                        arc: key.to_string(),
+                        what: nt.kind.clone(),
+                        reference: "kit",
+                        figure: format!("median error {:.1}%", m * 100.0),
+                        tolerance: format!("{:.0}%", KIT_TOLERANCE * 100.0),
+                        pass: m <= KIT_TOLERANCE,
+                    });
+                }
+            }
+        }
+    }
+
+    // direct spot runs
+    rows.extend(spot_checks(o, &lib, &p, &specs, &setup)?);
+    Ok(rows)
+}
+
+fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<ArcCheck>> {
+    let tu = lib.header.units.time_s;
+    let cu = lib.header.units.cap_f;
+    let netlist = setup.netlist.display().to_string();
+    // spots: for every stimulus a delay table names, three entries of that table's axes
+    let mut spots: Vec<Spot> = Vec::new();
+    let mut wanted: BTreeMap<(usize, String, (usize, usize)), ()> = BTreeMap::new();
+    for (ci, c) in lib.cells.iter().enumerate() {
+        for (pin, t) in c.arcs() {
+            for nt in &t.tables {
+                let Some((st, _)) = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind) else { continue };
+                let tab = &nt.table;
+                if tab.index_2.is_empty() {
+                    continue;
+                }
+                let (n, m) = (tab.index_1.len(), tab.index_2.len());
+                for at in [(0, 0), (n / 2, m / 2), (n - 1, m - 1)] {
+                    if wanted.insert((ci, st.to_string(), at), ()).is_none() {
+                        // the time scale from this table: its delay or transition entry, both
+                        // scaled the same when the lib is off (the window widens on retry)
+                        let v = tab.values[at.0][at.1] * tu;
+                        spots.push(Spot { cell: ci, stimulus: st.to_string(), slew: tab.index_1[at.0] * tu, load: tab.index_2[at.1] * cu, at, d: v, t: v });
+                    }
+                }
+            }
+        }
+    }
+    // measured (delay, transition) per (cell, stimulus, at, probe)
+    let mut measured: BTreeMap<(usize, String, (usize, usize)), Vec<(f64, f64)>> = BTreeMap::new();
+    let mut pending: Vec<usize> = (0..spots.len()).collect();
+    let mut widen = 1.0;
+    for attempt in 0..6 {
+        if pending.is_empty() {
+            break;
+        }
+        let mut jobs = Vec::new();
+        for &i in &pending {
+            let s = &spots[i];
+            let spec = &specs[s.cell];
+            let ports = subckt_ports(&setup.netlist, &spec.cell)?;
+            let st = spec.stimulus(&s.stimulus)?;
+            let th = &lib.header.thresholds;
+            let rps = th.slew_derate / ((th.slew_upper_rise - th.slew_lower_rise) / 100.0);
+            let ramp0 = lib.cells[s.cell].arcs().filter_map(|(_, t)| t.tables.first()).map(|t| t.table.index_1.first().copied().unwrap_or(0.0)).fold(f64::INFINITY, f64::min) * tu * rps;
+            let text = spot_deck(spec, &ports, st, p, lib, &netlist, s, if ramp0.is_finite() { ramp0 } else { 0.0 }, widen)?;
+            jobs.push(DeckJob {
+                label: format!("spot {} {} at {:?} (try {})", spec.cell, s.stimulus, s.at, attempt + 1),
+                key: setup.inputs.key(&text),
+                text,
+                expected_points: 1,
+            });
+        }
+        let (outs, _) = run_decks(&setup.kit, &o.cache, &jobs, o.jobs, "check spot runs")?;
+        let mut still = Vec::new();
+        for (&i, out) in pending.iter().zip(outs) {
+            let s = &spots[i];
+            let np = specs[s.cell].stimulus(&s.stimulus)?.probes.len();
+            match parse_spot(&out.results, np) {
+                Some(v) => {
+                    measured.insert((s.cell, s.stimulus.clone(), s.at), v);
+                }
+                None => still.push(i),
+            }
+        }
+        pending = still;
+        widen *= 4.0;
+    }
+    if let Some(&i) = pending.first() {
+        let s = &spots[i];
+        bail!(
+            "spot run of {} {} at {} (slew {:.4} ns, load {:.4} pF) never completed its edge, even with a 4096x wider window",
+            specs[s.cell].cell,
+            s.stimulus,
+            p,
+            s.slew * 1e9,
+            s.load * 1e12
+        );
+    }
+    let mut rows = Vec::new();
+    for (ci, c) in lib.cells.iter().enumerate() {
+        for (pin, t) in c.arcs() {
+            for nt in &t.tables {
+                let Some((st, k)) = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind) else { continue };
+                let tab: &Table = &nt.table;
+                if tab.index_2.is_empty() {
+                    continue;
+                }
+                let (n, m) = (tab.index_1.len(), tab.index_2.len());
+                let mut worst: (f64, String) = (0.0, String::new());
+                for at in [(0, 0), (n / 2, m / 2), (n - 1, m - 1)] {
+                    let v = measured.get(&(ci, st.to_string(), at)).ok_or_else(|| anyhow!("internal: spot missing"))?;
+                    let sim = if nt.kind.starts_with("cell_") { v[k].0 } else { v[k].1 };
+                    let ours = tab.values[at.0][at.1] * tu;
+                    let e = (ours - sim) / sim;
+                    if e.abs() >= worst.0.abs() {
+                        worst = (e, format!("{:.4} ns vs {:.4} ns at slew {:.4} ns, load {:.4} pF", ours * 1e9, sim * 1e9, tab.index_1[at.0], tab.index_2[at.1]));
+                    }
+                }
+                rows.push(ArcCheck {
+                    cell: c.name.clone(),
+                    arc: t.key(&pin.name).to_string(),
+                    what: nt.kind.clone(),
+                    reference: "spot",
+                    figure: format!("worst error {:+.1}% ({})", worst.0 * 100.0, worst.1),
+                    tolerance: format!("{:.0}%", SPOT_TOLERANCE * 100.0),
+                    pass: worst.0.abs() <= SPOT_TOLERANCE,
+                });
+            }
+        }
+    }
+    Ok(rows)
+}
+
+/// The Markdown report of a check.
+pub fn report(lib: &Path, rows: &[ArcCheck]) -> String {
+    let mut s = String::new();
+    let out = rows.iter().filter(|r| !r.pass).count();
+    let _ = writeln!(s, "# check of {}\n\n{} checks, {} out of tolerance.\n", lib.display(), rows.len(), out);
+    let _ = writeln!(s, "| | cell | arc | what | reference | figure | tolerance |\n|---|---|---|---|---|---|---|");
+    for r in rows {
+        let _ = writeln!(s, "| {} | {} | {} | {} | {} | {} | {} |", if r.pass { "in" } else { "**OUT**" }, r.cell, r.arc, r.what, r.reference, r.figure, r.tolerance);
+    }
+    s
+}
+
+/// Run a check and print every row; Ok(true) when everything is in tolerance.
+pub fn run_cli(o: &CheckOptions) -> Result<bool> {
+    let rows = check(o).with_context(|| format!("checking {}", o.lib.display()))?;
+    for r in &rows {
+        println!("{}", r.line());
+    }
+    let md = o.lib.with_extension("check.md");
+    crate::liberty::write::write_atomic(&md, &report(&o.lib, &rows))?;
+    let _ = Kit::from_env();
+    Ok(rows.iter().all(|r| r.pass))
+}
