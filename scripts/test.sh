@@ -1,39 +1,64 @@
 #!/usr/bin/env bash
 # The project's test command: unit and integration tests, then the fixed ngspice sample that
-# CI runs on every landing. Prints the time of each stage; exits non-zero on any miss.
+# CI runs on every landing. Every model is written afresh under CI (CI=true: nothing carried
+# over). Prints the time of each stage and the total; exits non-zero on any miss.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
-export TMPDIR="${TMPDIR:-/tmp}"
+export TMPDIR=/tmp            # Yosys's abc hangs with a long TMPDIR
 work=work/ci
 if [ "${CI:-}" = "true" ]; then
-  # CI: nothing carried over; every model is written afresh
   rm -rf "$work"
 fi
 mkdir -p "$work"
 export ZETHERM_CACHE="$PWD/$work/cache"
 jobs="${ZETHERM_JOBS:-$(nproc)}"
 total_start=$(date +%s)
+times=()
 stage() {
   local name="$1"; shift
   local t0; t0=$(date +%s)
   echo "== stage: $name"
   "$@"
-  echo "== stage done: $name ($(( $(date +%s) - t0 )) s)"
+  local dt=$(( $(date +%s) - t0 ))
+  times+=("$(printf '%5d s  %s' "$dt" "$name")")
+  echo "== stage done: $name ($dt s)"
 }
 
 stage "build" cargo build --release --quiet
-z=./target/release/zetherm
+z=$PWD/target/release/zetherm
 stage "unit and integration tests" cargo test --release --quiet
 
-# ngspice sample: sg13g2_dfrbpq_1 at the kit's six corners, compared with the kit's tables
-kitlibs() { ls "$work"/kit/*.lib; }
-stage "characterise dfrbpq_1 at the kit's six corners" \
-  "$z" characterize --cells sg13g2_dfrbpq_1 --kit-corners --out "$work/kit" --jobs "$jobs"
-compare_all() {
-  for f in $(kitlibs); do "$z" compare --lib "$f" --max-median 0.25; done
-}
-stage "kit comparison (median at most 25%)" compare_all
-stage "OpenSTA and Yosys read every Liberty" "$z" tool-check $(kitlibs)
+# 1. the sign-off library: every described cell (the six first-release cells and the
+#    combinational cells the design needs) at the kit's typical corner, full tables
+signoff=$work/signoff/sg13g2_zetherm_tt_1p20V_25C.lib
+stage "characterise every cell at tt 1.20 V 25 C" \
+  "$z" characterize --out "$work/signoff" --jobs "$jobs"
+stage "kit comparison of every cell (median at most 25%)" \
+  "$z" compare --lib "$signoff" --max-median 0.25
 
+# 2. sg13g2_dfrbpq_1's delay arcs at the kit's six corners, against the kit's tables
+stage "characterise dfrbpq_1 delay arcs at the kit's six corners" \
+  "$z" characterize --cells sg13g2_dfrbpq_1 --kit-corners --delay-only --out "$work/kit" --jobs "$jobs"
+compare_kit() { for f in "$work"/kit/*.lib; do "$z" compare --lib "$f" --max-median 0.25; done; }
+stage "kit comparison at the six corners (median at most 25%)" compare_kit
+
+# 3. the timing tools: read every Liberty written, time the scan design, SDF out and in, Yosys
+#    maps an RTL design and OpenSTA times the result, paths played back against ngspice
+stage "OpenSTA and Yosys read every Liberty written" "$z" tool-check "$signoff" "$work"/kit/*.lib
+stage "sign-off: OpenSTA, SDF, Yosys mapping, path playback (at most 10%)" \
+  env ZETHERM_SIGNOFF_LIBS="$PWD/$signoff" cargo test --release --quiet --test playback_signoff -- --ignored
+
+# 4. every arc against independent references (cell files, the kit, direct spot runs)
+stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs"
+
+# 5. planted faults, each caught on its own arc
+stage "planted faults" "$z" faults --out "$work/faults" --jobs "$jobs"
+
+# 6. the energy side: inverter-chain Vmin by model and by sweep within 25 mV
+stage "energy: 50-stage inverter chain, Vmin model against sweep" \
+  "$z" energy chain --quick --jobs "$jobs" --out "$work/energy"
+
+echo "== stage times"
+printf '%s\n' "${times[@]}"
 echo "== all stages passed in $(( $(date +%s) - total_start )) s"

@@ -24,7 +24,7 @@ struct PointArgs {
     #[arg(long, value_delimiter = ',', default_value = "1.2")]
     vdd: Vec<f64>,
     /// Temperatures (C), comma separated; one Liberty per (V, T)
-    #[arg(long, value_delimiter = ',', default_value = "25")]
+    #[arg(long, value_delimiter = ',', default_value = "25", allow_negative_numbers = true)]
     temp: Vec<f64>,
     /// The kit's six corners instead: tt 1.20/1.50 V 25 C, ss 1.08/1.35 V 125 C, ff 1.32/1.65 V -40 C
     #[arg(long)]
@@ -100,6 +100,10 @@ enum Cmd {
         /// Benchmark baseline: one ngspice process per (point, table entry)
         #[arg(long, hide = true)]
         process_per_point: bool,
+        /// Delay arcs and pin capacitance only (no constraints, power or leakage): a fast
+        /// sample for delay checks
+        #[arg(long)]
+        delay_only: bool,
         /// Skip the OpenSTA/Yosys read-back of the written files
         #[arg(long)]
         no_tool_check: bool,
@@ -128,6 +132,13 @@ enum Cmd {
         /// Cell netlist for the spot runs (default: the kit's)
         #[arg(long)]
         netlist: Option<PathBuf>,
+        #[command(flatten)]
+        run: RunArgs,
+    },
+    /// Plant each listed fault on one arc (or in the decks) and require `check` to catch it there
+    Faults {
+        #[arg(long, default_value = "out/faults")]
+        out: PathBuf,
         #[command(flatten)]
         run: RunArgs,
     },
@@ -160,7 +171,7 @@ fn main() {
 fn real_main() -> Result<()> {
     let cli = Cli::parse();
     match cli.cmd {
-        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, process_per_point, no_tool_check, run } => {
+        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, process_per_point, delay_only, no_tool_check, run } => {
             let cells = if cells.is_empty() { zetherm::cell::known_cells()? } else { cells };
             let faults = Faults {
                 temp_in_kelvin: fault_kelvin,
@@ -178,6 +189,7 @@ fn real_main() -> Result<()> {
                 pushout,
                 cell_dir: None,
                 process_per_point,
+                delay_only,
             };
             if !(0.01..=0.5).contains(&pushout) {
                 bail!("--pushout {pushout} is out of range: give a fraction between 0.01 and 0.5");
@@ -239,6 +251,12 @@ fn real_main() -> Result<()> {
             let o = zetherm::validate::check::CheckOptions { lib: lib.clone(), jobs: run.jobs(), cache: run.cache(), netlist };
             if !zetherm::validate::check::run_cli(&o)? {
                 bail!("{}: arcs out of tolerance (see {})", lib.display(), lib.with_extension("check.md").display());
+            }
+        }
+        Cmd::Faults { out, run } => {
+            let o = zetherm::validate::faults::FaultOptions { out: out.clone(), jobs: run.jobs(), cache: run.cache() };
+            if !zetherm::validate::faults::run_cli(&o)? {
+                bail!("a planted fault was not caught on its arc (see {})", out.join("faults.md").display());
             }
         }
         Cmd::ToolCheck { libs } => {

@@ -24,6 +24,10 @@ let qa = 0
 let qb = 0
 let ilk = 0
 let ia = 0
+let ia1 = 0
+let ib1 = 0
+let ta1 = 0
+let tb1 = 0
 let ea = 0
 let eb = 0
 let settle = 0
@@ -59,17 +63,23 @@ while ipt < npt
       let qb = 0
       meas tran qa integ i(vsupply) from=$&tm0 to=$&tm1
       meas tran qb integ i(vsupply) from=$&tm1 to=$&tend
-      * the settled current after each edge; both must be flat by the end of their window
+      * the settled current after each edge, read at the end of its own window (the two
+      * edges leave different states, with different leakage); each window must be flat over
+      * its last quarter
       let ilk = i(vsupply)[length(time) - 1]
+      let ta1 = tm1 - per*0.25
+      let tb1 = tend - per*0.25
       meas tran ia find i(vsupply) at=$&tm1
-      let ea = -vv*(qa - ilk*(tm1 - tm0))
+      meas tran ia1 find i(vsupply) at=$&ta1
+      meas tran ib1 find i(vsupply) at=$&tb1
+      let ea = -vv*(qa - ia*(tm1 - tm0))
       let eb = -vv*(qb - ilk*(tend - tm1))
       let ok = 1
       if tend < tstop*0.9999
         let ok = 0
       end
-      if abs(ia - ilk) > 0.05*abs(ilk) + 1e-9
-        * not settled after the first edge: the window was too short
+      if abs(ia - ia1) > 0.05*abs(ia) + 1e-12 or abs(ilk - ib1) > 0.05*abs(ilk) + 1e-12
+        * not settled by the end of a window: the window was too short
         let ok = 0
       end
       destroy all

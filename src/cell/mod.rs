@@ -182,6 +182,15 @@ pub struct TimingSpec {
     pub fall_constraint: Option<String>,
 }
 
+/// A scan cell's `test_cell` group: its pins (function and signal_type only) and the
+/// storage group of its non-scan behaviour.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TestCellSpec {
+    pub pins: Vec<PinSpec>,
+    pub storage: Vec<StorageSpec>,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellSpec {
@@ -205,6 +214,7 @@ pub struct CellSpec {
     pub leakage: Vec<LeakageCase>,
     #[serde(default)]
     pub cell_attrs: BTreeMap<String, String>,
+    pub test_cell: Option<TestCellSpec>,
 }
 
 /// A reference `"stim.PIN"` split into the stimulus and the probe it names.

@@ -160,7 +160,33 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
                 table: s.table.clone(),
             })
             .collect(),
-        test_cell: None,
+        test_cell: spec.test_cell.as_ref().map(|tc| {
+            Box::new(Cell {
+                name: String::new(),
+                pins: tc
+                    .pins
+                    .iter()
+                    .map(|ps| Pin {
+                        name: ps.name.clone(),
+                        direction: ps.direction.clone(),
+                        function: ps.function.clone(),
+                        attrs: ps.attrs.iter().map(|(k, v)| (k.clone(), v.clone())).collect(),
+                        ..Default::default()
+                    })
+                    .collect(),
+                storage: tc
+                    .storage
+                    .iter()
+                    .map(|s| StorageGroup {
+                        group: s.group.clone(),
+                        args: s.args.clone(),
+                        attrs: s.attrs.iter().map(|(k, v)| (k.clone(), v.clone())).collect(),
+                        table: s.table.clone(),
+                    })
+                    .collect(),
+                ..Default::default()
+            })
+        }),
     })
 }
 

@@ -49,6 +49,9 @@ pub struct Options {
     /// Benchmark baseline: one ngspice process per (point, table entry) instead of one
     /// session looping over them all
     pub process_per_point: bool,
+    /// Measure only delay arcs (and pin capacitance): a fast sample for checks that look at
+    /// delay and transition tables only. Constraint, power and leakage groups are left out.
+    pub delay_only: bool,
 }
 
 pub struct Outcome {
@@ -110,6 +113,8 @@ impl Setup {
         if !netlist.is_file() {
             bail!("cell netlist not found: {}", netlist.display());
         }
+        // decks run in their own folders: name the netlist absolutely
+        let netlist = netlist.canonicalize().with_context(|| format!("resolving {}", netlist.display()))?;
         let mut files = kit.model_files()?;
         files.push(netlist.clone());
         let inputs = DeckInputs::new(files)?;
@@ -295,7 +300,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 expected_points: 0,
             });
             plan.push(Planned { cell: ci, kind: DeckKind::Capacitance, points: pts.clone(), entry: None });
-            if !spec.input_power.is_empty() {
+            if !spec.input_power.is_empty() && !opts.delay_only {
                 let text = render_inpower_deck(&scope, &setup.base.slews)?;
                 jobs.push(DeckJob {
                     label: format!("{} input internal power, mos_{corner}", spec.cell),
@@ -305,7 +310,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 });
                 plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: pts.clone(), entry: None });
             }
-            if !spec.leakage.is_empty() {
+            if !spec.leakage.is_empty() && !opts.delay_only {
                 let text = render_leakage_deck(&scope)?;
                 jobs.push(DeckJob {
                     label: format!("{} leakage, mos_{corner}", spec.cell),
@@ -329,7 +334,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 });
                 plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: pts.clone(), entry: None });
             }
-            for c in &spec.constraint {
+            for c in spec.constraint.iter().filter(|_| !opts.delay_only) {
                 let cs = &setup.base.constraint_slews;
                 let text = render_constraint_deck(&scope, c, cs, cs, opts.pushout)?;
                 jobs.push(DeckJob {
@@ -494,6 +499,19 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 slews: setup.base.slews.iter().map(|s| s * k).collect(),
                 loads: setup.base.loads.clone(),
                 constraint_slews: setup.base.constraint_slews.iter().map(|s| s * k).collect(),
+            };
+            let spec_used;
+            let spec = if opts.delay_only {
+                // leave out what was not measured
+                let mut s = spec.clone();
+                s.constraint.clear();
+                s.input_power.clear();
+                s.leakage.clear();
+                s.timing.retain(|t| t.cell_rise.is_some() || t.cell_fall.is_some());
+                spec_used = s;
+                &spec_used
+            } else {
+                spec
             };
             lib_cells.push(assemble::cell(spec, r, &axes, &setup.header, area)?);
             slew_scale_notes.push(format!("{} x{k:.4}", spec.cell));

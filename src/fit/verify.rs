@@ -340,7 +340,8 @@ fn characterize_points(o: &VerifyOptions, points: &[OperatingPoint], cells: &[St
                         axes: None,
                         pushout: o.pushout,
                         cell_dir: None,
-        process_per_point: false,
+                        process_per_point: false,
+        delay_only: false,
                     })
                     .and_then(|out| out.libraries.into_iter().next().ok_or_else(|| anyhow::anyhow!("no library written")))
                     .with_context(|| format!("characterising {p} directly"));

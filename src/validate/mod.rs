@@ -3,5 +3,6 @@
 
 pub mod check;
 pub mod compare;
+pub mod faults;
 pub mod playback;
 pub mod tools;

@@ -6,6 +6,8 @@
 .include sg13g2_stdcell.spice
 * supply, altered per operating point
 vsupply vdd 0 1.200000e0
+* the cell's ground pin, through a 0 V source whose current is the ground current
+vground vss 0 0
 * every input is a 0..1 PWL source scaled by the live supply, so one `alter vsupply` moves
 * every stimulus level with it
 vp_clku p_clku 0 pwl(0 0 1 0)
@@ -14,7 +16,7 @@ vp_du p_du 0 pwl(0 1 1 1)
 bp_d p_d 0 v = v(vdd)*v(p_du)
 vp_reset_bu p_reset_bu 0 pwl(0 1 1 1)
 bp_reset_b p_reset_b 0 v = v(vdd)*v(p_reset_bu)
-xdut p_q p_clk p_d p_reset_b vdd 0 sg13g2_dfrbpq_1
+xdut p_q p_clk p_d p_reset_b vdd vss sg13g2_dfrbpq_1
 cload0 p_q 0 1f
 
 .control
@@ -188,13 +190,16 @@ while ipt < npt
           let tmin = t0
         end
       end
-      * internal energy of the event: supply energy from the start of the measured edge, less
-      * the leakage of the settled end state over the same window, less the energy that ends
-      * up in (or passes through) the loads of rising outputs (C V^2 each)
+      * internal energy of the event, from the start of the measured edge to the end of the
+      * window, less the settled leakage of the end state over the same window, less C V^2 for
+      * each switching load. An event that raises an output is counted on the supply current
+      * (the rising loads' charge comes from there); one that only lowers outputs on the ground
+      * current (the falling loads' charge goes there), so that neither is skewed by the input
+      * edge coupling through gate capacitance into the other rail.
       let qdd = 0
-      meas tran qdd integ i(vsupply) from=$&tm0 to=$&tend
-      let ilk = i(vsupply)[length(time) - 1]
-      let eint = -vv*(qdd - ilk*(tend - tm0)) - 0*l*vv*vv
+      meas tran qdd integ i(vground) from=$&tm0 to=$&tend
+      let ilk = i(vground)[length(time) - 1]
+      let eint = vv*(qdd - ilk*(tend - tm0)) - 1*l*vv*vv
       if tend < tstop*0.9999
         let ok = 0
       end

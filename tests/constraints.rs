@@ -1,0 +1,63 @@
+//! The in-deck bisection against a circuit whose answer is known in closed form
+//! (tests/cases/known_answer/and_rc.spice), and its bookkeeping.
+
+use std::path::{Path, PathBuf};
+
+use zetherm::cell::CellSpec;
+use zetherm::deck::DeckPoint;
+use zetherm::deck::stimulus::{DeckScope, render_constraint_deck};
+use zetherm::kit::Kit;
+use zetherm::kit::header::LibertyHeader;
+use zetherm::measure::{Context, parse_constraints};
+use zetherm::point::ProcessCorner;
+use zetherm::sim::{DeckInputs, DeckJob, run_decks};
+
+fn case(p: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/known_answer").join(p)
+}
+
+#[test]
+fn bisection_finds_the_known_setup_of_an_and_rc() {
+    let kit = Kit::from_env().unwrap();
+    let h = LibertyHeader::from_file(&kit.typical_liberty()).unwrap();
+    let spec = CellSpec::load(&case("zt_and_rc.toml")).unwrap();
+    let netlist = case("and_rc.spice");
+    let ports: Vec<String> = ["Q", "A", "B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
+    let pts = [DeckPoint { vdd: 1.2, temp: 25.0, slew_scale: 1.0, guess_delay: 5e-10 }];
+    let scope = DeckScope {
+        cell: &spec,
+        ports: &ports,
+        corner: ProcessCorner::Tt,
+        cell_netlist: &netlist.display().to_string(),
+        header: &h,
+        points: &pts,
+        slews: &[18.6e-12],
+        loads: &[1e-15],
+    };
+    // fast edges (18.6 ps) on both pins: the AND steps when its later input crosses
+    let slews = [18.6e-12, 40e-12];
+    let text = render_constraint_deck(&scope, spec.constraint("setup_b").unwrap(), &slews, &slews, 0.1).unwrap();
+    let mut files = kit.model_files().unwrap();
+    files.push(netlist.clone());
+    let inputs = DeckInputs::new(files).unwrap();
+    let cache = tempfile::tempdir().unwrap();
+    let job = DeckJob { label: "known answer".into(), key: inputs.key(&text), text, expected_points: 4 };
+    let (outs, _) = run_decks(&kit, cache.path(), &[job], 1, "test").unwrap();
+    let deck = outs[0].deck_path();
+    let p = |_: usize| "tt 1.2 V 25 C".to_string();
+    let e = |_: usize, i: usize| format!("entry {i}");
+    let ctx = Context { cell: "zt_and_rc", arc: "setup_b", deck: &deck, point: &p, entry: &e };
+    let vals = parse_constraints(&outs[0].results, 1, 4, &ctx).unwrap();
+    // relaxed delay: tau ln 2 plus half the A ramp (18.6 ps / 0.6 / 2); the 10% pushout point
+    let tau = 1e-9;
+    for (k, v) in vals[0].iter().enumerate() {
+        let ramp_a = slews[k % 2] / 0.6;
+        let d0 = tau * std::f64::consts::LN_2 + 0.5 * ramp_a;
+        let want = -0.1 * d0;
+        eprintln!("entry {k}: setup {:.2} ps (expected {:.2} ps), {} steps", v.value * 1e12, want * 1e12, v.steps);
+        // resolution: the bracket is max(1 ps x d0/100 ps, 1%) = 7 ps wide; the answer sits within it
+        assert!((v.value - want).abs() < 8e-12, "entry {k}: setup {:.1} ps, expected {:.1} ps", v.value * 1e12, want * 1e12);
+        assert!(v.steps >= 2 && v.steps < 20, "entry {k}: {} steps", v.steps);
+        assert!(!v.ramp_limited);
+    }
+}

@@ -81,4 +81,54 @@ past 100 ns and the model's single subthreshold slope per device has not been ch
 
 ### Training grid
 
-GRID_PLACEHOLDER
+The committed example (`reports/fit/`) was fitted from 43 ngspice characterisations of
+sg13g2_dfrbpq_1 at tt:
+
+| supply (V) | temperatures (C) |
+|---|---|
+| 0.45, 0.50, 0.80, 1.00 | -40, 0, 25, 60, 100, 125, 150 |
+| 0.60, 1.20, 1.32 | -40, 25, 60, 125, 150 |
+
+Why this grid: the supply steps are finest (50-100 mV, two to four subthreshold slopes
+`s kT/q`) where delay is exponential in V, and coarser above threshold, where it is a power
+law; 0.45 V and 1.32 V bound the range the fit may be used in. The temperatures span the
+models' qualified -40 C to 125 C plus 150 C for under-bonnet use; 125 C is on every row so the
+cold/hot crossover can also be read from the data without the fit. Rows at 0.6, 1.2 and 1.32 V
+have five temperatures: the residuals show they are enough (two devices, 13 parameters per
+entry, fitted to 43 points; delay rms residual 0.72%, worst 3.96%; transition 0.63% / 1.71%;
+slew axis 0.46% / 1.15%). With only four supplies (0.45, 0.5, 0.8, 1.0 V) the same model
+missed unseen points at 0.55-0.65 V by up to 22%, and with one device per entry the residual
+on the full grid was 2.9% rms, 12.8% worst and the unseen error 9.1%: two devices and a
+supply near 0.6 V are both needed.
+
+Commands and wall times (8 cores shared with other runs, load 35-50):
+
+    zetherm characterize --cells sg13g2_dfrbpq_1 --corner tt --vdd V --temp=... --out out/fitgrid   # 40-80 min per supply row
+    zetherm fit --libs out/fitgrid --out out/fit/FIT.json                                            # 23 s
+    zetherm characterize ... --vdd V --temp=T --out out/verify_pre                                   # 12-15 min per point
+    zetherm verify --fit out/fit/FIT.json --corner tt \
+        --vdd 0.55,0.65,0.75,0.85,0.95,1.05,1.15,1.26 --temp=-40,10,150,-20,40,85,110,135 \
+        --direct-from out/verify_pre --out out/verify                                              # < 1 s with the runs done
+    zetherm liberty-from-fit --fit out/fit/FIT.json --corner tt --vdd 0.55 --temp=-40 --out out/fromfit
+
+`verify` without `--direct-from` runs `zetherm::characterize::run` at each point itself
+(cached, so points already characterised one by one cost nothing). Negative temperatures are
+given as `--temp=-40,...`.
+
+### Results on the unseen points (corner tt, sg13g2_dfrbpq_1)
+
+Delay and transition, worst |error| over 8 unseen points and every table entry (2352
+entries): **4.09%** (CLK->Q cell_rise at 0.55 V, -40 C); per table 1.3-4.1%, medians
+0.24-0.46%. The same entries from the kit's tables: k-factor derating 27-44% median, up to 97%;
+corner interpolation 45-86% median, up to 117% (`reports/fit/verify.md`).
+
+Constraints are not yet within their bound: setup, hold, recovery and removal miss the bound
+of twice the deck's bisection resolution (or 5%) on 99 of 864 entries, 60 of them at 0.55 and
+0.65 V (worst 2.8 ns on hold at 0.55 V, -40 C, where the values are tens of ns); min_pulse_width
+passes. Their training residuals (3.4% rms, 75% worst, of the table's mean |value|) show the
+same: near-zero hold and removal entries change sign with V and T, which a difference of two
+drive terms fits less well than a delay.
+
+Inversion voltages (dD/dT = 0 at 25 C, middle entry): CLK->Q 1.148 V ± 0.009 V (cell_fall) and
+1.147 V ± 0.009 V (cell_rise), RESET_B->Q 1.122 V ± 0.010 V; the -40 C / 125 C crossover in the
+training data lies at 1.15-1.19 V. Below these supplies cold is the slow corner.
