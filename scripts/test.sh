@@ -55,7 +55,20 @@ stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jo
 # 5. planted faults, each caught on its own arc
 stage "planted faults" "$z" faults --out "$work/faults" --jobs "$jobs"
 
-# 6. the energy side: inverter-chain Vmin by model and by sweep within 25 mV
+# 6. the fit: sg13g2_dfrbpq_1's delay arcs over a 5 x 3 grid of (V, T), verified at two points
+#    the fit never saw (tests/cases/verify_points.toml), worst error at most 5%
+stage "characterise the fit's training grid (dfrbpq_1 delay arcs, 0.5-1.2 V x -40/25/125 C)" \
+  "$z" characterize --cells sg13g2_dfrbpq_1 --delay-only --corner tt --vdd 0.5,0.6,0.8,1.0,1.2 \
+  --temp=-40,25,125 --out "$work/fitgrid" --jobs "$jobs" --no-tool-check
+stage "fit" "$z" fit --libs "$work/fitgrid" --out "$work/fit/FIT.json"
+stage "characterise the unseen points directly" \
+  "$z" characterize --cells sg13g2_dfrbpq_1 --delay-only --points tests/cases/verify_points.toml \
+  --out "$work/direct" --jobs "$jobs"
+stage "fit against direct runs at unseen points (worst at most 5%), its Liberty read by OpenSTA and Yosys" \
+  "$z" verify --fit "$work/fit/FIT.json" --corner tt --vdd 0.55,1.05 --temp=-40,85 \
+  --direct-from "$work/direct" --out "$work/verify"
+
+# 7. the energy side: inverter-chain Vmin by model and by sweep within 25 mV
 stage "energy: 50-stage inverter chain, Vmin model against sweep" \
   "$z" energy chain --quick --jobs "$jobs" --out "$work/energy"
 

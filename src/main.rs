@@ -24,7 +24,7 @@ struct PointArgs {
     #[arg(long, value_delimiter = ',', default_value = "1.2")]
     vdd: Vec<f64>,
     /// Temperatures (C), comma separated; one Liberty per (V, T)
-    #[arg(long, value_delimiter = ',', default_value = "25", allow_negative_numbers = true)]
+    #[arg(long, value_delimiter = ',', default_value = "25", allow_hyphen_values = true)]
     temp: Vec<f64>,
     /// The kit's six corners instead: tt 1.20/1.50 V 25 C, ss 1.08/1.35 V 125 C, ff 1.32/1.65 V -40 C
     #[arg(long)]

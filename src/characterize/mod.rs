@@ -137,6 +137,9 @@ enum DeckKind {
     Constraint(String),
 }
 
+/// Points one deck loops over at most (see `run`).
+pub const POINTS_PER_DECK: usize = 4;
+
 struct Planned {
     cell: usize,
     kind: DeckKind,
@@ -280,7 +283,14 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     let mut plan = Vec::new();
     let mut jobs = Vec::new();
     for (ci, (spec, ports)) in cells.iter().enumerate() {
-        for (corner, pts) in &by_corner {
+        // a deck loops over at most POINTS_PER_DECK points, so a grid of many points still
+        // spreads over the cores; fixed, so the decks (and cache keys) do not depend on --jobs
+        let chunks: Vec<(ProcessCorner, Vec<OperatingPoint>)> = by_corner
+            .iter()
+            .flat_map(|(c, pts)| pts.chunks(POINTS_PER_DECK).map(move |ch| (*c, ch.to_vec())))
+            .collect();
+        for (corner, pts) in &chunks {
+            let pts = &pts[..];
             let dpts = deck_points(pts, &opts.faults, &|p| scale_of(ci, p));
             let scope = DeckScope {
                 cell: spec,
@@ -299,7 +309,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 text,
                 expected_points: 0,
             });
-            plan.push(Planned { cell: ci, kind: DeckKind::Capacitance, points: pts.clone(), entry: None });
+            plan.push(Planned { cell: ci, kind: DeckKind::Capacitance, points: pts.to_vec(), entry: None });
             if !spec.input_power.is_empty() && !opts.delay_only {
                 let text = render_inpower_deck(&scope, &setup.base.slews)?;
                 jobs.push(DeckJob {
@@ -308,7 +318,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     text,
                     expected_points: 0,
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: pts.clone(), entry: None });
+                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: pts.to_vec(), entry: None });
             }
             if !spec.leakage.is_empty() && !opts.delay_only {
                 let text = render_leakage_deck(&scope)?;
@@ -318,7 +328,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     text,
                     expected_points: 0,
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: pts.clone(), entry: None });
+                plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: pts.to_vec(), entry: None });
             }
             if opts.process_per_point {
                 plan_per_point(&setup, opts, spec, ports, ci, *corner, pts, &|p| scale_of(ci, p), &netlist, &mut jobs, &mut plan)?;
@@ -332,7 +342,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     text,
                     expected_points: pts.len() * setup.base.slews.len() * setup.base.loads.len(),
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: pts.clone(), entry: None });
+                plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: pts.to_vec(), entry: None });
             }
             for c in spec.constraint.iter().filter(|_| !opts.delay_only) {
                 let cs = &setup.base.constraint_slews;
@@ -344,7 +354,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     // a bisection costs several transients per entry: weigh it for ordering
                     expected_points: pts.len() * constraint_entries(cs, cs, c.same_pin()?).len(),
                 });
-                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: pts.clone(), entry: None });
+                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: pts.to_vec(), entry: None });
             }
         }
     }

@@ -31,6 +31,13 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm characterize --points points.toml` | `[[point]] corner = "tt", vdd = 0.5, temp = -40` entries |
 | `zetherm compare --lib OURS.lib [--kit-lib K.lib] [--max-median 0.25]` | our tables against the kit's shipped tables of the same corner: Markdown and CSV beside the library |
 | `zetherm tool-check FILES...` | OpenSTA and Yosys read the files with no `Warning`/`Error` line |
+| `zetherm check --lib FILE` | every arc against independent references: the cell files (type, sense), the kit's tables at its corners (median at most 25%), and direct spot runs of `templates/spot.sp` at three entries of every delay and transition table (worst at most 5%); prints each arc in or out with its figure, writes `<lib>.check.md` |
+| `zetherm faults` | plants each listed fault and requires `check` to catch it on its own arc (see below) |
+| `zetherm fit --libs DIR --out FIT.json` | fits every table entry against V and T, with each arc's temperature-inversion voltage ([docs/fit.md](docs/fit.md)) |
+| `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
+| `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms |
+| `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
+| `zetherm energy chain` / `zetherm energy ffbank` | minimum-energy supply of a 50-stage inverter chain and of a flop bank ([reports/energy/README.md](reports/energy/README.md)) |
 
 Common options: `--jobs N` (ngspice processes at once, default all cores), `--cache DIR`
 (default `.zetherm/cache`, or `$ZETHERM_CACHE`), `--out DIR`, `--pushout 0.1` (constraint
@@ -141,6 +148,37 @@ includes (model libraries, OSDI binaries, the cell netlist, `.spiceinit`) and
 `ngspice --version`. A deck runs in a private folder renamed into place only when it finished
 cleanly, so an interrupted run never leaves an entry that looks complete; a second identical
 run starts no ngspice. Liberty and reports are written to a temporary name and renamed.
+
+## Fit against V and T
+
+Each table entry (and each slew-axis value) is fitted with a drive current of two effective
+transistors, exponential in V below threshold and alpha-power above, joined by the EKV
+interpolation `ln(1 + e^x)`, with a threshold that falls and a mobility that falls with T, so
+dDelay/dT changes sign at the temperature-inversion voltage:
+`I(V,T) = (T/T0)^-m [b ln(1 + exp((V - Vth(T))/b))]^alpha`, `b = alpha s kT/q`,
+`Vth(T) = Vth0 - kappa (T - T0)`, `D = a0 + sum a V / I`. The amplitudes are solved by linear
+least squares (nalgebra) inside Levenberg-Marquardt over the nonlinear parameters. Valid over
+the training grid's range (the commands refuse points outside it). The derivation, the
+training grid and its justification, and the measured residuals are in
+[docs/fit.md](docs/fit.md); inversion voltages and the verification at unseen points in
+`reports/fit/`.
+
+## Sign-off checks
+
+`tests/cases/scan_regs.v` (scan chain of sdfbbp_1 with shift enable, dfrbp_2 and dfrbpq_1 with
+reset, the slgcp_1 clock gate, dlhq_1 and dllrq_1 latches, inverters, buffers, nand2 and mux2)
+is timed by `tcl/sta_signoff.tcl` (setup, hold, recovery, removal, clock-gating and pulse-width
+checks, SDF written and read back); `yosys/map.tcl` maps `tests/cases/shift_latch.v` with
+`dfflibmap` and `abc` and `tcl/sta_mapped.tcl` times the result; `zetherm playback` plays
+three kinds of timed path (flop through gates to flop, the clock-gate path, a latch path) at
+transistor level. Any `Warning`/`Error` line fails the run.
+
+Planted faults (`zetherm faults`, all on sg13g2_dfrbpq_1 at tt 0.6 V, a supply well below its
+arcs' inversion voltage near 1.1 V), each required to show as a value out of tolerance on its
+own arc: rise and fall tables swapped on CLK->Q; one table x1000; RESET_B->Q `clear` written
+negative_unate; the output pull-up XP15 twice as long in a copy of the netlist,
+re-characterised; temperatures written into the decks in kelvin; the -40 C and 125 C results
+swapped; `mos_ss` loaded where `mos_tt` is named.
 
 ## Kit arcs that look physically wrong
 
