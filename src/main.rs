@@ -142,6 +142,24 @@ enum Cmd {
         #[command(flatten)]
         run: RunArgs,
     },
+    /// Constraint tables against the kit in ps, each with a bound from its bisection
+    /// resolution and the spread between 5% and 15% pushout runs (report only)
+    ConstraintBounds {
+        /// our library (pushout 10%)
+        #[arg(long)]
+        lib: PathBuf,
+        /// the same point characterised with --pushout 0.05
+        #[arg(long)]
+        lib_low: PathBuf,
+        /// the same point characterised with --pushout 0.15
+        #[arg(long)]
+        lib_high: PathBuf,
+        #[arg(long)]
+        kit_lib: Option<PathBuf>,
+        /// Markdown report to write
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Check that OpenSTA and Yosys read Liberty files with no warning
     ToolCheck {
         #[arg(required = true)]
@@ -258,6 +276,11 @@ fn real_main() -> Result<()> {
             if !zetherm::validate::faults::run_cli(&o)? {
                 bail!("a planted fault was not caught on its arc (see {})", out.join("faults.md").display());
             }
+        }
+        Cmd::ConstraintBounds { lib, lib_low, lib_high, kit_lib, out } => {
+            let (md, n, within) = zetherm::validate::bounds::report(&lib, &lib_low, &lib_high, kit_lib.as_deref())?;
+            zetherm::liberty::write::write_atomic(&out, &md)?;
+            println!("{within} of {n} constraint tables within their measured bound; report {}", out.display());
         }
         Cmd::ToolCheck { libs } => {
             let _ = Kit::from_env();

@@ -49,8 +49,25 @@ fn yosys_maps_shift_latch_and_opensta_times_it() {
     y.args(["-q", "-c"]).arg(repo_file("yosys/map.tcl")).env("ZETHERM_LIBS", libs_env()).env("ZETHERM_MAPPED", &mapped).env("TMPDIR", "/tmp");
     run(y, true);
     let v = std::fs::read_to_string(&mapped).unwrap();
-    assert!(v.contains("sg13g2_dlhq_1") || v.contains("sg13g2_dllrq_1"), "no latch cell mapped");
-    assert!(v.contains("sg13g2_df") || v.contains("sg13g2_sdf"), "no flop cell mapped");
+    // the storage cells Yosys picks from ours must be those it picks from the kit's Liberty
+    // (read at run time as the reference): dfrbpq_1, dlhq_1 and dllrq_1
+    let kit_mapped = d.path().join("shift_latch_kit.v");
+    let kit = zetherm::kit::Kit::from_env().unwrap().typical_liberty();
+    let mut yk = Command::new("yosys");
+    yk.args(["-q", "-c"]).arg(repo_file("yosys/map.tcl")).env("ZETHERM_LIBS", kit.display().to_string()).env("ZETHERM_MAPPED", &kit_mapped).env("TMPDIR", "/tmp");
+    let _ = yk.output().unwrap();
+    let vk = std::fs::read_to_string(&kit_mapped).unwrap();
+    let storage = |text: &str| {
+        let mut s: Vec<String> = ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_dlhrq_1", "sg13g2_sdfbbp_1"]
+            .iter()
+            .filter(|c| text.contains(&format!("{c} ")))
+            .map(|c| c.to_string())
+            .collect();
+        s.sort();
+        s
+    };
+    assert_eq!(storage(&v), vec!["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"], "storage cells mapped from ours");
+    assert_eq!(storage(&v), storage(&vk), "ours and the kit's Liberty give different storage cells");
     let mut s = Command::new("sta");
     s.args(["-no_init", "-no_splash", "-exit"]).arg(repo_file("tcl/sta_mapped.tcl")).env("ZETHERM_LIBS", libs_env()).env("ZETHERM_DESIGN", &mapped);
     let t = run(s, false);

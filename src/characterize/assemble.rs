@@ -150,16 +150,7 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
             PgPin { name: "VSS".into(), voltage_name: "VSS".into(), pg_type: "primary_ground".into() },
         ],
         pins,
-        storage: spec
-            .storage
-            .iter()
-            .map(|s| StorageGroup {
-                group: s.group.clone(),
-                args: s.args.clone(),
-                attrs: s.attrs.iter().map(|(k, v)| (k.clone(), v.clone())).collect(),
-                table: s.table.clone(),
-            })
-            .collect(),
+        storage: storage_groups(&spec.storage),
         test_cell: spec.test_cell.as_ref().map(|tc| {
             Box::new(Cell {
                 name: String::new(),
@@ -174,20 +165,23 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
                         ..Default::default()
                     })
                     .collect(),
-                storage: tc
-                    .storage
-                    .iter()
-                    .map(|s| StorageGroup {
-                        group: s.group.clone(),
-                        args: s.args.clone(),
-                        attrs: s.attrs.iter().map(|(k, v)| (k.clone(), v.clone())).collect(),
-                        table: s.table.clone(),
-                    })
-                    .collect(),
+                storage: storage_groups(&tc.storage),
                 ..Default::default()
             })
         }),
     })
+}
+
+fn storage_groups(specs: &[crate::cell::StorageSpec]) -> Vec<StorageGroup> {
+    specs
+        .iter()
+        .map(|s| StorageGroup {
+            group: s.group.clone(),
+            args: s.args.clone(),
+            attrs: s.attrs.iter().map(|(k, v)| (k.clone(), v.clone())).collect(),
+            table: s.table.clone(),
+        })
+        .collect()
 }
 
 /// The library of one operating point. Its header says where every number came from and

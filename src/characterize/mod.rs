@@ -302,59 +302,31 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 slews: &setup.base.slews,
                 loads: &setup.base.loads,
             };
-            let text = render_pincap_deck(&scope)?;
-            jobs.push(DeckJob {
-                label: format!("{} input capacitance, mos_{corner}", spec.cell),
-                key: setup.inputs.key(&text),
-                text,
-                expected_points: 0,
-            });
-            plan.push(Planned { cell: ci, kind: DeckKind::Capacitance, points: pts.to_vec(), entry: None });
+            // one deck: its job for the pool and what its results are for
+            let mut add = |what: String, text: String, expected_points: usize, kind: DeckKind| {
+                jobs.push(DeckJob { label: format!("{} {what}, mos_{corner}", spec.cell), key: setup.inputs.key(&text), text, expected_points });
+                plan.push(Planned { cell: ci, kind, points: pts.to_vec(), entry: None });
+            };
+            add("input capacitance".into(), render_pincap_deck(&scope)?, 0, DeckKind::Capacitance);
             if !spec.input_power.is_empty() && !opts.delay_only {
-                let text = render_inpower_deck(&scope, &setup.base.slews)?;
-                jobs.push(DeckJob {
-                    label: format!("{} input internal power, mos_{corner}", spec.cell),
-                    key: setup.inputs.key(&text),
-                    text,
-                    expected_points: 0,
-                });
-                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: pts.to_vec(), entry: None });
+                add("input internal power".into(), render_inpower_deck(&scope, &setup.base.slews)?, 0, DeckKind::InputPower);
             }
             if !spec.leakage.is_empty() && !opts.delay_only {
-                let text = render_leakage_deck(&scope)?;
-                jobs.push(DeckJob {
-                    label: format!("{} leakage, mos_{corner}", spec.cell),
-                    key: setup.inputs.key(&text),
-                    text,
-                    expected_points: 0,
-                });
-                plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: pts.to_vec(), entry: None });
+                add("leakage".into(), render_leakage_deck(&scope)?, 0, DeckKind::Leakage);
             }
             if opts.process_per_point {
                 plan_per_point(&setup, opts, spec, ports, ci, *corner, pts, &|p| scale_of(ci, p), &netlist, &mut jobs, &mut plan)?;
                 continue;
             }
             for st in &spec.stimulus {
-                let text = render_delay_deck(&scope, st)?;
-                jobs.push(DeckJob {
-                    label: format!("{} {}, mos_{corner}", spec.cell, st.name),
-                    key: setup.inputs.key(&text),
-                    text,
-                    expected_points: pts.len() * setup.base.slews.len() * setup.base.loads.len(),
-                });
-                plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: pts.to_vec(), entry: None });
+                let n = pts.len() * setup.base.slews.len() * setup.base.loads.len();
+                add(st.name.clone(), render_delay_deck(&scope, st)?, n, DeckKind::Delay(st.name.clone()));
             }
             for c in spec.constraint.iter().filter(|_| !opts.delay_only) {
                 let cs = &setup.base.constraint_slews;
-                let text = render_constraint_deck(&scope, c, cs, cs, opts.pushout)?;
-                jobs.push(DeckJob {
-                    label: format!("{} {}, mos_{corner}", spec.cell, c.name),
-                    key: setup.inputs.key(&text),
-                    text,
-                    // a bisection costs several transients per entry: weigh it for ordering
-                    expected_points: pts.len() * constraint_entries(cs, cs, c.same_pin()?).len(),
-                });
-                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: pts.to_vec(), entry: None });
+                // a bisection costs several transients per entry: weigh it for ordering
+                let n = pts.len() * constraint_entries(cs, cs, c.same_pin()?).len();
+                add(c.name.clone(), render_constraint_deck(&scope, c, cs, cs, opts.pushout)?, n, DeckKind::Constraint(c.name.clone()));
             }
         }
     }

@@ -274,6 +274,32 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
         specs.push(spec);
     }
 
+    // delay and transition grow with load at every slew
+    for c in &lib.cells {
+        for (pin, t) in c.arcs() {
+            for nt in &t.tables {
+                if !matches!(nt.kind.as_str(), "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition") || nt.table.index_2.is_empty() {
+                    continue;
+                }
+                let bad = nt.table.values.iter().enumerate().find_map(|(i, row)| {
+                    row.windows(2).position(|w| w[1] <= w[0]).map(|j| (i, j))
+                });
+                rows.push(ArcCheck {
+                    cell: c.name.clone(),
+                    arc: t.key(&pin.name).to_string(),
+                    what: format!("{} grows with load", nt.kind),
+                    reference: "physics",
+                    figure: match bad {
+                        None => "every row increasing".into(),
+                        Some((i, j)) => format!("row {i} falls between loads {} and {}", nt.table.index_2[j], nt.table.index_2[j + 1]),
+                    },
+                    tolerance: "strictly increasing".into(),
+                    pass: bad.is_none(),
+                });
+            }
+        }
+    }
+
     // the kit's tables at its corners
     if let Some(kp) = setup.kit.liberty_for(&p) {
         let kit = read_library(&kp)?;
