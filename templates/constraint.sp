@@ -17,6 +17,10 @@
 cload {{ probe.node }} 0 {{ load }}
 .control
 {% include "common_control.sp" %}
+* a constraint is a pass/fail decision against a 10% pushout: reltol 1e-3 is enough. Measured
+* on dfrbpq_1 setup (D rising), 16 entries at 1.2 V: every answer within 4 ps (about the
+* bisection's resolution) of reltol 1e-4, for 35% less CPU.
+option reltol=1e-3
 compose econ values {{ entry_con | join(" ") }} 0
 compose erel values {{ entry_rel | join(" ") }} 0
 compose ei values {{ entry_i | join(" ") }} 0

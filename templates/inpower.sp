@@ -78,8 +78,10 @@ while ipt < npt
       if tend < tstop*0.9999
         let ok = 0
       end
-      if abs(ia - ia1) > 0.05*abs(ia) + 1e-12 or abs(ilk - ib1) > 0.05*abs(ilk) + 1e-12
-        * not settled by the end of a window: the window was too short
+      * settled when what is still moving in the last quarter of a window, carried over the
+      * whole window, is under 1% of that edge's energy (leakage-driven nodes can drift for
+      * microseconds at a few percent of the leakage: that is no energy worth a longer window)
+      if abs(ia - ia1)*per*vv > 0.01*abs(ea) + 1e-19 or abs(ilk - ib1)*per*vv > 0.01*abs(eb) + 1e-19
         let ok = 0
       end
       destroy all
