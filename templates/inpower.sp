@@ -31,6 +31,7 @@ let tb1 = 0
 let ea = 0
 let eb = 0
 let settle = 0
+let emax = 0
 let tries = 0
 let ok = 0
 while ipt < npt
@@ -39,9 +40,10 @@ while ipt < npt
   let ramp0 = slew_min[ipt]*{{ ramp_per_slew }}
   alter vsupply dc = $&vv
   option temp = $&tt
-  let settle = {{ settle_delays }}*guess_d[ipt]
 {% for c in cases %}
   * case {{ loop.index0 }}: pin {{ c.pin }} when {{ c.when }}
+  * each case starts from the point's base window: one slow case must not stretch the rest
+  let settle = {{ settle_delays }}*guess_d[ipt]
   let is = 0
   while is < nslew
     let ramp = pslew[is]*slew_scale[ipt]*{{ ramp_per_slew }}
@@ -79,9 +81,20 @@ while ipt < npt
         let ok = 0
       end
       * settled when what is still moving in the last quarter of a window, carried over the
-      * whole window, is under 1% of that edge's energy (leakage-driven nodes can drift for
-      * microseconds at a few percent of the leakage: that is no energy worth a longer window)
-      if abs(ia - ia1)*per*vv > 0.01*abs(ea) + 1e-19 or abs(ilk - ib1)*per*vv > 0.01*abs(eb) + 1e-19
+      * whole window, is under 1% of the larger edge of the toggle, or when the current is
+      * within 1% of its own settled leakage. Why both: a node that rebalances by leakage
+      * alone drifts for microseconds (dfrbp_2, D under reset, tt 1.2 V 25 C: -12 nA at 2 ns
+      * decaying to within 1.8% of the -0.472 nA leakage only after 2 us). What is left then
+      * is a leakage current, charged to leakage_power, and the toggle's edges (-0.61 and
+      * +1.15 fJ there) moved by under 0.05 fJ from 0.5 us to 2 us windows.
+      let emax = abs(ea)
+      if abs(eb) > emax
+        let emax = abs(eb)
+      end
+      if abs(ia - ia1)*per*vv > 0.01*emax + 1e-19 and abs(ia - ia1) > 0.01*abs(ia)
+        let ok = 0
+      end
+      if abs(ilk - ib1)*per*vv > 0.01*emax + 1e-19 and abs(ilk - ib1) > 0.01*abs(ilk)
         let ok = 0
       end
       destroy all
