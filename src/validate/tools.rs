@@ -55,7 +55,15 @@ pub fn yosys_reads(libs: &[PathBuf]) -> Result<()> {
 }
 
 /// Both tools.
+///
+/// Each file is read in a session of its own, as a user loads one corner: OpenSTA compares the
+/// timing groups of a cell that appears in several libraries of one session (warning 1111) and
+/// refuses a library name read twice (warning 1140), which says nothing about either file.
 pub fn tools_read(libs: &[PathBuf]) -> Result<()> {
-    opensta_reads(libs)?;
-    yosys_reads(libs)
+    for lib in libs {
+        let one = std::slice::from_ref(lib);
+        opensta_reads(one)?;
+        yosys_reads(one)?;
+    }
+    Ok(())
 }
