@@ -72,6 +72,14 @@ stage "fit against direct runs at unseen points (worst at most 5%), its Liberty 
 stage "energy: 50-stage inverter chain, Vmin model against sweep" \
   "$z" energy chain --quick --jobs "$jobs" --out "$work/energy"
 
+# 8. Monte Carlo: 50 dies of the chain with the kit's mismatch at three supplies around Vmin;
+#    the report must repeat byte for byte (fixed seed) and put Vmin,stat above the nominal Vmin
+mc_check() {
+  "$z" mc --samples 50 --seed 1 --vdd 0.18,0.21,0.25 --paths 1 --jobs "$jobs" --out "$work/mc"
+  diff -u tests/cases/mc_tt_n50_s1.md "$work/mc/mc_tt_n50_s1.md"
+}
+stage "Monte Carlo: 50 samples, seed 1, report identical to tests/cases/mc_tt_n50_s1.md" mc_check
+
 echo "== stage times"
 printf '%s\n' "${times[@]}"
 echo "== all stages passed in $(( $(date +%s) - total_start )) s"

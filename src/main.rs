@@ -177,6 +177,9 @@ enum Cmd {
     /// Minimum-energy supply of a 50-stage inverter chain and of a flop bank: SPICE sweeps,
     /// eta and m fitted, Vmin by model and by sweep
     Energy(zetherm::energy::cli::EnergyArgs),
+    /// Monte Carlo of the 50-stage inverter chain with the kit's mismatch/statistical
+    /// sections: delay and leakage spread, A_stat and Vmin,stat
+    Mc(zetherm::energy::mc_cli::McArgs),
 }
 
 fn main() {
@@ -265,6 +268,7 @@ fn real_main() -> Result<()> {
                 bail!("model and sweep disagree on Vmin beyond the limit (see the report)");
             }
         }
+        Cmd::Mc(a) => zetherm::energy::mc_cli::run(a)?,
         Cmd::Check { lib, netlist, run } => {
             let o = zetherm::validate::check::CheckOptions { lib: lib.clone(), jobs: run.jobs(), cache: run.cache(), netlist };
             if !zetherm::validate::check::run_cli(&o)? {

@@ -44,6 +44,7 @@ let wstep = 0
 let tol = 0
 let steps = 0
 let limited = 0
+let nretry = 0
 let pass = 0
 let dcal = 0
 let tcal = 0
@@ -93,6 +94,7 @@ while ipt < npt
     let rampr = erel[ie]*slew_scale[ipt]*{{ ramp_per_slew }}
     let steps = 0
     let limited = 0
+    let nretry = 0
     let done = 0
     let tries = 0
 {% if trigger_var == "tcon" %}    * the delay runs from the constrained edge, so it depends on the constrained slew:
@@ -225,7 +227,17 @@ while ipt < npt
         let pass = -1
       end
       * --- advance the state machine (before `destroy all`: the measured d lives in this plot)
-      if phase > 0 and pass < 0
+      * a bisection probe that lands on the metastable offset can stop with `timestep too
+      * small' (dfrbpq_1 recovery at tt 0.5 V -40 C: node net12 balanced, 842 ns into a 1.39 us
+      * window). Any offset inside the bracket is a valid probe, so move a quarter of the way
+      * towards the passing end, away from the balance point, and try again, at most 3 times.
+      if phase = 4 and pass < 0 and nretry < 3
+        let nretry = nretry + 1
+        let steps = steps + 1
+        let x = x + 0.25*(xhi - x)
+        let pass = -2
+      end
+      if phase > 0 and pass = -1
         echo "FAIL $&ipt $&ie nonconvergence x=$&x tend=$&tend tstop=$&tstop" >> results.txt
         let done = 1
         let ie = nentry
@@ -257,7 +269,7 @@ while ipt < npt
           let ipt = npt
         end
       end
-      if phase = 4
+      if phase = 4 and pass > -2
         let steps = steps + 1
         if pass = 1
           let xhi = x
@@ -334,7 +346,7 @@ while ipt < npt
           end
         end
       end
-      if phase = 4 and done = 0
+      if phase = 4 and done = 0 and pass > -2
         * bisect until the bracket is narrower than max(1 ps, 1% of the value), the 1 ps
         * scaled with the point's delay over 100 ps
         let tol = 1e-12

@@ -99,7 +99,7 @@ while ipt < npt
     let ok = 0
     while ok = 0
       * slot period: edges before the measured one settle within it
-      let per = ramp0 + {{ settle_factor }}*(dset + 2*test)
+      let per = ramp0 + {{ slot_factor }}*(dset + 2*test)
       let tm0 = {{ nslots }}*per
       let tstop = tm0 + ramp + {{ settle_factor }}*(dest + 3*test)
       let tmx = test*{{ step_factor }}

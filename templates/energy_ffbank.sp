@@ -29,7 +29,11 @@ xql{{ f.i }} ql{{ f.i }} q{{ f.i }} vaux 0 sg13g2_inv_1
 {% endfor %}.control
 set noaskquit
 set num_threads=1
-option method=gear reltol=1e-4 trtol=1
+* trtol=0.05 as in the characterisation decks: at trtol=1 the truncation-error control left the
+* clock and data edges under-resolved, and halving only the maximum step moved the 0.40 V
+* pattern integral by 1e-3 per halving (7.615 -> 7.647e-13 C from T/50 to T/1600, no convergence).
+* At trtol=0.05 it is 7.6434e-13 at T/50 and moves 1.3e-5 at T/100 (issue 7).
+option method=gear reltol=1e-4 trtol=0.05
 * every list ends in a pad element: a one-element vector is a scalar in ngspice
 compose vlist values {{ vdd_list | join(" ") }} 0
 compose tlist values {{ temp_list | join(" ") }} 0

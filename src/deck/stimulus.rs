@@ -133,6 +133,7 @@ struct DelayCtx {
     entry_slew: Vec<String>,
     entry_load: Vec<String>,
     settle_factor: f64,
+    slot_factor: f64,
     step_factor: f64,
     step_refine: f64,
     nslots: usize,
@@ -267,6 +268,11 @@ pub fn render_delay_deck(d: &DeckScope, stimulus: &DelayStimulus) -> Result<Stri
         entry_slew,
         entry_load,
         settle_factor: 1.5,
+        // the edges before the measured one are spaced wider than its window: near threshold
+        // the cell's recovery and setup outgrow its delay (dfrbpq_1 at tt 0.5 V -40 C: CLK->Q
+        // 12.2 ns, recovery 20.7 ns), and at 1.5 x (delay + 2 transitions) = 22 ns the reset
+        // release pushed CLK->Q out by 2.8% against a direct run with a 45 ns gap
+        slot_factor: 4.0,
         step_factor: 2.0,
         step_refine: 8.0,
         nslots: stimulus.steps.len() + 1,

@@ -24,7 +24,9 @@ use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
 pub const CONV_TOL: f64 = 1e-3;
 /// Maximum step of the first integral: T / BASE_STEPS.
 pub const BASE_STEPS: usize = 50;
-/// Up to T/1600: at 0.4 V the pattern window's integral still moved by 1.0e-3 from T/400 to T/800.
+/// Up to T/1600. With the deck's old trtol=1 the 0.40 V pattern integral never converged (1.0e-3
+/// from T/400 to T/800, 1.25e-3 from T/800 to T/1600): the edges were set by the loose
+/// truncation-error control, not by the maximum step. At trtol=0.05 it converges at T/100.
 pub const MAX_HALVINGS: usize = 5;
 /// Clock cycles with the data static and with the pattern.
 pub const QUIET_CYCLES: usize = 3;

@@ -13,6 +13,8 @@ pub mod device;
 pub mod ffbank;
 pub mod fit;
 pub mod integral;
+pub mod mc;
+pub mod mc_cli;
 pub mod model;
 pub mod plot;
 pub mod report;

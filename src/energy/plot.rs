@@ -45,9 +45,9 @@ where
     root.fill(&WHITE).map_err(|e| anyhow!("{e:?}"))?;
     let mut chart = ChartBuilder::on(&root)
         .caption(title, ("sans-serif", 18))
-        .margin(12)
+        .margin(16)
         .x_label_area_size(40)
-        .y_label_area_size(70)
+        .y_label_area_size(85)
         .build_cartesian_2d((x0 - 0.02)..(x1 + 0.02), (y0..y1).log_scale())
         .map_err(|e| anyhow!("{e:?}"))?;
     chart

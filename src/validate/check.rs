@@ -108,6 +108,7 @@ struct SpotCtx {
 
 /// One spot: a stimulus of a cell at one (slew, load), with the lib's own delay and transition
 /// there setting the window (widened on retry).
+#[derive(Clone)]
 struct Spot {
     cell: usize,
     stimulus: String,
@@ -274,8 +275,12 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
         specs.push(spec);
     }
 
-    // delay and transition grow with load at every slew
-    for c in &lib.cells {
+    // delay and transition grow with load at every slew. A row that falls is out unless a
+    // direct spot run at the two entries falls too: with a very slow internal edge (dfrbp_2
+    // clear at tt 0.5 V -40 C, 34 ns) the output's Miller bump shrinks with load and the 50%
+    // crossing comes 0.1 ns earlier at 23 fF than at 1 fF; the circuit does it, not the tool.
+    let mut falls: Vec<(usize, String, String, String, usize, (usize, usize), Spot, Spot)> = Vec::new();
+    for (ci, c) in lib.cells.iter().enumerate() {
         for (pin, t) in c.arcs() {
             for nt in &t.tables {
                 if !matches!(nt.kind.as_str(), "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition") || nt.table.index_2.is_empty() {
@@ -284,18 +289,31 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
                 let bad = nt.table.values.iter().enumerate().find_map(|(i, row)| {
                     row.windows(2).position(|w| w[1] <= w[0]).map(|j| (i, j))
                 });
-                rows.push(ArcCheck {
-                    cell: c.name.clone(),
-                    arc: t.key(&pin.name).to_string(),
-                    what: format!("{} grows with load", nt.kind),
-                    reference: "physics",
-                    figure: match bad {
-                        None => "every row increasing".into(),
-                        Some((i, j)) => format!("row {i} falls between loads {} and {}", nt.table.index_2[j], nt.table.index_2[j + 1]),
-                    },
-                    tolerance: "strictly increasing".into(),
-                    pass: bad.is_none(),
-                });
+                let source = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind);
+                match (bad, source) {
+                    (Some((i, j)), Some((st, k))) => {
+                        let tab = &nt.table;
+                        let tu = lib.header.units.time_s;
+                        let cu = lib.header.units.cap_f;
+                        let spot = |at: (usize, usize)| {
+                            let v = tab.values[at.0][at.1] * tu;
+                            Spot { cell: ci, stimulus: st.to_string(), slew: tab.index_1[at.0] * tu, load: tab.index_2[at.1] * cu, at, d: v, t: v }
+                        };
+                        falls.push((ci, t.key(&pin.name).to_string(), nt.kind.clone(), st.to_string(), k, (i, j), spot((i, j)), spot((i, j + 1))));
+                    }
+                    (bad, _) => rows.push(ArcCheck {
+                        cell: c.name.clone(),
+                        arc: t.key(&pin.name).to_string(),
+                        what: format!("{} grows with load", nt.kind),
+                        reference: "physics",
+                        figure: match bad {
+                            None => "every row increasing".into(),
+                            Some((i, j)) => format!("row {i} falls between loads {} and {}", nt.table.index_2[j], nt.table.index_2[j + 1]),
+                        },
+                        tolerance: "strictly increasing".into(),
+                        pass: bad.is_none(),
+                    }),
+                }
             }
         }
     }
@@ -329,12 +347,44 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
         }
     }
 
-    // direct spot runs
-    rows.extend(spot_checks(o, &lib, &p, &specs, &setup)?);
+    // direct spot runs, with the entries of every falling row among them
+    let extra: Vec<Spot> = falls.iter().flat_map(|f| [f.6.clone(), f.7.clone()]).collect();
+    let (spot_rows, measured) = spot_checks(o, &lib, &p, &specs, &setup, extra)?;
+    rows.extend(spot_rows);
+    for (ci, arc, kind, st, k, (i, _), s0, s1) in falls {
+        let pick = |s: &Spot| -> Result<f64> {
+            let v = measured.get(&(ci, st.clone(), s.at)).ok_or_else(|| anyhow!("internal: spot missing"))?;
+            Ok(if kind.starts_with("cell_") { v[k].0 } else { v[k].1 })
+        };
+        let (d0, d1) = (pick(&s0)?, pick(&s1)?);
+        let confirmed = d1 <= d0;
+        rows.push(ArcCheck {
+            cell: lib.cells[ci].name.clone(),
+            arc,
+            what: format!("{kind} grows with load"),
+            reference: "physics",
+            figure: format!(
+                "row {i} falls between loads {:.4} and {:.4} pF ({:.4} -> {:.4} ns); direct run {:.4} -> {:.4} ns{}",
+                s0.load * 1e12,
+                s1.load * 1e12,
+                s0.d * 1e9,
+                s1.d * 1e9,
+                d0 * 1e9,
+                d1 * 1e9,
+                if confirmed { ", the circuit falls too" } else { "" }
+            ),
+            tolerance: "strictly increasing, or a fall the direct run shows too".into(),
+            pass: confirmed,
+        });
+    }
     Ok(rows)
 }
 
-fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<ArcCheck>> {
+type SpotValues = BTreeMap<(usize, String, (usize, usize)), Vec<(f64, f64)>>;
+
+/// Spot runs at three entries of every delay table, plus `extra` entries; returns the rows and
+/// every measured (delay, transition) per probe.
+fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup, extra: Vec<Spot>) -> Result<(Vec<ArcCheck>, SpotValues)> {
     let tu = lib.header.units.time_s;
     let cu = lib.header.units.cap_f;
     let netlist = setup.netlist.display().to_string();
@@ -351,18 +401,29 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
                 }
                 let (n, m) = (tab.index_1.len(), tab.index_2.len());
                 for at in [(0, 0), (n / 2, m / 2), (n - 1, m - 1)] {
+                    // the time scale from this table: its delay or transition entry, both
+                    // scaled the same when the lib is off (the window widens on retry). The
+                    // step follows the shortest of them: a step set by a 458 ps delay
+                    // (11 ps) read a 26.3 ps edge as 27.9 ps (sdfbbp_1 at ss 1.08 V -40 C;
+                    // 26.3 ps at a 2 ps step, trap and gear alike)
+                    let v = tab.values[at.0][at.1] * tu;
                     if wanted.insert((ci, st.to_string(), at), ()).is_none() {
-                        // the time scale from this table: its delay or transition entry, both
-                        // scaled the same when the lib is off (the window widens on retry)
-                        let v = tab.values[at.0][at.1] * tu;
                         spots.push(Spot { cell: ci, stimulus: st.to_string(), slew: tab.index_1[at.0] * tu, load: tab.index_2[at.1] * cu, at, d: v, t: v });
+                    } else if let Some(sp) = spots.iter_mut().find(|sp| sp.cell == ci && sp.stimulus == st && sp.at == at) {
+                        sp.d = sp.d.max(v);
+                        sp.t = sp.t.min(v);
                     }
                 }
             }
         }
     }
     // measured (delay, transition) per (cell, stimulus, at, probe)
-    let mut measured: BTreeMap<(usize, String, (usize, usize)), Vec<(f64, f64)>> = BTreeMap::new();
+    for s in extra {
+        if wanted.insert((s.cell, s.stimulus.clone(), s.at), ()).is_none() {
+            spots.push(s);
+        }
+    }
+    let mut measured: SpotValues = BTreeMap::new();
     let mut pending: Vec<usize> = (0..spots.len()).collect();
     let mut widen = 1.0;
     for attempt in 0..6 {
@@ -444,7 +505,7 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
             }
         }
     }
-    Ok(rows)
+    Ok((rows, measured))
 }
 
 /// The Markdown report of a check.

@@ -146,7 +146,7 @@ while ipt < npt
     let ok = 0
     while ok = 0
       * slot period: edges before the measured one settle within it
-      let per = ramp0 + 1.5*(dset + 2*test)
+      let per = ramp0 + 4.0*(dset + 2*test)
       let tm0 = 3*per
       let tstop = tm0 + ramp + 1.5*(dest + 3*test)
       let tmx = test*2.0

@@ -38,6 +38,7 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms |
 | `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
 | `zetherm energy chain` / `zetherm energy ffbank` | minimum-energy supply of a 50-stage inverter chain and of a flop bank ([reports/energy/README.md](reports/energy/README.md)) |
+| `zetherm mc --samples N --seed S [--vdd 0.18,0.21,0.25] [--temp 25] [--variation mismatch\|global] [--paths 1,100]` | Monte Carlo of the 50-stage chain: delay and leakage spread, A_stat, Vmin,stat ([below](#zetherm-mc), [reports/mc/](reports/mc/README.md)) |
 
 Common options: `--jobs N` (ngspice processes at once, default all cores), `--cache DIR`
 (default `.zetherm/cache`, or `$ZETHERM_CACHE`), `--out DIR`, `--pushout 0.1` (constraint
@@ -130,6 +131,51 @@ tables is written into our output.
   `cell_leakage_power` is the mean over the states, `leakage_power` one group per state.
 - **Pin capacitance**: the charge the input's source delivers over a switch each way and the
   settling after it, divided by Vdd, in a state where no output moves.
+
+## zetherm mc
+
+`zetherm mc --samples N --seed S` runs N (50 to 200; anything else is refused) Monte Carlo
+dies of the 50-stage sg13g2_inv_1 chain of `zetherm energy chain` at each supply of `--vdd`
+and one `--temp`, and writes `out/mc/mc_<corner>_n<N>_s<S>.md`, a per-sample CSV (leakage,
+chain delay, the 50 stage delays) and an SVG of sigma/mean of delay against logic depth.
+
+**How the kit parameterises variation** (`libs.tech/ngspice/models/cornerMOSlv.lib`):
+
+- `mos_<corner>_mismatch` (all five corners) sets the corner's model parameters and includes
+  `sg13g2_moslv_mismatch.lib` (sigma constants) and `sg13g2_moslv_mod_mismatch.lib`, whose
+  `sg13_lv_nmos`/`sg13_lv_pmos` subcircuits give each instance its own `agauss()` draw of
+  `w` (sigma 4 nm), `l` (2 nm), `delvto` (sigma 3.9 mV um / sqrt(m l w) nmos, 2.2 mV um pmos)
+  and `factuo` (0.5% um / 0.33% um), switched by the instance parameter `mm_ok` (default 1).
+  For sg13g2_inv_1 (nmos 0.74/0.13 um, pmos 1.12/0.13 um) that is 12.6 mV and 5.7 mV of
+  delvto. This is local, per-device variation (the paper's RDF case) and the default,
+  `--variation mismatch`.
+- `mos_tt_stat` (tt only) sets `*_norm` parameters and includes `sg13g2_moslv_stat.lib`: one
+  `gauss(norm, sigma, num_sigmas=1)` per model parameter (vfbo, ctl, rsw1, muew, dphib*,
+  themuo, thesat*, toxo, toxovo, cj*), shared by every device: global (die-to-die) variation,
+  `--variation global`. The kit has no section combining both.
+
+ngspice evaluates `agauss`/`gauss` when it reads the netlist; `reset` or `alter` do not redraw
+them. Each deck (`templates/mc_chain.sp`) therefore seeds the generator once (`setseed`) and
+calls `mc_source` at the head of every sample, which re-reads the netlist with fresh draws;
+temperature, options and saves are set again after it, then the supplies are stepped with
+`alter`. Samples go 10 to a deck, deck c seeded `S*101 + c`, so sample i of seed S is the same
+die whatever N, `--jobs` or the machine's core count; a run with the same seed repeats every
+number bit for bit, and a nominal deck on plain `mos_<corner>` gives t_d,nom and I_leak0.
+Checked: samples within a deck differ (`same_seed_gives_identical_samples` test), and two
+fresh-cache runs of one seed give identical `results.txt` files.
+
+Per sample and supply the deck measures the 50% crossing of every stage output (stage and
+chain delay, delay over the first n stages) and the chain's static supply current before the
+edge (leakage, input low). From the samples (000 Sec. IV, equations rebuilt in
+`src/energy/mc.rs`): the circuit is p chains (`--paths`, default 1 and 100), N = 50 p gates;
+t_dly is the Phi(3) = 99.865% quantile of the largest of p lognormal chain delays,
+exp(mu + z sigma) with z = Phi^-1(Phi(3)^(1/p)); I_leak,M = p mu_L + 3 sqrt(p) sigma_L;
+A_stat = I_leak,M t_dly / (N I_leak0 t_d,nom), with a 95% bootstrap interval (2000 resamples
+of dies). Vmin,stat: the chain's energy model of `energy chain --quick` at the same
+temperature (C_S, eta, m; `model.rs`) with its leakage factor K multiplied by A_stat, solved for
+dE/dVdd = 0 by the Brent solver, at the fixed point V = Vmin(A_stat(V)) (ln A_stat linear
+between the supplies run; reported as not bracketed if they do not enclose it). A temperature
+outside -40 C to 125 C is run but flagged as extrapolating (stderr and report).
 
 ## Index axes
 

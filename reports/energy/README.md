@@ -53,13 +53,25 @@ against 1.8-3.6% at 1.2 V. The paper's figure is under 9%; reported, not checked
 
 ## Flop bank (8 x sg13g2_dfrbpq_1, activity 0.5, T = 10 clk->Q)
 
-**The tool's full run stopped with an error**: at 0.40 V the pattern window's integral does not
-converge (change 1.0e-3 from T/400 to T/800 and 1.25e-3 from T/800 to T/1600; the limit is 1e-3).
-Not resolved yet. The other 21 coarse points converged (largest last change 7.3e-4); from those
-cached results, per cycle: 0.16 V 30.7 fJ (leakage 79%), 0.22 V 20.9, **0.24 V 20.2** (clock 8.2,
-data 5.3, leakage 6.7), 0.26 V 20.6, 0.30 V 23.2, 1.2 V 364 fJ. A parabola through 0.22-0.26 V puts
-the sweep minimum at 243 mV; the model with m = 1.480 and K fitted on ln(E_leak/E_dyn) + Vdd/(m v_T)
-(nearly constant, 5.51 at 0.16 V to 5.70 at 0.38 V, K about 270) gives about 243 mV: these two are
-hand evaluations of the run's numbers, not the tool's report.
+Full `zetherm energy ffbank` run, tt 25 C (29 points, 0.16-1.2 V, 5 mV steps at 0.225-0.255 V):
+
+| | Vmin model | Vmin sweep | model - sweep | E at Vmin |
+|---|---|---|---|---|
+| 25 C | 244.1 mV | 239.4 mV | +4.7 mV | 20.19 fJ/cycle |
+
+Per cycle at the sweep's lowest point (0.240 V, T = 27.6 us = 10 clk->Q): clock 8.22 fJ, data 5.29 fJ,
+leakage 6.68 fJ (33%). At 0.16 V leakage is 79% of 30.4 fJ; at 1.2 V the total is 364 fJ. Model: m =
+1.480 (inverter devices), K = 277 (rms 5.4%, max 16%; within 10% over 0.18-0.38 V), so the chain's
+form holds for the bank near its minimum. Near the minimum the points scatter by about 0.2 fJ because
+T is 10 x the clk->Q of the last scout, not of the final run (0.245 V: T = 10.3 clk->Q, E_leak 3% high).
+
+Convergence: the deck had `option trtol=1`. There the truncation-error control, not the maximum step,
+set the edge steps, so halving the maximum step did not converge: at 0.40 V the pattern-window charge
+went 7.615, 7.617, 7.620, 7.630, 7.638, 7.647e-13 C from T/50 to T/1600. With `trtol=0.05` (as in
+the characterisation decks) it is 7.6434e-13 C at T/50 and 7.6435e-13 C at T/100 (1.3e-5), and
+reltol=1e-5 at trtol=1 gave 7.6401/7.6406e-13 C. The limit stays at 1e-3: every point now converges at
+T/100, largest last change 1.6e-4 (A) / 9.6e-5 (B). Run: 15 decks, 1554 s wall, 3822 s ngspice CPU.
+
+![E against Vdd, flop bank, 25 C](ffbank_25C.png)
 
 ![E against Vdd, chain, 25 C](chain_25C.png)
