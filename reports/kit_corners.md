@@ -30,4 +30,4 @@ Internal and leakage power against the kit at tt 1.20 V 25 C (report only, no pa
 | sg13g2_slgcp_1 | 45.9% | 154 | 0.866 | 17.9% | 4 |
 
 
-Every kit timing arc of the six cells has its counterpart at every corner (compare fails otherwise); OpenSTA and Yosys read all six files with no warning. Run before the delay decks' pre-edge slots were widened to 4x (commit after this report); at tt 1.20 V 25 C the widened slots move the six cells' 3234 delay and transition entries by a median 0.006%, worst 0.53% (the 2.8% effect was at 0.5 V -40 C).
+Every kit timing arc of the six cells has its counterpart at every corner (`compare` lists no kit arc without one); OpenSTA and Yosys read all six files with no warning. Run before the delay decks' pre-edge slots were widened to 4x (commit after this report); at tt 1.20 V 25 C the widened slots move the six cells' 3234 delay and transition entries by a median 0.006%, worst 0.53% (the 2.8% effect was at 0.5 V -40 C).
