@@ -55,10 +55,12 @@ stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jo
 # 5. planted faults, each caught on its own arc
 stage "planted faults" "$z" faults --out "$work/faults" --jobs "$jobs"
 
-# 6. the fit: sg13g2_dfrbpq_1's delay arcs over a 5 x 3 grid of (V, T), verified at two points
-#    the fit never saw (tests/cases/verify_points.toml), worst error at most 5%
-stage "characterise the fit's training grid (dfrbpq_1 delay arcs, 0.5-1.2 V x -40/25/125 C)" \
-  "$z" characterize --cells sg13g2_dfrbpq_1 --delay-only --corner tt --vdd 0.5,0.6,0.8,1.0,1.2 \
+# 6. the fit: sg13g2_dfrbpq_1's delay arcs over a 7 x 3 grid of (V, T), verified at two points
+#    the fit never saw (tests/cases/verify_points.toml), worst error at most 5%. Why 7 supplies:
+#    the 2-device model has 13 parameters; with 5 x 3 = 15 points the clear arc's first row
+#    read 7.1% off at 0.55 V -40 C, with 0.45 and 0.7 V added 1.4% worst
+stage "characterise the fit's training grid (dfrbpq_1 delay arcs, 0.45-1.2 V x -40/25/125 C)" \
+  "$z" characterize --cells sg13g2_dfrbpq_1 --delay-only --corner tt --vdd 0.45,0.5,0.6,0.7,0.8,1.0,1.2 \
   --temp=-40,25,125 --out "$work/fitgrid" --jobs "$jobs" --no-tool-check
 stage "fit" "$z" fit --libs "$work/fitgrid" --out "$work/fit/FIT.json"
 stage "characterise the unseen points directly" \

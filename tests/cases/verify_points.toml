@@ -1,4 +1,4 @@
-# Points the CI fit never sees (its grid: 0.5, 0.6, 0.8, 1.0, 1.2 V x -40, 25, 125 C):
+# Points the CI fit never sees (its grid: 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2 V x -40, 25, 125 C):
 # cold near threshold, and warm between the grid's supplies and temperatures.
 [[point]]
 corner = "tt"
