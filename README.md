@@ -219,6 +219,14 @@ checks, SDF written and read back); `yosys/map.tcl` maps `tests/cases/shift_latc
 three kinds of timed path (flop through gates to flop, the clock-gate path, a latch path) at
 transistor level. Any `Warning`/`Error` line fails the run.
 
+`zetherm check` also requires every delay and transition row to grow with load; a row that
+falls passes only when a direct spot run at the same two entries falls too (measured: dfrbp_2
+clear at tt 0.5 V -40 C, 33.91 -> 33.81 ns from 1 to 23 fF, direct 34.18 -> 34.08 ns: the
+Miller bump of a 34 ns internal edge shrinks with load). Spot runs step at 1/40 of the shortest
+of the entry's delay and transition.
+
+Benchmark: `bash bench/run.sh [jobs]` (about 10 minutes) writes `bench/report.md`.
+
 Planted faults (`zetherm faults`, all on sg13g2_dfrbpq_1 at tt 0.6 V, a supply well below its
 arcs' inversion voltage near 1.1 V), each required to show as a value out of tolerance on its
 own arc: rise and fall tables swapped on CLK->Q; one table x1000; RESET_B->Q `clear` written
