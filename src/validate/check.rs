@@ -121,6 +121,14 @@ struct Spot {
     t: f64,
 }
 
+impl Spot {
+    /// The spot at entry `at` of `tab`, its time scale from that entry's value.
+    fn at_entry(cell: usize, stimulus: &str, tab: &Table, at: (usize, usize), tu: f64, cu: f64) -> Spot {
+        let v = tab.values[at.0][at.1] * tu;
+        Spot { cell, stimulus: stimulus.to_string(), slew: tab.index_1[at.0] * tu, load: tab.index_2[at.1] * cu, at, d: v, t: v }
+    }
+}
+
 /// Render one spot deck. `widen` multiplies the window.
 fn spot_deck(
     spec: &CellSpec,
@@ -292,13 +300,8 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
                 let source = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind);
                 match (bad, source) {
                     (Some((i, j)), Some((st, k))) => {
-                        let tab = &nt.table;
-                        let tu = lib.header.units.time_s;
-                        let cu = lib.header.units.cap_f;
-                        let spot = |at: (usize, usize)| {
-                            let v = tab.values[at.0][at.1] * tu;
-                            Spot { cell: ci, stimulus: st.to_string(), slew: tab.index_1[at.0] * tu, load: tab.index_2[at.1] * cu, at, d: v, t: v }
-                        };
+                        let (tu, cu) = (lib.header.units.time_s, lib.header.units.cap_f);
+                        let spot = |at| Spot::at_entry(ci, st, &nt.table, at, tu, cu);
                         falls.push((ci, t.key(&pin.name).to_string(), nt.kind.clone(), st.to_string(), k, (i, j), spot((i, j)), spot((i, j + 1))));
                     }
                     (bad, _) => rows.push(ArcCheck {
@@ -390,7 +393,19 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
     let netlist = setup.netlist.display().to_string();
     // spots: for every stimulus a delay table names, three entries of that table's axes
     let mut spots: Vec<Spot> = Vec::new();
-    let mut wanted: BTreeMap<(usize, String, (usize, usize)), ()> = BTreeMap::new();
+    // one spot per (cell, stimulus, entry); a spot named by several tables keeps the longest
+    // of their values for its window and the shortest for its step
+    let mut wanted: BTreeMap<(usize, String, (usize, usize)), usize> = BTreeMap::new();
+    let mut add = |s: Spot| match wanted.get(&(s.cell, s.stimulus.clone(), s.at)) {
+        Some(&k) => {
+            spots[k].d = spots[k].d.max(s.d);
+            spots[k].t = spots[k].t.min(s.t);
+        }
+        None => {
+            wanted.insert((s.cell, s.stimulus.clone(), s.at), spots.len());
+            spots.push(s);
+        }
+    };
     for (ci, c) in lib.cells.iter().enumerate() {
         for (pin, t) in c.arcs() {
             for nt in &t.tables {
@@ -406,23 +421,16 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
                     // step follows the shortest of them: a step set by a 458 ps delay
                     // (11 ps) read a 26.3 ps edge as 27.9 ps (sdfbbp_1 at ss 1.08 V -40 C;
                     // 26.3 ps at a 2 ps step, trap and gear alike)
-                    let v = tab.values[at.0][at.1] * tu;
-                    if wanted.insert((ci, st.to_string(), at), ()).is_none() {
-                        spots.push(Spot { cell: ci, stimulus: st.to_string(), slew: tab.index_1[at.0] * tu, load: tab.index_2[at.1] * cu, at, d: v, t: v });
-                    } else if let Some(sp) = spots.iter_mut().find(|sp| sp.cell == ci && sp.stimulus == st && sp.at == at) {
-                        sp.d = sp.d.max(v);
-                        sp.t = sp.t.min(v);
-                    }
+                    add(Spot::at_entry(ci, st, tab, at, tu, cu));
                 }
             }
         }
     }
-    // measured (delay, transition) per (cell, stimulus, at, probe)
     for s in extra {
-        if wanted.insert((s.cell, s.stimulus.clone(), s.at), ()).is_none() {
-            spots.push(s);
-        }
+        add(s);
     }
+    drop(add);
+    // measured (delay, transition) per (cell, stimulus, at, probe)
     let mut measured: SpotValues = BTreeMap::new();
     let mut pending: Vec<usize> = (0..spots.len()).collect();
     let mut widen = 1.0;
