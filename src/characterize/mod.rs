@@ -282,6 +282,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     let netlist = setup.netlist.display().to_string();
     let mut plan = Vec::new();
     let mut jobs = Vec::new();
+    let mut costs = Vec::new();
     for (ci, (spec, ports)) in cells.iter().enumerate() {
         // a deck loops over at most POINTS_PER_DECK points, so a grid of many points still
         // spreads over the cores; fixed, so the decks (and cache keys) do not depend on --jobs
@@ -303,36 +304,44 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 loads: &setup.base.loads,
             };
             // one deck: its job for the pool and what its results are for
-            let mut add = |what: String, text: String, expected_points: usize, kind: DeckKind| {
+            // `cost`: the deck's expected transient runs, weighted by their length, for the
+            // longest-first order. Measured at tt 1.2 V 25 C on the six first-release cells
+            // (work/bench): a delay entry 1 run (+3 scouts per point), a 4x4 constraint deck
+            // 130-175 runs (about 9 per entry, calibration and both end re-runs included), an
+            // input-power case 7-8 runs each about 1.5x a delay run, a capacitance or
+            // leakage state about one run.
+            let np = pts.len();
+            let mut add = |what: String, text: String, expected_points: usize, cost: usize, kind: DeckKind| {
                 jobs.push(DeckJob { label: format!("{} {what}, mos_{corner}", spec.cell), key: setup.inputs.key(&text), text, expected_points });
+                costs.push(cost);
                 plan.push(Planned { cell: ci, kind, points: pts.to_vec(), entry: None });
             };
-            add("input capacitance".into(), render_pincap_deck(&scope)?, 0, DeckKind::Capacitance);
+            add("input capacitance".into(), render_pincap_deck(&scope)?, 0, np * ports.len(), DeckKind::Capacitance);
             if !spec.input_power.is_empty() && !opts.delay_only {
-                add("input internal power".into(), render_inpower_deck(&scope, &setup.base.slews)?, 0, DeckKind::InputPower);
+                let cost = np * spec.input_power.len() * 11;
+                add("input internal power".into(), render_inpower_deck(&scope, &setup.base.slews)?, 0, cost, DeckKind::InputPower);
             }
             if !spec.leakage.is_empty() && !opts.delay_only {
-                add("leakage".into(), render_leakage_deck(&scope)?, 0, DeckKind::Leakage);
+                add("leakage".into(), render_leakage_deck(&scope)?, 0, np * spec.leakage.len(), DeckKind::Leakage);
             }
             if opts.process_per_point {
-                plan_per_point(&setup, opts, spec, ports, ci, *corner, pts, &|p| scale_of(ci, p), &netlist, &mut jobs, &mut plan)?;
+                plan_per_point(&setup, opts, spec, ports, ci, *corner, pts, &|p| scale_of(ci, p), &netlist, &mut jobs, &mut costs, &mut plan)?;
                 continue;
             }
             for st in &spec.stimulus {
                 let n = pts.len() * setup.base.slews.len() * setup.base.loads.len();
-                add(st.name.clone(), render_delay_deck(&scope, st)?, n, DeckKind::Delay(st.name.clone()));
+                add(st.name.clone(), render_delay_deck(&scope, st)?, n, n + 3 * np, DeckKind::Delay(st.name.clone()));
             }
             for c in spec.constraint.iter().filter(|_| !opts.delay_only) {
                 let cs = &setup.base.constraint_slews;
-                // a bisection costs several transients per entry: weigh it for ordering
                 let n = pts.len() * constraint_entries(cs, cs, c.same_pin()?).len();
-                add(c.name.clone(), render_constraint_deck(&scope, c, cs, cs, opts.pushout)?, n, DeckKind::Constraint(c.name.clone()));
+                add(c.name.clone(), render_constraint_deck(&scope, c, cs, cs, opts.pushout)?, n, 9 * n, DeckKind::Constraint(c.name.clone()));
             }
         }
     }
     // longest decks first, so the pool does not end waiting on one late long deck
     let mut order: Vec<usize> = (0..jobs.len()).collect();
-    order.sort_by_key(|&i| std::cmp::Reverse(jobs[i].expected_points));
+    order.sort_by_key(|&i| std::cmp::Reverse(costs[i]));
     let sorted: Vec<DeckJob> = order.iter().map(|&i| jobs[i].clone()).collect();
     let (outs_sorted, stats) = run_decks(&setup.kit, &opts.cache, &sorted, opts.jobs, "characterize")?;
     let mut outs = vec![None; jobs.len()];
@@ -521,6 +530,7 @@ fn plan_per_point(
     scale: &dyn Fn(&OperatingPoint) -> f64,
     netlist: &str,
     jobs: &mut Vec<DeckJob>,
+    costs: &mut Vec<usize>,
     plan: &mut Vec<Planned>,
 ) -> Result<()> {
     let nl = setup.base.loads.len();
@@ -541,6 +551,7 @@ fn plan_per_point(
                     };
                     let text = render_delay_deck(&scope, st)?;
                     jobs.push(DeckJob { label: format!("{} {} {p} entry {is},{il}", spec.cell, st.name), key: setup.inputs.key(&text), text, expected_points: 1 });
+                    costs.push(6); // 3 scouts, the entry, window retries: 5.7 runs measured
                     plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: vec![*p], entry: Some(is * nl + il) });
                 }
             }
@@ -560,6 +571,7 @@ fn plan_per_point(
                 };
                 let text = render_constraint_deck(&scope, c, &[sc], &[sr], opts.pushout)?;
                 jobs.push(DeckJob { label: format!("{} {} {p} entry {e}", spec.cell, c.name), key: setup.inputs.key(&text), text, expected_points: 1 });
+                costs.push(10); // calibration and 8.4 bisection runs measured
                 plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: vec![*p], entry: Some(e) });
             }
         }
