@@ -71,6 +71,24 @@ fn check_kind(cell: &str, storage_group: &str, extra: &[&str]) {
         assert_eq!(seen.get(&k), Some(&t.timing_sense), "{cell}: timing group {k:?} missing or with another sense");
     }
     assert_eq!(bc.leakage_power.len(), spec.leakage.len(), "{cell}: leakage states");
+    // one internal_power group per (related pin, when) on every pin (dllrq_1's RESET_B clear
+    // and preset arcs share one)
+    for pin in &bc.pins {
+        let mut keys: Vec<_> = pin.internal_power.iter().map(|g| (g.related_pin.clone(), g.when.clone())).collect();
+        let n = keys.len();
+        keys.sort();
+        keys.dedup();
+        assert_eq!(keys.len(), n, "{cell} pin {}: two internal_power groups with one related pin and when", pin.name);
+    }
+    // read then written again gives the same file (the fit writes Liberty from a library it
+    // read: an expression such as slgcp_1's state_function must keep its quotes)
+    let again = d.path().join("again.lib");
+    write_library(&back, &again).unwrap();
+    let again = std::fs::read_to_string(&again).unwrap();
+    for (k, (a, b)) in again.lines().zip(text.lines()).enumerate() {
+        assert_eq!(a, b, "{cell}: read-then-write changes line {}", k + 1);
+    }
+    assert_eq!(again.lines().count(), text.lines().count(), "{cell}: read-then-write changes the line count");
 }
 
 #[test]

@@ -1,7 +1,7 @@
 //! Measurements -> Liberty model: tables in the header's units on the point's own axes,
 //! timing groups as the cell file names them, pins with measured capacitance.
 
-use anyhow::{Result, anyhow};
+use anyhow::{Result, anyhow, bail};
 
 use super::{Axes, CellResults, Faults};
 use crate::cell::{CellSpec, split_ref};
@@ -122,8 +122,25 @@ pub fn cell(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, ar
         }
         pins.push(pin);
     }
+    // one group per (related pin, when): a latch's RESET_B clear (Q falls) and preset (Q
+    // rises) arcs each give one edge of the same group; two groups with one related pin would
+    // leave a reader (and the fit, which keys groups so) to pick one of them
     for (pin, g) in power_groups {
-        pins.iter_mut().find(|p| p.name == pin).unwrap().internal_power.push(g);
+        let groups = &mut pins.iter_mut().find(|p| p.name == pin).unwrap().internal_power;
+        match groups.iter_mut().find(|o| o.related_pin == g.related_pin && o.when == g.when) {
+            Some(o) => {
+                let zero = |t: &Table| t.is_scalar() && t.values[0][0] == 0.0;
+                for nt in g.tables {
+                    match o.tables.iter_mut().find(|x| x.kind == nt.kind) {
+                        Some(x) if zero(&x.table) => *x = nt,
+                        Some(_) if zero(&nt.table) => {}
+                        Some(_) => bail!("{}: two measured {} tables for pin {pin} related {:?}", spec.cell, nt.kind, g.related_pin),
+                        None => o.tables.push(nt),
+                    }
+                }
+            }
+            None => groups.push(g),
+        }
     }
     input_power(spec, r, axes, h, &mut pins)?;
     let leakage: Vec<LeakageState> = spec

@@ -149,6 +149,12 @@ pub fn compare_libs(
             continue;
         };
         let dt = &d.table;
+        // a table written as a scalar on one side and as an indexed table on the other (an
+        // input-power group that is 0 at some points) has no entry-by-entry comparison
+        if dt.index_1.is_empty() != f.table.index_1.is_empty() || dt.index_2.is_empty() != f.table.index_2.is_empty() {
+            unmatched.push(format!("{} {} {}: a scalar on one side, a table on the other", d.cell, d.group, d.kind));
+            continue;
+        }
         let scale = dt.values.iter().flatten().map(|x| x.abs()).sum::<f64>() / dt.values.iter().flatten().count().max(1) as f64;
         let base = match (kit, &d.key) {
             // 2-D tables only: `Table::lookup` reads a 1-D table (min_pulse_width) as a column,

@@ -7,8 +7,8 @@ use std::path::Path;
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Stmt {
-    /// `name : value ;` (value unquoted)
-    Simple { name: String, value: String, line: usize },
+    /// `name : value ;` (value unquoted; `quoted` says whether the file quoted it)
+    Simple { name: String, value: String, quoted: bool, line: usize },
     /// `name (arg, arg) ;` (args unquoted)
     Complex { name: String, args: Vec<String>, line: usize },
     Group(Group),
@@ -232,6 +232,7 @@ impl Parser {
             match self.peek() {
                 Some(Tok::Sym(':')) => {
                     self.pos += 1;
+                    let quoted = matches!(self.peek(), Some(Tok::Str(_)));
                     let mut value = self.word()?.0;
                     // unquoted expressions may span several words (e.g. `a + b`)
                     while let Some(Tok::Word(w)) = self.peek() {
@@ -242,7 +243,7 @@ impl Parser {
                     if let Some(Tok::Sym(';')) = self.peek() {
                         self.pos += 1;
                     }
-                    stmts.push(Stmt::Simple { name, value, line });
+                    stmts.push(Stmt::Simple { name, value, quoted, line });
                 }
                 Some(Tok::Sym('(')) => {
                     let args = self.args()?;

@@ -58,11 +58,18 @@ fn tables(g: &Group) -> Result<Vec<NamedTable>> {
     g.all_groups().filter(|t| t.complex("values").is_some()).map(|t| read_table(&t.kind, t)).collect()
 }
 
+/// The statement tree keeps simple values unquoted; the model keeps them as they are written
+/// (cell files hold `state_function = '"CLK * int_GATE"'`), so a quoted value is quoted again,
+/// or a read-then-write would not parse.
+fn as_written(value: &str, quoted: bool) -> String {
+    if quoted { format!("\"{value}\"") } else { value.to_string() }
+}
+
 fn simple_attrs(g: &Group, skip: &[&str]) -> Vec<(String, String)> {
     g.stmts
         .iter()
         .filter_map(|s| match s {
-            Stmt::Simple { name, value, .. } if !skip.contains(&name.as_str()) => Some((name.clone(), value.clone())),
+            Stmt::Simple { name, value, quoted, .. } if !skip.contains(&name.as_str()) => Some((name.clone(), as_written(value, *quoted))),
             _ => None,
         })
         .collect()
@@ -73,6 +80,9 @@ fn read_cell(c: &Group) -> Result<Cell> {
         name: c.name().to_string(),
         area: f(c, "area").unwrap_or(0.0),
         cell_leakage_power: f(c, "cell_leakage_power"),
+        // dont_use, dont_touch, clock_gating_integrated_cell: a library written from this one
+        // (liberty-from-fit) must keep them, or the clock gate is no longer one
+        attrs: simple_attrs(c, &["area", "cell_leakage_power"]),
         ..Default::default()
     };
     for lp in c.groups("leakage_power") {
