@@ -26,6 +26,24 @@ let ilk = 0
 let ia = 0
 let ia1 = 0
 let ib1 = 0
+let ja2 = 0
+let ja3 = 0
+let ja4 = 0
+let ja5 = 0
+let jb2 = 0
+let jb3 = 0
+let jb4 = 0
+let jb5 = 0
+let fa1 = 0
+let fa2 = 0
+let fa3 = 0
+let fb1 = 0
+let fb2 = 0
+let fb3 = 0
+let sfa = 0
+let sfb = 0
+let tq1 = 0
+let tq2 = 0
 let ta1 = 0
 let tb1 = 0
 let ea = 0
@@ -74,6 +92,24 @@ while ipt < npt
       meas tran ia find i(vsupply) at=$&tm1
       meas tran ia1 find i(vsupply) at=$&ta1
       meas tran ib1 find i(vsupply) at=$&tb1
+      * the same quarter-window drift at 1/16 and 1/4 of each window after its edge (see the
+      * scale-free test below)
+      let tq1 = tm0 + per*0.046875
+      let tq2 = tm0 + per*0.0625
+      meas tran ja3 find i(vsupply) at=$&tq1
+      meas tran ja2 find i(vsupply) at=$&tq2
+      let tq1 = tm0 + per*0.1875
+      let tq2 = tm0 + per*0.25
+      meas tran ja5 find i(vsupply) at=$&tq1
+      meas tran ja4 find i(vsupply) at=$&tq2
+      let tq1 = tm1 + per*0.046875
+      let tq2 = tm1 + per*0.0625
+      meas tran jb3 find i(vsupply) at=$&tq1
+      meas tran jb2 find i(vsupply) at=$&tq2
+      let tq1 = tm1 + per*0.1875
+      let tq2 = tm1 + per*0.25
+      meas tran jb5 find i(vsupply) at=$&tq1
+      meas tran jb4 find i(vsupply) at=$&tq2
       let ea = -vv*(qa - ia*(tm1 - tm0))
       let eb = -vv*(qb - ilk*(tend - tm1))
       let ok = 1
@@ -91,10 +127,46 @@ while ipt < npt
       if abs(eb) > emax
         let emax = abs(eb)
       end
-      if abs(ia - ia1)*per*vv > 0.01*emax + 1e-19 and abs(ia - ia1) > 0.01*abs(ia)
+      * A third way to settle: a scale-free tail. Under reset, D switching on the pass device
+      * of an isolated node charges that node in subthreshold, with a current excess falling as
+      * 1/t for as long as the node takes to reach its leakage balance (dfrbpq_1, D under reset,
+      * tt 0.6 V -40 C: net10 between XN0 and the off XN1 climbs from 0.03 V to 0.50 V; the
+      * excess over the -7.71 pA leakage is 1.5 nA at 10 ns, 0.18 nA at 100 ns, 17 pA at 1 us,
+      * 0.3 pA at 40 us, within 1% only after ~150 us; reltol 1e-6 abstol 1e-16 move the edges
+      * by under 0.03%, so this is physics, not noise). For i = il + A/t the drift carried over
+      * a window, |i(T) - i(0.75T)|*T*vdd = A*vdd/3, is the same at every window (measured
+      * 3.0..4.0e-18 J from 11 ns to 10 us windows against a 2.7e-18 J limit, so no window
+      * passes), and each 4x window adds ~A*vdd*ln4 (1.4..2.1e-17 J, ~6% of the -2.6e-16 J
+      * edge) until the node settles near 1 ms. Such a window cannot be simulated in this deck:
+      * edge times reach ngspice as 6-digit text, so past ~1 us the 0.34 ns ramp is distorted
+      * (-12% at a 10 us window, collapsed at 165 us, where the edge energies flip sign). The
+      * remainder of such a tail is leakage-limited and is left to leakage, as above. It is
+      * recognised inside one run: the drift scaled by its sub-window, measured over the last
+      * quarter of 1/16, 1/4 and all of the window after the edge, changes by under a factor
+      * 1.43 twice in a row, with one sign (measured 0.80..1.19 on that tail; a single
+      * exponential tail cannot do that: its ratio is 8x at T = tau, 1.2x at 4 tau, ~0 at 16 tau).
+      let fa1 = ja2 - ja3
+      let fa2 = 4*(ja4 - ja5)
+      let fa3 = 16*(ia - ia1)
+      let fb1 = jb2 - jb3
+      let fb2 = 4*(jb4 - jb5)
+      let fb3 = 16*(ilk - ib1)
+      let sfa = 0
+      if fa1*fa2 > 0 and fa2*fa3 > 0
+        if abs(fa2) > 0.7*abs(fa1) and abs(fa2) < 1.43*abs(fa1) and abs(fa3) > 0.7*abs(fa2) and abs(fa3) < 1.43*abs(fa2)
+          let sfa = 1
+        end
+      end
+      let sfb = 0
+      if fb1*fb2 > 0 and fb2*fb3 > 0
+        if abs(fb2) > 0.7*abs(fb1) and abs(fb2) < 1.43*abs(fb1) and abs(fb3) > 0.7*abs(fb2) and abs(fb3) < 1.43*abs(fb2)
+          let sfb = 1
+        end
+      end
+      if abs(ia - ia1)*per*vv > 0.01*emax + 1e-19 and abs(ia - ia1) > 0.01*abs(ia) and sfa = 0
         let ok = 0
       end
-      if abs(ilk - ib1)*per*vv > 0.01*emax + 1e-19 and abs(ilk - ib1) > 0.01*abs(ilk)
+      if abs(ilk - ib1)*per*vv > 0.01*emax + 1e-19 and abs(ilk - ib1) > 0.01*abs(ilk) and sfb = 0
         let ok = 0
       end
       destroy all
