@@ -197,8 +197,8 @@ run starts no ngspice. Liberty and reports are written to a temporary name and r
 
 ## Fit against V and T
 
-Each table entry (and each slew-axis value) is fitted with a drive current of two effective
-transistors, exponential in V below threshold and alpha-power above, joined by the EKV
+Each table entry (and each slew-axis value) is fitted with a drive current of two (default)
+or three (`--devices 3`) effective transistors, exponential in V below threshold and alpha-power above, joined by the EKV
 interpolation `ln(1 + e^x)`, with a threshold that falls and a mobility that falls with T, so
 dDelay/dT changes sign at the temperature-inversion voltage:
 `I(V,T) = (T/T0)^-m [b ln(1 + exp((V - Vth(T))/b))]^alpha`, `b = alpha s kT/q`,
@@ -207,7 +207,9 @@ least squares (nalgebra) inside Levenberg-Marquardt over the nonlinear parameter
 the training grid's range (the commands refuse points outside it). The derivation, the
 training grid and its justification, and the measured residuals are in
 [docs/fit.md](docs/fit.md); inversion voltages and the verification at unseen points in
-`reports/fit/`.
+`reports/fit/`: the six first-release cells at tt, three devices, 65 training points
+(0.45-1.32 V, -40-150 C), worst delay/transition error 4.15% over 25872 entries at eight
+unseen points, against 45-99% for k-factor derating and 48-135% for corner interpolation.
 
 ## Sign-off checks
 
@@ -225,7 +227,7 @@ clear at tt 0.5 V -40 C, 33.91 -> 33.81 ns from 1 to 23 fF, direct 34.18 -> 34.0
 Miller bump of a 34 ns internal edge shrinks with load). Spot runs step at 1/40 of the shortest
 of the entry's delay and transition.
 
-Benchmark: `bash bench/run.sh [jobs]` (about 10 minutes) writes `bench/report.md`.
+Benchmark: `bash bench/run.sh [jobs]` (about 8 minutes on 8 cores) writes `bench/report.md`.
 
 Planted faults (`zetherm faults`, all on sg13g2_dfrbpq_1 at tt 0.6 V, a supply well below its
 arcs' inversion voltage near 1.1 V), each required to show as a value out of tolerance on its

@@ -79,56 +79,83 @@ The kit's device models are qualified for -40 C to 125 C; points above 125 C ext
 models (their libraries say so), not the fit. Below about 0.45 V the flip-flops' delays grow
 past 100 ns and the model's single subthreshold slope per device has not been checked.
 
-### Training grid
+### Training grid and the number of devices
 
-The committed example (`reports/fit/`) was fitted from 43 ngspice characterisations of
-sg13g2_dfrbpq_1 at tt:
+The committed example (`reports/fit/`) is the six first-release cells (sg13g2_dfrbp_2,
+dfrbpq_1, sdfbbp_1, dlhq_1, dllrq_1, slgcp_1), every delay and transition table, at tt,
+fitted with **three devices** (`--devices 3`) from 65 ngspice characterisations:
 
 | supply (V) | temperatures (C) |
 |---|---|
-| 0.45, 0.50, 0.80, 1.00 | -40, 0, 25, 60, 100, 125, 150 |
-| 0.60, 1.20, 1.32 | -40, 25, 60, 125, 150 |
+| 0.45, 0.50, 0.525, 0.575, 0.60, 0.625, 0.675, 0.70, 0.80, 0.90, 1.00, 1.20, 1.32 | -40, 25, 85, 125, 150 |
 
-Why this grid: the supply steps are finest (50-100 mV, two to four subthreshold slopes
-`s kT/q`) where delay is exponential in V, and coarser above threshold, where it is a power
-law; 0.45 V and 1.32 V bound the range the fit may be used in. The temperatures span the
-models' qualified -40 C to 125 C plus 150 C for under-bonnet use; 125 C is on every row so the
-cold/hot crossover can also be read from the data without the fit. Rows at 0.6, 1.2 and 1.32 V
-have five temperatures: the residuals show they are enough (two devices, 13 parameters per
-entry, fitted to 43 points; delay rms residual 0.72%, worst 3.96%; transition 0.63% / 1.71%;
-slew axis 0.46% / 1.15%). With only four supplies (0.45, 0.5, 0.8, 1.0 V) the same model
-missed unseen points at 0.55-0.65 V by up to 22%, and with one device per entry the residual
-on the full grid was 2.9% rms, 12.8% worst and the unseen error 9.1%: two devices and a
-supply near 0.6 V are both needed.
+Why this grid: from 0.5 V to 0.7 V the supply steps are 25 mV, about one subthreshold slope
+`s kT/q` (1.3 x 20 mV at -40 C): there delay moves by a factor e per step and the cold corner is
+5x slower per 100 mV; above, where delay is a power law, 100-200 mV steps. 0.45 V and 1.32 V
+bound the range the fit may be used in. The temperatures are the models' qualified ends, 25 C,
+85 C between, and 150 C for under-bonnet use; 125 C is on every row so the cold/hot crossover
+can be read from the data without the fit (the "crossover, data" column of `inversion.md`).
 
-Commands and wall times (8 cores shared with other runs, load 35-50):
+What was measured on the way (same eight unseen points, same direct runs):
 
-    zetherm characterize --cells sg13g2_dfrbpq_1 --corner tt --vdd V --temp=... --out out/fitgrid   # 40-80 min per supply row
-    zetherm fit --libs out/fitgrid --out out/fit/FIT.json                                            # 23 s
-    zetherm characterize ... --vdd V --temp=T --out out/verify_pre                                   # 12-15 min per point
+| grid | devices | training worst (delay / transition) | unseen worst |
+|---|---|---|---|
+| 9 supplies 0.45-1.32 V (0.1 V steps below 0.8 V) x -40, 25, 85, 150 C = 36 | 2 | 7.7% / 6.6% | 8.0% (0.55 V -40 C) |
+| the same 36 | 3 | 1.3% / 3.9% | 7.9% (0.55 V -40 C) |
+| + 0.525, 0.575, 0.625, 0.675 V = 52 | 2 | 7.4% / 8.9% | 5.8% (0.85 V -20 C) |
+| + 125 C on every row = 65 | 2 | 14.7% / 8.3% | 7.8% (0.55 V -40 C) |
+| **65** | **3** | **1.4% / 5.8%** | **4.15% (0.65 V 10 C)** |
+
+Two devices are enough for one flop over this range (sg13g2_dfrbpq_1 alone, 43 points: 4.09%
+unseen) but not for the latches and the clock gate, whose slowest-slew entries (index_1 [5] and
+[6]) mix the path's own drive with the input ramp, whose length away from the kit's corners
+follows the cell's output transition (slew-axis scaling), a second (V, T) law. A third device
+absorbs it; with the 36-point grid it interpolated badly between 0.5 and 0.6 V (the factor-5
+step at -40 C), so three devices need the 25 mV steps. Tried and not kept: explicit input-ramp
+terms `S` and `S/V` in the drive model (S the entry's own slew-axis value; the switching
+threshold of a ramp-driven gate), which left a 14.6% training residual and a negative
+transition at 1.26 V 135 C. The default stays `--devices 2`, which the CI's one-flop, 21-point
+fit needs (three devices have 19 parameters).
+
+Commands and times (8 cores, shared with other runs):
+
+    cells=sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_sdfbbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1
+    zetherm characterize --cells $cells --delay-only --corner tt --vdd 0.45,...,1.32 --temp=-40,25,85,150 --out out/fitgrid   # 36 points, 37 min
+    zetherm characterize ... --vdd 0.525,0.575,0.625,0.675 --temp=-40,25,85,150 --out out/fitgrid                         # 16 points
+    zetherm characterize ... --vdd 0.45,...,1.32 --temp=125 --out out/fitgrid                                             # 13 points
+    zetherm fit --libs out/fitgrid --out out/fit/FIT.json --devices 3                                                      # 35 min
+    zetherm characterize --cells $cells --delay-only --points POINTS.toml --out out/direct                                 # the 8 unseen points
     zetherm verify --fit out/fit/FIT.json --corner tt \
         --vdd 0.55,0.65,0.75,0.85,0.95,1.05,1.15,1.26 --temp=-40,10,150,-20,40,85,110,135 \
-        --direct-from out/verify_pre --out out/verify                                              # < 1 s with the runs done
+        --direct-from out/direct --out out/verify                                                                        # 2 s
     zetherm liberty-from-fit --fit out/fit/FIT.json --corner tt --vdd 0.55 --temp=-40 --out out/fromfit
 
-`verify` without `--direct-from` runs `zetherm::characterize::run` at each point itself
-(cached, so points already characterised one by one cost nothing). Negative temperatures are
-given as `--temp=-40,...`.
+A deck covers up to four points of one `characterize` call, and its cache key is its text: the
+same points given in another grouping (one call of 65 points instead of three calls) are
+simulated again. Re-run a grid with the same calls to reuse the cache.
 
-### Results on the unseen points (corner tt, sg13g2_dfrbpq_1)
+`verify` without `--direct-from` runs `zetherm::characterize::run` at each point itself.
+Negative temperatures are given as `--temp=-40,...`.
 
-Delay and transition, worst |error| over 8 unseen points and every table entry (2352
-entries): **4.09%** (CLK->Q cell_rise at 0.55 V, -40 C); per table 1.3-4.1%, medians
-0.24-0.46%. The same entries from the kit's tables: k-factor derating 27-44% median, up to 97%;
-corner interpolation 45-86% median, up to 117% (`reports/fit/verify.md`).
+### Results on the unseen points (corner tt, six cells)
 
-Constraints are not yet within their bound: setup, hold, recovery and removal miss the bound
-of twice the deck's bisection resolution (or 5%) on 99 of 864 entries, 60 of them at 0.55 and
-0.65 V (worst 2.8 ns on hold at 0.55 V, -40 C, where the values are tens of ns); min_pulse_width
-passes. Their training residuals (3.4% rms, 75% worst, of the table's mean |value|) show the
-same: near-zero hold and removal entries change sign with V and T, which a difference of two
-drive terms fits less well than a delay.
+Delay and transition, worst |error| over 8 unseen points and every table entry of the six
+cells (25872 entries): **4.15%** (slgcp_1 CLK->GCLK rise_transition [6][0] at 0.65 V, 10 C);
+per point 0.79-4.15%; the fit's eight Liberty files are read by OpenSTA and Yosys with no
+warning. The same entries from the kit's tables: k-factor derating worst 45-99% per point
+(median 10-94%), corner interpolation worst 48-135% (median 4-98%) (`reports/fit/verify.md`).
 
-Inversion voltages (dD/dT = 0 at 25 C, middle entry): CLK->Q 1.148 V ± 0.009 V (cell_fall) and
-1.147 V ± 0.009 V (cell_rise), RESET_B->Q 1.122 V ± 0.010 V; the -40 C / 125 C crossover in the
-training data lies at 1.15-1.19 V. Below these supplies cold is the slow corner.
+Inversion voltages (dD/dT = 0 at 25 C, middle entry of every delay table, 33 tables): 1.127 V
+to 1.242 V, standard errors 0.000-0.003 V; the fit-free -40 C / 125 C crossover of the
+training data agrees within 0.02 V (`reports/fit/inversion.md`). Below these supplies cold is
+the slow corner. Over a whole table the inversion voltage spreads 1.00-1.32 V; entries whose
+inversion lies above 1.32 V say so ("entries with one").
+
+Constraints are not in this example (the grid is `--delay-only`). On sg13g2_dfrbpq_1 alone
+(43 points, two devices) setup, hold, recovery and removal missed the bound of twice the
+deck's bisection resolution (or 5%) on 99 of 864 entries, 60 of them at 0.55 and 0.65 V
+(worst 2.8 ns on hold at 0.55 V, -40 C, where the values are tens of ns); near-zero hold and
+removal entries change sign with V and T, which a difference of two drive terms fits less well
+than a delay. A characterisation of dfrbpq_1's full arc set at tt 0.7 V -40 C stops with an
+error: mpw_reset_low finds no passing offset up to the relaxed one (deck and figures in the
+issue note).
