@@ -306,7 +306,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             // one deck: its job for the pool and what its results are for
             // `cost`: the deck's expected transient runs, weighted by their length, for the
             // longest-first order. Measured at tt 1.2 V 25 C on the six first-release cells
-            // (work/bench): a delay entry 1 run (+3 scouts per point), a 4x4 constraint deck
+            // (bench/run.sh): a delay entry 1 run (+3 scouts per point), a 4x4 constraint deck
             // 130-175 runs (about 9 per entry, calibration and both end re-runs included), an
             // input-power case 7-8 runs each about 1.5x a delay run, a capacitance or
             // leakage state about one run.
