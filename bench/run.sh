@@ -35,6 +35,12 @@ tran_per_entry() {
   done
   echo "scale=2; $runs / $entries" | bc -l
 }
+# ngspice CPU seconds by deck kind (delay, constraint, input power, leakage, capacitance)
+cpu_by_kind() {
+  for d in "$1"/*/; do
+    echo "$(sed -n 's/^cpu_s //p' "$d/time.txt") $(head -1 "$d/deck.sp" | awk '{print $3}')"
+  done | awk '{s[$2] += $1} END {printf "delay %.1f, constraint %.1f, input power %.1f, leakage %.1f, capacitance %.1f", s["delay"], s["constraint"], s["input"], s["leakage"], s["input-capacitance"]}'
+}
 steps_per_entry() { # mean over the constraint rows of the run report
   awk -F'|' '/^\| sg13g2_zetherm/ && NF > 6 && $4 ~ /[a-z]/ {s += $5; n++} END {if (n) printf "%.1f", s/n}' "$w/$1/zetherm_run.md"
 }
@@ -67,6 +73,9 @@ report=bench/report.md
     "$(echo "$ppp / $ff" | bc -l)" "$(echo "$cpu_ppp / $cpu_ff" | bc -l)"
   echo
   echo "Transient runs per delay-table entry (3 scouts per point and stimulus included): in-session $(tran_per_entry "$w/cache_loop"), one process per entry $(tran_per_entry "$w/cache_ppp")."
-  echo "Bisection simulations per constraint entry (after calibration; both ends re-simulated): in-session $(steps_per_entry ff), one process per entry $(steps_per_entry ff_ppp)."
+  echo "Bisection simulations per constraint entry (after calibration): in-session $(steps_per_entry ff), one process per entry $(steps_per_entry ff_ppp)."
+  echo
+  echo "ngspice CPU seconds by deck kind, in-session: $(cpu_by_kind "$w/cache_loop")."
+  echo "The same, one process per (point, entry) (an input-power entry is one case at one slew, a leakage entry one state): $(cpu_by_kind "$w/cache_ppp")."
 } > "$report"
 cat "$report"

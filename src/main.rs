@@ -104,6 +104,10 @@ enum Cmd {
         /// sample for delay checks
         #[arg(long)]
         delay_only: bool,
+        /// Constraint arcs and pin capacitance only (no delay, power or leakage): the
+        /// constraint grid of a fit whose delay tables come from a delay-only grid
+        #[arg(long, conflicts_with = "delay_only")]
+        constraints_only: bool,
         /// Skip the OpenSTA/Yosys read-back of the written files
         #[arg(long)]
         no_tool_check: bool,
@@ -192,7 +196,7 @@ fn main() {
 fn real_main() -> Result<()> {
     let cli = Cli::parse();
     match cli.cmd {
-        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, process_per_point, delay_only, no_tool_check, run } => {
+        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, process_per_point, delay_only, constraints_only, no_tool_check, run } => {
             let cells = if cells.is_empty() { zetherm::cell::known_cells()? } else { cells };
             let faults = Faults {
                 temp_in_kelvin: fault_kelvin,
@@ -211,6 +215,7 @@ fn real_main() -> Result<()> {
                 cell_dir: None,
                 process_per_point,
                 delay_only,
+                constraints_only,
             };
             if !(0.01..=0.5).contains(&pushout) {
                 bail!("--pushout {pushout} is out of range: give a fraction between 0.01 and 0.5");

@@ -6,8 +6,7 @@
 *              point's delay and time scale;
 *   bracket:   from the neighbouring entry's answer, widen until one offset passes and one fails;
 *   bisect:    until the bracket is narrower than max(1 ps, 1% of the value), scaled with the
-*              point's delay;
-*   verify:    both ends are simulated again and must pass and fail.
+*              point's delay.
 * Pass criterion, {{ check }}: {% if check == "pushout" %}the {{ probe.dir }} of {{ probe.pin }} happens and its delay is at most
 * (1 + {{ pushout }}) x the relaxed delay, and {{ probe.pin }} ends at its new level{% else %}{{ probe.pin }} never makes the wrong {{ probe.dir }} transition
 * (it stays on the far side of its {{ probe.th }} threshold){% endif %}.
@@ -65,6 +64,21 @@ let tmx = 0
 let tend = 0
 let guess = 0
 let lokn = 0
+let fv = 0
+let fk = 0
+let fhi = 0
+let flo = 0
+let khi = 0
+let klo = 0
+let side = 0
+let bis = 0
+let wlast = 0
+let m = 0
+let xs = 0
+let rfhi = 0
+let rflo = 0
+let sl = 0
+let sk = 0
 let tries = 0
 let done = 0
 let vthr = 0
@@ -86,6 +100,7 @@ while ipt < npt
   let vthp = vv*{{ probe.th }}
   let dcal = guess_d[ipt]
   let tcal = guess_d[ipt]
+  let sk = 0
   let ie = 0
   while ie < nentry
     let ii = ei[ie]
@@ -145,6 +160,15 @@ while ipt < npt
           let guess = xfloor
         end
         let wstep = 2*tol + 0.02*abs(guess)
+        * along the first row and column the guess is the last answer at another slew, and
+        * the answer moves with the ramp: on dfrbpq_1 at 1.2 V 25 C by 2-18% of the change in
+        * ramp. Start at 5% of it rather than widen from 2% of the guess.
+        if jj > 0 and ii = 0
+          let wstep = wstep + 0.05*abs(rampr - erel[ie - 1]*slew_scale[ipt]*{{ ramp_per_slew }})
+        end
+        if jj = 0 and ie > 0
+          let wstep = wstep + 0.05*abs(rampc - econ[ie - nrel]*slew_scale[ipt]*{{ ramp_per_slew }})
+        end
         if ie = 0
           let wstep = 0.25*(dcal + rampr + rampc)
         end
@@ -155,7 +179,18 @@ while ipt < npt
         end
         let x = xhi
         let lokn = 0
+        let khi = 0
+        let klo = 0
+        let side = 0
+        let bis = 0
         let phase = 2
+{% if check == "pushout" %}        if sk = 1
+          * the previous entry left the slope of the delay against the offset near its
+          * answer: probe the guess itself, then step to where that slope puts the criterion
+          let x = guess
+          let phase = 8
+        end
+{% endif %}
       end
       * --- offsets for this phase
       if phase = 0
@@ -197,22 +232,33 @@ while ipt < npt
       let pass = 0
 {% if check == "pushout" %}      meas tran d trig v({{ trigger.node }}) val=$&{{ trigger.thv }} {{ trigger.dir }}=1 td={{ "$&" ~ trigger_var }}_s targ v({{ probe.node }}) val=$&vthp {{ probe.dir }}=1 td={{ "$&" ~ trigger_var }}_s
       let vend = v({{ probe.node }})[length(time) - 1]
+      let fk = 0
       if d > 0 and abs(vend/vv - {{ probe.final }}) < 0.1
+        * how far this offset is from the criterion: the interpolation's measure
+        let fv = d - (1 + {{ pushout }})*dcal
+        let fk = 1
         if phase = 0 or d <= (1 + {{ pushout }})*dcal
           let pass = 1
         end
       end
-{% else %}      * stays: no crossing of the probe threshold in the wrong direction anywhere in the last
+{% else %}      let fk = 0
+      * stays: no crossing of the probe threshold in the wrong direction anywhere in the last
       * slot (a latch can pass the wrong value before the reference edge, not only after it)
       let tw = -1
       meas tran tw when v({{ probe.node }})=$&vthp {{ probe.dir }}=1 td=$&base
       let pass = 1
       if tw > 0
         let pass = 0
-        * time scale: from the earlier of the two edges to the wrong transition
-        if tref_s < tcon_s
-          let d = tw - tref_s
-        else
+        * time scale: from the last edge before the wrong transition to it. Not from the
+        * earlier edge: that holds the offset too, and since the calibration's offset is sized
+        * from the time scale, each calibration grew the next (dfrbpq_1 removal at tt 1.2 V
+        * 25 C: 36 ns by the fourth column, windows of 360 ns and a bisection tolerance of
+        * 364 ps, answers 170 ps off a 10 ps sweep)
+        let d = tw - tref_s
+        if tcon_s > tref_s and tw > tcon_s
+          let d = tw - tcon_s
+        end
+        if tcon_s < tref_s and tw < tref_s
           let d = tw - tcon_s
         end
         if d < 1e-12
@@ -244,37 +290,33 @@ while ipt < npt
         let ipt = npt
         let phase = 9
       end
-      if phase = 6
-        * verify the failing end (a ramp-limited pulse has none)
-        if pass = 0 or limited = 1
-          let res[ie] = xhi
-          echo "K $&ipt $&ie $&xhi $&steps $&limited" >> results.txt
-          let done = 1
-        else
-          echo "FAIL $&ipt $&ie verify_fail x=$&x" >> results.txt
-          let done = 1
-          let ie = nentry
-          let ipt = npt
-        end
-      end
-      if phase = 5
-        * verify the passing end
-        if pass = 1
-          let phase = 6
-          let x = xlo
-        else
-          echo "FAIL $&ipt $&ie verify_pass x=$&x" >> results.txt
-          let done = 1
-          let ie = nentry
-          let ipt = npt
-        end
-      end
       if phase = 4 and pass > -2
         let steps = steps + 1
+        let wlast = xhi - xlo
         if pass = 1
           let xhi = x
+          let fhi = fv
+          let rfhi = fv
+          let khi = fk
+          * Illinois: the same end moved twice, so halve the other end's weight
+          if side = 1
+            let flo = flo*0.5
+          end
+          let side = 1
         else
           let xlo = x
+          let flo = fv
+          let rflo = fv
+          let klo = fk
+          if side = -1
+            let fhi = fhi*0.5
+          end
+          let side = -1
+        end
+        * an interpolation that did not halve the bracket is followed by a bisection
+        let bis = 0
+        if xhi - xlo > 0.5*wlast
+          let bis = 1
         end
       end
       if phase = 3
@@ -282,11 +324,15 @@ while ipt < npt
         let steps = steps + 1
         if pass = 1
           let xhi = xlo
+          let fhi = fv
+          let rfhi = fv
+          let khi = fk
           if xlo <= xfloor
 {% if same_pin %}            * passes at the floor: the pulse width is limited by its own ramps
             let limited = 1
-            let phase = 6
-            let x = xlo
+            let res[ie] = xhi
+            echo "K $&ipt $&ie $&xhi $&steps $&limited" >> results.txt
+            let done = 1
 {% else %}            echo "FAIL $&ipt $&ie no_failing_offset_above x=$&xfloor" >> results.txt
             let done = 1
             let ie = nentry
@@ -300,6 +346,9 @@ while ipt < npt
             let x = xlo
           end
         else
+          let flo = fv
+          let rflo = fv
+          let klo = fk
           let phase = 4
         end
       end
@@ -307,6 +356,9 @@ while ipt < npt
         * looking for a passing upper end
         let steps = steps + 1
         if pass = 1
+          let fhi = fv
+          let rfhi = fv
+          let khi = fk
           if lokn = 1
             let phase = 4
           else
@@ -316,6 +368,9 @@ while ipt < npt
         else
           let lokn = 1
           let xlo = xhi
+          let flo = fv
+          let rflo = fv
+          let klo = fk
           let wstep = wstep*2
           let xhi = xhi + wstep
           let x = xhi
@@ -327,7 +382,72 @@ while ipt < npt
           end
         end
       end
-      if phase = 0
+{% if check == "pushout" %}      if phase = 8
+        * the guess was probed: aim 0.45 tol beyond where the last entry's slope puts the
+        * criterion (at least 0.9 tol away), so that a good aim brackets at once
+        let steps = steps + 1
+        if pass = 1
+          let xhi = x
+          let fhi = fv
+          let rfhi = fv
+          let khi = fk
+          let xs = x - wstep
+          if fk = 1
+            let xs = x + fv/sl - 0.45*tol
+            if xs > x - 0.9*tol
+              let xs = x - 0.9*tol
+            end
+          end
+          if xs < xfloor
+            let xs = xfloor
+          end
+          let wstep = x - xs
+          let xlo = xs
+          let x = xs
+          let phase = 3
+        else
+          let xlo = x
+          let flo = fv
+          let rflo = fv
+          let klo = fk
+          let xs = x + wstep
+          if fk = 1
+            let xs = x + fv/sl + 0.45*tol
+            if xs < x + 0.9*tol
+              let xs = x + 0.9*tol
+            end
+          end
+          if xs > xrelax
+            let xs = xrelax
+          end
+          let wstep = xs - x
+          let xhi = xs
+          let x = xs
+          let lokn = 1
+          let phase = 2
+        end
+      end
+{% endif %}      if phase = 0
+        * a calibration is only valid if its slots were at least half as long as the ones it
+        * sizes (dcal + 2 tcal = 2d after it): slots too short for the cell leave the state of
+        * the earlier slots unfinished, and the measured delay is of a half-switched cell
+        * (dfrbpq_1 mpw_reset_low at tt 0.7 V -40 C: 754 ps from a 86 ps guess, 1.45 ns in
+        * slots sized from it). Otherwise run it again with slots sized from what it measured.
+        * Half, not all: on dfrbpq_1 hold at 1.2 V 25 C, runs again in slots 1.3-2x longer moved
+        * the calibrated delay by 0.1% or less, and a run again costs a transient per column.
+        * (A stay check's d runs from the earlier edge, so it holds the offset too: not a delay.)
+        if pass = 1 and {% if check == "pushout" %}d > dcal + 2*tcal{% else %}0{% endif %}
+          let pass = 0
+          let dcal = d
+          let tcal = d
+          let tries = tries + 1
+          if tries > {{ max_tries }}
+            echo "FAIL $&ipt $&ie calibration_window x=$&x d=$&d" >> results.txt
+            let done = 1
+            let ie = nentry
+            let ipt = npt
+          end
+        else
         if pass = 1
           let dcal = d
           let tcal = dcal*0.5
@@ -345,6 +465,7 @@ while ipt < npt
             let ipt = npt
           end
         end
+        end
       end
       if phase = 4 and done = 0 and pass > -2
         * bisect until the bracket is narrower than max(1 ps, 1% of the value), the 1 ps
@@ -358,9 +479,31 @@ while ipt < npt
         end
         if xhi - xlo > tol
           let x = 0.5*(xhi + xlo)
+          if khi = 1 and klo = 1 and bis = 0
+            * both ends measured a delay: aim where the delay meets the criterion
+            * (regula falsi), at least 0.45 tol inside the bracket so that a good aim and
+            * one more probe on its other side close it
+            let m = 0.45*tol
+            let xs = xhi - fhi*(xhi - xlo)/(fhi - flo)
+            if xs > xhi - m
+              let xs = xhi - m
+            end
+            if xs < xlo + m
+              let xs = xlo + m
+            end
+            let x = xs
+          end
         else
-          let phase = 5
-          let x = xhi
+          * both ends were simulated (xhi passed, xlo failed): this is the answer. Simulating
+          * them again in the same session gives the same waveforms, so it checks nothing.
+          let res[ie] = xhi
+          let sk = 0
+          if khi = 1 and klo = 1 and rflo > rfhi
+            let sl = (rflo - rfhi)/(xhi - xlo)
+            let sk = 1
+          end
+          echo "K $&ipt $&ie $&xhi $&steps $&limited" >> results.txt
+          let done = 1
         end
       end
       destroy all

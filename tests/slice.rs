@@ -109,6 +109,7 @@ fn small_characterisation_is_read_by_sta_and_yosys_and_cached() {
         cell_dir: Some(cases().join("cells_small")),
         process_per_point: false,
         delay_only: false,
+        constraints_only: false,
         points: vec![OperatingPoint::new(ProcessCorner::Tt, 1.2, 25.0).unwrap()],
         out: out.path().to_path_buf(),
         jobs: 4,

@@ -52,6 +52,9 @@ pub struct Options {
     /// Measure only delay arcs (and pin capacitance): a fast sample for checks that look at
     /// delay and transition tables only. Constraint, power and leakage groups are left out.
     pub delay_only: bool,
+    /// Constraint arcs and pin capacitance only (no delay, power or leakage): the constraint
+    /// training grid of the fit, where the delay tables come from a denser delay-only grid
+    pub constraints_only: bool,
 }
 
 pub struct Outcome {
@@ -307,7 +310,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             // `cost`: the deck's expected transient runs, weighted by their length, for the
             // longest-first order. Measured at tt 1.2 V 25 C on the six first-release cells
             // (bench/run.sh): a delay entry 1 run (+3 scouts per point), a 4x4 constraint deck
-            // 130-175 runs (about 9 per entry, calibration and both end re-runs included), an
+            // 85-115 runs (about 6 per entry, calibration included), an
             // input-power case 7-8 runs each about 1.5x a delay run, a capacitance or
             // leakage state about one run.
             let np = pts.len();
@@ -317,25 +320,25 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 plan.push(Planned { cell: ci, kind, points: pts.to_vec(), entry: None });
             };
             add("input capacitance".into(), render_pincap_deck(&scope)?, 0, np * ports.len(), DeckKind::Capacitance);
-            if !spec.input_power.is_empty() && !opts.delay_only {
-                let cost = np * spec.input_power.len() * 11;
-                add("input internal power".into(), render_inpower_deck(&scope, &setup.base.slews)?, 0, cost, DeckKind::InputPower);
-            }
-            if !spec.leakage.is_empty() && !opts.delay_only {
-                add("leakage".into(), render_leakage_deck(&scope)?, 0, np * spec.leakage.len(), DeckKind::Leakage);
-            }
             if opts.process_per_point {
                 plan_per_point(&setup, opts, spec, ports, ci, *corner, pts, &|p| scale_of(ci, p), &netlist, &mut jobs, &mut costs, &mut plan)?;
                 continue;
             }
-            for st in &spec.stimulus {
+            if !spec.input_power.is_empty() && !opts.delay_only && !opts.constraints_only {
+                let cost = np * spec.input_power.len() * 11;
+                add("input internal power".into(), render_inpower_deck(&scope, &setup.base.slews)?, 0, cost, DeckKind::InputPower);
+            }
+            if !spec.leakage.is_empty() && !opts.delay_only && !opts.constraints_only {
+                add("leakage".into(), render_leakage_deck(&scope)?, 0, np * spec.leakage.len(), DeckKind::Leakage);
+            }
+            for st in spec.stimulus.iter().filter(|_| !opts.constraints_only) {
                 let n = pts.len() * setup.base.slews.len() * setup.base.loads.len();
                 add(st.name.clone(), render_delay_deck(&scope, st)?, n, n + 3 * np, DeckKind::Delay(st.name.clone()));
             }
             for c in spec.constraint.iter().filter(|_| !opts.delay_only) {
                 let cs = &setup.base.constraint_slews;
                 let n = pts.len() * constraint_entries(cs, cs, c.same_pin()?).len();
-                add(c.name.clone(), render_constraint_deck(&scope, c, cs, cs, opts.pushout)?, n, 9 * n, DeckKind::Constraint(c.name.clone()));
+                add(c.name.clone(), render_constraint_deck(&scope, c, cs, cs, opts.pushout)?, n, 6 * n, DeckKind::Constraint(c.name.clone()));
             }
         }
     }
@@ -377,9 +380,12 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     spec.input_power.get(k).map(|c| format!("pin {} when {}", c.pin, c.when)).unwrap_or_default()
                 };
                 let ctx = MeasureContext { cell: &spec.cell, arc: "input internal power", deck: &deck, point: &ptxt, entry: &ctext };
+                let ns = setup.base.slews.len();
                 for (ipt, k, is, v) in parse_tagged(&out.results, "P", true, &ctx)? {
+                    // one process per (case, slew): the deck holds that case alone, at that slew
+                    let (k, is) = pl.entry.map_or((k, is), |e| (e / ns, e % ns));
                     let r = results.entry((pl.cell, pl.points[ipt].library_name())).or_default();
-                    let row = r.input_power.entry(k).or_insert_with(|| vec![(f64::NAN, f64::NAN); setup.base.slews.len()]);
+                    let row = r.input_power.entry(k).or_insert_with(|| vec![(f64::NAN, f64::NAN); ns]);
                     row[is] = (v[0], v[1]);
                 }
             }
@@ -387,6 +393,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 let ctext = |_: usize, k: usize| spec.leakage.get(k).map(|c| format!("state {}", c.when)).unwrap_or_default();
                 let ctx = MeasureContext { cell: &spec.cell, arc: "leakage", deck: &deck, point: &ptxt, entry: &ctext };
                 for (ipt, k, _, v) in parse_tagged(&out.results, "L", false, &ctx)? {
+                    let k = pl.entry.unwrap_or(k);
                     results.entry((pl.cell, pl.points[ipt].library_name())).or_default().leakage.insert(k, v[0]);
                 }
             }
@@ -457,7 +464,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             sc.join(", ")
         ));
     }
-    report.push_str("\nBisection steps per constraint entry (simulations after calibration, including the re-simulation of both ends), and entries whose pulse width is limited by its own ramps:\n\n| library | cell | constraint | mean steps | max steps | ramp-limited entries |\n|---|---|---|---|---|---|\n");
+    report.push_str("\nBisection steps per constraint entry (simulations after calibration), and entries whose pulse width is limited by its own ramps:\n\n| library | cell | constraint | mean steps | max steps | ramp-limited entries |\n|---|---|---|---|---|---|\n");
     for p in &opts.points {
         for (ci, (spec, _)) in cells.iter().enumerate() {
             if let Some(r) = results.get(&(ci, p.library_name())) {
@@ -501,6 +508,13 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 s.timing.retain(|t| t.cell_rise.is_some() || t.cell_fall.is_some());
                 spec_used = s;
                 &spec_used
+            } else if opts.constraints_only {
+                let mut s = spec.clone();
+                s.input_power.clear();
+                s.leakage.clear();
+                s.timing.retain(|t| t.cell_rise.is_none() && t.cell_fall.is_none());
+                spec_used = s;
+                &spec_used
             } else {
                 spec
             };
@@ -534,8 +548,42 @@ fn plan_per_point(
     plan: &mut Vec<Planned>,
 ) -> Result<()> {
     let nl = setup.base.loads.len();
+    let ns = setup.base.slews.len();
     for p in pts {
         let dpts = deck_points(std::slice::from_ref(p), &opts.faults, scale);
+        fn scope_of<'a>(cell: &'a CellSpec, base: &'a DeckScope<'a>) -> DeckScope<'a> {
+            DeckScope { cell, ..*base }
+        }
+        let base = DeckScope {
+            cell: spec,
+            ports,
+            corner: opts.faults.corner_section.unwrap_or(corner),
+            cell_netlist: netlist,
+            header: &setup.header,
+            points: &dpts,
+            slews: &setup.base.slews,
+            loads: &setup.base.loads,
+        };
+        // input power: one process per (case, slew), the deck holding that case alone
+        for (k, case) in spec.input_power.iter().enumerate().filter(|_| !opts.delay_only && !opts.constraints_only) {
+            let mut one = spec.clone();
+            one.input_power = vec![case.clone()];
+            for (is, s) in setup.base.slews.iter().enumerate() {
+                let text = render_inpower_deck(&scope_of(&one, &base), std::slice::from_ref(s))?;
+                jobs.push(DeckJob { label: format!("{} input power case {k} {p} slew {is}", spec.cell), key: setup.inputs.key(&text), text, expected_points: 0 });
+                costs.push(4);
+                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: vec![*p], entry: Some(k * ns + is) });
+            }
+        }
+        // leakage: one process per state
+        for (k, state) in spec.leakage.iter().enumerate().filter(|_| !opts.delay_only && !opts.constraints_only) {
+            let mut one = spec.clone();
+            one.leakage = vec![state.clone()];
+            let text = render_leakage_deck(&scope_of(&one, &base))?;
+            jobs.push(DeckJob { label: format!("{} leakage state {k} {p}", spec.cell), key: setup.inputs.key(&text), text, expected_points: 0 });
+            costs.push(1);
+            plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: vec![*p], entry: Some(k) });
+        }
         for st in &spec.stimulus {
             for (is, s) in setup.base.slews.iter().enumerate() {
                 for (il, l) in setup.base.loads.iter().enumerate() {

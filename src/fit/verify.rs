@@ -348,6 +348,7 @@ fn characterize_points(o: &VerifyOptions, points: &[OperatingPoint], cells: &[St
                         cell_dir: None,
                         process_per_point: false,
         delay_only: false,
+        constraints_only: false,
                     })
                     .and_then(|out| out.libraries.into_iter().next().ok_or_else(|| anyhow::anyhow!("no library written")))
                     .with_context(|| format!("characterising {p} directly"));

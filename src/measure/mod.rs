@@ -156,8 +156,7 @@ pub fn parse_constraints(
                     "calibration" => "the relaxed (or failing) calibration run never showed the expected output edge",
                     "no_passing_offset_below" => "the search could not bracket its answer: no offset up to the relaxed one passes",
                     "no_failing_offset_above" => "the search could not bracket its answer: every offset down to the floor passes",
-                    "verify_pass" => "the passing end of the final bracket failed when simulated again",
-                    "verify_fail" => "the failing end of the final bracket passed when simulated again",
+                    "calibration_window" => "the relaxed calibration run kept measuring a delay longer than its own slots allow",
                     "nonconvergence" => "a transient did not converge",
                     _ => "the search failed",
                 };

@@ -76,6 +76,7 @@ fn characterise(o: &FaultOptions, name: &str, p: OperatingPoint, faults: Faults,
         cell_dir: None,
         process_per_point: false,
         delay_only: true,
+        constraints_only: false,
     })?;
     Ok(r.libraries[0].clone())
 }

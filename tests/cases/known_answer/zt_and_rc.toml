@@ -27,6 +27,19 @@ relation = "before"
 probe = { pin = "Q", edge = "rise" }
 check = "pushout"
 
+# a stay check: B falls x before A rises, and Q must never rise through 50%. When B falls after
+# A (x < 0), Q charges for -x and crosses 50% once -x exceeds tau ln 2: the answer is about
+# -693 ps, at every slew (the ramps shift it by a few ps)
+[[constraint]]
+name = "stay_b"
+init = { A = 0, B = 1 }
+steps = [{}]
+reference = { A = 1 }
+constrained = { B = 0 }
+relation = "before"
+probe = { pin = "Q", edge = "rise" }
+check = "stay"
+
 [[capacitance]]
 pin = "A"
 init = { A = 0, B = 0 }
