@@ -16,8 +16,9 @@ fn case(p: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/known_answer").join(p)
 }
 
-#[test]
-fn bisection_finds_the_known_setup_of_an_and_rc() {
+/// Runs constraint `name` of the known-answer cell over `slews` x `slews` at tt 1.2 V 25 C and
+/// returns its entries (value, steps, ramp-limited).
+fn run_known(name: &str, slews: &[f64]) -> Vec<zetherm::characterize::ConstraintValue> {
     let kit = Kit::from_env().unwrap();
     let h = LibertyHeader::from_file(&kit.typical_liberty()).unwrap();
     let spec = CellSpec::load(&case("zt_and_rc.toml")).unwrap();
@@ -34,23 +35,29 @@ fn bisection_finds_the_known_setup_of_an_and_rc() {
         slews: &[18.6e-12],
         loads: &[1e-15],
     };
-    // fast edges (18.6 ps) on both pins: the AND steps when its later input crosses
-    let slews = [18.6e-12, 40e-12];
-    let text = render_constraint_deck(&scope, spec.constraint("setup_b").unwrap(), &slews, &slews, 0.1).unwrap();
+    let text = render_constraint_deck(&scope, spec.constraint(name).unwrap(), slews, slews, 0.1).unwrap();
     let mut files = kit.model_files().unwrap();
     files.push(netlist.clone());
     let inputs = DeckInputs::new(files).unwrap();
     let cache = tempfile::tempdir().unwrap();
-    let job = DeckJob { label: "known answer".into(), key: inputs.key(&text), text, expected_points: 4 };
+    let n = slews.len() * slews.len();
+    let job = DeckJob { label: format!("known answer {name}"), key: inputs.key(&text), text, expected_points: n };
     let (outs, _) = run_decks(&kit, cache.path(), &[job], 1, "test").unwrap();
     let deck = outs[0].deck_path();
     let p = |_: usize| "tt 1.2 V 25 C".to_string();
     let e = |_: usize, i: usize| format!("entry {i}");
-    let ctx = Context { cell: "zt_and_rc", arc: "setup_b", deck: &deck, point: &p, entry: &e };
-    let vals = parse_constraints(&outs[0].results, 1, 4, &ctx).unwrap();
+    let ctx = Context { cell: "zt_and_rc", arc: name, deck: &deck, point: &p, entry: &e };
+    parse_constraints(&outs[0].results, 1, n, &ctx).unwrap().remove(0)
+}
+
+#[test]
+fn bisection_finds_the_known_setup_of_an_and_rc() {
+    // fast edges (18.6 ps) on both pins: the AND steps when its later input crosses
+    let slews = [18.6e-12, 40e-12];
+    let vals = run_known("setup_b", &slews);
     // relaxed delay: tau ln 2 plus half the A ramp (18.6 ps / 0.6 / 2); the 10% pushout point
     let tau = 1e-9;
-    for (k, v) in vals[0].iter().enumerate() {
+    for (k, v) in vals.iter().enumerate() {
         let ramp_a = slews[k % 2] / 0.6;
         let d0 = tau * std::f64::consts::LN_2 + 0.5 * ramp_a;
         let want = -0.1 * d0;
@@ -66,37 +73,9 @@ fn bisection_finds_the_known_setup_of_an_and_rc() {
 fn stay_check_finds_the_known_pulse_limit_at_every_slew() {
     // four slews on each pin, so the calibration runs once per column and every entry after
     // the first starts from its neighbours' answers
-    let kit = Kit::from_env().unwrap();
-    let h = LibertyHeader::from_file(&kit.typical_liberty()).unwrap();
-    let spec = CellSpec::load(&case("zt_and_rc.toml")).unwrap();
-    let netlist = case("and_rc.spice");
-    let ports: Vec<String> = ["Q", "A", "B", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
-    let pts = [DeckPoint { vdd: 1.2, temp: 25.0, slew_scale: 1.0, guess_delay: 5e-10 }];
-    let scope = DeckScope {
-        cell: &spec,
-        ports: &ports,
-        corner: ProcessCorner::Tt,
-        cell_netlist: &netlist.display().to_string(),
-        header: &h,
-        points: &pts,
-        slews: &[18.6e-12],
-        loads: &[1e-15],
-    };
-    let slews = [18.6e-12, 40e-12, 60e-12, 80e-12];
-    let text = render_constraint_deck(&scope, spec.constraint("stay_b").unwrap(), &slews, &slews, 0.1).unwrap();
-    let mut files = kit.model_files().unwrap();
-    files.push(netlist.clone());
-    let inputs = DeckInputs::new(files).unwrap();
-    let cache = tempfile::tempdir().unwrap();
-    let job = DeckJob { label: "known answer, stay".into(), key: inputs.key(&text), text, expected_points: 16 };
-    let (outs, _) = run_decks(&kit, cache.path(), &[job], 1, "test").unwrap();
-    let deck = outs[0].deck_path();
-    let p = |_: usize| "tt 1.2 V 25 C".to_string();
-    let e = |_: usize, i: usize| format!("entry {i}");
-    let ctx = Context { cell: "zt_and_rc", arc: "stay_b", deck: &deck, point: &p, entry: &e };
-    let vals = parse_constraints(&outs[0].results, 1, 16, &ctx).unwrap();
+    let vals = run_known("stay_b", &[18.6e-12, 40e-12, 60e-12, 80e-12]);
     let want = -1e-9 * std::f64::consts::LN_2;
-    for (k, v) in vals[0].iter().enumerate() {
+    for (k, v) in vals.iter().enumerate() {
         eprintln!("entry {k}: {:.2} ps (expected about {:.2} ps), {} steps", v.value * 1e12, want * 1e12, v.steps);
         // bisection resolution 1% of the value (7 ps) plus the ramps: B's fall (31-133 ps)
         // moves the answer by about a quarter of its ramp (measured -698 to -727 ps): 40 ps

@@ -551,9 +551,6 @@ fn plan_per_point(
     let ns = setup.base.slews.len();
     for p in pts {
         let dpts = deck_points(std::slice::from_ref(p), &opts.faults, scale);
-        fn scope_of<'a>(cell: &'a CellSpec, base: &'a DeckScope<'a>) -> DeckScope<'a> {
-            DeckScope { cell, ..*base }
-        }
         let base = DeckScope {
             cell: spec,
             ports,
@@ -569,7 +566,7 @@ fn plan_per_point(
             let mut one = spec.clone();
             one.input_power = vec![case.clone()];
             for (is, s) in setup.base.slews.iter().enumerate() {
-                let text = render_inpower_deck(&scope_of(&one, &base), std::slice::from_ref(s))?;
+                let text = render_inpower_deck(&DeckScope { cell: &one, ..base }, std::slice::from_ref(s))?;
                 jobs.push(DeckJob { label: format!("{} input power case {k} {p} slew {is}", spec.cell), key: setup.inputs.key(&text), text, expected_points: 0 });
                 costs.push(4);
                 plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: vec![*p], entry: Some(k * ns + is) });
@@ -579,7 +576,7 @@ fn plan_per_point(
         for (k, state) in spec.leakage.iter().enumerate().filter(|_| !opts.delay_only && !opts.constraints_only) {
             let mut one = spec.clone();
             one.leakage = vec![state.clone()];
-            let text = render_leakage_deck(&scope_of(&one, &base))?;
+            let text = render_leakage_deck(&DeckScope { cell: &one, ..base })?;
             jobs.push(DeckJob { label: format!("{} leakage state {k} {p}", spec.cell), key: setup.inputs.key(&text), text, expected_points: 0 });
             costs.push(1);
             plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: vec![*p], entry: Some(k) });
@@ -587,16 +584,7 @@ fn plan_per_point(
         for st in &spec.stimulus {
             for (is, s) in setup.base.slews.iter().enumerate() {
                 for (il, l) in setup.base.loads.iter().enumerate() {
-                    let scope = DeckScope {
-                        cell: spec,
-                        ports,
-                        corner: opts.faults.corner_section.unwrap_or(corner),
-                        cell_netlist: netlist,
-                        header: &setup.header,
-                        points: &dpts,
-                        slews: std::slice::from_ref(s),
-                        loads: std::slice::from_ref(l),
-                    };
+                    let scope = DeckScope { slews: std::slice::from_ref(s), loads: std::slice::from_ref(l), ..base };
                     let text = render_delay_deck(&scope, st)?;
                     jobs.push(DeckJob { label: format!("{} {} {p} entry {is},{il}", spec.cell, st.name), key: setup.inputs.key(&text), text, expected_points: 1 });
                     costs.push(6); // 3 scouts, the entry, window retries: 5.7 runs measured
@@ -607,17 +595,7 @@ fn plan_per_point(
         for c in &spec.constraint {
             let cs = &setup.base.constraint_slews;
             for (e, (_, _, sc, sr)) in constraint_entries(cs, cs, c.same_pin()?).into_iter().enumerate() {
-                let scope = DeckScope {
-                    cell: spec,
-                    ports,
-                    corner: opts.faults.corner_section.unwrap_or(corner),
-                    cell_netlist: netlist,
-                    header: &setup.header,
-                    points: &dpts,
-                    slews: &setup.base.slews,
-                    loads: &setup.base.loads,
-                };
-                let text = render_constraint_deck(&scope, c, &[sc], &[sr], opts.pushout)?;
+                let text = render_constraint_deck(&base, c, &[sc], &[sr], opts.pushout)?;
                 jobs.push(DeckJob { label: format!("{} {} {p} entry {e}", spec.cell, c.name), key: setup.inputs.key(&text), text, expected_points: 1 });
                 costs.push(10); // calibration and 8.4 bisection runs measured
                 plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: vec![*p], entry: Some(e) });

@@ -108,11 +108,17 @@ tables is written into our output.
   (1 + pushout) times the relaxed delay (default 10%, `--pushout`), and the output must end at
   its new level. `stay`: the output must never make the wrong transition (used where the
   correct behaviour is no output change: removal, hold of a latch or clock gate,
-  non_seq_hold). A calibration run at the relaxed (or failing) offset gives the time scale;
-  the bracket starts from the neighbouring entry's answer, extrapolated bilinearly, and widens
-  until one end passes and one fails; bisection stops when the bracket is narrower than
+  non_seq_hold). A calibration run at the relaxed (or failing) offset gives the time scale
+  (a pushout calibration runs again when its slots were under half as long as the ones it
+  sizes; a stay check's time scale runs from the last edge before the wrong transition, never
+  including the offset); the bracket starts from the neighbouring entry's answer, extrapolated
+  bilinearly (along the first row and column widened by 5% of the change in ramp), and widens
+  until one end passes and one fails. A pushout probe also measures how far its delay is from
+  the criterion: the next entry first probes its guess and steps along the previous entry's
+  slope, and inside a bracket whose ends both measured a delay the next probe is the regula
+  falsi point (Illinois), else the middle. The search stops when the bracket is narrower than
   max(1 ps, 1% of the value), the 1 ps scaled by the point's relaxed delay over 100 ps; both
-  ends are then simulated again and must pass and fail. The reported value is the passing end.
+  ends were simulated in the search, and the reported value is the passing end.
   The number of simulations per entry is in the run report. Constraint tables have their own
   axes (constrained-pin x related-pin transition, 4x4 like the kit); a pulse width is 1-D, and
   a pulse narrower than its own two half-ramps never reaches full swing, so that is the
@@ -228,6 +234,11 @@ Miller bump of a 34 ns internal edge shrinks with load). Spot runs step at 1/40 
 of the entry's delay and transition.
 
 Benchmark: `bash bench/run.sh [jobs]` (about 8 minutes on 8 cores) writes `bench/report.md`.
+Its baseline runs every table entry in its own ngspice process: a delay entry, a constraint
+entry, an input-power entry (one `when` case at one slew) and a leakage state.
+
+`--constraints-only` writes constraint arcs and pin capacitances alone: the constraint grid of
+a fit whose delay tables come from a denser `--delay-only` grid (docs/fit.md).
 
 Planted faults (`zetherm faults`, all on sg13g2_dfrbpq_1 at tt 0.6 V, a supply well below its
 arcs' inversion voltage near 1.1 V), each required to show as a value out of tolerance on its
