@@ -141,6 +141,10 @@ pub struct VerifyArgs {
     /// exactly these points) instead of characterising them again
     #[arg(long)]
     pub direct_from: Option<PathBuf>,
+    /// Compare constraint tables only: for a fit trained on a `characterize
+    /// --constraints-only` grid (the direct run may hold every table)
+    #[arg(long)]
+    pub constraints_only: bool,
 }
 
 pub fn pairs(vdd: &[f64], temp: &[f64], grid: bool) -> Result<Vec<(f64, f64)>> {
@@ -166,6 +170,7 @@ pub fn verify(a: VerifyArgs) -> Result<bool> {
         cache: a.cache.clone().unwrap_or_else(crate::sim::cache::default_cache_dir),
         pushout: a.pushout,
         direct_from: a.direct_from.clone(),
+        constraints_only: a.constraints_only,
     };
     if !(0.01..=0.5).contains(&o.pushout) {
         bail!("--pushout {} is out of range: give a fraction between 0.01 and 0.5", o.pushout);
@@ -186,6 +191,12 @@ pub fn verify(a: VerifyArgs) -> Result<bool> {
         .filter(|e| matches!(e.class, super::data::Class::Delay | super::data::Class::Transition))
         .map(|e| e.err.abs())
         .fold(0.0, f64::max);
+    let cons: Vec<_> = v.entries.iter().filter(|e| e.class == super::data::Class::Constraint).collect();
+    if !cons.is_empty() {
+        let w = cons.iter().map(|e| e.err.abs()).fold(0.0, f64::max);
+        let out = cons.iter().filter(|e| e.judged() == Some(false)).count();
+        println!("constraints: {} entries, worst |error| {w:.1} ps, {out} outside their bound", cons.len());
+    }
     println!(
         "{}: worst delay/transition error {:.2}% over {} points; report {} ({:.0} s)",
         if v.passed() { "PASS" } else { "FAIL" },

@@ -129,6 +129,34 @@ pub fn constraint_resolution_ps(direct: &Library, cell: &str, value_ps: f64) -> 
     (1.0 * d_ps / 100.0).max(1.0).max(0.01 * value_ps.abs())
 }
 
+/// The cell's clock-to-output delay at a point, in ps: the middle entry of its fastest
+/// edge-triggered delay table (a clock gate has none: its fastest delay table). None when the
+/// library holds no delay tables of the cell (a `--constraints-only` run).
+pub fn clock_to_output_ps(direct: &Library, cell: &str) -> Option<f64> {
+    let time_ps = direct.header.units.time_s / 1e-12;
+    let c = direct.cell(cell)?;
+    let mid = |edge_only: bool| {
+        c.arcs()
+            .filter(|(_, t)| !edge_only || t.timing_type.ends_with("_edge"))
+            .flat_map(|(_, t)| t.tables.iter().filter(|nt| nt.kind.starts_with("cell_")))
+            .filter_map(|nt| nt.table.values.get(nt.table.values.len() / 2).and_then(|r| r.get(r.len() / 2)).copied())
+            .fold(f64::INFINITY, f64::min)
+    };
+    let d = if mid(true).is_finite() { mid(true) } else { mid(false) };
+    d.is_finite().then_some(d * time_ps)
+}
+
+/// The absolute bound (ps) a constraint entry is held to, besides 5% of its value: the larger
+/// of twice the deck's bisection resolution and 5% of the cell's clock-to-output delay at the
+/// point. Why the second: a setup or hold error of e ps moves a path's slack by e ps, exactly
+/// as a clock-to-output error of e ps does, and clock-to-output entries are held to 5%; a
+/// near-zero hold has no relative error to speak of, so it gets the same slack budget as the
+/// delay of the cell it belongs to.
+pub fn constraint_bound_ps(direct: &Library, cell: &str, value_ps: f64) -> f64 {
+    let resolution = 2.0 * constraint_resolution_ps(direct, cell, value_ps);
+    clock_to_output_ps(direct, cell).map_or(resolution, |d| resolution.max(TOL_REL * d))
+}
+
 /// Compare the fit's library with a direct run's at one point.
 pub fn compare_libs(
     direct: &Library,
@@ -137,13 +165,16 @@ pub fn compare_libs(
     vdd: f64,
     temp: f64,
     unmatched: &mut Vec<String>,
+    constraints_only: bool,
 ) -> Result<Vec<EntryError>> {
     let time_ps = direct.header.units.time_s / 1e-12;
     let ft: BTreeMap<(String, String, String), TableRef> =
         tables(fitted).into_iter().map(|t| ((t.cell.clone(), t.group.clone(), t.kind.clone()), t)).collect();
     let mut out = Vec::new();
     let dtabs = tables(direct);
-    for d in &dtabs {
+    // a fit trained on a --constraints-only grid is compared on constraint tables alone
+    let compared = |c: Class| !constraints_only || c == Class::Constraint;
+    for d in dtabs.iter().filter(|d| compared(d.class)) {
         let Some(f) = ft.get(&(d.cell.clone(), d.group.clone(), d.kind.clone())) else {
             unmatched.push(format!("{} {} {}: in the direct run, not in the fit", d.cell, d.group, d.kind));
             continue;
@@ -176,7 +207,7 @@ pub fn compare_libs(
                     .as_ref()
                     .map(|b| b.iter().map(|(m, v)| (*m, v[i][j], metric(v[i][j]))).collect())
                     .unwrap_or_default();
-                let bound = (d.class == Class::Constraint).then(|| 2.0 * constraint_resolution_ps(direct, &d.cell, y * time_ps));
+                let bound = (d.class == Class::Constraint).then(|| constraint_bound_ps(direct, &d.cell, y * time_ps));
                 out.push(EntryError {
                     vdd,
                     temp,
@@ -212,13 +243,13 @@ pub fn compare_libs(
             });
         }
     }
-    for f in ft.values() {
+    for f in ft.values().filter(|f| compared(f.class)) {
         if !dtabs.iter().any(|d| d.cell == f.cell && d.group == f.group && d.kind == f.kind) {
             unmatched.push(format!("{} {} {}: in the fit, not in the direct run", f.cell, f.group, f.kind));
         }
     }
     // scalars: capacitance, leakage
-    let fs: BTreeMap<_, f64> = numbers(fitted)?.into_iter().filter(|(id, _)| id.pos == Pos::Scalar).collect();
+    let fs: BTreeMap<_, f64> = numbers(fitted)?.into_iter().filter(|(id, _)| id.pos == Pos::Scalar && !constraints_only).collect();
     for (id, y) in numbers(direct)?.into_iter().filter(|(id, _)| id.pos == Pos::Scalar) {
         if let Some(x) = fs.get(&id) {
             if y != 0.0 {
@@ -254,6 +285,8 @@ pub struct VerifyOptions {
     /// read the direct libraries from this folder (made by `characterize` at exactly these
     /// points) instead of characterising again
     pub direct_from: Option<PathBuf>,
+    /// compare constraint tables only (a fit trained on a --constraints-only grid)
+    pub constraints_only: bool,
 }
 
 /// Check the points before anything runs: inside the fit's range, and not training points.
@@ -303,7 +336,7 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
         let fpath = o.out.join("fit").join(format!("{}.lib", fl.name));
         crate::liberty::write::write_library(&fl, &fpath)?;
         fitted.push(fpath);
-        entries.extend(compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched)?);
+        entries.extend(compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched, o.constraints_only)?);
     }
     unmatched.sort();
     unmatched.dedup();
@@ -396,7 +429,7 @@ mod tests {
         let direct = tiny_library(0.8, 60.0, &|_, _, i, j| 0.1 * (1 + i + j) as f64);
         let mut fitted = tiny_library(0.8, 60.0, &|_, _, i, j| 0.1 * (1 + i + j) as f64 * if (i, j) == (1, 0) { 1.04 } else { 1.0 });
         let mut un = Vec::new();
-        let e = compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un).unwrap();
+        let e = compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un, false).unwrap();
         let d: Vec<&EntryError> = e.iter().filter(|x| x.class == Class::Delay).collect();
         assert_eq!(d.len(), 4);
         let w = d.iter().find(|x| x.pos == Pos::Value(1, 0)).unwrap();
@@ -405,11 +438,26 @@ mod tests {
         assert!(un.is_empty());
         // a 6% error fails the 5% limit
         fitted.cells[0].pins[0].timings[0].tables[0].table.values[0][0] *= 1.06;
-        let e = compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un).unwrap();
+        let e = compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un, false).unwrap();
         assert!(e.iter().any(|x| x.judged() == Some(false)));
         // a table the fit lacks is reported
         fitted.cells[0].pins[0].timings[0].tables.pop();
-        compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un).unwrap();
+        compare_libs(&direct, &fitted, None, 0.8, 60.0, &mut un, false).unwrap();
         assert!(un.iter().any(|u| u.contains("rise_transition") && u.contains("not in the fit")), "{un:?}");
+    }
+
+    #[test]
+    fn a_constraint_is_held_to_five_percent_of_its_cells_clock_to_output_or_twice_the_resolution() {
+        // CLK->Q middle entry [1][1] = 0.3 ns (time unit 1 ns): 5% of it is 15 ps
+        let lib = tiny_library(0.8, 60.0, &|_, _, i, j| 0.1 * (1 + i + j) as f64);
+        assert!((clock_to_output_ps(&lib, "sg13g2_x").unwrap() - 300.0).abs() < 1e-9);
+        assert!((constraint_bound_ps(&lib, "sg13g2_x", 2.0) - 15.0).abs() < 1e-9);
+        // a 1 ns constraint: twice its 1% resolution (20 ps) is the larger
+        assert!((constraint_bound_ps(&lib, "sg13g2_x", 1000.0) - 20.0).abs() < 1e-9);
+        // without delay tables (a constraints-only run) the resolution alone
+        let mut c = lib.clone();
+        c.cells[0].pins[0].timings.clear();
+        assert_eq!(clock_to_output_ps(&c, "sg13g2_x"), None);
+        assert!((constraint_bound_ps(&c, "sg13g2_x", 2.0) - 2.0).abs() < 1e-9);
     }
 }
