@@ -283,6 +283,26 @@ while ipt < npt
         let x = x + 0.25*(xhi - x)
         let pass = -2
       end
+      * the same outside a bracket: a probe aimed along the slope (phase 8) lands next to the
+      * balance point by design (sdfbbp_1 removal at tt 0.5 V -40 C, `timestep too small' on
+      * node resetbb); step towards the passing side, the larger offset
+      if pass < 0 and nretry < 3
+        if phase = 2 or phase = 3 or phase = 8
+          let nretry = nretry + 1
+          let steps = steps + 1
+          let x = x + 2*tol + 0.1*wstep
+          if phase = 2
+            let xhi = x
+          end
+          if phase = 3
+            if x > 0.5*(xlo + xhi)
+              let x = 0.5*(xlo + xhi)
+            end
+            let xlo = x
+          end
+          let pass = -2
+        end
+      end
       if phase > 0 and pass = -1
         echo "FAIL $&ipt $&ie nonconvergence x=$&x tend=$&tend tstop=$&tstop" >> results.txt
         let done = 1
@@ -319,7 +339,7 @@ while ipt < npt
           let bis = 1
         end
       end
-      if phase = 3
+      if phase = 3 and pass > -2
         * looking for a failing lower end
         let steps = steps + 1
         if pass = 1
@@ -352,7 +372,7 @@ while ipt < npt
           let phase = 4
         end
       end
-      if phase = 2
+      if phase = 2 and pass > -2
         * looking for a passing upper end
         let steps = steps + 1
         if pass = 1
@@ -382,7 +402,7 @@ while ipt < npt
           end
         end
       end
-{% if check == "pushout" %}      if phase = 8
+{% if check == "pushout" %}      if phase = 8 and pass > -2
         * the guess was probed: aim 0.45 tol beyond where the last entry's slope puts the
         * criterion (at least 0.9 tol away), so that a good aim brackets at once
         let steps = steps + 1
