@@ -30,7 +30,11 @@ let res = vector(nentry + 1)
 let nstep = vector(nentry + 1)
 let dcalj = vector(nentry + 1)
 let tcalj = vector(nentry + 1)
-let kcal = 0
+{% if check != "pushout" %}* a stay check's failing calibration offset, per column: the search floor never comes
+* closer than it (the time scale no longer holds the offset, so -xrelax shrinks after it)
+let xcalj = vector(nentry + 1)
+let xcal = 0
+{% endif %}let kcal = 0
 let ipt = 0
 let ie = 0
 let phase = 0
@@ -119,7 +123,8 @@ while ipt < npt
     if jj > 0 and nrel > 1
       let dcal = dcalj[kcal]
       let tcal = tcalj[kcal]
-      let phase = 1
+{% if check != "pushout" %}      let xcal = xcalj[kcal]
+{% endif %}      let phase = 1
     end
 {% else %}    * the delay runs from the reference edge, so it depends on the related slew: calibrate
     * once per related slew (first row), or for every entry of a 1-D table
@@ -128,7 +133,8 @@ while ipt < npt
     if ii > 0 and nrel > 1
       let dcal = dcalj[kcal]
       let tcal = tcalj[kcal]
-      let phase = 1
+{% if check != "pushout" %}      let xcal = xcalj[kcal]
+{% endif %}      let phase = 1
     end
 {% endif %}
     while done = 0
@@ -138,7 +144,11 @@ while ipt < npt
 {% if same_pin %}      * a pulse narrower than its two half-ramps never reaches full swing: that is the floor
       let xfloor = (rampr + rampc)*0.5
 {% else %}      let xfloor = -xrelax
-{% endif %}      if phase = 1
+{% if check != "pushout" %}      * (sdfbbp_1 nonseq_hold_set at tt 0.8 V -40 C passed at -xrelax once calibrated)
+      if xfloor > xcal
+        let xfloor = xcal
+      end
+{% endif %}{% endif %}      if phase = 1
         * first bracketing step of this entry: start from the neighbouring entry's answer
         let tol = 1e-12
         if dcal > 1e-10
@@ -473,7 +483,9 @@ while ipt < npt
           let tcal = dcal*0.5
           let dcalj[kcal] = dcal
           let tcalj[kcal] = tcal
-          let phase = 1
+{% if check != "pushout" %}          let xcal = x
+          let xcalj[kcal] = x
+{% endif %}          let phase = 1
         else
           let tries = tries + 1
           let dcal = dcal*4
