@@ -152,6 +152,10 @@ struct VarPro<'a> {
     samples: &'a [Sample],
     nd: usize,
     theta: na::DVector<f64>,
+    /// the best finite point the solver has evaluated (sum of squares, parameters): a step
+    /// into an overflowing current ends the solver where the residuals are not finite
+    /// (dllrq_1 hold, two devices, 24 points: every start), and the fit keeps this instead
+    best_seen: std::cell::RefCell<Option<(f64, Vec<f64>)>>,
 }
 
 impl VarPro<'_> {
@@ -188,6 +192,12 @@ impl LeastSquaresProblem<f64, na::Dyn, na::Dyn> for VarPro<'_> {
     }
     fn residuals(&self) -> Option<na::DVector<f64>> {
         let (_, r) = self.solve(self.theta.as_slice())?;
+        let ssr: f64 = r.iter().map(|x| x * x).sum();
+        let mut b = self.best_seen.borrow_mut();
+        if b.as_ref().is_none_or(|(s, _)| ssr < *s) {
+            *b = Some((ssr, self.theta.as_slice().to_vec()));
+        }
+        drop(b);
         Some(na::DVector::from_vec(r))
     }
     fn jacobian(&self) -> Option<na::DMatrix<f64>> {
@@ -237,13 +247,17 @@ pub fn fit_drive(samples: &[Sample], nd: usize, extra_starts: &[Vec<Device>]) ->
     let mut evaluations = 0;
     for st in &starts {
         let th: Vec<f64> = st.iter().flat_map(|d| d.to_vec()).collect();
-        let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th) };
+        let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th), best_seen: Default::default() };
         if prob.solve(prob.theta.as_slice()).is_none() {
             continue;
         }
         let (prob, rep) = LevenbergMarquardt::new().with_patience(200).minimize(prob);
         evaluations += rep.number_of_evaluations;
-        let th = prob.theta.as_slice().to_vec();
+        let mut th = prob.theta.as_slice().to_vec();
+        if prob.solve(&th).is_none() {
+            let Some((_, seen)) = prob.best_seen.borrow().clone() else { continue };
+            th = seen;
+        }
         let Some((_, r)) = prob.solve(&th) else { continue };
         let ssr: f64 = r.iter().map(|x| x * x).sum();
         if best.as_ref().is_none_or(|b| ssr < b.0) {
@@ -251,7 +265,7 @@ pub fn fit_drive(samples: &[Sample], nd: usize, extra_starts: &[Vec<Device>]) ->
         }
     }
     let Some((_, th, stop, _)) = best else { bail!("no starting point gave a finite drive-model fit") };
-    let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th.clone()) };
+    let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th.clone()), best_seen: Default::default() };
     let (a, r) = prob.solve(&th).expect("checked above");
     let model = Model::Drive { devices: prob.devices(&th), a };
     let (rms, max) = stats(&r);
@@ -359,5 +373,24 @@ pub(crate) mod tests {
         }
         let bad = vec![Sample { v: 1.0, t: 25.0, y: -1.0, scale: 1.0 }];
         assert!(fit_linear(LinearBasis::LogLeakage, &bad).unwrap_err().to_string().contains("positive"));
+    }
+    #[test]
+    fn a_solver_that_ends_on_an_overflowing_step_keeps_its_best_finite_point() {
+        // sg13g2_dllrq_1 GATE_N->D hold_rising rise_constraint [0][1] over our 24-point
+        // constraint grid (V, T, value, table mean |value| as scale; ns): with two devices
+        // every default start used to end where the currents overflow
+        let d: Vec<(f64, f64, f64, f64)> = vec![
+            (0.5, -40.0, 10.3018, 29.27891875), (0.5, 25.0, 4.26764, 11.561459375), (0.5, 85.0, 2.08198, 5.33175875),
+            (0.5, 150.0, 0.996629, 2.4855285625), (0.6, -40.0, 2.17048, 5.8230154375000005), (0.6, 25.0, 1.32206, 3.4118693749999993),
+            (0.6, 85.0, 0.817312, 1.9961698749999999), (0.6, 150.0, 0.454032, 1.1458762687500001), (0.7, -40.0, 0.803436, 2.053206625),
+            (0.7, 25.0, 0.574778, 1.4017579375), (0.7, 85.0, 0.388684, 0.9403676375000001), (0.7, 150.0, 0.238762, 0.6750581375000001),
+            (0.8, -40.0, 0.388167, 0.9621648749999998), (0.8, 25.0, 0.295511, 0.7438926250000001), (0.8, 85.0, 0.206913, 0.50174280625),
+            (0.8, 150.0, 0.132822, 0.38157436875), (1.0, -40.0, 0.131154, 0.29868624375), (1.0, 25.0, 0.0984121, 0.24713703687499997),
+            (1.0, 85.0, 0.0721591, 0.21470910624999998), (1.0, 150.0, 0.0469568, 0.19119555000000005), (1.32, -40.0, 0.0298997, 0.10329555625),
+            (1.32, 25.0, 0.0190934, 0.097674550625), (1.32, 85.0, 0.0114959, 0.09678766250000001), (1.32, 150.0, 0.00530664, 0.09800502750000001),
+        ];
+        let s: Vec<Sample> = d.iter().map(|&(v, t, y, scale)| Sample { v, t, y, scale }).collect();
+        let o = fit_drive(&s, 2, &[]).unwrap();
+        assert!(o.report.rms < 0.02, "rms {}", o.report.rms);
     }
 }
