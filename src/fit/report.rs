@@ -178,11 +178,13 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
     );
     let _ = writeln!(
         s,
-        "**{}**: worst |error| over {} delay and transition entries {} (limit {}).{}\n",
+        "**{}**: worst |error| over {} delay and transition entries {} (limit {}); {} of {} constraint entries outside their bound.{}\n",
         if pass { "PASS" } else { "FAIL" },
         timing.len(),
         pct(worst_t),
         pct(TOL_REL),
+        v.entries.iter().filter(|e| e.class == Class::Constraint && e.judged() == Some(false)).count(),
+        v.entries.iter().filter(|e| e.class == Class::Constraint).count(),
         if v.unmatched.is_empty() { String::new() } else { format!(" {} tables on one side only (listed below).", v.unmatched.len()) }
     );
     let _ = writeln!(
@@ -231,10 +233,12 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
     if !cons.is_empty() {
         let _ = writeln!(
             s,
-            "\n## Constraints (absolute error, ps)\n\nA constraint entry passes when |fit - direct| is at most the larger of 5% of the direct \
-             value and twice the deck's bisection resolution at that point (`templates/constraint.sp` closes the bracket at \
+            "\n## Constraints (absolute error, ps)\n\nA constraint entry passes when |fit - direct| is at most the largest of 5% of the direct \
+             value, twice the deck's bisection resolution at that point (`templates/constraint.sp` closes the bracket at \
              max(1 ps x d/100 ps, 1% of the value), d the point's clock-to-output delay; the direct run and each training run \
-             carry up to one resolution each, so two is what a perfect fit can still show).\n"
+             carry up to one resolution each), and 5% of the cell's clock-to-output delay at the point when the direct run \
+             holds it (a setup or hold error of e ps moves a path's slack as a clock-to-output error of e ps does, and those \
+             are held to 5%; see docs/fit.md).\n"
         );
         let _ = writeln!(s, "| cell | arc | table | entries | worst |error| | its bound | failing entries | k-factor: worst | corner interp.: worst |\n|---|---|---|---|---|---|---|---|---|");
         let agg = aggregate(cons.iter().copied(), |e| format!("{}\t{}\t{}", e.cell, e.group, e.kind));

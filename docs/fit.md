@@ -151,11 +151,56 @@ training data agrees within 0.02 V (`reports/fit/inversion.md`). Below these sup
 the slow corner. Over a whole table the inversion voltage spreads 1.00-1.32 V; entries whose
 inversion lies above 1.32 V say so ("entries with one").
 
-Constraints are not in this example (the grid is `--delay-only`). On sg13g2_dfrbpq_1 alone
-(43 points, two devices) setup, hold, recovery and removal missed the bound of twice the
-deck's bisection resolution (or 5%) on 99 of 864 entries, 60 of them at 0.55 and 0.65 V
-(worst 2.8 ns on hold at 0.55 V, -40 C, where the values are tens of ns); near-zero hold and
-removal entries change sign with V and T, which a difference of two drive terms fits less well
-than a delay. A characterisation of dfrbpq_1's full arc set at tt 0.7 V -40 C stops with an
-error: mpw_reset_low finds no passing offset up to the relaxed one (deck and figures in the
-issue note).
+### Constraints (corner tt, six cells)
+
+Setup, hold, recovery, removal, non-sequential and pulse-width tables of the six cells come from
+their own grid, `characterize --constraints-only` at 0.5, 0.6, 0.7, 0.8, 1.0, 1.32 V x -40, 25,
+85, 150 C (24 points; 4171 s wall and 25096 s of ngspice CPU on 8 cores), fitted with two
+devices (13 parameters per entry; three devices, 19 parameters on 24 points, overfit: worst
+2.8 us at 0.85 V -20 C against 2.5 ns with two). Training residual rms 1.93%, worst 26.5% of
+the table's mean |value| (dllrq_1 hold [1][0]).
+
+The bound. A constraint entry passes when its error is within 5% of its value or within an
+absolute bound, the larger of (a) twice the deck's bisection resolution, max(1 ps x d/100 ps,
+1% of the value), and (b) 5% of the cell's clock-to-output delay at that point (middle entry of
+its fastest edge-triggered delay table, measured in the direct run). Why (b): a setup or hold
+error of e ps moves a path's slack by e ps, exactly as a clock-to-output error of e ps does,
+and clock-to-output entries are held to 5%; a near-zero hold has no relative error to speak
+of, so it gets the slack budget of its own cell's delay. Why (a) is not enough on its own:
+the same entry found by two valid searches (in-session and one process per entry, dfrbpq_1
+at 1.2 V 25 C) differs by up to 2.9 ps on setup and hold and 12.3 ps on removal, where twice
+the resolution is 2-4 ps.
+
+Commands (8 cores):
+
+    zetherm characterize --cells $cells --constraints-only --vdd 0.5,0.6,0.7,0.8,1.0,1.32 --temp=-40,25,85,150 --out out/cgrid  # 70 min
+    zetherm fit --libs out/cgrid --out out/cfit/FIT.json --devices 2                                                       # 2 min
+    zetherm characterize --cells $cells --points POINTS.toml --out out/cdirect                                             # the 8 unseen points, every table
+    zetherm verify --fit out/cfit/FIT.json --corner tt --vdd 0.55,0.65,0.75,0.85,0.95,1.05,1.15,1.26 \
+        --temp=-40,10,150,-20,40,85,110,135 --direct-from out/cdirect --constraints-only --out out/cverify
+
+Reports: `reports/fit/constraints/` (fit.md, verify.md, inversion.md). `verify --constraints-only`
+at the 8 unseen points against a full direct run (its delay tables give (b)), 6624 entries:
+
+| point | entries | outside bound | worst abs. error (ps) | median abs. error (ps) | median bound (ps) |
+|---|---|---|---|---|---|
+| 0.55 V -40 C | 828 | 70 | 47683.2 | 193.7 | 735.4 |
+| 0.65 V 10 C | 828 | 24 | 2857.0 | 35.7 | 172.2 |
+| 0.75 V 150 C | 828 | 1 | 72.0 | 4.1 | 61.2 |
+| 0.85 V -20 C | 828 | 12 | 2499.9 | 8.0 | 56.2 |
+| 0.95 V 40 C | 828 | 1 | 486.2 | 4.1 | 35.9 |
+| 1.05 V 85 C | 828 | 1 | 42.7 | 2.6 | 26.9 |
+| 1.15 V 110 C | 828 | 2 | 23.6 | 2.1 | 22.0 |
+| 1.26 V 135 C | 828 | 0 | 34.2 | 1.1 | 18.8 |
+
+111 entries (1.7%) are outside their bound, 70 of them at 0.55 V -40 C; of the 3798 setup and
+hold entries near zero (where the absolute bound governs) 36 are outside, 19 of 3456 away from
+0.55 V -40 C. So the constraint fit does not meet its bound, and the issue stays open for
+constraints. What the data show: at 0.5 V -40 C, the training grid's coldest and lowest
+point, several entries jump regime (dfrbpq_1 hold [2][2]: -4.03, -4.16 ns at 0.5 V 25/85 C,
++0.93 ns at -40 C; [2][3]: 24.9 ns at -40 C against -0.27 ns at 25 C), and the largest-slew
+column of the latches' setup tables runs to tens of ns; one drive model per entry cannot
+follow a sign change of that kind, and its error spills to 0.55 V -40 C and 0.65 V 10 C.
+sdfbbp_1 CLK->D setup [1][2] misses by 2.5-2.9 ns at 0.65 V 10 C and 0.85 V -20 C (direct
+0.35-0.88 ns). Not yet measured: whether those jumps are a second crossing of the pass/fail
+boundary (a search artefact; removal at 1.2 V showed one) or the cell's behaviour.
