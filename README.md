@@ -216,6 +216,11 @@ training grid and its justification, and the measured residuals are in
 `reports/fit/`: the six first-release cells at tt, three devices, 65 training points
 (0.45-1.32 V, -40-150 C), worst delay/transition error 4.15% over 25872 entries at eight
 unseen points, against 45-99% for k-factor derating and 48-135% for corner interpolation.
+Constraints of the same cells, fitted from their own 24-point `--constraints-only` grid with
+two devices (`reports/fit/constraints/`): 111 of 6624 entries at the eight unseen points lie
+outside their bound (the larger of 5% of the value, twice the search resolution and 5% of the
+cell's clock-to-output delay; docs/fit.md says why), 70 of them at 0.55 V -40 C: not yet good
+enough.
 
 ## Sign-off checks
 
