@@ -202,5 +202,8 @@ point, several entries jump regime (dfrbpq_1 hold [2][2]: -4.03, -4.16 ns at 0.5
 column of the latches' setup tables runs to tens of ns; one drive model per entry cannot
 follow a sign change of that kind, and its error spills to 0.55 V -40 C and 0.65 V 10 C.
 sdfbbp_1 CLK->D setup [1][2] misses by 2.5-2.9 ns at 0.65 V 10 C and 0.85 V -20 C (direct
-0.35-0.88 ns). Not yet measured: whether those jumps are a second crossing of the pass/fail
-boundary (a search artefact; removal at 1.2 V showed one) or the cell's behaviour.
+0.35-0.88 ns). Not a search artefact: two runs of that deck with different search templates give
+row [2] of dfrbpq_1 hold at 0.5 V -40 C as -29.6, -17.1, 0.74, 24.8 ns and -29.6, -17.2, 0.93,
+24.9 ns. The slew axes there are 48x the kit's (23x at 25 C), so a clock ramp of the last
+column lasts about 200 ns, and each table position means a different ramp at every point:
+the entry's value carries the axis's own strong V and T dependence.
