@@ -149,6 +149,10 @@ struct Planned {
     points: Vec<OperatingPoint>,
     /// In one-process-per-point mode: the single table entry this deck measures
     entry: Option<usize>,
+    /// A deck holding part of a list: its first constraint entry, or its first input-power case
+    first: usize,
+    /// and how many constraint entries it holds per point
+    count: usize,
 }
 
 /// Points as a deck sees them; `scale` gives each point's slew-axis scale.
@@ -283,6 +287,14 @@ pub fn run(opts: &Options) -> Result<Outcome> {
         if is_kit_corner(p) { 1.0 } else { scales.get(&(ci, p.library_name())).copied().unwrap_or(1.0) }
     };
     let netlist = setup.netlist.display().to_string();
+    // a run of few constraint tables (one cell at one point: 9 for dfrbpq_1) splits each 2-D
+    // table into two decks of half its rows, and the input-power cases into two decks, so that
+    // the longest deck does not set the wall time on 8 cores; fixed, not from --jobs, so the
+    // cache keys do not depend on the machine. Each half starts its search afresh (about one
+    // wider first bracket more per half).
+    let n_tables: usize = cells.iter().map(|(s, _)| s.constraint.len()).sum::<usize>()
+        * by_corner.values().map(|p| p.len().div_ceil(POINTS_PER_DECK)).sum::<usize>();
+    let split = !opts.delay_only && !opts.constraints_only && n_tables < 16;
     let mut plan = Vec::new();
     let mut jobs = Vec::new();
     let mut costs = Vec::new();
@@ -314,31 +326,42 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             // input-power case 7-8 runs each about 1.5x a delay run, a capacitance or
             // leakage state about one run.
             let np = pts.len();
-            let mut add = |what: String, text: String, expected_points: usize, cost: usize, kind: DeckKind| {
+            let mut add = |what: String, text: String, expected_points: usize, cost: usize, kind: DeckKind, first: usize| {
                 jobs.push(DeckJob { label: format!("{} {what}, mos_{corner}", spec.cell), key: setup.inputs.key(&text), text, expected_points });
                 costs.push(cost);
-                plan.push(Planned { cell: ci, kind, points: pts.to_vec(), entry: None });
+                plan.push(Planned { cell: ci, kind, points: pts.to_vec(), entry: None, first, count: expected_points / np.max(1) });
             };
-            add("input capacitance".into(), render_pincap_deck(&scope)?, 0, np * ports.len(), DeckKind::Capacitance);
+            add("input capacitance".into(), render_pincap_deck(&scope)?, 0, np * ports.len(), DeckKind::Capacitance, 0);
             if opts.process_per_point {
                 plan_per_point(&setup, opts, spec, ports, ci, *corner, pts, &|p| scale_of(ci, p), &netlist, &mut jobs, &mut costs, &mut plan)?;
                 continue;
             }
             if !spec.input_power.is_empty() && !opts.delay_only && !opts.constraints_only {
-                let cost = np * spec.input_power.len() * 11;
-                add("input internal power".into(), render_inpower_deck(&scope, &setup.base.slews)?, 0, cost, DeckKind::InputPower);
+                let nc = spec.input_power.len();
+                let parts = if split && nc > 1 { vec![(0, nc / 2), (nc / 2, nc)] } else { vec![(0, nc)] };
+                for (a, b) in parts {
+                    let mut part = spec.clone();
+                    part.input_power = spec.input_power[a..b].to_vec();
+                    let text = render_inpower_deck(&DeckScope { cell: &part, ..scope }, &setup.base.slews)?;
+                    add(format!("input internal power, cases {a}-{}", b - 1), text, 0, np * (b - a) * 11, DeckKind::InputPower, a);
+                }
             }
             if !spec.leakage.is_empty() && !opts.delay_only && !opts.constraints_only {
-                add("leakage".into(), render_leakage_deck(&scope)?, 0, np * spec.leakage.len(), DeckKind::Leakage);
+                add("leakage".into(), render_leakage_deck(&scope)?, 0, np * spec.leakage.len(), DeckKind::Leakage, 0);
             }
             for st in spec.stimulus.iter().filter(|_| !opts.constraints_only) {
                 let n = pts.len() * setup.base.slews.len() * setup.base.loads.len();
-                add(st.name.clone(), render_delay_deck(&scope, st)?, n, n + 3 * np, DeckKind::Delay(st.name.clone()));
+                add(st.name.clone(), render_delay_deck(&scope, st)?, n, n + 3 * np, DeckKind::Delay(st.name.clone()), 0);
             }
             for c in spec.constraint.iter().filter(|_| !opts.delay_only) {
                 let cs = &setup.base.constraint_slews;
-                let n = pts.len() * constraint_entries(cs, cs, c.same_pin()?).len();
-                add(c.name.clone(), render_constraint_deck(&scope, c, cs, cs, opts.pushout)?, n, 6 * n, DeckKind::Constraint(c.name.clone()));
+                let h = cs.len() / 2;
+                let rows: Vec<(usize, &[f64])> = if split && !c.same_pin()? { vec![(0, &cs[..h]), (h, &cs[h..])] } else { vec![(0, &cs[..])] };
+                for (r0, part) in rows {
+                    let n = pts.len() * constraint_entries(part, cs, c.same_pin()?).len();
+                    let first = r0 * if c.same_pin()? { 1 } else { cs.len() };
+                    add(c.name.clone(), render_constraint_deck(&scope, c, part, cs, opts.pushout)?, n, 6 * n, DeckKind::Constraint(c.name.clone()), first);
+                }
             }
         }
     }
@@ -383,7 +406,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 let ns = setup.base.slews.len();
                 for (ipt, k, is, v) in parse_tagged(&out.results, "P", true, &ctx)? {
                     // one process per (case, slew): the deck holds that case alone, at that slew
-                    let (k, is) = pl.entry.map_or((k, is), |e| (e / ns, e % ns));
+                    let (k, is) = pl.entry.map_or((pl.first + k, is), |e| (e / ns, e % ns));
                     let r = results.entry((pl.cell, pl.points[ipt].library_name())).or_default();
                     let row = r.input_power.entry(k).or_insert_with(|| vec![(f64::NAN, f64::NAN); ns]);
                     row[is] = (v[0], v[1]);
@@ -415,9 +438,14 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     v[e] = vals[0][0].clone();
                     continue;
                 }
-                let vals = crate::measure::parse_constraints(&out.results, pl.points.len(), entries.len(), &ctx)?;
+                let n = pl.count;
+                let local = |_: usize, e: usize| ctext(0, pl.first + e);
+                let ctx = MeasureContext { cell: &spec.cell, arc: name, deck: &deck, point: &ptxt, entry: &local };
+                let vals = crate::measure::parse_constraints(&out.results, pl.points.len(), n, &ctx)?;
                 for (ipt, p) in pl.points.iter().enumerate() {
-                    results.entry((pl.cell, p.library_name())).or_default().constraint.insert(name.clone(), vals[ipt].clone());
+                    let r = results.entry((pl.cell, p.library_name())).or_default();
+                    let v = r.constraint.entry(name.clone()).or_insert_with(|| vec![ConstraintValue { value: f64::NAN, steps: 0, ramp_limited: false }; entries.len()]);
+                    v[pl.first..pl.first + n].clone_from_slice(&vals[ipt]);
                 }
             }
             DeckKind::Delay(st) => {
@@ -569,7 +597,7 @@ fn plan_per_point(
                 let text = render_inpower_deck(&DeckScope { cell: &one, ..base }, std::slice::from_ref(s))?;
                 jobs.push(DeckJob { label: format!("{} input power case {k} {p} slew {is}", spec.cell), key: setup.inputs.key(&text), text, expected_points: 0 });
                 costs.push(4);
-                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: vec![*p], entry: Some(k * ns + is) });
+                plan.push(Planned { cell: ci, kind: DeckKind::InputPower, points: vec![*p], entry: Some(k * ns + is), first: 0, count: 1 });
             }
         }
         // leakage: one process per state
@@ -579,7 +607,7 @@ fn plan_per_point(
             let text = render_leakage_deck(&DeckScope { cell: &one, ..base })?;
             jobs.push(DeckJob { label: format!("{} leakage state {k} {p}", spec.cell), key: setup.inputs.key(&text), text, expected_points: 0 });
             costs.push(1);
-            plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: vec![*p], entry: Some(k) });
+            plan.push(Planned { cell: ci, kind: DeckKind::Leakage, points: vec![*p], entry: Some(k), first: 0, count: 1 });
         }
         for st in &spec.stimulus {
             for (is, s) in setup.base.slews.iter().enumerate() {
@@ -588,7 +616,7 @@ fn plan_per_point(
                     let text = render_delay_deck(&scope, st)?;
                     jobs.push(DeckJob { label: format!("{} {} {p} entry {is},{il}", spec.cell, st.name), key: setup.inputs.key(&text), text, expected_points: 1 });
                     costs.push(6); // 3 scouts, the entry, window retries: 5.7 runs measured
-                    plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: vec![*p], entry: Some(is * nl + il) });
+                    plan.push(Planned { cell: ci, kind: DeckKind::Delay(st.name.clone()), points: vec![*p], entry: Some(is * nl + il), first: 0, count: 1 });
                 }
             }
         }
@@ -598,7 +626,7 @@ fn plan_per_point(
                 let text = render_constraint_deck(&base, c, &[sc], &[sr], opts.pushout)?;
                 jobs.push(DeckJob { label: format!("{} {} {p} entry {e}", spec.cell, c.name), key: setup.inputs.key(&text), text, expected_points: 1 });
                 costs.push(10); // calibration and 8.4 bisection runs measured
-                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: vec![*p], entry: Some(e) });
+                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: vec![*p], entry: Some(e), first: 0, count: 1 });
             }
         }
     }
