@@ -87,7 +87,11 @@ tables is written into our output.
   models once (`.lib cornerMOSlv.lib mos_<corner>`) and loops over every operating point
   (`alter vsupply`, `option temp`), slew and load inside that ngspice session, measuring each
   with `meas` and appending a line to `results.txt`. Inputs are 0..1 PWL sources scaled by the
-  live supply through B-sources, so one `alter` moves every level.
+  live supply through B-sources, so one `alter` moves every level. A deck loops over at most
+  four operating points of one call. A run of fewer than 16 constraint tables (one cell at one
+  point) splits each 2-D constraint table into two decks of half its rows and the input-power
+  cases into two decks, so the longest deck does not set the wall time (a fixed rule, not from
+  `--jobs`, so cache keys do not depend on the machine).
 - **Time window and step.** For each point, three scout runs (fastest entry, slowest load,
   slowest entry) fix the time scale; every table entry then gets its own slot length, window
   and maximum step from them, and the window widens (x4) if the edge did not complete. A fixed
