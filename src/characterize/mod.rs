@@ -359,8 +359,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 let rows: Vec<(usize, &[f64])> = if split && !c.same_pin()? { vec![(0, &cs[..h]), (h, &cs[h..])] } else { vec![(0, &cs[..])] };
                 for (r0, part) in rows {
                     let n = pts.len() * constraint_entries(part, cs, c.same_pin()?).len();
-                    let first = r0 * if c.same_pin()? { 1 } else { cs.len() };
-                    add(c.name.clone(), render_constraint_deck(&scope, c, part, cs, opts.pushout)?, n, 6 * n, DeckKind::Constraint(c.name.clone()), first);
+                    add(c.name.clone(), render_constraint_deck(&scope, c, part, cs, opts.pushout)?, n, 6 * n, DeckKind::Constraint(c.name.clone()), r0 * cs.len());
                 }
             }
         }
@@ -399,14 +398,16 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 }
             }
             DeckKind::InputPower => {
+                let ns = setup.base.slews.len();
+                // the cell's case of a deck's case k: a deck may hold part of the list (from
+                // `first`), or one case at one slew (`entry`, one process per point)
+                let case = |k: usize| pl.entry.map_or(pl.first + k, |e| e / ns);
                 let ctext = |_: usize, k: usize| {
-                    spec.input_power.get(k).map(|c| format!("pin {} when {}", c.pin, c.when)).unwrap_or_default()
+                    spec.input_power.get(case(k)).map(|c| format!("pin {} when {}", c.pin, c.when)).unwrap_or_default()
                 };
                 let ctx = MeasureContext { cell: &spec.cell, arc: "input internal power", deck: &deck, point: &ptxt, entry: &ctext };
-                let ns = setup.base.slews.len();
                 for (ipt, k, is, v) in parse_tagged(&out.results, "P", true, &ctx)? {
-                    // one process per (case, slew): the deck holds that case alone, at that slew
-                    let (k, is) = pl.entry.map_or((pl.first + k, is), |e| (e / ns, e % ns));
+                    let (k, is) = (case(k), pl.entry.map_or(is, |e| e % ns));
                     let r = results.entry((pl.cell, pl.points[ipt].library_name())).or_default();
                     let row = r.input_power.entry(k).or_insert_with(|| vec![(f64::NAN, f64::NAN); ns]);
                     row[is] = (v[0], v[1]);
@@ -428,16 +429,8 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     let (_, _, sc, sr) = entries[e];
                     format!("constrained slew {:.4} ns, related slew {:.4} ns", sc * 1e9, sr * 1e9)
                 };
-                let ctx = MeasureContext { cell: &spec.cell, arc: name, deck: &deck, point: &ptxt, entry: &ctext };
-                if let Some(e) = pl.entry {
-                    let one = |_: usize, _: usize| ctext(0, e);
-                    let ctx = MeasureContext { cell: &spec.cell, arc: name, deck: &deck, point: &ptxt, entry: &one };
-                    let vals = crate::measure::parse_constraints(&out.results, 1, 1, &ctx)?;
-                    let r = results.entry((pl.cell, pl.points[0].library_name())).or_default();
-                    let v = r.constraint.entry(name.clone()).or_insert_with(|| vec![ConstraintValue { value: f64::NAN, steps: 0, ramp_limited: false }; entries.len()]);
-                    v[e] = vals[0][0].clone();
-                    continue;
-                }
+                // a deck holds `count` entries from `first` (all of them, a row half, or one
+                // entry in one process per point)
                 let n = pl.count;
                 let local = |_: usize, e: usize| ctext(0, pl.first + e);
                 let ctx = MeasureContext { cell: &spec.cell, arc: name, deck: &deck, point: &ptxt, entry: &local };
@@ -527,20 +520,16 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                 constraint_slews: setup.base.constraint_slews.iter().map(|s| s * k).collect(),
             };
             let spec_used;
-            let spec = if opts.delay_only {
-                // leave out what was not measured
-                let mut s = spec.clone();
-                s.constraint.clear();
-                s.input_power.clear();
-                s.leakage.clear();
-                s.timing.retain(|t| t.cell_rise.is_some() || t.cell_fall.is_some());
-                spec_used = s;
-                &spec_used
-            } else if opts.constraints_only {
+            let spec = if opts.delay_only || opts.constraints_only {
+                // leave out what was not measured: power and leakage, and either the
+                // constraints or the delay arcs
                 let mut s = spec.clone();
                 s.input_power.clear();
                 s.leakage.clear();
-                s.timing.retain(|t| t.cell_rise.is_none() && t.cell_fall.is_none());
+                if opts.delay_only {
+                    s.constraint.clear();
+                }
+                s.timing.retain(|t| (t.cell_rise.is_some() || t.cell_fall.is_some()) == opts.delay_only);
                 spec_used = s;
                 &spec_used
             } else {
@@ -626,7 +615,7 @@ fn plan_per_point(
                 let text = render_constraint_deck(&base, c, &[sc], &[sr], opts.pushout)?;
                 jobs.push(DeckJob { label: format!("{} {} {p} entry {e}", spec.cell, c.name), key: setup.inputs.key(&text), text, expected_points: 1 });
                 costs.push(10); // calibration and 8.4 bisection runs measured
-                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: vec![*p], entry: Some(e), first: 0, count: 1 });
+                plan.push(Planned { cell: ci, kind: DeckKind::Constraint(c.name.clone()), points: vec![*p], entry: Some(e), first: e, count: 1 });
             }
         }
     }
