@@ -142,7 +142,8 @@ pub fn clock_to_output_ps(direct: &Library, cell: &str) -> Option<f64> {
             .filter_map(|nt| nt.table.values.get(nt.table.values.len() / 2).and_then(|r| r.get(r.len() / 2)).copied())
             .fold(f64::INFINITY, f64::min)
     };
-    let d = if mid(true).is_finite() { mid(true) } else { mid(false) };
+    let edge = mid(true);
+    let d = if edge.is_finite() { edge } else { mid(false) };
     d.is_finite().then_some(d * time_ps)
 }
 
@@ -151,10 +152,11 @@ pub fn clock_to_output_ps(direct: &Library, cell: &str) -> Option<f64> {
 /// point. Why the second: a setup or hold error of e ps moves a path's slack by e ps, exactly
 /// as a clock-to-output error of e ps does, and clock-to-output entries are held to 5%; a
 /// near-zero hold has no relative error to speak of, so it gets the same slack budget as the
-/// delay of the cell it belongs to.
-pub fn constraint_bound_ps(direct: &Library, cell: &str, value_ps: f64) -> f64 {
+/// delay of the cell it belongs to. `clock_to_output` is [`clock_to_output_ps`] of the cell,
+/// found once per table by the caller.
+pub fn constraint_bound_ps(direct: &Library, cell: &str, value_ps: f64, clock_to_output: Option<f64>) -> f64 {
     let resolution = 2.0 * constraint_resolution_ps(direct, cell, value_ps);
-    clock_to_output_ps(direct, cell).map_or(resolution, |d| resolution.max(TOL_REL * d))
+    clock_to_output.map_or(resolution, |d| resolution.max(TOL_REL * d))
 }
 
 /// Compare the fit's library with a direct run's at one point.
@@ -186,6 +188,7 @@ pub fn compare_libs(
             unmatched.push(format!("{} {} {}: a scalar on one side, a table on the other", d.cell, d.group, d.kind));
             continue;
         }
+        let cq = if d.class == Class::Constraint { clock_to_output_ps(direct, &d.cell) } else { None };
         let scale = dt.values.iter().flatten().map(|x| x.abs()).sum::<f64>() / dt.values.iter().flatten().count().max(1) as f64;
         let base = match (kit, &d.key) {
             // 2-D tables only: `Table::lookup` reads a 1-D table (min_pulse_width) as a column,
@@ -207,7 +210,7 @@ pub fn compare_libs(
                     .as_ref()
                     .map(|b| b.iter().map(|(m, v)| (*m, v[i][j], metric(v[i][j]))).collect())
                     .unwrap_or_default();
-                let bound = (d.class == Class::Constraint).then(|| constraint_bound_ps(direct, &d.cell, y * time_ps));
+                let bound = (d.class == Class::Constraint).then(|| constraint_bound_ps(direct, &d.cell, y * time_ps, cq));
                 out.push(EntryError {
                     vdd,
                     temp,
@@ -451,13 +454,14 @@ mod tests {
         // CLK->Q middle entry [1][1] = 0.3 ns (time unit 1 ns): 5% of it is 15 ps
         let lib = tiny_library(0.8, 60.0, &|_, _, i, j| 0.1 * (1 + i + j) as f64);
         assert!((clock_to_output_ps(&lib, "sg13g2_x").unwrap() - 300.0).abs() < 1e-9);
-        assert!((constraint_bound_ps(&lib, "sg13g2_x", 2.0) - 15.0).abs() < 1e-9);
+        let cq = clock_to_output_ps(&lib, "sg13g2_x");
+        assert!((constraint_bound_ps(&lib, "sg13g2_x", 2.0, cq) - 15.0).abs() < 1e-9);
         // a 1 ns constraint: twice its 1% resolution (20 ps) is the larger
-        assert!((constraint_bound_ps(&lib, "sg13g2_x", 1000.0) - 20.0).abs() < 1e-9);
+        assert!((constraint_bound_ps(&lib, "sg13g2_x", 1000.0, cq) - 20.0).abs() < 1e-9);
         // without delay tables (a constraints-only run) the resolution alone
         let mut c = lib.clone();
         c.cells[0].pins[0].timings.clear();
         assert_eq!(clock_to_output_ps(&c, "sg13g2_x"), None);
-        assert!((constraint_bound_ps(&c, "sg13g2_x", 2.0) - 2.0).abs() < 1e-9);
+        assert!((constraint_bound_ps(&c, "sg13g2_x", 2.0, clock_to_output_ps(&c, "sg13g2_x")) - 2.0).abs() < 1e-9);
     }
 }
