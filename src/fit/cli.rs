@@ -145,6 +145,11 @@ pub struct VerifyArgs {
     /// --constraints-only` grid (the direct run may hold every table)
     #[arg(long)]
     pub constraints_only: bool,
+    /// Libraries of some of the points found by an independent constraint search (`zetherm
+    /// characterize --process-per-point`): there each constraint entry is also allowed the
+    /// two references' difference, reported beside it
+    #[arg(long)]
+    pub independent_from: Option<PathBuf>,
 }
 
 pub fn pairs(vdd: &[f64], temp: &[f64], grid: bool) -> Result<Vec<(f64, f64)>> {
@@ -171,6 +176,7 @@ pub fn verify(a: VerifyArgs) -> Result<bool> {
         pushout: a.pushout,
         direct_from: a.direct_from.clone(),
         constraints_only: a.constraints_only,
+        independent_from: a.independent_from.clone(),
     };
     if !(0.01..=0.5).contains(&o.pushout) {
         bail!("--pushout {} is out of range: give a fraction between 0.01 and 0.5", o.pushout);

@@ -307,7 +307,7 @@ mod tests {
         let n = NumberFit {
             id: NumberId { cell: "c".into(), group: "a".into(), kind: "cell_rise".into(), pos: Pos::Value(0, 0), class: Class::Delay },
             model: m,
-            report: crate::fit::lsq::FitReport { stop: String::new(), evaluations: 0, n: 0, p: 0, rms: 0.0, max: 0.0, starts: 0 },
+            report: crate::fit::lsq::FitReport { stop: String::new(), evaluations: 0, n: 0, p: 0, rms: 0.0, max: 0.0, starts: 0, stray: 0.0 },
             covariance: vec![],
         };
         let inv = inversion(&n, (0.45, 1.32), (-40.0, 150.0));

@@ -37,6 +37,10 @@ pub struct FitReport {
     pub max: f64,
     /// starting points tried (drive fits)
     pub starts: usize,
+    /// guarded drive fits: how far the model strays between training points, in units of the
+    /// samples' scale ([`interpolation_excess`]); 0 when not judged
+    #[serde(default)]
+    pub stray: f64,
 }
 
 #[derive(Debug, Clone)]
@@ -141,7 +145,7 @@ pub fn fit_linear(basis: LinearBasis, samples: &[Sample]) -> Result<FitOutcome> 
     let covariance = covariance(&model, samples, &steps);
     Ok(FitOutcome {
         model,
-        report: FitReport { stop: "linear least squares (SVD)".into(), evaluations: 1, n: samples.len(), p, rms, max, starts: 1 },
+        report: FitReport { stop: "linear least squares (SVD)".into(), evaluations: 1, n: samples.len(), p, rms, max, starts: 1, stray: 0.0 },
         covariance,
     })
 }
@@ -234,20 +238,90 @@ pub fn default_starts(nd: usize) -> Vec<Vec<Device>> {
     }
 }
 
+/// How far a model strays between the training points, in units of the samples' scale: at the
+/// middle of every pair of neighbouring training points along V (same T) and along T (same V),
+/// and at the centre of every grid cell whose four corners were trained, the model's value
+/// should lie within the values at those points, widened by half their spread. Returns the
+/// worst excess (0 when the model stays inside everywhere).
+///
+/// Why: with two or three devices and signed amplitudes the drive model can pass through every
+/// training value while two large terms cancel, and swing between the points. Measured on the
+/// six cells' constraint grid (24 points): sg13g2_sdfbbp_1 CLK->SCE setup_rising
+/// rise_constraint [1][2] grows smoothly from 0.14 to 8.6 ns over the grid, yet the fit with the
+/// least training residual gave -2.69 ns at 0.85 V -20 C (direct 0.38 ns).
+pub fn interpolation_excess(model: &Model, samples: &[Sample]) -> f64 {
+    let key = |x: f64| (x * 1e6).round() as i64;
+    let mut at: std::collections::BTreeMap<(i64, i64), &Sample> = std::collections::BTreeMap::new();
+    for s in samples {
+        at.insert((key(s.v), key(s.t)), s);
+    }
+    let vs: Vec<i64> = at.keys().map(|k| k.0).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    let ts: Vec<i64> = at.keys().map(|k| k.1).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    let mut worst = 0.0f64;
+    let mut judge = |corners: &[&Sample]| {
+        let n = corners.len() as f64;
+        let (v, t) = (corners.iter().map(|s| s.v).sum::<f64>() / n, corners.iter().map(|s| s.t).sum::<f64>() / n);
+        let lo = corners.iter().map(|s| s.y).fold(f64::INFINITY, f64::min);
+        let hi = corners.iter().map(|s| s.y).fold(f64::NEG_INFINITY, f64::max);
+        let scale = corners.iter().map(|s| s.scale).sum::<f64>() / n;
+        let slack = 0.5 * (hi - lo);
+        let y = model.eval(v, t);
+        let excess = if y.is_finite() { ((lo - slack) - y).max(y - (hi + slack)).max(0.0) / scale } else { f64::INFINITY };
+        worst = worst.max(excess);
+    };
+    // neighbours along V at each T, and along T at each V (trained points only)
+    for &t in &ts {
+        let row: Vec<&Sample> = vs.iter().filter_map(|&v| at.get(&(v, t)).copied()).collect();
+        row.windows(2).for_each(&mut judge);
+    }
+    for &v in &vs {
+        let col: Vec<&Sample> = ts.iter().filter_map(|&t| at.get(&(v, t)).copied()).collect();
+        col.windows(2).for_each(&mut judge);
+    }
+    for vw in vs.windows(2) {
+        for tw in ts.windows(2) {
+            let c: Vec<&Sample> = [(vw[0], tw[0]), (vw[0], tw[1]), (vw[1], tw[0]), (vw[1], tw[1])].iter().filter_map(|k| at.get(k).copied()).collect();
+            if c.len() == 4 {
+                judge(&c);
+            }
+        }
+    }
+    worst
+}
+
+/// The most a guarded fit may stray between training points, in units of the samples' scale.
+pub const MAX_INTERPOLATION_EXCESS: f64 = 0.02;
+
 /// Fit the drive model with `nd` devices from each starting point (the caller's first, e.g. a
-/// neighbouring table entry's solution) and keep the best.
+/// neighbouring table entry's solution) and keep the one of least training residual.
 pub fn fit_drive(samples: &[Sample], nd: usize, extra_starts: &[Vec<Device>]) -> Result<FitOutcome> {
+    fit_drive_guarded(samples, nd, extra_starts, false)
+}
+
+/// [`fit_drive`]; with `guard`, fits with fewer devices compete too, and the one kept is the
+/// solution of least training residual among those that stay between the training points
+/// ([`interpolation_excess`] at most [`MAX_INTERPOLATION_EXCESS`]), or if none does, the one
+/// that strays least.
+pub fn fit_drive_guarded(samples: &[Sample], nd: usize, extra_starts: &[Vec<Device>], guard: bool) -> Result<FitOutcome> {
     let np = nd * Device::NPAR + nd + 1;
     if samples.len() <= np {
         bail!("{} training points cannot fit a {}-parameter drive model", samples.len(), np);
     }
     let mut starts: Vec<Vec<Device>> = extra_starts.iter().filter(|s| s.len() == nd).cloned().collect();
     starts.extend(default_starts(nd));
-    let mut best: Option<(f64, Vec<f64>, String, usize)> = None;
+    if guard {
+        // fewer devices have less room to swing between the points
+        for k in 1..nd {
+            starts.extend(extra_starts.iter().filter(|s| s.len() == k).cloned());
+            starts.extend(default_starts(k));
+        }
+    }
+    // (sum of squares, devices' parameters, why the solver stopped, excess between points)
+    let mut candidates: Vec<(f64, Vec<f64>, String, f64)> = Vec::new();
     let mut evaluations = 0;
     for st in &starts {
         let th: Vec<f64> = st.iter().flat_map(|d| d.to_vec()).collect();
-        let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th), best_seen: Default::default() };
+        let prob = VarPro { samples, nd: st.len(), theta: na::DVector::from_vec(th), best_seen: Default::default() };
         if prob.solve(prob.theta.as_slice()).is_none() {
             continue;
         }
@@ -258,13 +332,16 @@ pub fn fit_drive(samples: &[Sample], nd: usize, extra_starts: &[Vec<Device>]) ->
             let Some((_, seen)) = prob.best_seen.borrow().clone() else { continue };
             th = seen;
         }
-        let Some((_, r)) = prob.solve(&th) else { continue };
+        let Some((a, r)) = prob.solve(&th) else { continue };
         let ssr: f64 = r.iter().map(|x| x * x).sum();
-        if best.as_ref().is_none_or(|b| ssr < b.0) {
-            best = Some((ssr, th, format!("{:?}", rep.termination), rep.number_of_evaluations));
-        }
+        let excess = if guard { interpolation_excess(&Model::Drive { devices: prob.devices(&th), a }, samples) } else { 0.0 };
+        candidates.push((ssr, th, format!("{:?}", rep.termination), excess));
     }
-    let Some((_, th, stop, _)) = best else { bail!("no starting point gave a finite drive-model fit") };
+    let stays = candidates.iter().filter(|c| c.3 <= MAX_INTERPOLATION_EXCESS).min_by(|a, b| a.0.total_cmp(&b.0));
+    let best = stays.or_else(|| candidates.iter().min_by(|a, b| a.3.total_cmp(&b.3).then(a.0.total_cmp(&b.0))));
+    let Some((_, th, stop, stray)) = best.cloned() else { bail!("no starting point gave a finite drive-model fit") };
+    let nd = th.len() / Device::NPAR;
+    let np = nd * Device::NPAR + nd + 1;
     let prob = VarPro { samples, nd, theta: na::DVector::from_vec(th.clone()), best_seen: Default::default() };
     let (a, r) = prob.solve(&th).expect("checked above");
     let model = Model::Drive { devices: prob.devices(&th), a };
@@ -278,7 +355,7 @@ pub fn fit_drive(samples: &[Sample], nd: usize, extra_starts: &[Vec<Device>]) ->
     let covariance = covariance(&model, samples, &steps);
     Ok(FitOutcome {
         model,
-        report: FitReport { stop, evaluations, n: samples.len(), p: np, rms, max, starts: starts.len() },
+        report: FitReport { stop, evaluations, n: samples.len(), p: np, rms, max, starts: starts.len(), stray },
         covariance,
     })
 }
@@ -352,6 +429,51 @@ pub(crate) mod tests {
         for (v, t) in [(0.55, -40.0), (0.75, 150.0), (1.05, 85.0)] {
             let e = f.model.eval(v, t) / truth.eval(v, t) - 1.0;
             assert!(e.abs() < 0.01, "{v} V {t} C: {e}");
+        }
+    }
+
+    #[test]
+    fn interpolation_excess_sees_a_swing_between_training_points() {
+        // a smooth one-device model stays between its own training values
+        let smooth = Model::Drive { devices: vec![Device { vth0: 0.42, kappa_mv: 0.9, s: 1.35, alpha: 1.3, m: 1.6 }], a: vec![0.0, 1.0] };
+        let grid: Vec<(f64, f64)> = [0.5, 0.6, 0.8, 1.0, 1.32].iter().flat_map(|&v| [-40.0, 25.0, 150.0].map(|t| (v, t))).collect();
+        let own: Vec<Sample> = grid.iter().map(|&(v, t)| Sample { v, t, y: smooth.eval(v, t), scale: smooth.eval(v, t) }).collect();
+        assert_eq!(interpolation_excess(&smooth, &own), 0.0);
+        // 1 + k (V - 0.5)(V - 0.6) passes through 1 at both training supplies and dips to
+        // 1 - 0.0025 k half way: with k = 40 it leaves the band by 0.1 of the scale
+        let k = 40.0;
+        let dip = Model::Linear { basis: LinearBasis::Capacitance, c: vec![1.0 + 0.3 * k, -1.1 * k, k, 0.0, 0.0] };
+        let flat: Vec<Sample> = [0.5, 0.6].iter().flat_map(|&v| [-40.0, 25.0].map(|t| Sample { v, t, y: 1.0, scale: 1.0 })).collect();
+        for s in &flat {
+            assert!((dip.eval(s.v, s.t) - 1.0).abs() < 1e-12);
+        }
+        let e = interpolation_excess(&dip, &flat);
+        assert!((e - 0.1).abs() < 1e-9, "{e}");
+        assert!(e > MAX_INTERPOLATION_EXCESS);
+    }
+
+    #[test]
+    fn a_guarded_fit_strays_less_between_the_points() {
+        // sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint [1][2] over the 24-point grid
+        // (V, T, value in ns), judged relative to each value: the least-residual two-device fit
+        // strays 4.7% between the points, the guarded one keeps a solution that strays less,
+        // and both must predict the unseen 0.85 V -20 C (direct 0.380 ns)
+        let d: Vec<(f64, f64, f64)> = vec![
+            (0.5, -40.0, 8.6249), (0.6, -40.0, 1.39493), (0.7, -40.0, 0.616962), (0.8, -40.0, 0.41322), (1.0, -40.0, 0.255872), (1.32, -40.0, 0.143014),
+            (0.5, 25.0, 5.27757), (0.6, 25.0, 1.41431), (0.7, 25.0, 0.725987), (0.8, 25.0, 0.490871), (1.0, 25.0, 0.276735), (1.32, 25.0, 0.155939),
+            (0.5, 85.0, 3.33069), (0.6, 85.0, 1.31075), (0.7, 85.0, 0.757837), (0.8, 85.0, 0.499369), (1.0, 85.0, 0.285318), (1.32, 85.0, 0.166478),
+            (0.5, 150.0, 2.07655), (0.6, 150.0, 1.0621), (0.7, 150.0, 0.674022), (0.8, 150.0, 0.468455), (1.0, 150.0, 0.283128), (1.32, 150.0, 0.175331),
+        ];
+        let s: Vec<Sample> = d.iter().map(|&(v, t, y)| Sample { v, t, y, scale: y.abs() }).collect();
+        let free = fit_drive(&s, 2, &[]).unwrap();
+        let guarded = fit_drive_guarded(&s, 2, &[], true).unwrap();
+        let stray_free = interpolation_excess(&free.model, &s);
+        assert!(stray_free > MAX_INTERPOLATION_EXCESS, "{stray_free}");
+        assert!(guarded.report.stray < stray_free, "{} vs {stray_free}", guarded.report.stray);
+        assert!((interpolation_excess(&guarded.model, &s) - guarded.report.stray).abs() < 1e-12);
+        for m in [&free.model, &guarded.model] {
+            let y = m.eval(0.85, -20.0);
+            assert!((y / 0.379697 - 1.0).abs() < 0.05, "{y} ns at 0.85 V -20 C, direct 0.380 ns");
         }
     }
 

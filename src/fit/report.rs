@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 
 use super::data::{Class, Pos};
 use super::derate::Method;
+use super::lsq::MAX_INTERPOLATION_EXCESS;
 use super::plot::histogram;
 use super::train::{FitFile, residual_summary};
 use super::verify::{EntryError, TOL_REL, Verification};
@@ -53,6 +54,16 @@ pub fn fit_markdown(f: &FitFile, fit_path: &Path) -> String {
         let _ = writeln!(s, "\nWhy the solver stopped:\n");
         for (k, n) in stops {
             let _ = writeln!(s, "- {k}: {n}");
+        }
+        if c.numbers.iter().any(|n| n.id.class == Class::Constraint) {
+            let strays: Vec<f64> = c.numbers.iter().map(|n| n.report.stray).filter(|x| *x > MAX_INTERPOLATION_EXCESS).collect();
+            let _ = writeln!(
+                s,
+                "\nConstraint fits are kept only if they stay between their training values (midpoints of neighbouring training points and grid-cell centres, within half the local spread plus {} of the scale; `src/fit/lsq.rs`): {} numbers found no such solution and keep the one that strays least{}.",
+                pct(MAX_INTERPOLATION_EXCESS),
+                strays.len(),
+                if strays.is_empty() { String::new() } else { format!(" (worst {})", pct(worst_of(&strays))) }
+            );
         }
         let mut worst: Vec<_> = c.numbers.iter().filter(|n| matches!(n.id.pos, Pos::Value(..))).collect();
         worst.sort_by(|a, b| b.report.max.partial_cmp(&a.report.max).unwrap());
@@ -137,6 +148,14 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
     for ((cell, arc), vals) in &arcs {
         plot(format!("fit_vs_direct_{corner}_{}", slug(&format!("{cell} {arc}"))), format!("fit vs direct, {cell} {arc} ({corner})"), vals.clone())?;
     }
+    let cons_all: Vec<&EntryError> = v.entries.iter().filter(|e| e.class == Class::Constraint).collect();
+    if !cons_all.is_empty() {
+        plot(
+            format!("constraints_vs_direct_{corner}"),
+            format!("fit vs direct, corner {corner}: constraints, error in % of each entry's bound"),
+            cons_all.iter().map(|e| 100.0 * e.err / e.allowed_ps()).collect(),
+        )?;
+    }
     for m in Method::ALL {
         let vals: Vec<f64> = timing
             .iter()
@@ -178,11 +197,13 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
     );
     let _ = writeln!(
         s,
-        "**{}**: worst |error| over {} delay and transition entries {} (limit {}); {} of {} constraint entries outside their bound.{}\n",
+        "**{}**: {}; {} of {} constraint entries outside their bound.{}\n",
         if pass { "PASS" } else { "FAIL" },
-        timing.len(),
-        pct(worst_t),
-        pct(TOL_REL),
+        if timing.is_empty() {
+            "no delay or transition entries compared (a constraints-only fit)".to_string()
+        } else {
+            format!("worst |error| over {} delay and transition entries {} (limit {})", timing.len(), pct(worst_t), pct(TOL_REL))
+        },
         v.entries.iter().filter(|e| e.class == Class::Constraint && e.judged() == Some(false)).count(),
         v.entries.iter().filter(|e| e.class == Class::Constraint).count(),
         if v.unmatched.is_empty() { String::new() } else { format!(" {} tables on one side only (listed below).", v.unmatched.len()) }
@@ -255,10 +276,55 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
                 parts[2],
                 a.n,
                 judged_metric(w),
-                w.bound.unwrap_or(0.0).max(TOL_REL * w.direct.abs()),
+                w.allowed_ps(),
                 bw(Method::KFactor),
                 bw(Method::CornerPlane)
             );
+        }
+    }
+    if !cons.is_empty() {
+        // per point: how many entries miss, how large the errors and the bounds are
+        let _ = writeln!(
+            s,
+            "\n### Constraints per point\n\nWhere an independent search of the point was given (`--independent-from`), each entry is also allowed the two references' difference (`repeat`); the column before it counts the entries outside the bound without it.\n\n| point | entries | outside bound without repeat | outside bound | worst |error| (ps) | median |error| (ps) | median bound (ps) | median repeat (ps) | worst repeat (ps) |\n|---|---|---|---|---|---|---|---|---|"
+        );
+        for &(pv, pt) in &v.points {
+            let at: Vec<&&EntryError> = cons.iter().filter(|e| e.vdd == pv && e.temp == pt).collect();
+            let mut errs: Vec<f64> = at.iter().map(|e| e.err.abs()).collect();
+            let mut bounds: Vec<f64> = at.iter().map(|e| e.allowed_ps()).collect();
+            let reps: Vec<f64> = at.iter().filter_map(|e| e.repeat).collect();
+            let own = at.iter().filter(|e| e.err.abs() > e.bound.unwrap_or(0.0).max(TOL_REL * e.direct.abs())).count();
+            let (rm, rw) = if reps.is_empty() { ("-".to_string(), "-".to_string()) } else { (format!("{:.1}", median(&mut reps.clone())), format!("{:.1}", worst_of(&reps))) };
+            let _ = writeln!(
+                s,
+                "| {pv} V {pt} C | {} | {own} | {} | {:.1} | {:.1} | {:.1} | {rm} | {rw} |",
+                at.len(),
+                at.iter().filter(|e| e.judged() == Some(false)).count(),
+                worst_of(&errs),
+                median(&mut errs),
+                median(&mut bounds)
+            );
+        }
+        let out: Vec<&&EntryError> = cons.iter().filter(|e| e.judged() == Some(false)).collect();
+        if !out.is_empty() {
+            let _ = writeln!(s, "\n### Constraint entries outside their bound\n\n| point | cell | arc | table | entry | direct (ps) | fit (ps) | error (ps) | bound (ps) | repeat (ps) |\n|---|---|---|---|---|---|---|---|---|---|");
+            for e in out {
+                let _ = writeln!(
+                    s,
+                    "| {} V {} C | {} | {} | {} | {} | {:.1} | {:.1} | {:.1} | {:.1} | {} |",
+                    e.vdd,
+                    e.temp,
+                    e.cell,
+                    e.group,
+                    e.kind,
+                    pos_txt(&e.pos),
+                    e.direct,
+                    e.fit,
+                    e.err,
+                    e.allowed_ps(),
+                    e.repeat.map(|r| format!("{r:.1}")).unwrap_or("-".into())
+                );
+            }
         }
     }
     let other: Vec<&EntryError> = v.entries.iter().filter(|e| !matches!(e.class, Class::Delay | Class::Transition | Class::Constraint)).collect();

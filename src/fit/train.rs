@@ -8,7 +8,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::data::{Class, CornerData, NumberId, Pos, load_dir};
-use super::lsq::{FitReport, Sample, fit_drive, fit_linear};
+use super::lsq::{FitReport, Sample, fit_drive, fit_drive_guarded, fit_linear};
 use super::model::{Device, LinearBasis, Model};
 use crate::liberty::Library;
 use crate::point::ProcessCorner;
@@ -104,7 +104,7 @@ fn fit_number(
     time_floor: f64,
 ) -> Result<(Model, FitReport, Vec<f64>)> {
     if let Some(v) = constant(vals) {
-        let r = FitReport { stop: "constant over the training points".into(), evaluations: 0, n: vals.len(), p: 1, rms: 0.0, max: 0.0, starts: 0 };
+        let r = FitReport { stop: "constant over the training points".into(), evaluations: 0, n: vals.len(), p: 1, rms: 0.0, max: 0.0, starts: 0, stray: 0.0 };
         return Ok((Model::Constant { value: v }, r, vec![]));
     }
     let samples = |sc: &dyn Fn(usize) -> f64| -> Vec<Sample> {
@@ -118,7 +118,9 @@ fn fit_number(
             }
             fit_drive(&samples(&|k| vals[k]), nd, warm)?
         }
-        Class::Constraint => fit_drive(&samples(&table_scale), nd, warm)?,
+        // constraints are differences of delays: their fitted terms can cancel at the training
+        // points and swing between them, so the solution must stay between its training values
+        Class::Constraint => fit_drive_guarded(&samples(&table_scale), nd, warm, true)?,
         Class::Power => fit_linear(LinearBasis::Energy, &samples(&table_scale))?,
         Class::Leakage => fit_linear(LinearBasis::LogLeakage, &samples(&|k| vals[k].abs()))?,
         Class::Capacitance | Class::LoadAxis => fit_linear(LinearBasis::Capacitance, &samples(&|k| vals[k].abs().max(1e-30)))?,

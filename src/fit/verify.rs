@@ -34,6 +34,9 @@ pub struct EntryError {
     pub err: f64,
     /// constraints: the absolute bound (ps) this entry is held to
     pub bound: Option<f64>,
+    /// constraints: |direct - independent| (ps) where a second, independent search of the same
+    /// entry was given (`--independent-from`): how well the reference itself is known
+    pub repeat: Option<f64>,
     /// the baselines' values and errors (same metric), where the kit has the arc
     pub baselines: Vec<(Method, f64, f64)>,
 }
@@ -44,15 +47,15 @@ impl EntryError {
     pub fn judged(&self) -> Option<bool> {
         match self.class {
             Class::Delay | Class::Transition => Some(self.err.abs() <= TOL_REL),
-            Class::Constraint => {
-                let b = self.bound.unwrap_or(0.0).max(TOL_REL * self.direct.abs() * self.ps_per_unit());
-                Some(self.err.abs() <= b)
-            }
+            Class::Constraint => Some(self.err.abs() <= self.allowed_ps()),
             _ => None,
         }
     }
-    fn ps_per_unit(&self) -> f64 {
-        1.0 // constraint errors are already in ps; `direct` was converted too
+    /// The error a constraint entry is allowed (ps): the largest of its absolute bound, 5% of
+    /// its value and, where an independent search was given, the two references' difference
+    /// (a fit cannot be held closer to a reference than the reference is to itself).
+    pub fn allowed_ps(&self) -> f64 {
+        self.bound.unwrap_or(0.0).max(TOL_REL * self.direct.abs()).max(self.repeat.unwrap_or(0.0))
     }
 }
 
@@ -223,6 +226,7 @@ pub fn compare_libs(
                     fit: if d.class == Class::Constraint { x * time_ps } else { x },
                     err: metric(x),
                     bound,
+                    repeat: None,
                     baselines,
                 });
             }
@@ -242,6 +246,7 @@ pub fn compare_libs(
                 fit: *b,
                 err: (b - a) / a,
                 bound: None,
+                repeat: None,
                 baselines: vec![],
             });
         }
@@ -268,6 +273,7 @@ pub fn compare_libs(
                     fit: *x,
                     err: (x - y) / y,
                     bound: None,
+                    repeat: None,
                     baselines: vec![],
                 });
             }
@@ -290,6 +296,10 @@ pub struct VerifyOptions {
     pub direct_from: Option<PathBuf>,
     /// compare constraint tables only (a fit trained on a --constraints-only grid)
     pub constraints_only: bool,
+    /// libraries of some of the points found by an independent search (`characterize
+    /// --process-per-point`): each constraint entry there is also held to the two searches'
+    /// difference
+    pub independent_from: Option<PathBuf>,
 }
 
 /// Check the points before anything runs: inside the fit's range, and not training points.
@@ -339,7 +349,14 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
         let fpath = o.out.join("fit").join(format!("{}.lib", fl.name));
         crate::liberty::write::write_library(&fl, &fpath)?;
         fitted.push(fpath);
-        entries.extend(compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched, o.constraints_only)?);
+        let mut at = compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched, o.constraints_only)?;
+        if let Some(dir) = &o.independent_from {
+            let f = dir.join(format!("{}.lib", p.library_name()));
+            if f.is_file() {
+                add_repeatability(&mut at, &direct, &read_library(&f)?).with_context(|| format!("independent reference {}", f.display()))?;
+            }
+        }
+        entries.extend(at);
     }
     unmatched.sort();
     unmatched.dedup();
@@ -354,6 +371,26 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
         wall_characterize_s: wall,
         direct_from: o.direct_from.clone(),
     })
+}
+
+/// Set each constraint entry's `repeat`: |direct - independent| in ps, the same entry found by
+/// a second search that shares nothing with the first (its own process, calibration and
+/// bracket). Measured at 0.55 V -40 C on the six cells: median 44 ps, worst 20.5 ns
+/// (sg13g2_dlhq_1 GATE->D setup_falling rise_constraint [3][3]: 47.8 ns and 27.2 ns, both
+/// brackets closed by a passing and a failing run: the pass/fail boundary is not unique there).
+pub fn add_repeatability(entries: &mut [EntryError], direct: &Library, independent: &Library) -> Result<()> {
+    let time_ps = direct.header.units.time_s / 1e-12;
+    let other: BTreeMap<(String, String, String), Table> =
+        tables(independent).into_iter().filter(|t| t.class == Class::Constraint).map(|t| ((t.cell, t.group, t.kind), t.table)).collect();
+    for e in entries.iter_mut().filter(|e| e.class == Class::Constraint) {
+        let Pos::Value(i, j) = e.pos else { continue };
+        let t = other
+            .get(&(e.cell.clone(), e.group.clone(), e.kind.clone()))
+            .ok_or_else(|| anyhow::anyhow!("no {} {} {} in the independent run", e.cell, e.group, e.kind))?;
+        let y = t.values.get(i).and_then(|r| r.get(j)).ok_or_else(|| anyhow::anyhow!("{} {} {}: no entry [{i}][{j}]", e.cell, e.group, e.kind))?;
+        e.repeat = Some((y * time_ps - e.direct).abs());
+    }
+    Ok(())
 }
 
 /// One `characterize::run` per point (its decks cover that point only, so a point already
@@ -463,5 +500,32 @@ mod tests {
         c.cells[0].pins[0].timings.clear();
         assert_eq!(clock_to_output_ps(&c, "sg13g2_x"), None);
         assert!((constraint_bound_ps(&c, "sg13g2_x", 2.0, clock_to_output_ps(&c, "sg13g2_x")) - 2.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn an_independent_search_widens_a_constraint_bound_by_the_references_difference() {
+        let e = |err: f64, repeat: Option<f64>| EntryError {
+            vdd: 0.55,
+            temp: -40.0,
+            cell: "sg13g2_x".into(),
+            group: "CLK->D setup_rising".into(),
+            kind: "rise_constraint".into(),
+            class: Class::Constraint,
+            pos: Pos::Value(0, 0),
+            direct: 200.0,
+            fit: 200.0 + err,
+            err,
+            bound: Some(15.0),
+            repeat,
+            baselines: vec![],
+        };
+        // 5% of 200 ps is 10 ps, the bound 15 ps: 30 ps is out
+        assert_eq!(e(30.0, None).allowed_ps(), 15.0);
+        assert_eq!(e(30.0, None).judged(), Some(false));
+        // the two references differ by 40 ps: the fit cannot be held closer than that
+        assert_eq!(e(30.0, Some(40.0)).judged(), Some(true));
+        assert_eq!(e(-41.0, Some(40.0)).judged(), Some(false));
+        // a difference smaller than the bound changes nothing
+        assert_eq!(e(30.0, Some(5.0)).judged(), Some(false));
     }
 }

@@ -35,7 +35,7 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm faults` | plants each listed fault and requires `check` to catch it on its own arc (see below) |
 | `zetherm fit --libs DIR --out FIT.json` | fits every table entry against V and T, with each arc's temperature-inversion voltage ([docs/fit.md](docs/fit.md)) |
 | `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
-| `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms |
+| `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms (`--constraints-only`, `--independent-from DIR`: see docs/fit.md) |
 | `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
 | `zetherm energy chain` / `zetherm energy ffbank` | minimum-energy supply of a 50-stage inverter chain and of a flop bank ([reports/energy/README.md](reports/energy/README.md)) |
 | `zetherm mc --samples N --seed S [--vdd 0.18,0.21,0.25] [--temp 25] [--variation mismatch\|global] [--paths 1,100]` | Monte Carlo of the 50-stage chain: delay and leakage spread, A_stat, Vmin,stat ([below](#zetherm-mc), [reports/mc/](reports/mc/README.md)) |
@@ -220,11 +220,16 @@ training grid and its justification, and the measured residuals are in
 `reports/fit/`: the six first-release cells at tt, three devices, 65 training points
 (0.45-1.32 V, -40-150 C), worst delay/transition error 4.15% over 25872 entries at eight
 unseen points, against 45-99% for k-factor derating and 48-135% for corner interpolation.
-Constraints of the same cells, fitted from their own 24-point `--constraints-only` grid with
-two devices (`reports/fit/constraints/`): 111 of 6624 entries at the eight unseen points lie
-outside their bound (the larger of 5% of the value, twice the search resolution and 5% of the
-cell's clock-to-output delay; docs/fit.md says why), 70 of them at 0.55 V -40 C: not yet good
-enough.
+Constraints of the same cells are fitted from their own 50-point `--constraints-only` grid
+(25 mV steps below 0.7 V, a -10 C row) with three devices, each fit kept only if it stays
+between its training values (the interpolation guard, docs/fit.md), in
+`reports/fit/constraints/`: 21 of 6624 entries at the eight unseen points lie outside their
+bound (the larger of 5% of the value, twice the search resolution and 5% of the cell's
+clock-to-output delay; docs/fit.md says why), 15 of them at 0.55 V -40 C (was 111 from 24
+points with two devices). The reference itself is not exact there: an independent search of
+the same entries (`characterize --process-per-point`) differs by a median 44 ps and up to
+20.5 ns at 0.55 V -40 C (2.7 ps median at 0.85 V -20 C); `verify --independent-from DIR`
+also allows each entry that difference, which leaves 19 outside: not yet good enough.
 
 ## Sign-off checks
 

@@ -154,56 +154,99 @@ inversion lies above 1.32 V say so ("entries with one").
 ### Constraints (corner tt, six cells)
 
 Setup, hold, recovery, removal, non-sequential and pulse-width tables of the six cells come from
-their own grid, `characterize --constraints-only` at 0.5, 0.6, 0.7, 0.8, 1.0, 1.32 V x -40, 25,
-85, 150 C (24 points; 4171 s wall and 25096 s of ngspice CPU on 8 cores), fitted with two
-devices (13 parameters per entry; three devices, 19 parameters on 24 points, overfit: worst
-2.8 us at 0.85 V -20 C against 2.5 ns with two). Training residual rms 1.93%, worst 26.5% of
-the table's mean |value| (dllrq_1 hold [1][0]).
+their own grid, `characterize --constraints-only`, fitted with three devices. The grid, 50
+points (about 70 min on 8 cores, one call per supply so that each call's libraries stand on
+their own):
 
-The bound. A constraint entry passes when its error is within 5% of its value or within an
+| supply (V) | temperatures (C) |
+|---|---|
+| 0.50, 0.60, 0.70, 0.80, 1.00, 1.32 | -40, -10, 25, 85, 150 |
+| 0.525, 0.575, 0.625, 0.675, 0.90 | -40, -10, 25, 85 |
+
+Why: the first grid (the six supplies x -40, 25, 85, 150 C, 24 points, two devices) left 119
+of 6624 entries outside their bound at the eight unseen points, 67 of them at 0.55 V -40 C.
+Between 0.5 and 0.6 V at -40 C the constraints of the slowest slews change by 5-10x, and
+between -40 C and 25 C many by 2x, so the grid takes the delay grid's 25 mV steps below 0.7 V
+and a -10 C row. Measured on the way (same direct runs, same bound):
+
+| grid | devices | interpolation guard | outside bound | of them at 0.55 V -40 C |
+|---|---|---|---|---|
+| 24 points | 2 | no | 119 | 67 |
+| 24 points | 2 | yes | 124 | 72 |
+| + 0.525, 0.575 V = 30 | 2 | yes | 72 | 24 |
+| the same 30 | 3 | yes | 34 | 15 |
+| + 0.625, 0.675, 0.9 V = 39 | 3 | yes | 27 | 16 |
+| **+ -10 C row = 50** | **3** | **yes** | **21** | **15** |
+
+Tried and dropped: one set of devices shared by every entry of a table (amplitudes per entry),
+596 outside on the 24-point grid; a ridge on the amplitudes (1e-4, 1e-3 of the normalised
+columns), 118 and 132.
+
+**Interpolation guard.** Constraints are differences of internal delays, and a drive model
+with signed amplitudes can pass through every training value while two large terms cancel,
+swinging between the points: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint [1][2]
+grows smoothly from 0.14 ns to 8.6 ns over the 24-point grid, yet its least-residual fit gave
+-2.69 ns at 0.85 V -20 C (direct 0.38 ns). A constraint fit is therefore kept only if it stays
+between its training values: at the midpoint of every pair of neighbouring training points
+(along V at one T, along T at one V) and at the centre of every trained grid cell, within the
+values there widened by half their spread plus 2% of the table's scale. Fits with fewer
+devices compete; of those that stay, the least residual wins; if none stays, the one that
+strays least (`fit.md` counts them: 25 of 828 on the 50-point grid, worst 11.7%). Delay and
+transition fits are not guarded (their results above were verified without it).
+
+**The bound.** A constraint entry passes when its error is within 5% of its value or within an
 absolute bound, the larger of (a) twice the deck's bisection resolution, max(1 ps x d/100 ps,
 1% of the value), and (b) 5% of the cell's clock-to-output delay at that point (middle entry of
 its fastest edge-triggered delay table, measured in the direct run). Why (b): a setup or hold
 error of e ps moves a path's slack by e ps, exactly as a clock-to-output error of e ps does,
 and clock-to-output entries are held to 5%; a near-zero hold has no relative error to speak
-of, so it gets the slack budget of its own cell's delay. Why (a) is not enough on its own:
-the same entry found by two valid searches (in-session and one process per entry, dfrbpq_1
-at 1.2 V 25 C) differs by up to 2.9 ps on setup and hold and 12.3 ps on removal, where twice
-the resolution is 2-4 ps.
+of, so it gets the slack budget of its own cell's delay.
+
+**How well the reference itself is known (measured).** The same entries found by a second,
+independent search (`characterize --process-per-point`: every entry in its own ngspice
+process, with its own calibration and a bracket started from nothing) against the in-session
+run, six cells, 828 entries per point:
+
+| point | median difference | 90th percentile | worst |
+|---|---|---|---|
+| 0.85 V -20 C | 2.7 ps | 11.1 ps | 77.2 ps (dllrq_1 RESET_B removal [3][0], -1117 / -1040 ps) |
+| 0.55 V -40 C | 43.7 ps | 196.4 ps | 20535 ps (dlhq_1 GATE->D setup_falling rise [3][3]: 47.8 / 27.2 ns) |
+
+At 0.55 V -40 C the latch setup of the slowest slews (ramps of about 86 ns) has no single
+pass/fail boundary: both searches closed their bracket with a passing and a failing run 20 ns
+apart. At 1.2 V 25 C the two searches agree within 2.9 ps on setup and hold. `verify
+--independent-from DIR` holds each entry of a point found there to the larger of its bound and
+the two references' difference (a fit cannot be held closer to a reference than the reference
+is to itself) and reports both counts.
 
 Commands (8 cores):
 
-    zetherm characterize --cells $cells --constraints-only --vdd 0.5,0.6,0.7,0.8,1.0,1.32 --temp=-40,25,85,150 --out out/cgrid  # 70 min
-    zetherm fit --libs out/cgrid --out out/cfit/FIT.json --devices 2                                                       # 2 min
-    zetherm characterize --cells $cells --points POINTS.toml --out out/cdirect                                             # the 8 unseen points, every table
+    for v in 0.5 0.6 0.7 0.8 1.0 1.32; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-40,25,85,150 --out out/cgrid; done
+    for v in 0.525 0.575 0.625 0.675 0.9; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-40,25,85 --out out/cgrid; done
+    for v in 0.5 0.525 0.575 0.6 0.625 0.675 0.7 0.8 0.9 1.0 1.32; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-10 --out out/cgrid; done
+    zetherm fit --libs out/cgrid --out out/cfit/FIT.json --devices 3                                                      # 12 min
+    zetherm characterize --cells $cells --points POINTS.toml --out out/cdirect                                             # the 8 unseen points, every table, 32 min
+    zetherm characterize --cells $cells --constraints-only --points P2.toml --process-per-point --out out/cindep            # 0.55 V -40 C and 0.85 V -20 C, 20 min
     zetherm verify --fit out/cfit/FIT.json --corner tt --vdd 0.55,0.65,0.75,0.85,0.95,1.05,1.15,1.26 \
-        --temp=-40,10,150,-20,40,85,110,135 --direct-from out/cdirect --constraints-only --out out/cverify
+        --temp=-40,10,150,-20,40,85,110,135 --direct-from out/cdirect --constraints-only --independent-from out/cindep --out out/cverify
 
-Reports: `reports/fit/constraints/` (fit.md, verify.md, inversion.md). `verify --constraints-only`
-at the 8 unseen points against a full direct run (its delay tables give (b)), 6624 entries:
+Results at the 8 unseen points (`reports/fit/constraints/verify.md`), 6624 entries:
 
-| point | entries | outside bound | worst abs. error (ps) | median abs. error (ps) | median bound (ps) |
-|---|---|---|---|---|---|
-| 0.55 V -40 C | 828 | 70 | 47683.2 | 193.7 | 735.4 |
-| 0.65 V 10 C | 828 | 24 | 2857.0 | 35.7 | 172.2 |
-| 0.75 V 150 C | 828 | 1 | 72.0 | 4.1 | 61.2 |
-| 0.85 V -20 C | 828 | 12 | 2499.9 | 8.0 | 56.2 |
-| 0.95 V 40 C | 828 | 1 | 486.2 | 4.1 | 35.9 |
-| 1.05 V 85 C | 828 | 1 | 42.7 | 2.6 | 26.9 |
-| 1.15 V 110 C | 828 | 2 | 23.6 | 2.1 | 22.0 |
-| 1.26 V 135 C | 828 | 0 | 34.2 | 1.1 | 18.8 |
+| point | entries | outside bound without repeat | outside bound | worst |error| (ps) | median |error| (ps) | median bound (ps) | median repeat (ps) | worst repeat (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 0.55 V -40 C | 828 | 15 | 13 | 18361.0 | 47.1 | 798.5 | 43.7 | 20535.0 |
+| 0.65 V 10 C | 828 | 0 | 0 | 181.3 | 10.2 | 195.4 | - | - |
+| 0.75 V 150 C | 828 | 1 | 1 | 63.6 | 2.8 | 61.2 | - | - |
+| 0.85 V -20 C | 828 | 1 | 1 | 57.7 | 2.7 | 66.0 | 2.7 | 77.2 |
+| 0.95 V 40 C | 828 | 0 | 0 | 22.0 | 1.8 | 35.9 | - | - |
+| 1.05 V 85 C | 828 | 1 | 1 | 32.3 | 1.9 | 26.9 | - | - |
+| 1.15 V 110 C | 828 | 1 | 1 | 59.6 | 1.7 | 22.0 | - | - |
+| 1.26 V 135 C | 828 | 2 | 2 | 50.7 | 0.9 | 18.8 | - | - |
 
-111 entries (1.7%) are outside their bound, 70 of them at 0.55 V -40 C; of the 3798 setup and
-hold entries near zero (where the absolute bound governs) 36 are outside, 19 of 3456 away from
-0.55 V -40 C. So the constraint fit does not meet its bound, and the issue stays open for
-constraints. What the data show: at 0.5 V -40 C, the training grid's coldest and lowest
-point, several entries jump regime (dfrbpq_1 hold [2][2]: -4.03, -4.16 ns at 0.5 V 25/85 C,
-+0.93 ns at -40 C; [2][3]: 24.9 ns at -40 C against -0.27 ns at 25 C), and the largest-slew
-column of the latches' setup tables runs to tens of ns; one drive model per entry cannot
-follow a sign change of that kind, and its error spills to 0.55 V -40 C and 0.65 V 10 C.
-sdfbbp_1 CLK->D setup [1][2] misses by 2.5-2.9 ns at 0.65 V 10 C and 0.85 V -20 C (direct
-0.35-0.88 ns). Not a search artefact: two runs of that deck with different search templates give
-row [2] of dfrbpq_1 hold at 0.5 V -40 C as -29.6, -17.1, 0.74, 24.8 ns and -29.6, -17.2, 0.93,
-24.9 ns. The slew axes there are 48x the kit's (23x at 25 C), so a clock ramp of the last
-column lasts about 200 ns, and each table position means a different ramp at every point:
-the entry's value carries the axis's own strong V and T dependence.
+So the constraint fit still does not meet its bound everywhere, and the issue stays open for
+constraints. What is left is of two kinds. At 0.55 V -40 C, the slowest-slew entries of the
+flops' hold and the latch setup (values of 4-40 ns that move 3-5x per 25 mV there, and whose
+value as a fraction of the constrained ramp changes regime between 0.55 and 0.575 V: dlhq_1
+setup [3][3] is 0.99 of the D ramp at 0.525 V and 0.45 at 0.575 V) miss by 1-5 ns. At
+1.05-1.26 V, dfrbp_2 CLK->D hold [3][2] (about -0.3 ns) misses by 32-60 ps against bounds of
+15-23 ps.
