@@ -155,8 +155,8 @@ inversion lies above 1.32 V say so ("entries with one").
 
 Setup, hold, recovery, removal, non-sequential and pulse-width tables of the six cells come from
 their own grid, `characterize --constraints-only`, fitted with three devices. The grid, 50
-points (about 70 min on 8 cores, one call per supply so that each call's libraries stand on
-their own):
+points (110 min wall on 8 cores shared with fits, one call per supply so that each call's
+libraries stand on their own):
 
 | supply (V) | temperatures (C) |
 |---|---|
