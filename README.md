@@ -220,16 +220,16 @@ training grid and its justification, and the measured residuals are in
 `reports/fit/`: the six first-release cells at tt, three devices, 65 training points
 (0.45-1.32 V, -40-150 C), worst delay/transition error 4.15% over 25872 entries at eight
 unseen points, against 45-99% for k-factor derating and 48-135% for corner interpolation.
-Constraints of the same cells are fitted from their own 50-point `--constraints-only` grid
-(25 mV steps below 0.7 V, a -10 C row) with three devices, each fit kept only if it stays
-between its training values (the interpolation guard, docs/fit.md), in
-`reports/fit/constraints/`: 21 of 6624 entries at the eight unseen points lie outside their
+Constraints of the same cells are fitted from their own 55-point `--constraints-only` grid
+(25 mV steps below 0.7 V, 1.2 V, a -10 C row) with three devices, each fit kept only if it
+stays between its training values (the interpolation guard, docs/fit.md), in
+`reports/fit/constraints/`: 22 of 6624 entries at the eight unseen points lie outside their
 bound (the larger of 5% of the value, twice the search resolution and 5% of the cell's
-clock-to-output delay; docs/fit.md says why), 15 of them at 0.55 V -40 C (was 111 from 24
+clock-to-output delay; docs/fit.md says why), 17 of them at 0.55 V -40 C (was 119 from 24
 points with two devices). The reference itself is not exact there: an independent search of
 the same entries (`characterize --process-per-point`) differs by a median 44 ps and up to
 20.5 ns at 0.55 V -40 C (2.7 ps median at 0.85 V -20 C); `verify --independent-from DIR`
-also allows each entry that difference, which leaves 19 outside: not yet good enough.
+also allows each entry that difference, which leaves 20 outside: not yet good enough.
 
 ## Sign-off checks
 

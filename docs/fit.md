@@ -154,20 +154,22 @@ inversion lies above 1.32 V say so ("entries with one").
 ### Constraints (corner tt, six cells)
 
 Setup, hold, recovery, removal, non-sequential and pulse-width tables of the six cells come from
-their own grid, `characterize --constraints-only`, fitted with three devices. The grid, 50
-points (110 min wall on 8 cores shared with fits, one call per supply so that each call's
+their own grid, `characterize --constraints-only`, fitted with three devices. The grid, 55
+points (125 min wall on 8 cores shared with fits, one call per supply so that each call's
 libraries stand on their own):
 
 | supply (V) | temperatures (C) |
 |---|---|
-| 0.50, 0.60, 0.70, 0.80, 1.00, 1.32 | -40, -10, 25, 85, 150 |
+| 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32 | -40, -10, 25, 85, 150 |
 | 0.525, 0.575, 0.625, 0.675, 0.90 | -40, -10, 25, 85 |
 
 Why: the first grid (the six supplies x -40, 25, 85, 150 C, 24 points, two devices) left 119
 of 6624 entries outside their bound at the eight unseen points, 67 of them at 0.55 V -40 C.
 Between 0.5 and 0.6 V at -40 C the constraints of the slowest slews change by 5-10x, and
 between -40 C and 25 C many by 2x, so the grid takes the delay grid's 25 mV steps below 0.7 V
-and a -10 C row. Measured on the way (same direct runs, same bound):
+and a -10 C row, and the kit's nominal 1.2 V closes the 1.0-1.32 V gap (dfrbp_2 CLK->D hold
+[3][2], about -0.3 ns, missed by 32-60 ps at 1.05-1.26 V without it). Measured on the way
+(same direct runs, same bound, without the independent search):
 
 | grid | devices | interpolation guard | outside bound | of them at 0.55 V -40 C |
 |---|---|---|---|---|
@@ -176,7 +178,9 @@ and a -10 C row. Measured on the way (same direct runs, same bound):
 | + 0.525, 0.575 V = 30 | 2 | yes | 72 | 24 |
 | the same 30 | 3 | yes | 34 | 15 |
 | + 0.625, 0.675, 0.9 V = 39 | 3 | yes | 27 | 16 |
-| **+ -10 C row = 50** | **3** | **yes** | **21** | **15** |
+| + -10 C row = 50 | 3 | yes | 21 | 15 |
+| the same 50 | 2 | yes | 53 | 30 |
+| **+ 1.2 V = 55** | **3** | **yes** | **22** | **17** |
 
 Tried and dropped: one set of devices shared by every entry of a table (amplitudes per entry),
 596 outside on the 24-point grid; a ridge on the amplitudes (1e-4, 1e-3 of the normalised
@@ -191,7 +195,7 @@ between its training values: at the midpoint of every pair of neighbouring train
 (along V at one T, along T at one V) and at the centre of every trained grid cell, within the
 values there widened by half their spread plus 2% of the table's scale. Fits with fewer
 devices compete; of those that stay, the least residual wins; if none stays, the one that
-strays least (`fit.md` counts them: 25 of 828 on the 50-point grid, worst 11.7%). Delay and
+strays least (`fit.md` counts them: 23 of 828 on the 55-point grid, worst 14.3%). Delay and
 transition fits are not guarded (their results above were verified without it).
 
 **The bound.** A constraint entry passes when its error is within 5% of its value or within an
@@ -221,9 +225,9 @@ is to itself) and reports both counts.
 
 Commands (8 cores):
 
-    for v in 0.5 0.6 0.7 0.8 1.0 1.32; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-40,25,85,150 --out out/cgrid; done
+    for v in 0.5 0.6 0.7 0.8 1.0 1.2 1.32; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-40,25,85,150 --out out/cgrid; done
     for v in 0.525 0.575 0.625 0.675 0.9; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-40,25,85 --out out/cgrid; done
-    for v in 0.5 0.525 0.575 0.6 0.625 0.675 0.7 0.8 0.9 1.0 1.32; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-10 --out out/cgrid; done
+    for v in 0.5 0.525 0.575 0.6 0.625 0.675 0.7 0.8 0.9 1.0 1.2 1.32; do zetherm characterize --cells $cells --constraints-only --vdd $v --temp=-10 --out out/cgrid; done
     zetherm fit --libs out/cgrid --out out/cfit/FIT.json --devices 3                                                      # 12 min
     zetherm characterize --cells $cells --points POINTS.toml --out out/cdirect                                             # the 8 unseen points, every table, 32 min
     zetherm characterize --cells $cells --constraints-only --points P2.toml --process-per-point --out out/cindep            # 0.55 V -40 C and 0.85 V -20 C, 20 min
@@ -234,19 +238,20 @@ Results at the 8 unseen points (`reports/fit/constraints/verify.md`), 6624 entri
 
 | point | entries | outside bound without repeat | outside bound | worst |error| (ps) | median |error| (ps) | median bound (ps) | median repeat (ps) | worst repeat (ps) |
 |---|---|---|---|---|---|---|---|---|
-| 0.55 V -40 C | 828 | 15 | 13 | 18361.0 | 47.1 | 798.5 | 43.7 | 20535.0 |
-| 0.65 V 10 C | 828 | 0 | 0 | 181.3 | 10.2 | 195.4 | - | - |
-| 0.75 V 150 C | 828 | 1 | 1 | 63.6 | 2.8 | 61.2 | - | - |
-| 0.85 V -20 C | 828 | 1 | 1 | 57.7 | 2.7 | 66.0 | 2.7 | 77.2 |
-| 0.95 V 40 C | 828 | 0 | 0 | 22.0 | 1.8 | 35.9 | - | - |
-| 1.05 V 85 C | 828 | 1 | 1 | 32.3 | 1.9 | 26.9 | - | - |
-| 1.15 V 110 C | 828 | 1 | 1 | 59.6 | 1.7 | 22.0 | - | - |
-| 1.26 V 135 C | 828 | 2 | 2 | 50.7 | 0.9 | 18.8 | - | - |
+| 0.55 V -40 C | 828 | 17 | 15 | 17270.3 | 48.1 | 798.5 | 43.7 | 20535.0 |
+| 0.65 V 10 C | 828 | 1 | 1 | 290.4 | 10.1 | 195.4 | - | - |
+| 0.75 V 150 C | 828 | 3 | 3 | 69.0 | 2.6 | 61.2 | - | - |
+| 0.85 V -20 C | 828 | 1 | 1 | 56.9 | 3.0 | 66.0 | 2.7 | 77.2 |
+| 0.95 V 40 C | 828 | 0 | 0 | 18.3 | 2.2 | 35.9 | - | - |
+| 1.05 V 85 C | 828 | 0 | 0 | 19.2 | 1.7 | 26.9 | - | - |
+| 1.15 V 110 C | 828 | 0 | 0 | 10.5 | 1.1 | 22.0 | - | - |
+| 1.26 V 135 C | 828 | 0 | 0 | 9.8 | 0.6 | 18.8 | - | - |
 
-So the constraint fit still does not meet its bound everywhere, and the issue stays open for
-constraints. What is left is of two kinds. At 0.55 V -40 C, the slowest-slew entries of the
-flops' hold and the latch setup (values of 4-40 ns that move 3-5x per 25 mV there, and whose
-value as a fraction of the constrained ramp changes regime between 0.55 and 0.575 V: dlhq_1
-setup [3][3] is 0.99 of the D ramp at 0.525 V and 0.45 at 0.575 V) miss by 1-5 ns. At
-1.05-1.26 V, dfrbp_2 CLK->D hold [3][2] (about -0.3 ns) misses by 32-60 ps against bounds of
-15-23 ps.
+So the constraint fit still does not meet its bound everywhere (20 of 6624 entries, 22 without
+the independent search), and the issue stays open for constraints. 15 of the 20 are at 0.55 V
+-40 C: the slowest-slew entries of the flops' hold and the latch setup (values of 4-40 ns that
+move 3-5x per 25 mV there, and whose value as a fraction of the constrained ramp changes
+regime between 0.525 and 0.575 V: dlhq_1 setup [3][3] is 0.99 of the D ramp at 0.525 V and
+0.45 at 0.575 V) miss by 1.5-5.4 ns. The other 5 miss by at most 1.3x their bound (latch hold
+and setup at 0.65 V 10 C, 0.75 V 150 C, 0.85 V -20 C). Next to try: the entry's own ramp
+(its slew-axis values, fitted to 0.1%) as a regressor, and a denser grid at cold below 0.6 V.
