@@ -148,12 +148,12 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
     for ((cell, arc), vals) in &arcs {
         plot(format!("fit_vs_direct_{corner}_{}", slug(&format!("{cell} {arc}"))), format!("fit vs direct, {cell} {arc} ({corner})"), vals.clone())?;
     }
-    let cons_all: Vec<&EntryError> = v.entries.iter().filter(|e| e.class == Class::Constraint).collect();
-    if !cons_all.is_empty() {
+    let cons: Vec<&EntryError> = v.entries.iter().filter(|e| e.class == Class::Constraint).collect();
+    if !cons.is_empty() {
         plot(
             format!("constraints_vs_direct_{corner}"),
             format!("fit vs direct, corner {corner}: constraints, error in % of each entry's bound"),
-            cons_all.iter().map(|e| 100.0 * e.err / e.allowed_ps()).collect(),
+            cons.iter().map(|e| 100.0 * e.err / e.allowed_ps()).collect(),
         )?;
     }
     for m in Method::ALL {
@@ -204,8 +204,8 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
         } else {
             format!("worst |error| over {} delay and transition entries {} (limit {})", timing.len(), pct(worst_t), pct(TOL_REL))
         },
-        v.entries.iter().filter(|e| e.class == Class::Constraint && e.judged() == Some(false)).count(),
-        v.entries.iter().filter(|e| e.class == Class::Constraint).count(),
+        cons.iter().filter(|e| e.judged() == Some(false)).count(),
+        cons.len(),
         if v.unmatched.is_empty() { String::new() } else { format!(" {} tables on one side only (listed below).", v.unmatched.len()) }
     );
     let _ = writeln!(
@@ -250,7 +250,6 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
         let (cw, cm) = bw(Method::CornerPlane);
         let _ = writeln!(s, "| {} | {} | {kw} | {km} | {cw} | {cm} |", k.trim_start_matches('0'), pct(worst_of(&a.abs)));
     }
-    let cons: Vec<&EntryError> = v.entries.iter().filter(|e| e.class == Class::Constraint).collect();
     if !cons.is_empty() {
         let _ = writeln!(
             s,
@@ -292,9 +291,10 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
             let at: Vec<&&EntryError> = cons.iter().filter(|e| e.vdd == pv && e.temp == pt).collect();
             let mut errs: Vec<f64> = at.iter().map(|e| e.err.abs()).collect();
             let mut bounds: Vec<f64> = at.iter().map(|e| e.allowed_ps()).collect();
-            let reps: Vec<f64> = at.iter().filter_map(|e| e.repeat).collect();
-            let own = at.iter().filter(|e| e.err.abs() > e.bound.unwrap_or(0.0).max(TOL_REL * e.direct.abs())).count();
-            let (rm, rw) = if reps.is_empty() { ("-".to_string(), "-".to_string()) } else { (format!("{:.1}", median(&mut reps.clone())), format!("{:.1}", worst_of(&reps))) };
+            let mut reps: Vec<f64> = at.iter().filter_map(|e| e.repeat).collect();
+            let own = at.iter().filter(|e| e.err.abs() > e.own_allowed_ps()).count();
+            let rw = if reps.is_empty() { "-".to_string() } else { format!("{:.1}", worst_of(&reps)) };
+            let rm = if reps.is_empty() { "-".to_string() } else { format!("{:.1}", median(&mut reps)) };
             let _ = writeln!(
                 s,
                 "| {pv} V {pt} C | {} | {own} | {} | {:.1} | {:.1} | {:.1} | {rm} | {rw} |",

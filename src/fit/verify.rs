@@ -51,11 +51,16 @@ impl EntryError {
             _ => None,
         }
     }
-    /// The error a constraint entry is allowed (ps): the largest of its absolute bound, 5% of
-    /// its value and, where an independent search was given, the two references' difference
-    /// (a fit cannot be held closer to a reference than the reference is to itself).
+    /// The error a constraint entry is allowed from its own run (ps): the larger of its
+    /// absolute bound and 5% of its value.
+    pub fn own_allowed_ps(&self) -> f64 {
+        self.bound.unwrap_or(0.0).max(TOL_REL * self.direct.abs())
+    }
+    /// [`EntryError::own_allowed_ps`], or where an independent search was given the two
+    /// references' difference if larger (a fit cannot be held closer to a reference than the
+    /// reference is to itself).
     pub fn allowed_ps(&self) -> f64 {
-        self.bound.unwrap_or(0.0).max(TOL_REL * self.direct.abs()).max(self.repeat.unwrap_or(0.0))
+        self.own_allowed_ps().max(self.repeat.unwrap_or(0.0))
     }
 }
 
