@@ -11,4 +11,5 @@ pub mod liberty;
 pub mod measure;
 pub mod point;
 pub mod sim;
+pub mod spec;
 pub mod validate;

@@ -43,14 +43,27 @@ impl std::fmt::Display for ProcessCorner {
     }
 }
 
-/// Accepted supply range (V): from near-threshold sleep domains to the top of the kit's fast corner.
-pub const VDD_RANGE: (f64, f64) = (0.35, 1.65);
+/// Accepted supply range (V): from near-threshold sleep domains to the top of the kit's fast
+/// corner (spec/limits.toml `points`).
+pub fn vdd_range() -> (f64, f64) {
+    let p = &crate::spec::limits().points;
+    (p.vdd_min.value, p.vdd_max.value)
+}
 /// Accepted temperature range (C).
-pub const TEMP_RANGE: (f64, f64) = (-55.0, 175.0);
+pub fn temp_range() -> (f64, f64) {
+    let p = &crate::spec::limits().points;
+    (p.temp_min.value, p.temp_max.value)
+}
 /// Range over which the kit's models are qualified; outside it we characterise but say so.
-pub const MODEL_TEMP_RANGE: (f64, f64) = (-40.0, 125.0);
-/// Supply range spanned by the kit's own corners (1.08 V slow to 1.65 V fast).
-pub const KIT_VDD_RANGE: (f64, f64) = (1.08, 1.65);
+pub fn model_temp_range() -> (f64, f64) {
+    let p = &crate::spec::limits().points;
+    (p.model_temp_min.value, p.model_temp_max.value)
+}
+/// Supply range spanned by the kit's own corners (slow 1.08 V to fast 1.65 V).
+pub fn kit_vdd_range() -> (f64, f64) {
+    let p = &crate::spec::limits().points;
+    (p.kit_vdd_min.value, p.kit_vdd_max.value)
+}
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct OperatingPoint {
@@ -73,14 +86,15 @@ pub fn decimal_tag(x: f64, min_decimals: usize) -> String {
 
 impl OperatingPoint {
     pub fn new(corner: ProcessCorner, vdd: f64, temp: f64) -> Result<OperatingPoint> {
-        if !(VDD_RANGE.0 - 1e-9..=VDD_RANGE.1 + 1e-9).contains(&vdd) {
-            bail!("supply {vdd} V is out of range: zetherm characterises from {} V to {} V", VDD_RANGE.0, VDD_RANGE.1);
+        let (vdd_range, temp_range) = (vdd_range(), temp_range());
+        if !(vdd_range.0 - 1e-9..=vdd_range.1 + 1e-9).contains(&vdd) {
+            bail!("supply {vdd} V is out of range: zetherm characterises from {} V to {} V", vdd_range.0, vdd_range.1);
         }
-        if !(TEMP_RANGE.0 - 1e-9..=TEMP_RANGE.1 + 1e-9).contains(&temp) {
+        if !(temp_range.0 - 1e-9..=temp_range.1 + 1e-9).contains(&temp) {
             bail!(
                 "temperature {temp} C is out of range: zetherm characterises from {} C to {} C",
-                TEMP_RANGE.0,
-                TEMP_RANGE.1
+                temp_range.0,
+                temp_range.1
             );
         }
         Ok(OperatingPoint { corner, vdd, temp })
@@ -96,10 +110,12 @@ impl OperatingPoint {
         format!("sg13g2_zetherm_{}_{}V_{}C", self.corner, self.vdd_tag(), self.temp_tag())
     }
     pub fn temp_extrapolated(&self) -> bool {
-        self.temp < MODEL_TEMP_RANGE.0 - 1e-9 || self.temp > MODEL_TEMP_RANGE.1 + 1e-9
+        let r = model_temp_range();
+        self.temp < r.0 - 1e-9 || self.temp > r.1 + 1e-9
     }
     pub fn vdd_outside_kit(&self) -> bool {
-        self.vdd < KIT_VDD_RANGE.0 - 1e-9 || self.vdd > KIT_VDD_RANGE.1 + 1e-9
+        let r = kit_vdd_range();
+        self.vdd < r.0 - 1e-9 || self.vdd > r.1 + 1e-9
     }
     /// Human-readable reasons this point lies outside what the models or the kit cover.
     pub fn extrapolation_notes(&self) -> Vec<String> {
@@ -107,13 +123,13 @@ impl OperatingPoint {
         if self.temp_extrapolated() {
             v.push(format!(
                 "temperature {} C extrapolates the kit's models (qualified {} C to {} C)",
-                self.temp, MODEL_TEMP_RANGE.0, MODEL_TEMP_RANGE.1
+                self.temp, model_temp_range().0, model_temp_range().1
             ));
         }
         if self.vdd_outside_kit() {
             v.push(format!(
                 "supply {} V lies outside the kit's corner supplies ({} V to {} V)",
-                self.vdd, KIT_VDD_RANGE.0, KIT_VDD_RANGE.1
+                self.vdd, kit_vdd_range().0, kit_vdd_range().1
             ));
         }
         v
@@ -176,6 +192,40 @@ mod tests {
         let e = OperatingPoint::new(ProcessCorner::Tt, 1.2, 200.0).unwrap_err().to_string();
         assert!(e.contains("-55 C to 175 C"), "{e}");
         assert!(ProcessCorner::parse("xx").is_err());
+    }
+    /// The accepted range, each end, supply and temperature: 0.1 mV / 0.01 C past the limit
+    /// is refused, as far inside is accepted.
+    #[test]
+    fn past_limit_point_range_is_refused() {
+        let (v, t) = (vdd_range(), temp_range());
+        for (vdd, temp) in [(v.0 - 1e-4, 25.0), (v.1 + 1e-4, 25.0), (1.2, t.0 - 0.01), (1.2, t.1 + 0.01)] {
+            assert!(OperatingPoint::new(ProcessCorner::Tt, vdd, temp).is_err(), "{vdd} V {temp} C accepted");
+        }
+    }
+    #[test]
+    fn within_limit_point_range_is_accepted() {
+        let (v, t) = (vdd_range(), temp_range());
+        for (vdd, temp) in [(v.0 + 1e-4, 25.0), (v.1 - 1e-4, 25.0), (1.2, t.0 + 0.01), (1.2, t.1 - 0.01)] {
+            assert!(OperatingPoint::new(ProcessCorner::Tt, vdd, temp).is_ok(), "{vdd} V {temp} C refused");
+        }
+    }
+    /// The models' qualified range: 0.01 C past either end is flagged as extrapolating, as far
+    /// inside is not; likewise the kit's corner supplies.
+    #[test]
+    fn past_limit_model_range_is_flagged() {
+        let (m, k) = (model_temp_range(), kit_vdd_range());
+        for (vdd, temp) in [(1.2, m.0 - 0.01), (1.2, m.1 + 0.01), (k.0 - 1e-4, 25.0), (k.1 + 1e-4, 25.0)] {
+            let p = OperatingPoint { corner: ProcessCorner::Tt, vdd, temp };
+            assert_eq!(p.extrapolation_notes().len(), 1, "{vdd} V {temp} C not flagged");
+        }
+    }
+    #[test]
+    fn within_limit_model_range_is_not_flagged() {
+        let (m, k) = (model_temp_range(), kit_vdd_range());
+        for (vdd, temp) in [(1.2, m.0 + 0.01), (1.2, m.1 - 0.01), (k.0 + 1e-4, 25.0), (k.1 - 1e-4, 25.0)] {
+            let p = OperatingPoint { corner: ProcessCorner::Tt, vdd, temp };
+            assert!(p.extrapolation_notes().is_empty(), "{vdd} V {temp} C flagged");
+        }
     }
     #[test]
     fn reads_a_points_file_and_refuses_bad_points() {

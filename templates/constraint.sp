@@ -150,9 +150,9 @@ while ipt < npt
       end
 {% endif %}{% endif %}      if phase = 1
         * first bracketing step of this entry: start from the neighbouring entry's answer
-        let tol = 1e-12
+        let tol = {{ res_floor }}
         if dcal > 1e-10
-          let tol = 1e-12*dcal/1e-10
+          let tol = {{ res_floor }}*dcal/1e-10
         end
         if ie = 0
           let guess = 0
@@ -502,12 +502,12 @@ while ipt < npt
       if phase = 4 and done = 0 and pass > -2
         * bisect until the bracket is narrower than max(1 ps, 1% of the value), the 1 ps
         * scaled with the point's delay over 100 ps
-        let tol = 1e-12
+        let tol = {{ res_floor }}
         if dcal > 1e-10
-          let tol = 1e-12*dcal/1e-10
+          let tol = {{ res_floor }}*dcal/1e-10
         end
-        if 0.01*abs(xhi) > tol
-          let tol = 0.01*abs(xhi)
+        if {{ res_fraction }}*abs(xhi) > tol
+          let tol = {{ res_fraction }}*abs(xhi)
         end
         if xhi - xlo > tol
           let x = 0.5*(xhi + xlo)

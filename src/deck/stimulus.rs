@@ -356,6 +356,10 @@ struct ConstraintCtx {
     step_factor: f64,
     nslots: usize,
     max_tries: usize,
+    /// the bisection's stop: max(res_floor x relaxed delay / 100 ps, res_fraction x value)
+    /// (spec/limits.toml `constraint`), as SPICE numbers
+    res_floor: String,
+    res_fraction: String,
 }
 
 /// Entries of a constraint table, constrained slew (row) x related slew (column); a pulse
@@ -430,6 +434,8 @@ pub fn render_constraint_deck(d: &DeckScope, c: &ConstraintSpec, con_slews: &[f6
         step_factor: 2.0,
         nslots: c.steps.len() + 1,
         max_tries: 8,
+        res_floor: format!("{}e-12", crate::spec::limits().constraint.bisection_floor_ps.value),
+        res_fraction: format!("{}", crate::spec::limits().constraint.bisection_fraction.value),
     };
     render("constraint.sp", &ctx)
 }

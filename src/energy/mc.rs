@@ -47,8 +47,6 @@ use crate::sim::{DeckInputs, DeckJob, RunStats, run_decks};
 
 /// Samples per deck (fixed: it fixes which seed a sample gets).
 pub const CHUNK: usize = 10;
-pub const MIN_SAMPLES: usize = 50;
-pub const MAX_SAMPLES: usize = 200;
 /// Maximum step of the transient: window / STEPS.
 pub const STEPS: usize = 1000;
 /// Logic depths of the sigma/mean table.
@@ -58,12 +56,31 @@ pub const BOOT: usize = 2000;
 /// The worst-case level: Phi(3).
 pub const WORST_SIGMA: f64 = 3.0;
 
-/// Refuse sample counts outside 50..=200.
+/// Refuse sample counts outside the brief's 50 to 200 (spec/limits.toml `mc`).
 pub fn check_samples(n: usize) -> Result<()> {
-    if !(MIN_SAMPLES..=MAX_SAMPLES).contains(&n) {
-        bail!("--samples {n} refused: zetherm mc takes {MIN_SAMPLES} to {MAX_SAMPLES} samples");
+    let m = &crate::spec::limits().mc;
+    let (lo, hi) = (m.samples_min.value, m.samples_max.value);
+    if !(lo..=hi).contains(&(n as f64)) {
+        bail!("--samples {n} refused: zetherm mc takes {lo} to {hi} samples");
     }
     Ok(())
+}
+
+/// The repeatability gate: a run of a fixed seed must repeat the reference report byte for
+/// byte (spec/limits.toml `mc.repeat_differing_bytes`). The error names the first line that
+/// differs.
+pub fn check_repeat(report: &str, reference: &str, reference_path: &std::path::Path) -> Result<()> {
+    let allowed = crate::spec::limits().mc.repeat_differing_bytes.value as usize;
+    let differing = report.bytes().zip(reference.bytes()).filter(|(a, b)| a != b).count() + report.len().abs_diff(reference.len());
+    if differing <= allowed {
+        return Ok(());
+    }
+    let line = report.lines().zip(reference.lines()).position(|(a, b)| a != b).unwrap_or(report.lines().count().min(reference.lines().count()));
+    bail!(
+        "the report differs from {} in {differing} bytes, first at line {}: the same seed must repeat every number",
+        reference_path.display(),
+        line + 1
+    )
 }
 
 /// Which statistical section of cornerMOSlv.lib.
@@ -357,13 +374,15 @@ pub fn run(cfg: &RunConfig, o: &McOptions) -> Result<McOutcome> {
     if o.vdds.is_empty() {
         bail!("no supply given");
     }
+    let (vlo, vhi) = (crate::spec::limits().mc.vdd_min.value, crate::point::vdd_range().1);
     for &v in &o.vdds {
-        if !(0.15..=1.65).contains(&v) {
-            bail!("supply {v} V refused: zetherm mc takes 0.15 V to 1.65 V");
+        if !(vlo..=vhi).contains(&v) {
+            bail!("supply {v} V refused: zetherm mc takes {vlo} V to {vhi} V");
         }
     }
-    if !(-55.0..=175.0).contains(&o.temp) {
-        bail!("temperature {} C refused: -55 C to 175 C", o.temp);
+    let (tlo, thi) = crate::point::temp_range();
+    if !(tlo..=thi).contains(&o.temp) {
+        bail!("temperature {} C refused: {tlo} C to {thi} C", o.temp);
     }
     let section = o.variation.section(cfg.corner.name())?;
     let inputs = DeckInputs::new(cfg.kit.model_files()?)?;
@@ -526,8 +545,9 @@ pub fn markdown(o: &McOutcome, opt: &McOptions, corner: &str) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# zetherm mc: 50 x sg13g2_inv_1, {} ({}), {} C\n", o.section, corner, opt.temp);
     let _ = writeln!(s, "samples {}, seed {}, variation {:?}, supplies {:?} V\n", opt.samples, opt.seed, opt.variation, opt.vdds);
-    if !(-40.0..=125.0).contains(&opt.temp) {
-        let _ = writeln!(s, "EXTRAPOLATED: {} C lies outside the models' qualified -40 C to 125 C.\n", opt.temp);
+    let (mlo, mhi) = crate::point::model_temp_range();
+    if !(mlo..=mhi).contains(&opt.temp) {
+        let _ = writeln!(s, "EXTRAPOLATED: {} C lies outside the models' qualified {mlo} C to {mhi} C.\n", opt.temp);
     }
     let _ = writeln!(s, "Worst case: delay = quantile Phi(3) = 99.865% of the max of p lognormal chain delays (sigma multiple z in ln t); leakage = p mu + 3 sqrt(p) sigma of chain leakage. A_stat interval: 95% bootstrap ({BOOT} resamples of dies).\n");
     let _ = writeln!(s, "## Per supply\n");
@@ -677,13 +697,40 @@ mod tests {
     use super::*;
 
     #[test]
-    fn sample_count_outside_50_to_200_is_refused() {
+    fn past_limit_mc_samples_are_refused() {
         assert!(check_samples(49).is_err());
         assert!(check_samples(201).is_err());
         assert!(check_samples(0).is_err());
         assert!(check_samples(50).is_ok() && check_samples(200).is_ok());
         let e = check_samples(10).unwrap_err().to_string();
         assert!(e.contains("50 to 200"), "{e}");
+    }
+
+    #[test]
+    fn within_limit_mc_samples_are_accepted() {
+        assert!(check_samples(50).is_ok() && check_samples(200).is_ok());
+    }
+
+    /// The committed reference report with one digit changed fails the repeatability gate;
+    /// the report itself passes.
+    #[test]
+    fn past_limit_mc_repeat_one_changed_digit_fails() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/mc_tt_n50_s1.md");
+        let reference = std::fs::read_to_string(&path).unwrap();
+        let i = reference.find(|c: char| c.is_ascii_digit() && c != '9').unwrap();
+        let mut changed = reference.clone().into_bytes();
+        changed[i] += 1;
+        let e = check_repeat(std::str::from_utf8(&changed).unwrap(), &reference, &path).unwrap_err().to_string();
+        assert!(e.contains("1 bytes"), "{e}");
+        let shorter = &reference[..reference.len() - 1];
+        assert!(check_repeat(shorter, &reference, &path).is_err());
+    }
+
+    #[test]
+    fn within_limit_mc_repeat_identical_report_passes() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/mc_tt_n50_s1.md");
+        let reference = std::fs::read_to_string(&path).unwrap();
+        assert!(check_repeat(&reference.clone(), &reference, &path).is_ok());
     }
 
     #[test]

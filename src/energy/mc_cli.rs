@@ -1,6 +1,6 @@
 //! The `zetherm mc` command line.
 
-use anyhow::Result;
+use anyhow::{Context, Result};
 use clap::Args;
 use std::path::PathBuf;
 use std::time::Instant;
@@ -46,6 +46,9 @@ pub struct McArgs {
     /// Cache folder (default: $ZETHERM_CACHE or .zetherm/cache)
     #[arg(long)]
     pub cache: Option<PathBuf>,
+    /// A report of an earlier run of the same seed: fail unless this run repeats it byte for byte
+    #[arg(long)]
+    pub expect: Option<PathBuf>,
 }
 
 pub fn run(a: McArgs) -> Result<()> {
@@ -63,8 +66,9 @@ pub fn run(a: McArgs) -> Result<()> {
         jobs: a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)),
         quick: true,
     };
-    if !(-40.0..=125.0).contains(&a.temp) {
-        eprintln!("warning: {} C is outside -40 C to 125 C: the models are extrapolated", a.temp);
+    let (mlo, mhi) = crate::point::model_temp_range();
+    if !(mlo..=mhi).contains(&a.temp) {
+        eprintln!("warning: {} C is outside {mlo} C to {mhi} C: the models are extrapolated", a.temp);
     }
     let opt = McOptions {
         samples: a.samples,
@@ -78,7 +82,8 @@ pub fn run(a: McArgs) -> Result<()> {
     let o = mc::run(&cfg, &opt)?;
     let stem = format!("mc_{}_n{}_s{}", cfg.corner, a.samples, a.seed);
     let md = a.out.join(format!("{stem}.md"));
-    super::write_atomic(&md, &mc::markdown(&o, &opt, cfg.corner.name()))?;
+    let report = mc::markdown(&o, &opt, cfg.corner.name());
+    super::write_atomic(&md, &report)?;
     super::write_atomic(&a.out.join(format!("{stem}.csv")), &mc::csv(&o))?;
     let times = mc::timings(&o);
     super::write_atomic(&a.out.join(format!("{stem}_times.txt")), &times)?;
@@ -101,5 +106,10 @@ pub fn run(a: McArgs) -> Result<()> {
         }
     }
     println!("report: {} ({:.1} s)", md.display(), t0.elapsed().as_secs_f64());
+    if let Some(want) = &a.expect {
+        let reference = std::fs::read_to_string(want).with_context(|| format!("reading {}", want.display()))?;
+        mc::check_repeat(&report, &reference, want)?;
+        println!("the report repeats {} byte for byte", want.display());
+    }
     Ok(())
 }

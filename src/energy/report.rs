@@ -9,8 +9,16 @@ use super::fit::{FitReport, HOLD_BAND};
 use super::model::thermal_voltage;
 use crate::sim::RunStats;
 
-/// The done-criterion of issue 7: model and sweep Vmin within this (V) at alpha = 1, 25 C.
-pub const VMIN_AGREEMENT: f64 = 0.025;
+/// The done-criterion of issue 7: model and sweep Vmin within this (V) at alpha = 1, 25 C
+/// (spec/limits.toml `energy`).
+pub fn vmin_agreement() -> f64 {
+    crate::spec::limits().energy.vmin_agreement_v.value
+}
+
+/// The Vmin gate: model and sweep minimum-energy supplies (V) agree within [`vmin_agreement`].
+pub fn vmin_agrees(model: f64, sweep: f64) -> bool {
+    (model - sweep).abs() <= vmin_agreement()
+}
 
 fn mv(v: f64) -> String {
     format!("{:.1}", v * 1e3)
@@ -55,7 +63,7 @@ pub fn stats_lines(stats: &[(String, RunStats)]) -> String {
 pub fn chain_pass(o: &ChainOutcome) -> Option<bool> {
     let t = o.temps.iter().find(|t| (t.temp - 25.0).abs() < 1e-9)?;
     let r = &t.vmin[0];
-    r.model.map(|m| (m - r.sweep).abs() <= VMIN_AGREEMENT)
+    r.model.map(|m| vmin_agrees(m, r.sweep))
 }
 
 pub fn chain_markdown(o: &ChainOutcome, corner: &str, quick: bool) -> String {

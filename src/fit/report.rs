@@ -11,7 +11,7 @@ use super::derate::Method;
 use super::lsq::MAX_INTERPOLATION_EXCESS;
 use super::plot::histogram;
 use super::train::{FitFile, residual_summary};
-use super::verify::{EntryError, TOL_REL, Verification};
+use super::verify::{EntryError, Verification, tol_rel};
 use crate::point::OperatingPoint;
 use crate::validate::compare::median;
 
@@ -202,7 +202,7 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
         if timing.is_empty() {
             "no delay or transition entries compared (a constraints-only fit)".to_string()
         } else {
-            format!("worst |error| over {} delay and transition entries {} (limit {})", timing.len(), pct(worst_t), pct(TOL_REL))
+            format!("worst |error| over {} delay and transition entries {} (limit {})", timing.len(), pct(worst_t), pct(tol_rel()))
         },
         cons.iter().filter(|e| e.judged() == Some(false)).count(),
         cons.len(),

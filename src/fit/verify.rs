@@ -46,7 +46,7 @@ impl EntryError {
     /// larger of 5% and the absolute bound. Others are reported, not judged.
     pub fn judged(&self) -> Option<bool> {
         match self.class {
-            Class::Delay | Class::Transition => Some(self.err.abs() <= TOL_REL),
+            Class::Delay | Class::Transition => Some(self.err.abs() <= tol_rel()),
             Class::Constraint => Some(self.err.abs() <= self.allowed_ps()),
             _ => None,
         }
@@ -54,7 +54,7 @@ impl EntryError {
     /// The error a constraint entry is allowed from its own run (ps): the larger of its
     /// absolute bound and 5% of its value.
     pub fn own_allowed_ps(&self) -> f64 {
-        self.bound.unwrap_or(0.0).max(TOL_REL * self.direct.abs())
+        self.bound.unwrap_or(0.0).max(tol_rel() * self.direct.abs())
     }
     /// [`EntryError::own_allowed_ps`], or where an independent search was given the two
     /// references' difference if larger (a fit cannot be held closer to a reference than the
@@ -64,8 +64,10 @@ impl EntryError {
     }
 }
 
-/// The requirement: worst error over unseen points at most 5%.
-pub const TOL_REL: f64 = 0.05;
+/// The requirement: worst error over unseen points at most 5% (spec/limits.toml).
+pub fn tol_rel() -> f64 {
+    crate::spec::limits().verify.unseen_worst.value
+}
 
 #[derive(Debug, Clone)]
 pub struct Verification {
@@ -134,7 +136,9 @@ pub fn constraint_resolution_ps(direct: &Library, cell: &str, value_ps: f64) -> 
         })
         .filter(|d| d.is_finite())
         .unwrap_or(100.0);
-    (1.0 * d_ps / 100.0).max(1.0).max(0.01 * value_ps.abs())
+    let c = &crate::spec::limits().constraint;
+    let floor = c.bisection_floor_ps.value;
+    (floor * d_ps / 100.0).max(floor).max(c.bisection_fraction.value * value_ps.abs())
 }
 
 /// The cell's clock-to-output delay at a point, in ps: the middle entry of its fastest
@@ -163,8 +167,9 @@ pub fn clock_to_output_ps(direct: &Library, cell: &str) -> Option<f64> {
 /// delay of the cell it belongs to. `clock_to_output` is [`clock_to_output_ps`] of the cell,
 /// found once per table by the caller.
 pub fn constraint_bound_ps(direct: &Library, cell: &str, value_ps: f64, clock_to_output: Option<f64>) -> f64 {
-    let resolution = 2.0 * constraint_resolution_ps(direct, cell, value_ps);
-    clock_to_output.map_or(resolution, |d| resolution.max(TOL_REL * d))
+    let v = &crate::spec::limits().verify;
+    let resolution = v.constraint_resolution_multiple.value * constraint_resolution_ps(direct, cell, value_ps);
+    clock_to_output.map_or(resolution, |d| resolution.max(v.constraint_clock_to_output.value * d))
 }
 
 /// Compare the fit's library with a direct run's at one point.

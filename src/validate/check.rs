@@ -27,9 +27,13 @@ use crate::point::OperatingPoint;
 use crate::sim::{DeckJob, run_decks};
 
 /// Tolerance against the kit's tables (median relative error per table, plain netlists).
-pub const KIT_TOLERANCE: f64 = 0.25;
+pub fn kit_tolerance() -> f64 {
+    crate::spec::limits().check.kit_table_median.value
+}
 /// Tolerance against direct spot runs (worst relative error per table).
-pub const SPOT_TOLERANCE: f64 = 0.05;
+pub fn spot_tolerance() -> f64 {
+    crate::spec::limits().check.spot_worst.value
+}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcCheck {
@@ -342,8 +346,8 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
                         what: nt.kind.clone(),
                         reference: "kit",
                         figure: format!("median error {:.1}%", m * 100.0),
-                        tolerance: format!("{:.0}%", KIT_TOLERANCE * 100.0),
-                        pass: m <= KIT_TOLERANCE,
+                        tolerance: format!("{:.0}%", kit_tolerance() * 100.0),
+                        pass: m <= kit_tolerance(),
                     });
                 }
             }
@@ -507,8 +511,8 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
                     what: nt.kind.clone(),
                     reference: "spot",
                     figure: format!("worst error {:+.1}% ({})", worst.0 * 100.0, worst.1),
-                    tolerance: format!("{:.0}%", SPOT_TOLERANCE * 100.0),
-                    pass: worst.0.abs() <= SPOT_TOLERANCE,
+                    tolerance: format!("{:.0}%", spot_tolerance() * 100.0),
+                    pass: worst.0.abs() <= spot_tolerance(),
                 });
             }
         }

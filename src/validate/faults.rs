@@ -133,7 +133,7 @@ pub fn run(o: &FaultOptions) -> Result<Vec<FaultResult>> {
         let t = arc_mut(&mut l, "Q", "CLK", "rising_edge")?;
         let (r, f) = (t.table("cell_rise").unwrap().clone(), t.table("cell_fall").unwrap().clone());
         let differ = r.values.iter().flatten().zip(f.values.iter().flatten()).map(|(a, b)| ((a - b) / b).abs()).fold(0.0, f64::max);
-        if differ <= super::check::SPOT_TOLERANCE {
+        if differ <= super::check::spot_tolerance() {
             bail!("CLK->Q cell_rise and cell_fall differ by at most {:.1}%: no use for the swap fault", differ * 100.0);
         }
         for nt in t.tables.iter_mut() {
