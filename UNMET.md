@@ -1,0 +1,156 @@
+# Unmet
+
+The project's one list of every figure not met yet and every part of the brief
+(`../shared/reference/requirements.md`, the README's promises and the open issues) not built yet,
+one row each; CI prints it at the end of every run, pass or fail. No release is cut while it holds
+a row, and a row leaves only when CI measures its figure met or the part is built.
+
+| what | target | measured now | command |
+|---|---|---|---|
+| In-session loop against one ngspice process per (point, entry), dfrbpq_1 full arc set, tt 1.2 V 25 C | at least 3x less ngspice CPU in the same run (issue 17) | 2.58x faster in wall time, 2.71x less ngspice CPU (bench/report.md, 8 cores, 2026-12-16) | `bash bench/run.sh` |
+| Constraint search: simulations per entry at tt 1.2 V 25 C (after calibration) | at most 3.0 on average over the six first-release cells, same answers within the convergence bound | 5.7 (dfrbpq_1, bench/report.md, 2026-12-16) | `bash bench/run.sh` |
+| Constraint search: simulations per entry at tt 0.55 V -40 C | at most 3.0 on average over the six first-release cells | not measured | `zetherm characterize --cells <six> --vdd 0.55 --temp=-40` (run report) |
+| Fit: constraint entries outside their bound at the 8 unseen points (six cells, tt) | 0 of 6624 | 20 of 6624 (22 without the independent search; 15 at 0.55 V -40 C) | `zetherm verify --fit FIT.json --corner tt --constraints-only --independent-from DIR ...` |
+| Fit: delay, transition and inversion voltages at corners other than tt (ss, ff, sf, fs) | fitted; worst at most 5% at 8 unseen points per corner | not measured (tt only) | `zetherm fit --libs DIR`, then `zetherm verify --fit FIT.json --corner ss ...` |
+| Fit: constraints at corners other than tt | fitted; no entry outside its bound at unseen points | not measured (tt only) | `zetherm verify --fit FIT.json --corner ss --constraints-only ...` |
+| Fit: error histograms per arc and the k-factor / corner-interpolation comparison at every corner written | every corner written | tt only | `zetherm verify --fit FIT.json --corner C ...` |
+| Fit: constraint fit and its verify in CI | a CI stage, within 60 minutes on 2 cores | not built | `bash scripts/test.sh` |
+| Fit: internal power at the unseen points (reported, not judged) | worst at most 5% (the brief's bar against direct runs) | worst 52.14% over 12992 numbers (median 0.69%) | `zetherm verify --fit FIT.json ...` |
+| Fit: pin capacitance at the unseen points (reported, not judged) | worst at most 5% (the brief's bar against direct runs) | worst 5.30% over 480 numbers (median 0.23%) | `zetherm verify --fit FIT.json ...` |
+| Constraint entries with no unique pass/fail boundary found and reported by `characterize` | reported, never written silently | not built (dlhq_1 GATE->D setup_falling rise [3][3] at 0.55 V -40 C: 47.8 vs 27.2 ns from two searches) | `zetherm verify --fit FIT.json --independent-from DIR ...` |
+| Kit comparison: error histograms per arc at each of the kit's six corners (PNG and SVG) | every arc at every kit corner | tt 1.20 V 25 C only (drawn by `verify`); `compare` draws none | `zetherm compare --lib OURS.lib` |
+| Kit comparison: described combinational cells (inv_1, buf_1, nand2_1, mux2_1) at the five kit corners other than tt 1.20 V 25 C | median at most 25% at each corner | not measured (tt 1.20 V 25 C: 4.4%, 1.4%, 3.8%, 1.4%) | `zetherm characterize --cells <four> --kit-corners`, then `zetherm compare --lib` per corner |
+| Kit comparison: constraint tables within their measured bound (six cells, tt 1.2 V 25 C) | 63 of 63, or the measured reason beside the bound | 51 of 63 (the 12 stay-check tables outside: kit medians 5-37 ps against bounds of 3-5 ps) | `zetherm constraint-bounds --lib L --lib-low L5 --lib-high L15 --out R.md` |
+| Kit comparison: characterisation from extracted netlists | median at most 10% against the kit's tables at its corners | not built | `zetherm characterize --netlist EXTRACTED --kit-corners`, then `zetherm compare --max-median 0.10` |
+| Kit comparison: internal power rerun with the fixed output-power definition, per cell | reported per cell | not built (old definition, tt 1.20 V 25 C: 14.9% to 209.6% median per cell) | `zetherm compare --lib OURS.lib` |
+| OpenSTA times scan_regs at every corner written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
+| Yosys maps the small design with every Liberty written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
+| Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
+| Output `fall_power` against its definition (VDD energy less leakage, less C V^2 of a rising load) | within the check's tolerance of an independent run | -15 to -52% on all 15 entries checked (issue 15) | `zetherm check --lib FILE` |
+| Leakage of states reached through earlier input changes | within tolerance of a DC operating point or a settle over a decade of time | 3 of 30 states 2.6-3.7% high (dlhq_1 `D&!GATE&Q`: 323.05 pW written, 311.45 pW settled) | `zetherm check --lib FILE` |
+| Clock-gate stay entries: slgcp_1 GATE setup_rising fall_constraint and hold_rising rise_constraint [3][3] | within the search resolution of a 50%-crossing stay reference, or the measured reason beside the bound | 8.8 and 9.95 ps pessimistic | `zetherm check --lib FILE` |
+| Independent check in `check`: every constraint type (a search not using constraint.sp) | tolerance in the spec file; passes at tt 1.2 V 25 C (six cells) and tt 0.55 V -40 C (dfrbpq_1) | not built (by hand: within 0.2-6 ps) | `zetherm check --lib FILE` |
+| Independent check in `check`: min_pulse_width | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
+| Independent check in `check`: output rise_power / fall_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
+| Independent check in `check`: input internal power per `when` | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
+| Independent check in `check`: leakage_power per state and cell_leakage_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
+| Independent check in `check`: rise/fall pin capacitance | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built (by hand: within 0.67%) | `zetherm check --lib FILE` |
+| Independent check in `check`: structure (max/min capacitance, max_transition, the edge of every constraint group) | passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
+| OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors | within 10% | not built | — (no command yet) |
+| Planted fault: an output power table x2 | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Planted fault: rise_power and fall_power swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Planted fault: a leakage `when` given another state's value | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Planted fault: a pin capacitance x2 | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Planted fault: a setup table written as hold | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Planted fault: min_pulse_width high and low swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Planted fault: max_transition written as the smallest index | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Planted fault: a constraint written on the other clock edge | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
+| Reliability: runs sharing one `--cache` | 4 processes on one cache over 20 rounds: 0 failures, identical files | 14 of 108 processes failed (`Directory not empty (os error 39)`, no path named) | `cargo test --release --test reliability` (not built) |
+| Reliability: a cache entry verified when read | a changed or missing results.txt re-simulated with a warning naming it | one changed digit accepted (12.2671 ns where 1.22671 ns belongs, exit 0); a deleted results.txt fails every rerun | `cargo test --release --test reliability` (not built) |
+| Reliability: cell-file mistakes refused | name equals file name, no duplicates, at least one cell, `function` agrees with a DC truth table | not built (a copied file, a duplicate in `--cells`, an empty folder and a wrong `function` pass silently) | `cargo test --release --test reliability` (not built) |
+| Reliability: the Liberty reader reads the whole file and rejects bad input | short/long rows, non-finite numbers and unbalanced braces rejected with file:line; no panic | stray `}`: compare read 98 of 294 entries, check ran 8 of 21 checks, exit 0; `nan` panics (exit 101) | `cargo test --release --test reliability` (not built) |
+| Reliability: sg13g2_inv_1 at 0.35 V 175 C (inside the accepted range) | written as measured or refused before simulation; a failed point never loses the other points' files | fails (delay -0.50 ns); one failing point stops every other point's Liberty | `zetherm characterize --cells sg13g2_inv_1 --vdd 0.35 --temp 175` |
+| Reliability: SIGINT/SIGTERM to zetherm's PID | ngspice children end; stale run folders removed by the next run | not built (children keep running; `<key>.run<PID>` folders left) | `cargo test --release --test reliability` (not built) |
+| Reliability: output folders and second writers | checked before simulation with the path named; a fit-made Liberty says so and `fit` refuses it | not built (errors only after all simulation, no path; `liberty-from-fit` silently replaces a simulated file) | `cargo test --release --test reliability` (not built) |
+| Layout: scan_regs laid out by the flow (flow/scan_regs/) | 6_final.v, 6_final.spef, 6_final.gds written, no flow error | not built (by hand: about 53 s on 4 cores) | `zetherm signoff --out DIR` |
+| DRC of the layout with the kit's rules | no violation other than minimum density | not built | `zetherm signoff --out DIR` |
+| DRC minimum-density violations | 0 (a fill step) | 7 (Activ, GatPoly, Metal1-5; the kit's run_drc.py by hand) | `zetherm signoff --out DIR` |
+| LVS of the layout with the kit's run_lvs.py | match | not built (by hand: match in 16 s; `make lvs` runs no LVS) | `zetherm signoff --out DIR` |
+| SPEF of the routed scan_regs read by OpenSTA | no warning or error | not built | `zetherm signoff --out DIR` |
+| STA of the routed scan_regs (SPEF, our Liberty alone) at every corner written | every check reported per corner; no unlinked, unclocked or unconstrained pin; no negative slack at tt 1.2 V 25 C | not built | `zetherm signoff --libs DIR` |
+| OpenSTA with our Liberty alone on the flow's routed scan_regs | every instance linked to a cell with timing | sg13g2_buf_4 missing (Warning 198; the clock reaches no register; no path) | `zetherm signoff --libs DIR` |
+| Near-threshold sign-off of the layout at tt 0.55 V -40 C with its own SDC | slacks in signoff.md | not built | `zetherm signoff --libs DIR` |
+| OpenSTA sessions never hold two Liberty files with one cell (tcl/sta_common.tcl) | refused, reason in a comment | not built (OpenSTA 3.1.0 takes the delays from the last file read; the script says the first wins) | `cargo test --release --test playback_signoff -- --ignored` |
+| Planted miss: an instance whose cell is missing from the Liberty | fails the sign-off | not built | `zetherm signoff` (test) |
+| Planted miss: an LVS netlist with two pins swapped | fails the sign-off | not built | `zetherm signoff` (test) |
+| Planted miss: a DRC violation drawn into a copy of the GDS | fails the sign-off | not built | `zetherm signoff` (test) |
+| Planted miss: a register clock pin left unclocked | fails the sign-off | not built | `zetherm signoff` (test) |
+| The layout spine in CI at tt 1.2 V 25 C | a CI stage; CI within 60 minutes on 2 cores | not built | `bash scripts/test.sh` |
+| The flow's routed gcd linked to our Liberty at tt 1.2 V 25 C and timed with its SPEF | no black box; worst setup and hold slack against the kit's Liberty reported | 5 of 24 distinct cells ours (197 of 399 instances) | — (gcd run by hand) |
+| Yosys `abc -liberty` maps an adder and a comparator (tests/cases) onto our cells | as it does with the kit's Liberty, no warning | not built | `yosys -c yosys/map.tcl` |
+| Combinational arcs derived from the function (boolean difference, one `when`/`sdf_cond` per side-input state); function from a DC truth table checked against the kit's Verilog | every combinational cell | not built | `zetherm characterize`, then `zetherm check --lib` |
+| CI sample of the new combinational kinds (e.g. xor2_1, a21oi_1, mux4_1, tiehi) | in CI, within 60 minutes on 2 cores | not built | `bash scripts/test.sh` |
+| The whole kit library's characterisation time at one point | in bench/report.md | not measured | `bash bench/run.sh` |
+| Tri-state arcs (`three_state_enable`, `three_state_disable`) | the kit's names and senses, at a stated threshold; median at most 25% against the kit | not built | `zetherm characterize --cells sg13g2_ebufn_2 --kit-corners`, then `zetherm compare --lib` |
+| OpenSTA `report_checks` through a tri-state bus; Yosys `read_liberty` makes a tribuf | no warning | not built | `cargo test --release --test playback_signoff -- --ignored` |
+| Yosys `dfflibmap` picks our dfrbp_1, dfrbpq_2, dlhr_1, dllr_1 | where it picks the kit's | not built | `cargo test --release --test playback_signoff -- --ignored` |
+| CI sample with one new sequential and one tri-state cell | in CI, within 60 minutes on 2 cores | not built | `bash scripts/test.sh` |
+| Flop-bank energy (8 x dfrbpq_1) in CI | Vmin model against sweep within 25 mV on every landing | not built (full run 3822 s ngspice CPU) | `zetherm energy ffbank` in `bash scripts/test.sh` |
+| Flop-bank Vmin at temperatures other than 25 C | model against sweep within 25 mV | not measured (25 C only: model 244.1 mV, sweep 239.4 mV) | `zetherm energy ffbank --temps=-40,125` |
+| Monte Carlo: flop clk->Q per sample | every measurement of a sample in one deck, 50 to 200 samples | not built | `zetherm mc` |
+| Monte Carlo: LVF (`ocv_sigma_*` tables) in our Liberty | read by OpenSTA with no warning | not built | `zetherm characterize`, then `zetherm tool-check` |
+| Monte Carlo: global variation (mos_tt_stat), A_stat and Vmin,stat | reported | not measured | `zetherm mc --samples 50 --seed 1 --variation global` |
+| `sg13g2_a21o_1` not described (combinational; in the flow's gcd, 5 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_a21o_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_a21o_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_a21o_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_a21oi_1` not described (combinational; in the flow's gcd, 22 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_a21oi_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_a21oi_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_a21oi_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_a221oi_1` not described (combinational; in the flow's gcd, 3 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_a221oi_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_a22oi_1` not described (combinational; in the flow's gcd) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_a22oi_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_and2_1` not described (combinational; in the flow's gcd, 6 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_and2_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_and2_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_and2_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_and3_1` not described (combinational; in the flow's gcd) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_and3_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_and3_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_and3_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_and4_1` not described (combinational; in the flow's gcd) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_and4_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_and4_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_and4_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_buf_16` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_16 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_buf_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_buf_4` not described (combinational; the flow's 11 clock buffers in scan_regs) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_4 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_buf_8` not described (combinational; in the flow's gcd, 9 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_8 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_dlygate4sd1_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dlygate4sd1_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_dlygate4sd2_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dlygate4sd2_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_dlygate4sd3_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dlygate4sd3_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_inv_16` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_inv_16 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_inv_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_inv_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_inv_4` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_inv_4 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_inv_8` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_inv_8 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_mux2_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_mux2_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_mux4_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_mux4_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nand2_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nand2_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nand2b_1` not described (combinational; in the flow's gcd, 6 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nand2b_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nand2b_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nand2b_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nand3_1` not described (combinational; in the flow's gcd, 2 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nand3_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nand3b_1` not described (combinational; in the flow's gcd) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nand3b_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nand4_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nand4_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor2_1` not described (combinational; in the flow's gcd, 8 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor2_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor2_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor2_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor2b_1` not described (combinational; in the flow's gcd, 16 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor2b_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor2b_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor2b_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor3_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor3_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor3_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor3_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor4_1` not described (combinational; in the flow's gcd, 4 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor4_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_nor4_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_nor4_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_o21ai_1` not described (combinational; in the flow's gcd, 32 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_o21ai_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_or2_1` not described (combinational; in the flow's gcd) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_or2_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_or2_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_or2_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_or3_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_or3_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_or3_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_or3_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_or4_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_or4_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_or4_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_or4_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_xnor2_1` not described (combinational; in the flow's gcd, 26 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_xnor2_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_xor2_1` not described (combinational; in the flow's gcd, 21 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_xor2_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_antennanp` not described (physical-only, antenna diode) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_antennanp`, then `zetherm tool-check` |
+| `sg13g2_decap_4` not described (physical-only, decap) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_decap_4`, then `zetherm tool-check` |
+| `sg13g2_decap_8` not described (physical-only, decap) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_decap_8`, then `zetherm tool-check` |
+| `sg13g2_fill_1` not described (physical-only, fill) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_fill_1`, then `zetherm tool-check` |
+| `sg13g2_fill_2` not described (physical-only, fill) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_fill_2`, then `zetherm tool-check` |
+| `sg13g2_fill_4` not described (physical-only, fill) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_fill_4`, then `zetherm tool-check` |
+| `sg13g2_fill_8` not described (physical-only, fill) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_fill_8`, then `zetherm tool-check` |
+| `sg13g2_sighold` not described (bus holder) | in our Liberty with area, pg_pins and leakage where it leaks, no timing; a routed netlist links | not built | `zetherm characterize --cells sg13g2_sighold`, then `zetherm tool-check` |
+| `sg13g2_tiehi` not described (tie, constant 1; in the flow's gcd, 37 instances) | in our Liberty with its constant function and leakage; `check` passes; OpenSTA and Yosys read it | not built | `zetherm characterize --cells sg13g2_tiehi`, then `zetherm check --lib` |
+| `sg13g2_tielo` not described (tie, constant 0) | in our Liberty with its constant function and leakage; `check` passes; OpenSTA and Yosys read it | not built | `zetherm characterize --cells sg13g2_tielo`, then `zetherm check --lib` |
+| `sg13g2_dfrbp_1` not described (sequential: edge flop with reset, Q and Q_N) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dfrbp_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_dfrbpq_2` not described (sequential: edge flop with reset, Q only) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dfrbpq_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_dlhr_1` not described (sequential: high latch with reset, Q and Q_N) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dlhr_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_dlhrq_1` not described (sequential: high latch with reset, Q only) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dlhrq_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_dllr_1` not described (sequential: low latch with reset, Q and Q_N) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dllr_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_lgcp_1` not described (sequential: clock gate) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_lgcp_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_sdfrbp_1` not described (sequential: scan flop with reset, Q and Q_N) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_sdfrbp_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_sdfrbp_2` not described (sequential: scan flop with reset, Q and Q_N) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_sdfrbp_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_sdfrbpq_1` not described (sequential: scan flop with reset, Q only) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_sdfrbpq_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_sdfrbpq_2` not described (sequential: scan flop with reset, Q only) | in our Liberty with every timing group of the kit's; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_sdfrbpq_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_ebufn_2` not described (tri-state buffer) | in our Liberty with `three_state`, enable/disable and data arcs; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_ebufn_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_ebufn_4` not described (tri-state buffer) | in our Liberty with `three_state`, enable/disable and data arcs; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_ebufn_4 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_ebufn_8` not described (tri-state buffer) | in our Liberty with `three_state`, enable/disable and data arcs; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_ebufn_8 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_einvn_2` not described (tri-state inverter) | in our Liberty with `three_state`, enable/disable and data arcs; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_einvn_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_einvn_4` not described (tri-state inverter) | in our Liberty with `three_state`, enable/disable and data arcs; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_einvn_4 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
+| `sg13g2_einvn_8` not described (tri-state inverter) | in our Liberty with `three_state`, enable/disable and data arcs; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_einvn_8 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
