@@ -15,15 +15,38 @@ export ZETHERM_CACHE="$PWD/$work/cache"
 jobs="${ZETHERM_JOBS:-$(nproc)}"
 total_start=$(date +%s)
 times=()
+current=""
 stage() {
   local name="$1"; shift
   local t0; t0=$(date +%s)
+  current="$name"
   echo "== stage: $name"
   "$@"
   local dt=$(( $(date +%s) - t0 ))
   times+=("$(printf '%5d s  %s' "$dt" "$name")")
+  current=""
   echo "== stage done: $name ($dt s)"
 }
+
+# At the end of every run, pass or fail: the stage times, then UNMET.md, the one list of
+# figures not met and parts of the brief not built (its table rows counted in the heading).
+summary() {
+  local rc=$?
+  local total=$(( $(date +%s) - total_start ))
+  echo "== stage times"
+  printf '%s\n' "${times[@]}"
+  if [ "$rc" -eq 0 ]; then
+    echo "== all stages passed in $total s"
+  else
+    echo "== FAILED (exit $rc) after $total s${current:+, in stage: $current}"
+  fi
+  local rows
+  rows=$(awk '/^\|/ && !/^\|[-| ]*\|$/ {n++} END {print (n > 0 ? n - 1 : 0)}' UNMET.md)
+  echo "== unmet ($rows rows)"
+  cat UNMET.md
+  exit "$rc"
+}
+trap summary EXIT
 
 stage "build" cargo build --release --quiet
 z=$PWD/target/release/zetherm
@@ -34,20 +57,21 @@ stage "unit and integration tests" cargo test --release --quiet
 signoff=$work/signoff/sg13g2_zetherm_tt_1p20V_25C.lib
 stage "characterise every cell at tt 1.20 V 25 C" \
   "$z" characterize --out "$work/signoff" --jobs "$jobs"
-stage "kit comparison of every cell (median at most 25%)" \
+stage "kit comparison of every cell (limits: spec compare.*)" \
   "$z" compare --lib "$signoff" --max-median 0.25
 
 # 2. sg13g2_dfrbpq_1's delay arcs at the kit's six corners, against the kit's tables
 stage "characterise dfrbpq_1 delay arcs at the kit's six corners" \
   "$z" characterize --cells sg13g2_dfrbpq_1 --kit-corners --delay-only --out "$work/kit" --jobs "$jobs"
 compare_kit() { for f in "$work"/kit/*.lib; do "$z" compare --lib "$f" --max-median 0.25; done; }
-stage "kit comparison at the six corners (median at most 25%)" compare_kit
+stage "kit comparison at the six corners (limits: spec compare.*)" compare_kit
 
 # 3. the timing tools: read every Liberty written, time the scan design, SDF out and in, Yosys
 #    maps an RTL design and OpenSTA times the result, paths played back against ngspice
 stage "OpenSTA and Yosys read every Liberty written" "$z" tool-check "$signoff" "$work"/kit/*.lib
-stage "sign-off: OpenSTA, SDF, Yosys mapping, path playback (at most 10%)" \
-  env ZETHERM_SIGNOFF_LIBS="$PWD/$signoff" cargo test --release --quiet --test playback_signoff -- --ignored
+stage "sign-off: OpenSTA, SDF, Yosys mapping, path playback (limit: spec playback.path_worst)" \
+  env ZETHERM_SIGNOFF_LIBS="$PWD/$signoff" cargo test --release --quiet --test playback_signoff -- --ignored --exact \
+  opensta_times_scan_regs_and_round_trips_sdf yosys_maps_shift_latch_and_opensta_times_it played_back_paths_within_the_path_limit
 
 # 4. every arc against independent references (cell files, the kit, direct spot runs)
 stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs"
@@ -56,7 +80,7 @@ stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jo
 stage "planted faults" "$z" faults --out "$work/faults" --jobs "$jobs"
 
 # 6. the fit: sg13g2_dfrbpq_1's delay arcs over a 7 x 3 grid of (V, T), verified at two points
-#    the fit never saw (tests/cases/verify_points.toml), worst error at most 5%. Why 7 supplies:
+#    the fit never saw (tests/cases/verify_points.toml), worst error within spec verify.unseen_worst. Why 7 supplies:
 #    the 2-device model has 13 parameters; with 5 x 3 = 15 points the clear arc's first row
 #    read 7.1% off at 0.55 V -40 C, with 0.45 and 0.7 V added 1.4% worst
 stage "characterise the fit's training grid (dfrbpq_1 delay arcs, 0.45-1.2 V x -40/25/125 C)" \
@@ -66,22 +90,19 @@ stage "fit" "$z" fit --libs "$work/fitgrid" --out "$work/fit/FIT.json"
 stage "characterise the unseen points directly" \
   "$z" characterize --cells sg13g2_dfrbpq_1 --delay-only --points tests/cases/verify_points.toml \
   --out "$work/direct" --jobs "$jobs"
-stage "fit against direct runs at unseen points (worst at most 5%), its Liberty read by OpenSTA and Yosys" \
+stage "fit against direct runs at unseen points (limit: spec verify.unseen_worst), its Liberty read by OpenSTA and Yosys" \
   "$z" verify --fit "$work/fit/FIT.json" --corner tt --vdd 0.55,1.05 --temp=-40,85 \
   --direct-from "$work/direct" --out "$work/verify"
 
-# 7. the energy side: inverter-chain Vmin by model and by sweep within 25 mV
+# 7. the energy side: inverter-chain Vmin by model and by sweep (limit: spec energy.vmin_agreement_v)
 stage "energy: 50-stage inverter chain, Vmin model against sweep" \
   "$z" energy chain --quick --jobs "$jobs" --out "$work/energy"
 
 # 8. Monte Carlo: 50 dies of the chain with the kit's mismatch at three supplies around Vmin;
 #    the report must repeat byte for byte (fixed seed) and put Vmin,stat above the nominal Vmin
-mc_check() {
-  "$z" mc --samples 50 --seed 1 --vdd 0.18,0.21,0.25 --paths 1 --jobs "$jobs" --out "$work/mc"
-  diff -u tests/cases/mc_tt_n50_s1.md "$work/mc/mc_tt_n50_s1.md"
-}
-stage "Monte Carlo: 50 samples, seed 1, report identical to tests/cases/mc_tt_n50_s1.md" mc_check
+stage "Monte Carlo: 50 samples, seed 1, report identical to tests/cases/mc_tt_n50_s1.md" \
+  "$z" mc --samples 50 --seed 1 --vdd 0.18,0.21,0.25 --paths 1 --jobs "$jobs" --out "$work/mc" \
+  --expect tests/cases/mc_tt_n50_s1.md
 
-echo "== stage times"
-printf '%s\n' "${times[@]}"
-echo "== all stages passed in $(( $(date +%s) - total_start )) s"
+# the whole run within the CI budget (spec/limits.toml ci.minutes)
+stage "CI budget" "$z" ci-budget --seconds "$(( $(date +%s) - total_start ))"

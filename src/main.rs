@@ -184,6 +184,16 @@ enum Cmd {
     /// Monte Carlo of the 50-stage inverter chain with the kit's mismatch/statistical
     /// sections: delay and leakage spread, A_stat and Vmin,stat
     Mc(zetherm::energy::mc_cli::McArgs),
+    /// Print a value of spec/limits.toml by its dotted key (`ci.minutes`), or every limit
+    Spec {
+        key: Option<String>,
+    },
+    /// The CI budget gate: fail when a run's wall time exceeds spec/limits.toml `ci.minutes`
+    CiBudget {
+        /// the run's wall time (s)
+        #[arg(long)]
+        seconds: f64,
+    },
 }
 
 fn main() {
@@ -290,6 +300,15 @@ fn real_main() -> Result<()> {
             let (md, n, within) = zetherm::validate::bounds::report(&lib, &lib_low, &lib_high, kit_lib.as_deref())?;
             zetherm::liberty::write::write_atomic(&out, &md)?;
             println!("{within} of {n} constraint tables within their measured bound; report {}", out.display());
+        }
+        Cmd::Spec { key } => match key {
+            Some(k) => println!("{}", zetherm::spec::lookup(&k)?),
+            None => print!("{}", zetherm::spec::LIMITS_TOML),
+        },
+        Cmd::CiBudget { seconds } => {
+            zetherm::spec::ci_time_within(seconds)?;
+            let l = &zetherm::spec::limits().ci;
+            println!("{seconds:.0} s is within the CI budget of {} on {}", l.minutes.text, l.cores.text);
         }
         Cmd::ToolCheck { libs } => {
             let _ = Kit::from_env();

@@ -76,7 +76,7 @@ fn yosys_maps_shift_latch_and_opensta_times_it() {
 
 #[test]
 #[ignore]
-fn played_back_paths_within_ten_percent() {
+fn played_back_paths_within_the_path_limit() {
     let libs = libs();
     let lib = read_point(&libs[0]);
     let d = tempfile::tempdir().unwrap();
@@ -89,8 +89,9 @@ fn played_back_paths_within_ten_percent() {
     };
     let res = playback(&libs[0], lib.corner, lib.vdd, lib.temp, &opts).unwrap();
     assert!(res.len() >= 3);
+    let limit = zetherm::spec::limits().playback.path_worst.value;
     for r in &res {
-        assert!(r.error.abs() <= 0.10, "{}: STA off ngspice by {:+.1}%", r.name, r.error * 100.0);
+        assert!(r.error.abs() <= limit, "{}: STA off ngspice by {:+.1}% (limit {:.0}%)", r.name, r.error * 100.0, limit * 100.0);
     }
 }
 
