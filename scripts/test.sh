@@ -41,7 +41,7 @@ summary() {
     echo "== FAILED (exit $rc) after $total s${current:+, in stage: $current}"
   fi
   local rows
-  rows=$(awk '/^\|/ && !/^\|[-| ]*\|$/ {n++} END {print (n > 0 ? n - 1 : 0)}' UNMET.md)
+  rows=$(bash scripts/unmet_rows.sh)
   echo "== unmet ($rows rows)"
   cat UNMET.md
   exit "$rc"

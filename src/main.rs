@@ -95,7 +95,7 @@ enum Cmd {
         fault_corner_section: Option<String>,
         /// Constraint pushout criterion: a constraint is the offset at which the output delay
         /// grows by this fraction over its relaxed value (or the wrong value is captured)
-        #[arg(long, default_value_t = 0.1)]
+        #[arg(long, default_value_t = zetherm::spec::default_pushout())]
         pushout: f64,
         /// Benchmark baseline: one ngspice process per (point, table entry)
         #[arg(long, hide = true)]
@@ -227,9 +227,7 @@ fn real_main() -> Result<()> {
                 delay_only,
                 constraints_only,
             };
-            if !(0.01..=0.5).contains(&pushout) {
-                bail!("--pushout {pushout} is out of range: give a fraction between 0.01 and 0.5");
-            }
+            zetherm::spec::check_pushout(pushout)?;
             let o = characterize::run(&opts)?;
             if !no_tool_check {
                 tools::tools_read(&o.libraries)?;

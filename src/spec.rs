@@ -177,6 +177,21 @@ pub fn lookup(key: &str) -> Result<String> {
     })
 }
 
+/// The default constraint criterion (`--pushout`).
+pub fn default_pushout() -> f64 {
+    limits().pushout.default.value
+}
+
+/// Refuse a pushout criterion outside the accepted range.
+pub fn check_pushout(p: f64) -> Result<()> {
+    let l = &limits().pushout;
+    if (l.min.value..=l.max.value).contains(&p) {
+        Ok(())
+    } else {
+        Err(anyhow!("--pushout {p} is out of range: give a fraction between {} and {}", l.min.value, l.max.value))
+    }
+}
+
 /// The CI budget gate: the whole run's wall time against `ci.minutes`.
 pub fn ci_time_within(seconds: f64) -> Result<()> {
     let l = &limits().ci.minutes;
@@ -201,6 +216,21 @@ mod tests {
         assert_eq!(lookup("ci.minutes").unwrap(), "60");
         assert_eq!(lookup("rc_corners.tt").unwrap(), "rcx_patterns.rules");
         assert!(lookup("ci.nokit").unwrap_err().to_string().contains("ci.nokit"));
+    }
+
+    #[test]
+    fn past_limit_pushout_is_refused() {
+        let l = &limits().pushout;
+        assert!(check_pushout(l.min.value - 1e-4).is_err());
+        assert!(check_pushout(l.max.value + 1e-4).is_err());
+    }
+
+    #[test]
+    fn within_limit_pushout_is_accepted() {
+        let l = &limits().pushout;
+        for p in [l.min.value + 1e-4, l.max.value - 1e-4, default_pushout()] {
+            assert!(check_pushout(p).is_ok(), "{p}");
+        }
     }
 
     #[test]

@@ -153,3 +153,51 @@ fn unmet_rows_are_well_formed() {
     }
     assert!(bad.is_empty(), "UNMET.md's table:\n{}", bad.join("\n"));
 }
+
+/// A scratch repository holding the release scripts, Cargo.toml and an UNMET.md of `rows` rows.
+fn scratch_release(rows: usize) -> (tempfile::TempDir, std::process::Output) {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let d = tempfile::tempdir().unwrap();
+    std::fs::create_dir(d.path().join("scripts")).unwrap();
+    for f in ["scripts/release.sh", "scripts/unmet_rows.sh", "Cargo.toml"] {
+        std::fs::copy(root.join(f), d.path().join(f)).unwrap();
+    }
+    let mut unmet = String::from("# Unmet\n\n| what | target | measured now | command |\n|---|---|---|---|\n");
+    for i in 0..rows {
+        unmet += &format!("| figure {i} | 0 | 1 | `zetherm check` |\n");
+    }
+    std::fs::write(d.path().join("UNMET.md"), unmet).unwrap();
+    let git = |args: &[&str]| {
+        let o = std::process::Command::new("git").args(args).current_dir(d.path()).output().unwrap();
+        assert!(o.status.success(), "git {args:?}: {}", String::from_utf8_lossy(&o.stderr));
+    };
+    git(&["init", "-q"]);
+    git(&["-c", "user.name=t", "-c", "user.email=t@t", "add", "."]);
+    git(&["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "scratch"]);
+    let out = std::process::Command::new("bash")
+        .arg("scripts/release.sh")
+        .current_dir(d.path())
+        .env("GIT_COMMITTER_NAME", "t")
+        .env("GIT_COMMITTER_EMAIL", "t@t")
+        .env("GIT_AUTHOR_NAME", "t")
+        .env("GIT_AUTHOR_EMAIL", "t@t")
+        .output()
+        .unwrap();
+    (d, out)
+}
+
+/// The release gate: one row in UNMET.md refuses the release.
+#[test]
+fn past_limit_release_with_one_unmet_row_is_refused() {
+    let (_d, out) = scratch_release(1);
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("holds 1 rows"), "{}", String::from_utf8_lossy(&out.stderr));
+}
+
+/// An empty list (the header alone) lets the release through.
+#[test]
+fn within_limit_release_with_no_unmet_row_is_tagged() {
+    let (_d, out) = scratch_release(0);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    assert!(String::from_utf8_lossy(&out.stdout).contains("tagged v"));
+}

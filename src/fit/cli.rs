@@ -126,7 +126,7 @@ pub struct VerifyArgs {
     #[arg(long, default_value = "out/verify")]
     pub out: PathBuf,
     /// Constraint pushout criterion; the one the training libraries were made with
-    #[arg(long, default_value_t = 0.1)]
+    #[arg(long, default_value_t = crate::spec::default_pushout())]
     pub pushout: f64,
     /// ngspice processes at once (default: all cores)
     #[arg(long)]
@@ -178,9 +178,7 @@ pub fn verify(a: VerifyArgs) -> Result<bool> {
         constraints_only: a.constraints_only,
         independent_from: a.independent_from.clone(),
     };
-    if !(0.01..=0.5).contains(&o.pushout) {
-        bail!("--pushout {} is out of range: give a fraction between 0.01 and 0.5", o.pushout);
-    }
+    crate::spec::check_pushout(o.pushout)?;
     let v = super::verify::run(&o)?;
     if !a.no_tool_check {
         tools_read(&v.fitted)?;

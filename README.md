@@ -51,6 +51,26 @@ flagged as extrapolating in three places: a warning on stderr, an `EXTRAPOLATED:
 the Liberty header `comment`, and a line in the run report. Supplies outside the kit's corner
 supplies (1.08 V to 1.65 V) are flagged the same way.
 
+## What is not met yet, and the limits
+
+- **[UNMET.md](UNMET.md)** is the one list of every figure the project does not meet yet and
+  every part of the brief not built yet (each kit cell `cells/` does not describe is a row of its
+  own), with the target, the value measured now and the command that measures it. CI prints it
+  at the end of every run, pass or fail, under `== unmet (N rows)`. Nothing else is skipped: CI
+  runs every ignored test by name, and no check warns instead of failing. No release is cut while
+  the list holds a row: `bash scripts/release.sh` refuses.
+- **[spec/limits.toml](spec/limits.toml)** is the one place for every pass/fail limit and spec
+  value (kit-comparison medians, the unseen-point and path limits, `check`'s spot tolerance, the
+  constraint-bound terms, the Vmin agreement, Monte Carlo samples, accepted and qualified ranges,
+  pushout, the CI budget, the SDC values of tests/cases, derates, corner-RC pairs), each with the
+  words of the brief or README that set it, or the measured reason for a bound of our own. The
+  code reads it (compiled in); scripts ask `zetherm spec KEY`. `tests/spec.rs` holds each value to
+  its source and to the SDC and Tcl files used, so that editing either side alone fails.
+- **Every gate is shown to fail**: `cargo test past_limit` runs cases just past each limit, on
+  each side and for each kind a gate judges (built from scaled copies of
+  `tests/cases/gate_sample_tt_1p20V_25C.lib`, no new simulation), and `cargo test within_limit`
+  the cases just inside, which pass.
+
 ## How a cell is described
 
 Everything particular to a cell lives in one file, `cells/<cell>.toml`; Rust knows kinds of
