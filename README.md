@@ -39,6 +39,9 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
 | `zetherm energy chain` / `zetherm energy ffbank` | minimum-energy supply of a 50-stage inverter chain and of a flop bank ([reports/energy/README.md](reports/energy/README.md)) |
 | `zetherm mc --samples N --seed S [--vdd 0.18,0.21,0.25] [--temp 25] [--variation mismatch\|global] [--paths 1,100]` | Monte Carlo of the 50-stage chain: delay and leakage spread, A_stat, Vmin,stat ([below](#zetherm-mc), [reports/mc/](reports/mc/README.md)) |
+| `zetherm mc ... --expect REPORT.md` | the same, failing unless the report repeats REPORT.md byte for byte (the fixed-seed gate CI runs) |
+| `zetherm spec [KEY]` | a value of spec/limits.toml by its dotted key (`ci.minutes`), or the whole file |
+| `zetherm ci-budget --seconds N` | fails when a run's wall time exceeds the CI budget (`ci.minutes`) |
 
 Common options: `--jobs N` (ngspice processes at once, default all cores), `--cache DIR`
 (default `.zetherm/cache`, or `$ZETHERM_CACHE`), `--out DIR`, `--pushout 0.1` (constraint
