@@ -74,8 +74,8 @@ fn config(c: &CommonArgs, default_temps: &[f64], sub: &str) -> Result<RunConfig>
     })
 }
 
-/// Run one job; Ok(false) when the chain's model and sweep Vmin disagree beyond 25 mV at
-/// alpha = 1, 25 C.
+/// Run one job; Ok(false) when model and sweep Vmin disagree beyond spec/limits.toml
+/// `energy.vmin_agreement_v` (the chain at alpha = 1, 25 C; the bank at every temperature).
 pub fn run(a: EnergyArgs) -> Result<bool> {
     let t0 = Instant::now();
     match a.job {
@@ -145,7 +145,7 @@ pub fn run(a: EnergyArgs) -> Result<bool> {
                 );
             }
             println!("report: {} ({:.0} s)", md.display(), t0.elapsed().as_secs_f64());
-            Ok(true)
+            Ok(report::bank_pass(&o).unwrap_or(true))
         }
     }
 }

@@ -66,6 +66,14 @@ pub fn chain_pass(o: &ChainOutcome) -> Option<bool> {
     r.model.map(|m| vmin_agrees(m, r.sweep))
 }
 
+/// Does the flop bank meet the Vmin criterion? Judged at every temperature run where the model
+/// has a minimum (UNMET.md holds the bank to the same 25 mV at every temperature); None when
+/// there is no such temperature.
+pub fn bank_pass(o: &BankOutcome) -> Option<bool> {
+    let judged: Vec<bool> = o.temps.iter().filter_map(|t| t.model_vmin.map(|m| vmin_agrees(m, t.sweep.vmin))).collect();
+    (!judged.is_empty()).then(|| judged.iter().all(|&p| p))
+}
+
 pub fn chain_markdown(o: &ChainOutcome, corner: &str, quick: bool) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Minimum-energy supply of a {}-stage sg13g2_inv_1 chain (mos_{corner})\n", chain::STAGES);
@@ -95,11 +103,12 @@ pub fn chain_markdown(o: &ChainOutcome, corner: &str, quick: bool) -> String {
             let _ = writeln!(s, "| {} | {} | {} | {m} | {} | {d} | {} | {em} |", t.temp, r.alpha, r.n_eff, mv(r.sweep), fj(r.e_min_sweep));
         }
     }
-    match chain_pass(o) {
-        Some(true) => s.push_str("\nalpha = 1, 25 C: model and sweep agree within 25 mV.\n"),
-        Some(false) => s.push_str("\n**alpha = 1, 25 C: model and sweep differ by more than 25 mV.**\n"),
-        None => s.push_str("\n(25 C not run or no model minimum: the 25 mV check did not apply.)\n"),
-    }
+    let lim = &crate::spec::limits().energy.vmin_agreement_v.text;
+    let _ = match chain_pass(o) {
+        Some(true) => writeln!(s, "\nalpha = 1, 25 C: model and sweep agree within {lim}."),
+        Some(false) => writeln!(s, "\n**alpha = 1, 25 C: model and sweep differ by more than {lim}.**"),
+        None => writeln!(s, "\n(25 C not run or no model minimum: the {lim} check did not apply.)"),
+    };
     let _ = writeln!(s, "\n## Fitted parameters\n");
     let _ = writeln!(
         s,
@@ -233,6 +242,12 @@ pub fn bank_markdown(o: &BankOutcome, corner: &str, quick: bool) -> String {
         };
         let _ = writeln!(s, "| {} | {m} | {} | {d} | {} |", t.temp, mv(t.sweep.vmin), fj(t.sweep.lowest.1));
     }
+    let lim = &crate::spec::limits().energy.vmin_agreement_v.text;
+    let _ = match bank_pass(o) {
+        Some(true) => writeln!(s, "\nModel and sweep agree within {lim} at every temperature."),
+        Some(false) => writeln!(s, "\n**Model and sweep differ by more than {lim} at some temperature.**"),
+        None => writeln!(s, "\n(No model minimum: the {lim} check did not apply.)"),
+    };
     let _ = writeln!(s, "\n## Fit of K\n\n| T (C) | parameter | value | fitted over | rms residual | max residual | holds |\n|---|---|---|---|---|---|---|");
     for t in &o.temps {
         let _ = writeln!(s, "| {} {}", t.temp, fit_line(&t.k, "", "%"));

@@ -125,8 +125,9 @@ pub struct VerifyArgs {
     /// Output folder: direct/ and fit/ Liberty, plots/, verify.md, verify.csv
     #[arg(long, default_value = "out/verify")]
     pub out: PathBuf,
-    /// Constraint pushout criterion; the one the training libraries were made with
-    #[arg(long, default_value_t = 0.1)]
+    /// Constraint pushout criterion; the one the training libraries were made with (default:
+    /// spec/limits.toml `pushout.default`)
+    #[arg(long, default_value_t = crate::spec::limits().pushout.default.value)]
     pub pushout: f64,
     /// ngspice processes at once (default: all cores)
     #[arg(long)]
@@ -178,8 +179,9 @@ pub fn verify(a: VerifyArgs) -> Result<bool> {
         constraints_only: a.constraints_only,
         independent_from: a.independent_from.clone(),
     };
-    if !(0.01..=0.5).contains(&o.pushout) {
-        bail!("--pushout {} is out of range: give a fraction between 0.01 and 0.5", o.pushout);
+    let (lo, hi) = (crate::spec::limits().pushout.min.value, crate::spec::limits().pushout.max.value);
+    if !(lo..=hi).contains(&o.pushout) {
+        bail!("--pushout {} is out of range: give a fraction between {lo} and {hi}", o.pushout);
     }
     let v = super::verify::run(&o)?;
     if !a.no_tool_check {

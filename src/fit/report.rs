@@ -251,14 +251,22 @@ pub fn write_verify(v: &Verification, kit: &KitEntries, fit_path: &Path, dir: &P
         let _ = writeln!(s, "| {} | {} | {kw} | {km} | {cw} | {cm} |", k.trim_start_matches('0'), pct(worst_of(&a.abs)));
     }
     if !cons.is_empty() {
+        let l = crate::spec::limits();
+        let (worst, times, floor, frac, cq) = (
+            &l.verify.unseen_worst.text,
+            &l.verify.constraint_resolution_multiple.text,
+            &l.constraint.bisection_floor_ps.text,
+            &l.constraint.bisection_fraction.text,
+            &l.verify.constraint_clock_to_output.text,
+        );
         let _ = writeln!(
             s,
-            "\n## Constraints (absolute error, ps)\n\nA constraint entry passes when |fit - direct| is at most the largest of 5% of the direct \
-             value, twice the deck's bisection resolution at that point (`templates/constraint.sp` closes the bracket at \
-             max(1 ps x d/100 ps, 1% of the value), d the point's clock-to-output delay; the direct run and each training run \
-             carry up to one resolution each), and 5% of the cell's clock-to-output delay at the point when the direct run \
+            "\n## Constraints (absolute error, ps)\n\nA constraint entry passes when |fit - direct| is at most the largest of {worst} of the direct \
+             value, {times} the deck's bisection resolution at that point (`templates/constraint.sp` closes the bracket at \
+             max({floor} x d/100 ps, {frac} of the value), d the point's clock-to-output delay; the direct run and each training run \
+             carry up to one resolution each), and {cq} of the cell's clock-to-output delay at the point when the direct run \
              holds it (a setup or hold error of e ps moves a path's slack as a clock-to-output error of e ps does, and those \
-             are held to 5%; see docs/fit.md).\n"
+             are held to {worst}; see docs/fit.md).\n"
         );
         let _ = writeln!(s, "| cell | arc | table | entries | worst |error| | its bound | failing entries | k-factor: worst | corner interp.: worst |\n|---|---|---|---|---|---|---|---|---|");
         let agg = aggregate(cons.iter().copied(), |e| format!("{}\t{}\t{}", e.cell, e.group, e.kind));

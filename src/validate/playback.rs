@@ -779,10 +779,25 @@ pub fn playback(lib: &Path, corner: ProcessCorner, vdd: f64, temp: f64, opts: &O
         }
         let end = points.last().unwrap();
         let sta_end = *sta[k].get(&p.to).ok_or_else(|| anyhow!("path {}: OpenSTA's path does not end at {}", p.name, p.to))?;
-        let error = (sta_end - end.spice) / end.spice;
+        let error = path_error(sta_end, end.spice);
         results.push(PathResult { name: p.name.clone(), kind: p.kind.clone(), points, error, deck });
     }
     Ok(results)
+}
+
+/// A path's delay error: (STA - ngspice) / ngspice of the arrival at its endpoint (both in s).
+pub fn path_error(sta: f64, spice: f64) -> f64 {
+    (sta - spice) / spice
+}
+
+/// The whole-path limit (spec/limits.toml `playback.path_worst`).
+pub fn path_limit() -> f64 {
+    crate::spec::limits().playback.path_worst.value
+}
+
+/// The playback gate: a path passes when its delay error is at most `limit` either way.
+pub fn path_within(error: f64, limit: f64) -> bool {
+    error.abs() <= limit
 }
 
 /// The playback report: one table per path, then the summary.
@@ -833,8 +848,9 @@ pub struct PlaybackArgs {
     pub vdd: Option<f64>,
     #[arg(long)]
     pub temp: Option<f64>,
-    /// Fail when any path's delay error exceeds this fraction
-    #[arg(long, default_value_t = 0.10)]
+    /// Fail when any path's delay error exceeds this fraction (default: spec/limits.toml
+    /// `playback.path_worst`)
+    #[arg(long, default_value_t = path_limit())]
     pub max_error: f64,
     /// Folder for the report and STA files (default: beside the library)
     #[arg(long)]
@@ -877,7 +893,7 @@ pub fn run_cli(a: PlaybackArgs) -> Result<bool> {
     let mut ok = true;
     for r in &res {
         let e = r.points.last().unwrap();
-        let pass = r.error.abs() <= a.max_error;
+        let pass = path_within(r.error, a.max_error);
         ok &= pass;
         println!(
             "{}: {} STA {:.4} ns, ngspice {:.4} ns, error {:+.1}% (worst point {:.1}%){}",
@@ -892,4 +908,24 @@ pub fn run_cli(a: PlaybackArgs) -> Result<bool> {
     }
     println!("report: {}", md.display());
     Ok(ok)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::Parser;
+
+    #[derive(Parser)]
+    struct Cli {
+        #[command(flatten)]
+        a: PlaybackArgs,
+    }
+
+    #[test]
+    fn max_error_defaults_to_the_spec_and_the_flag_overrides_it() {
+        let c = Cli::try_parse_from(["zetherm", "--lib", "x.lib"]).unwrap();
+        assert_eq!(c.a.max_error, crate::spec::limits().playback.path_worst.value);
+        let c = Cli::try_parse_from(["zetherm", "--lib", "x.lib", "--max-error", "0.2"]).unwrap();
+        assert_eq!(c.a.max_error, 0.2);
+    }
 }
