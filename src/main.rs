@@ -124,7 +124,9 @@ enum Cmd {
         /// Folder for the Markdown and CSV report (default: beside the library)
         #[arg(long)]
         out: Option<PathBuf>,
-        /// Fail when any cell's median delay/transition error exceeds this fraction (e.g. 0.25)
+        /// Limit of each cell's median delay and (separately) transition error, a fraction
+        /// (default: the spec's compare.kit_median_plain; 0.10 for extracted netlists).
+        /// Constraints are always judged with the spec's limit, a share of clock-to-output.
         #[arg(long)]
         max_median: Option<f64>,
     },
@@ -231,29 +233,23 @@ fn real_main() -> Result<()> {
         }
         Cmd::Compare { lib, kit_lib, out, max_median } => {
             let c = compare::compare(&lib, kit_lib.as_deref())?;
+            let limit = max_median.unwrap_or_else(compare::default_delay_limit);
             let dir = out.unwrap_or_else(|| lib.parent().map(PathBuf::from).unwrap_or_default());
             std::fs::create_dir_all(&dir)?;
             let stem = lib.file_stem().context("library path has no file name")?.to_string_lossy().to_string();
             let md = dir.join(format!("{stem}.compare.md"));
-            zetherm::liberty::write::write_atomic(&md, &c.markdown())?;
+            zetherm::liberty::write::write_atomic(&md, &c.markdown(limit))?;
             zetherm::liberty::write::write_atomic(&dir.join(format!("{stem}.compare.csv")), &c.csv())?;
-            for (cell, m, n) in &c.cell_median {
-                println!("{cell}: median |error| of delay and transition {:.1}% over {n} entries", m * 100.0);
+            for f in &c.cells {
+                println!("{}", f.line(limit));
             }
             if !c.missing.is_empty() {
                 println!("{} kit arcs have no counterpart (see {})", c.missing.len(), md.display());
             }
             println!("report: {}", md.display());
-            if let Some(bound) = max_median {
-                let bad: Vec<String> = c
-                    .cell_median
-                    .iter()
-                    .filter(|(_, m, _)| !(*m <= bound))
-                    .map(|(cell, m, _)| format!("{cell} {:.1}%", m * 100.0))
-                    .collect();
-                if !bad.is_empty() {
-                    bail!("median error above {:.0}% in {}: {}", bound * 100.0, lib.display(), bad.join(", "));
-                }
+            let bad = c.gate(limit);
+            if !bad.is_empty() {
+                bail!("{} against the kit: {} judgement(s) failed:\n{}", lib.display(), bad.len(), bad.join("\n"));
             }
         }
         Cmd::Fit(a) => zetherm::fit::cli::fit(a)?,

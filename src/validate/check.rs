@@ -35,6 +35,22 @@ pub fn spot_tolerance() -> f64 {
     crate::spec::limits().check.spot_worst.value
 }
 
+/// One entry of our library against a direct spot run: the relative error
+/// (lib - spot) / spot, and whether it is within [`spot_tolerance`]. A table passes when every
+/// one of its spot entries does (its worst error is within the tolerance). NaN fails.
+pub fn spot_within(lib_value: f64, spot_value: f64) -> (f64, bool) {
+    let e = (lib_value - spot_value) / spot_value;
+    (e, e.abs() <= spot_tolerance())
+}
+
+/// One table against the kit's: the median of the entries' |relative error| (`errors` as
+/// [`entry_errors`] gives them, signed), and whether it is within [`kit_tolerance`]. NaN fails.
+pub fn kit_table_within(errors: &[f64]) -> (f64, bool) {
+    let mut a: Vec<f64> = errors.iter().map(|e| e.abs()).collect();
+    let m = median(&mut a);
+    (m, m <= kit_tolerance())
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcCheck {
     pub cell: String,
@@ -338,8 +354,7 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
                         continue;
                     }
                     let Some(ktab) = kt.table(&nt.kind) else { continue };
-                    let mut e: Vec<f64> = entry_errors(&nt.table, ktab, true, 1.0).into_iter().map(f64::abs).collect();
-                    let m = median(&mut e);
+                    let (m, pass) = kit_table_within(&entry_errors(&nt.table, ktab, true, 1.0));
                     rows.push(ArcCheck {
                         cell: c.name.clone(),
                         arc: key.to_string(),
@@ -347,7 +362,7 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
                         reference: "kit",
                         figure: format!("median error {:.1}%", m * 100.0),
                         tolerance: format!("{:.0}%", kit_tolerance() * 100.0),
-                        pass: m <= kit_tolerance(),
+                        pass,
                     });
                 }
             }
@@ -496,12 +511,14 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
                 }
                 let (n, m) = (tab.index_1.len(), tab.index_2.len());
                 let mut worst: (f64, String) = (0.0, String::new());
+                let mut pass = true;
                 for at in [(0, 0), (n / 2, m / 2), (n - 1, m - 1)] {
                     let v = measured.get(&(ci, st.to_string(), at)).ok_or_else(|| anyhow!("internal: spot missing"))?;
                     let sim = if nt.kind.starts_with("cell_") { v[k].0 } else { v[k].1 };
                     let ours = tab.values[at.0][at.1] * tu;
-                    let e = (ours - sim) / sim;
-                    if e.abs() >= worst.0.abs() {
+                    let (e, ok) = spot_within(ours, sim);
+                    pass &= ok;
+                    if !(e.abs() < worst.0.abs()) {
                         worst = (e, format!("{:.4} ns vs {:.4} ns at slew {:.4} ns, load {:.4} pF", ours * 1e9, sim * 1e9, tab.index_1[at.0], tab.index_2[at.1]));
                     }
                 }
@@ -512,7 +529,7 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
                     reference: "spot",
                     figure: format!("worst error {:+.1}% ({})", worst.0 * 100.0, worst.1),
                     tolerance: format!("{:.0}%", spot_tolerance() * 100.0),
-                    pass: worst.0.abs() <= spot_tolerance(),
+                    pass,
                 });
             }
         }

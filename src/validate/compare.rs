@@ -2,6 +2,13 @@
 //! arc (same pin, related_pin, timing_type, when) and entry by entry at the shared index
 //! points. Delay and transition tables: relative error. Constraint tables: absolute error in
 //! ps (near-zero setup/hold make relative error meaningless).
+//!
+//! The gate ([`Comparison::gate`]) judges each cell three ways, with the limits of
+//! `spec/limits.toml`: the median |relative error| of its delay entries (cell_rise, cell_fall)
+//! and, separately, of its transition entries (rise_transition, fall_transition), each at most
+//! `compare.kit_median_plain`; and the median |error| in ps of its constraint entries at most
+//! `compare.constraint_median_of_clock_to_output` times the cell's clock-to-output delay in the
+//! kit's library ([`crate::fit::verify::clock_to_output_ps`]).
 
 use anyhow::{Result, anyhow, bail};
 use std::fmt::Write as _;
@@ -33,12 +40,104 @@ pub struct Comparison {
     pub tables: Vec<TableError>,
     /// arcs of the kit (for our cells) without a counterpart in ours
     pub missing: Vec<String>,
-    /// per cell: median relative error over every delay and transition entry
-    pub cell_median: Vec<(String, f64, usize)>,
+    /// per cell: the three figures the gate judges
+    pub cells: Vec<CellFigures>,
     /// per cell: (median relative error of internal-power entries, entries, ours/kit
     /// cell_leakage_power, median relative error of state leakage, states matched) — reported,
     /// no pass mark
     pub power: Vec<(String, f64, usize, f64, f64, usize)>,
+}
+
+/// One cell's figures against the kit: what [`Comparison::gate`] judges. A median over no
+/// entries is NaN (nothing to judge).
+#[derive(Debug, Clone)]
+pub struct CellFigures {
+    pub cell: String,
+    /// median |relative error| over the cell's cell_rise and cell_fall entries
+    pub delay_median: f64,
+    pub delay_entries: usize,
+    /// median |relative error| over the cell's rise_transition and fall_transition entries
+    pub transition_median: f64,
+    pub transition_entries: usize,
+    /// median |error| in ps over the cell's rise_constraint and fall_constraint entries
+    pub constraint_median_ps: f64,
+    pub constraint_entries: usize,
+    /// the cell's clock-to-output delay in the kit's library (ps)
+    pub clock_to_output_ps: Option<f64>,
+}
+
+/// The limit of the constraint median (ps) for a cell whose clock-to-output delay is `c2o_ps`.
+pub fn constraint_limit_ps(c2o_ps: f64) -> f64 {
+    crate::spec::limits().compare.constraint_median_of_clock_to_output.value * c2o_ps
+}
+
+/// The default limit of the delay and transition medians (plain netlists).
+pub fn default_delay_limit() -> f64 {
+    crate::spec::limits().compare.kit_median_plain.value
+}
+
+impl CellFigures {
+    /// The constraint limit in ps, when the cell has a clock-to-output delay in the kit.
+    pub fn constraint_limit_ps(&self) -> Option<f64> {
+        self.clock_to_output_ps.map(constraint_limit_ps)
+    }
+
+    /// Failures of this cell: each names the cell, the kind, the figure and the limit. A kind
+    /// with no entries has nothing to judge; a NaN median fails.
+    pub fn gate(&self, delay_limit: f64) -> Vec<String> {
+        let mut bad = Vec::new();
+        for (kind, m, n) in [("delay", self.delay_median, self.delay_entries), ("transition", self.transition_median, self.transition_entries)] {
+            if n > 0 && !(m <= delay_limit) {
+                bad.push(format!(
+                    "{} {kind}: median |error| {:.2}% over {n} entries, above the limit {:.2}%",
+                    self.cell,
+                    m * 100.0,
+                    delay_limit * 100.0
+                ));
+            }
+        }
+        if self.constraint_entries > 0 {
+            match self.constraint_limit_ps() {
+                None => bad.push(format!(
+                    "{} constraint: {} constraint entries compared but the kit library has no clock-to-output delay of the cell to set their limit",
+                    self.cell, self.constraint_entries
+                )),
+                Some(l) if !(self.constraint_median_ps <= l) => bad.push(format!(
+                    "{} constraint: median |error| {:.3} ps over {} entries, above the limit {:.3} ps ({:.0}% of clock-to-output {:.3} ps)",
+                    self.cell,
+                    self.constraint_median_ps,
+                    self.constraint_entries,
+                    l,
+                    crate::spec::limits().compare.constraint_median_of_clock_to_output.value * 100.0,
+                    self.clock_to_output_ps.unwrap_or(f64::NAN)
+                )),
+                Some(_) => {}
+            }
+        }
+        bad
+    }
+
+    /// One line for stdout.
+    pub fn line(&self, delay_limit: f64) -> String {
+        let rel = |m: f64, n: usize| if n == 0 { "none compared".to_string() } else { format!("{:.2}% over {n} entries", m * 100.0) };
+        let cons = if self.constraint_entries == 0 {
+            "none compared".to_string()
+        } else {
+            match self.constraint_limit_ps() {
+                Some(l) => format!("{:.2} ps over {} entries (limit {:.2} ps)", self.constraint_median_ps, self.constraint_entries, l),
+                None => format!("{:.2} ps over {} entries (no clock-to-output delay in the kit: no limit)", self.constraint_median_ps, self.constraint_entries),
+            }
+        };
+        format!(
+            "{}: median |error| delay {} / transition {} (limit {:.0}%), constraint {}{}",
+            self.cell,
+            rel(self.delay_median, self.delay_entries),
+            rel(self.transition_median, self.transition_entries),
+            delay_limit * 100.0,
+            cons,
+            if self.gate(delay_limit).is_empty() { "" } else { "  FAIL" }
+        )
+    }
 }
 
 pub fn median(v: &mut [f64]) -> f64 {
@@ -78,6 +177,9 @@ pub fn same_state(a: &str, b: &str) -> bool {
 fn is_delay_kind(k: &str) -> bool {
     matches!(k, "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition")
 }
+fn is_transition_kind(k: &str) -> bool {
+    matches!(k, "rise_transition" | "fall_transition")
+}
 fn is_constraint_kind(k: &str) -> bool {
     matches!(k, "rise_constraint" | "fall_constraint")
 }
@@ -109,13 +211,13 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
     let time_s = kit.header.units.time_s;
     let mut tables = Vec::new();
     let mut missing = Vec::new();
-    let mut cell_median = Vec::new();
+    let mut cells = Vec::new();
     let mut power = Vec::new();
     for oc in &ours.cells {
         let Some(kc) = kit.cell(&oc.name) else {
             bail!("the kit Liberty {} has no cell {}", kit_path.display(), oc.name)
         };
-        let mut all_rel = Vec::new();
+        let (mut delay, mut transition, mut constraint) = (Vec::new(), Vec::new(), Vec::new());
         for (kp, kt) in kc.arcs() {
             let key = kt.key(&kp.name);
             let Some((_, ot)) = oc.arcs().find(|(op, ot)| ot.key(&op.name) == key) else {
@@ -132,9 +234,14 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
                     continue;
                 }
                 let mut e = entry_errors(ot_tab, &kt_tab.table, rel, time_s);
-                if rel {
-                    all_rel.extend(e.iter().map(|x| x.abs()));
-                }
+                let into = if !rel {
+                    &mut constraint
+                } else if is_transition_kind(&kt_tab.kind) {
+                    &mut transition
+                } else {
+                    &mut delay
+                };
+                into.extend(e.iter().map(|x| x.abs()));
                 let bias = median(&mut e.clone());
                 let mut a: Vec<f64> = e.iter().map(|x| x.abs()).collect();
                 let worst = a.iter().cloned().fold(0.0, f64::max);
@@ -151,8 +258,17 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
                 e.clear();
             }
         }
-        let n = all_rel.len();
-        cell_median.push((oc.name.clone(), median(&mut all_rel), n));
+        let (delay_entries, transition_entries, constraint_entries) = (delay.len(), transition.len(), constraint.len());
+        cells.push(CellFigures {
+            cell: oc.name.clone(),
+            delay_median: median(&mut delay),
+            delay_entries,
+            transition_median: median(&mut transition),
+            transition_entries,
+            constraint_median_ps: median(&mut constraint),
+            constraint_entries,
+            clock_to_output_ps: crate::fit::verify::clock_to_output_ps(&kit, &oc.name),
+        });
 
         // internal power, matched by pin, related_pin and when; scalars (0) skipped
         let mut pe = Vec::new();
@@ -195,17 +311,64 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
         let nl = le.len();
         power.push((oc.name.clone(), median(&mut pe), np, leak_ratio, median(&mut le), nl));
     }
-    Ok(Comparison { ours: ours_path.to_path_buf(), kit: kit_path, tables, missing, cell_median, power })
+    Ok(Comparison { ours: ours_path.to_path_buf(), kit: kit_path, tables, missing, cells, power })
 }
 
 impl Comparison {
-    pub fn markdown(&self) -> String {
+    /// Every failure of the gate, over every cell: each names the cell, the kind (delay,
+    /// transition, constraint), the figure and the limit. `delay_limit` is the limit of the
+    /// delay and transition medians ([`default_delay_limit`] unless overridden).
+    pub fn gate(&self, delay_limit: f64) -> Vec<String> {
+        self.cells.iter().flat_map(|c| c.gate(delay_limit)).collect()
+    }
+
+    pub fn markdown(&self, delay_limit: f64) -> String {
         let mut s = String::new();
         let _ = writeln!(s, "# {} against the kit\n", self.ours.file_name().unwrap_or_default().to_string_lossy());
         let _ = writeln!(s, "Reference: `{}` (read at run time, not copied).\n", self.kit.display());
-        let _ = writeln!(s, "| cell | median abs. relative error, delay+transition | entries |\n|---|---|---|");
-        for (c, m, n) in &self.cell_median {
-            let _ = writeln!(s, "| {c} | {:.1}% | {n} |", m * 100.0);
+        let cf = crate::spec::limits().compare.constraint_median_of_clock_to_output.value;
+        let _ = writeln!(
+            s,
+            "Limits: median |relative error| of a cell's delay entries and, separately, of its transition entries at most {:.0}% ({}); median |error| of its constraint entries at most {:.0}% of the cell's clock-to-output delay in the kit's library (spec/limits.toml).\n",
+            delay_limit * 100.0,
+            if delay_limit == default_delay_limit() { "spec/limits.toml" } else { "--max-median" },
+            cf * 100.0
+        );
+        let _ = writeln!(
+            s,
+            "| cell | delay median | entries | transition median | entries | constraint median | entries | clock-to-output (kit) | constraint limit | verdict |\n|---|---|---|---|---|---|---|---|---|---|"
+        );
+        for c in &self.cells {
+            let rel = |m: f64, n: usize| if n == 0 { "-".to_string() } else { format!("{:.2}%", m * 100.0) };
+            let ps = |x: Option<f64>| x.map_or("-".to_string(), |v| format!("{v:.2} ps"));
+            let cons = if c.constraint_entries == 0 { "-".to_string() } else { format!("{:.2} ps", c.constraint_median_ps) };
+            let limit = match (c.constraint_entries, c.constraint_limit_ps()) {
+                (0, _) => "nothing to judge".to_string(),
+                (_, Some(l)) => format!("{l:.2} ps"),
+                (_, None) => "no clock-to-output delay in the kit: **error**".to_string(),
+            };
+            let bad = c.gate(delay_limit);
+            let verdict = if bad.is_empty() {
+                "pass".to_string()
+            } else {
+                let kinds: Vec<&str> =
+                    ["delay", "transition", "constraint"].into_iter().filter(|k| bad.iter().any(|b| b.starts_with(&format!("{} {k}:", c.cell)))).collect();
+                format!("**FAIL** ({})", kinds.join(", "))
+            };
+            let _ = writeln!(
+                s,
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                c.cell,
+                rel(c.delay_median, c.delay_entries),
+                c.delay_entries,
+                rel(c.transition_median, c.transition_entries),
+                c.transition_entries,
+                cons,
+                c.constraint_entries,
+                if c.constraint_entries == 0 { "-".to_string() } else { ps(c.clock_to_output_ps) },
+                limit,
+                verdict
+            );
         }
         let _ = writeln!(s, "\nPower (reported, no pass mark):\n\n| cell | internal power median abs. rel. error | entries | cell_leakage_power ours/kit | state leakage median abs. rel. error | states |\n|---|---|---|---|---|---|");
         for (c, m, n, r, lm, ln) in &self.power {
