@@ -58,12 +58,12 @@ signoff=$work/signoff/sg13g2_zetherm_tt_1p20V_25C.lib
 stage "characterise every cell at tt 1.20 V 25 C" \
   "$z" characterize --out "$work/signoff" --jobs "$jobs"
 stage "kit comparison of every cell (limits: spec compare.*)" \
-  "$z" compare --lib "$signoff" --max-median 0.25
+  "$z" compare --lib "$signoff"
 
 # 2. sg13g2_dfrbpq_1's delay arcs at the kit's six corners, against the kit's tables
 stage "characterise dfrbpq_1 delay arcs at the kit's six corners" \
   "$z" characterize --cells sg13g2_dfrbpq_1 --kit-corners --delay-only --out "$work/kit" --jobs "$jobs"
-compare_kit() { for f in "$work"/kit/*.lib; do "$z" compare --lib "$f" --max-median 0.25; done; }
+compare_kit() { for f in "$work"/kit/*.lib; do "$z" compare --lib "$f"; done; }
 stage "kit comparison at the six corners (limits: spec compare.*)" compare_kit
 
 # 3. the timing tools: read every Liberty written, time the scan design, SDF out and in, Yosys
