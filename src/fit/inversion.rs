@@ -12,9 +12,11 @@ use super::train::{CornerFit, NumberFit};
 
 /// Temperature at which dD/dT is taken (C).
 pub const T_REF: f64 = 25.0;
-/// Cold and hot ends of the crossover: the kit models' qualified range.
-pub const T_COLD: f64 = -40.0;
-pub const T_HOT: f64 = 125.0;
+/// Cold and hot ends of the crossover: the kit models' qualified range (spec/limits.toml
+/// `points.model_temp_*`).
+fn cold_hot() -> (f64, f64) {
+    crate::point::model_temp_range()
+}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Inversion {
@@ -64,7 +66,7 @@ pub fn inversion(n: &NumberFit, vdd_range: (f64, f64), temp_range: (f64, f64)) -
     let (lo, hi) = vdd_range;
     let h = |v: f64| m.d_dt(v, T_REF);
     let roots = roots_of(&h, lo, hi);
-    let (tc, th) = (T_COLD.max(temp_range.0), T_HOT.min(temp_range.1));
+    let (tc, th) = (cold_hot().0.max(temp_range.0), cold_hot().1.min(temp_range.1));
     let cross = roots_of(&|v| m.eval(v, tc) - m.eval(v, th), lo, hi).first().copied();
     let sigma = roots.first().map(|&v0| root_sigma(m, &n.covariance, v0)).unwrap_or(f64::NAN);
     Inversion { roots, sigma, low_sign: h(lo).signum(), crossover: cross }
@@ -109,7 +111,7 @@ pub fn data_crossover(points: &[(f64, f64)], vals: &[f64]) -> Option<f64> {
             .map(|(p, y)| ((p.0 * 1e6).round() as i64, *y))
             .collect()
     };
-    let (cold, hot) = (at(T_COLD), at(T_HOT));
+    let (cold, hot) = (at(cold_hot().0), at(cold_hot().1));
     let pairs: Vec<(f64, f64)> = cold
         .iter()
         .filter_map(|(k, c)| hot.get(k).filter(|h| **h > 0.0 && *c > 0.0).map(|h| (*k as f64 * 1e-6, (c / h).ln())))
@@ -203,10 +205,16 @@ pub fn markdown(c: &CornerFit, rows: &[ArcInversion]) -> String {
     let _ = writeln!(
         s,
         "Inversion voltage: the supply where dD/dT = 0 at {T_REF} C on the fitted model, at the middle table entry, with its \
-         standard error from the fit's parameter covariance. Crossover: the supply where the {T_COLD} C and {T_HOT} C values \
+         standard error from the fit's parameter covariance. Crossover: the supply where the {} C and {} C values \
          are equal (model; and fit-free, interpolated between training supplies). Spread: the inversion voltage over every \
          entry of the table. Fit range {:.2}-{:.2} V, {}-{} C, {} training points.\n",
-        c.vdd_range.0, c.vdd_range.1, c.temp_range.0, c.temp_range.1, c.points.len()
+        cold_hot().0,
+        cold_hot().1,
+        c.vdd_range.0,
+        c.vdd_range.1,
+        c.temp_range.0,
+        c.temp_range.1,
+        c.points.len()
     );
     let _ = writeln!(s, "| cell | arc | table | inversion voltage (middle entry) | crossover -40/125 C, model | crossover, data | spread over the table | entries with one |");
     let _ = writeln!(s, "|---|---|---|---|---|---|---|---|");
