@@ -94,7 +94,6 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | `sg13g2_and4_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_and4_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
 | `sg13g2_buf_16` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_16 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
 | `sg13g2_buf_2` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_2 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
-| `sg13g2_buf_4` not described (combinational; the flow's 11 clock buffers in scan_regs) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_4 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
 | `sg13g2_buf_8` not described (combinational; in the flow's gcd, 9 instances) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_buf_8 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
 | `sg13g2_dlygate4sd1_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dlygate4sd1_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
 | `sg13g2_dlygate4sd2_1` not described (combinational) | in our Liberty; median at most 25% against the kit at its six corners; `check` passes | not built | `zetherm characterize --cells sg13g2_dlygate4sd2_1 --kit-corners`, then `zetherm compare --lib` and `zetherm check --lib` per corner |
