@@ -73,6 +73,18 @@ stage "sign-off: OpenSTA, SDF, Yosys mapping, path playback (limit: spec playbac
   env ZETHERM_SIGNOFF_LIBS="$PWD/$signoff" cargo test --release --quiet --test playback_signoff -- --ignored --exact \
   opensta_times_scan_regs_and_round_trips_sdf yosys_maps_shift_latch_and_opensta_times_it played_back_paths_within_the_path_limit
 
+# 3b. the layout spine: scan_regs through OpenROAD-flow-scripts, the kit's DRC and LVS, and
+#     OpenSTA on the routed netlist with its SPEF and our Liberty alone; then each of its gates
+#     is shown to fail on a planted miss (the unchanged files passing the same check)
+spine=$work/spine
+stage "layout spine: flow, DRC, LVS, SPEF and STA of scan_regs at tt 1.20 V 25 C" \
+  "$z" signoff --libs "$work/signoff" --out "$spine" --jobs "$jobs"
+stage "layout spine: planted misses (missing cell, unclocked register, swapped LVS pins, drawn DRC violation)" \
+  env ZETHERM_SIGNOFF_OUT="$PWD/$spine" ZETHERM_SIGNOFF_LIB="$PWD/$signoff" \
+  cargo test --release --quiet --test signoff_spine -- --ignored --exact within_limit_spine_sta_unchanged_passes \
+  planted_miss_cell_missing_from_liberty_fails_sta planted_miss_unclocked_register_fails_sta \
+  planted_miss_lvs_pins_swapped_fails planted_miss_drc_violation_drawn_fails
+
 # 4. every arc against independent references (cell files, the kit, direct spot runs)
 stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs"
 

@@ -186,6 +186,9 @@ enum Cmd {
     /// Monte Carlo of the 50-stage inverter chain with the kit's mismatch/statistical
     /// sections: delay and leakage spread, A_stat and Vmin,stat
     Mc(zetherm::energy::mc_cli::McArgs),
+    /// The layout spine: the scan design through the flow, the kit's DRC and LVS, and OpenSTA
+    /// on the routed netlist with its SPEF and our Liberty alone, at every Liberty of --libs
+    Signoff(zetherm::validate::signoff::SignoffArgs),
     /// Print a value of spec/limits.toml by its dotted key (`ci.minutes`), or every limit
     Spec {
         key: Option<String>,
@@ -294,6 +297,12 @@ fn real_main() -> Result<()> {
             let (md, n, within) = zetherm::validate::bounds::report(&lib, &lib_low, &lib_high, kit_lib.as_deref())?;
             zetherm::liberty::write::write_atomic(&out, &md)?;
             println!("{within} of {n} constraint tables within their measured bound; report {}", out.display());
+        }
+        Cmd::Signoff(a) => {
+            let out = a.out.clone();
+            if !zetherm::validate::signoff::run_cli(a)? {
+                bail!("sign-off failed (see {})", out.join("signoff.md").display());
+            }
         }
         Cmd::Spec { key } => match key {
             Some(k) => println!("{}", zetherm::spec::lookup(&k)?),

@@ -6,4 +6,5 @@ pub mod check;
 pub mod compare;
 pub mod faults;
 pub mod playback;
+pub mod signoff;
 pub mod tools;
