@@ -37,6 +37,7 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
 | `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms (`--constraints-only`, `--independent-from DIR`: see docs/fit.md) |
 | `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
+| `zetherm signoff [--libs DIR] [--out DIR]` | the layout spine of scan_regs: the flow, the kit's DRC and LVS, OpenSTA on the routed netlist with its SPEF and our Liberty alone at every Liberty of `--libs` ([below](#the-layout-spine)) |
 | `zetherm energy chain` / `zetherm energy ffbank` | minimum-energy supply of a 50-stage inverter chain and of a flop bank ([reports/energy/README.md](reports/energy/README.md)) |
 | `zetherm mc --samples N --seed S [--vdd 0.18,0.21,0.25] [--temp 25] [--variation mismatch\|global] [--paths 1,100]` | Monte Carlo of the 50-stage chain: delay and leakage spread, A_stat, Vmin,stat ([below](#zetherm-mc), [reports/mc/](reports/mc/README.md)) |
 | `zetherm mc ... --expect REPORT.md` | the same, failing unless the report repeats REPORT.md byte for byte (the fixed-seed gate CI runs) |
@@ -283,6 +284,38 @@ own arc: rise and fall tables swapped on CLK->Q; one table x1000; RESET_B->Q `cl
 negative_unate; the output pull-up XP15 twice as long in a copy of the netlist,
 re-characterised; temperatures written into the decks in kelvin; the -40 C and 125 C results
 swapped; `mos_ss` loaded where `mos_tt` is named.
+
+## The layout spine
+
+`zetherm signoff` takes `tests/cases/scan_regs.v` through layout and every sign-off step, and
+fails on any miss; `signoff.md` in `--out` gives each step's time and verdict, DRC counts by
+rule and the worst slack of every check kind per corner ([reports/signoff/](reports/signoff/)).
+
+- **Flow**: OpenROAD-flow-scripts with `flow/scan_regs/config.mk` (the RTL and SDC read from
+  tests/cases), its work tree in `--out/flow`; 6_final.v, .spef, .gds and .cdl are copied into
+  `--out`. The flow adds sg13g2_buf_1 port buffers and sg13g2_buf_4 clock buffers, both
+  described in cells/. A flow error fails.
+- **DRC**: the kit's `run_drc.py --mp=N` on 6_final.gds. Any rule other than the global
+  minimum-density ones fails; those (a fill step's job) are counted in UNMET.md.
+- **LVS**: the kit's `run_lvs.py --run_mode=deep`, the layout against 6_final.cdl plus the kit's
+  cell CDL (the flow's `make lvs` runs no LVS on this platform). A mismatch fails.
+- **STA** (`tcl/sta_spine.tcl`): the routed netlist and the flow's SPEF with our Liberty alone,
+  never a kit Liberty in the same session, one OpenSTA corner per Liberty of `--libs` that holds
+  every cell of the design (`define_corners`, `read_liberty -corner`, `read_spef -corner`). Each
+  process corner is timed with the RC rules spec/limits.toml pairs it with (today the flow's one
+  rule file for every corner: no RC rule here has a temperature coefficient). A point is timed
+  with `tests/cases/scan_regs_<V>V_<T>C.sdc` where the project wrote one (its clock set from
+  delays measured there), else `scan_regs.sdc`. Any Warning or Error line (a cell missing from
+  the Liberty, an unread SPEF net, `check_setup`'s unclocked register pins and unconstrained
+  endpoints), an instance without timing arcs, a check kind (setup, hold, recovery, removal,
+  clock gating) with no path, and negative slack fail.
+- **Physical-only cells**: the fill cells are in the GDS, so DRC and LVS see them; 6_final.v
+  leaves them out, so STA never links a cell without timing.
+- Each gate is shown to fail on a planted miss (`tests/signoff_spine.rs`, run by CI after the
+  spine): a Liberty without sg13g2_buf_4, a register clock pin tied low, two pins of the mux
+  swapped in the LVS netlist, a Metal1 sliver drawn into a copy of the GDS.
+- OpenSTA 3.1 links an instance to the first Liberty read that holds its cell but takes the
+  delays from the last: `tcl/sta_common.tcl` refuses two Liberty files holding one cell.
 
 ## Kit arcs that look physically wrong
 
