@@ -52,8 +52,8 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Reliability: sg13g2_inv_1 at 0.35 V 175 C (inside the accepted range) | written as measured or refused before simulation; a failed point never loses the other points' files | fails (delay -0.50 ns); one failing point stops every other point's Liberty | `zetherm characterize --cells sg13g2_inv_1 --vdd 0.35 --temp 175` |
 | Reliability: SIGINT/SIGTERM to zetherm's PID | ngspice children end; stale run folders removed by the next run | not built (children keep running; `<key>.run<PID>` folders left) | `cargo test --release --test reliability` (not built) |
 | Reliability: output folders and second writers | checked before simulation with the path named; a fit-made Liberty says so and `fit` refuses it | not built (errors only after all simulation, no path; `liberty-from-fit` silently replaces a simulated file) | `cargo test --release --test reliability` (not built) |
-| DRC minimum-density violations | 0 (a fill step) | 7 (Activ, GatPoly, Metal1-5; the kit's run_drc.py by hand) | `zetherm signoff --out DIR` |
-| Near-threshold sign-off of the layout at tt 0.55 V -40 C with its own SDC | slacks in signoff.md | not built | `zetherm signoff --libs DIR` |
+| DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
+| Slew axes at points away from the kit's corners cover the slews a design sees | every input slew of scan_regs inside its cell's slew axis (no extrapolation below the first index) | at tt 0.55 V -40 C OpenSTA extrapolates below the first index: inv_1 A 0.49-0.58 ns against 0.649 ns, nand2_1 A/B 0.59-0.76 ns against 0.842 ns, sdfbbp_1 D 0.36 ns against 0.386 ns (unplaced scan_regs) | `zetherm signoff --libs DIR` |
 | The layout spine in CI at tt 1.2 V 25 C | a CI stage; CI within 60 minutes on 2 cores | not built | `bash scripts/test.sh` |
 | The flow's routed gcd linked to our Liberty at tt 1.2 V 25 C and timed with its SPEF | no black box; worst setup and hold slack against the kit's Liberty reported | 5 of 24 distinct cells ours (197 of 399 instances) | — (gcd run by hand) |
 | Yosys `abc -liberty` maps an adder and a comparator (tests/cases) onto our cells | as it does with the kit's Liberty, no warning | not built | `yosys -c yosys/map.tcl` |
