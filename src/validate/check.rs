@@ -15,6 +15,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use super::compare::{entry_errors, median, point_of};
+use super::entry::Compared;
 use crate::cell::{CellSpec, DelayStimulus, load_cell, split_ref};
 use crate::characterize::Setup;
 use crate::deck::stimulus::{node, port_nodes};
@@ -263,7 +264,20 @@ fn table_source<'a>(spec: &'a CellSpec, pin: &str, related: &str, ttype: &str, w
     Some((stim.name.as_str(), stim.probes.iter().position(|p| p.pin == probe)?))
 }
 
+/// Every row of a check (the entry-type comparisons among them, reference "independent").
 pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
+    Ok(check_all(o)?.0)
+}
+
+/// The independent simulations of every entry type other than delay and transition (those are
+/// the spot runs): each module compares the entries it owns. Empty modules are rows of UNMET.md.
+fn entry_checks(_o: &CheckOptions, _lib: &Library, _p: &OperatingPoint, _specs: &[CellSpec], _setup: &Setup) -> Result<Vec<Compared>> {
+    let v = Vec::new();
+    Ok(v)
+}
+
+/// Every row of a check, and the entry-type comparisons behind the "independent" rows.
+pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
     let lib = read_library(&o.lib)?;
     let p = point_of(&lib)?;
     let setup = Setup::new(o.netlist.as_deref())?;
@@ -399,7 +413,9 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
             pass: confirmed,
         });
     }
-    Ok(rows)
+    let compared = entry_checks(o, &lib, &p, &specs, &setup)?;
+    rows.extend(super::entry::rows(&compared));
+    Ok((rows, compared))
 }
 
 type SpotValues = BTreeMap<(usize, String, (usize, usize)), Vec<(f64, f64)>>;
@@ -538,10 +554,15 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
 }
 
 /// The Markdown report of a check.
-pub fn report(lib: &Path, rows: &[ArcCheck]) -> String {
+pub fn report(lib: &Path, rows: &[ArcCheck], compared: &[Compared]) -> String {
     let mut s = String::new();
     let out = rows.iter().filter(|r| !r.pass).count();
     let _ = writeln!(s, "# check of {}\n\n{} checks, {} out of tolerance.\n", lib.display(), rows.len(), out);
+    if !compared.is_empty() {
+        let _ = writeln!(s, "Entry types against independent simulations: the worst error of each, and by how much a table written x2 or x0.5, or swapped with its partner (the other edge, sense or state), would fall outside its tolerance (positive: caught).\n");
+        s += &super::entry::summary_markdown(compared);
+        s.push('\n');
+    }
     let _ = writeln!(s, "| | cell | arc | what | reference | figure | tolerance |\n|---|---|---|---|---|---|---|");
     for r in rows {
         let _ = writeln!(s, "| {} | {} | {} | {} | {} | {} | {} |", if r.pass { "in" } else { "**OUT**" }, r.cell, r.arc, r.what, r.reference, r.figure, r.tolerance);
@@ -551,12 +572,18 @@ pub fn report(lib: &Path, rows: &[ArcCheck]) -> String {
 
 /// Run a check and print every row; Ok(true) when everything is in tolerance.
 pub fn run_cli(o: &CheckOptions) -> Result<bool> {
-    let rows = check(o).with_context(|| format!("checking {}", o.lib.display()))?;
+    let (rows, compared) = check_all(o).with_context(|| format!("checking {}", o.lib.display()))?;
     for r in &rows {
         println!("{}", r.line());
     }
+    for t in super::entry::summaries(&compared) {
+        println!(
+            "type {}: {} entries, {} out; worst {}; x2/x0.5 margin {}; swap margin {}",
+            t.entry_type, t.entries, t.out, t.worst, t.scale_margin, t.swap_margin
+        );
+    }
     let md = o.lib.with_extension("check.md");
-    crate::liberty::write::write_atomic(&md, &report(&o.lib, &rows))?;
+    crate::liberty::write::write_atomic(&md, &report(&o.lib, &rows, &compared))?;
     let _ = Kit::from_env();
     Ok(rows.iter().all(|r| r.pass))
 }

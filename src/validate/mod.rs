@@ -4,6 +4,7 @@
 pub mod bounds;
 pub mod check;
 pub mod compare;
+pub mod entry;
 pub mod faults;
 pub mod playback;
 pub mod signoff;
