@@ -145,6 +145,10 @@ enum Cmd {
     Faults {
         #[arg(long, default_value = "out/faults")]
         out: PathBuf,
+        /// Plant the entry-type faults (power, leakage, capacitance, constraints, structure) into
+        /// copies of this full-arc-set library instead of the delay-arc faults
+        #[arg(long)]
+        entry_lib: Option<PathBuf>,
         #[command(flatten)]
         run: RunArgs,
     },
@@ -287,8 +291,8 @@ fn real_main() -> Result<()> {
                 bail!("{}: arcs out of tolerance (see {})", lib.display(), lib.with_extension("check.md").display());
             }
         }
-        Cmd::Faults { out, run } => {
-            let o = zetherm::validate::faults::FaultOptions { out: out.clone(), jobs: run.jobs(), cache: run.cache() };
+        Cmd::Faults { out, entry_lib, run } => {
+            let o = zetherm::validate::faults::FaultOptions { out: out.clone(), jobs: run.jobs(), cache: run.cache(), entry_lib };
             if !zetherm::validate::faults::run_cli(&o)? {
                 bail!("a planted fault was not caught on its arc (see {})", out.join("faults.md").display());
             }

@@ -24,6 +24,48 @@ pub struct FaultOptions {
     pub out: PathBuf,
     pub jobs: usize,
     pub cache: PathBuf,
+    /// plant the entry-type faults into copies of this full-arc-set library instead
+    pub entry_lib: Option<PathBuf>,
+}
+
+/// Where a fault planted into a library must show: its description, the arc (`ArcKey` text, or
+/// the group name the entry-type check uses) and the entry types (`what`) of the rows.
+#[derive(Debug, Clone)]
+pub struct Planted {
+    pub fault: String,
+    pub arc: String,
+    pub what: Vec<String>,
+}
+
+/// Plants one fault into a library (in memory) and says where it must show.
+pub type Planter = fn(&mut Library) -> Result<Planted>;
+
+/// The entry-type faults (issue 15), each planted into its own copy of a full-arc-set library
+/// and required to show on its own entry and nowhere else. Each entry-type check module
+/// contributes its planters here.
+pub fn entry_faults() -> Vec<(&'static str, Planter)> {
+    vec![]
+}
+
+/// Plant every entry-type fault into a copy of `lib` and check each copy.
+pub fn run_entry(o: &FaultOptions, lib: &Path) -> Result<Vec<FaultResult>> {
+    std::fs::create_dir_all(&o.out)?;
+    let rows = check_lib(o, lib)?;
+    let bad: Vec<String> = rows.iter().filter(|r| !r.pass).map(|r| r.line()).collect();
+    if !bad.is_empty() {
+        bail!("the unfaulted library {} is already out of tolerance:\n{}", lib.display(), bad.join("\n"));
+    }
+    let base = read_library(lib)?;
+    let mut results = Vec::new();
+    for (name, plant) in entry_faults() {
+        let mut l = base.clone();
+        let p = plant(&mut l).with_context(|| format!("planting fault {name}"))?;
+        let f = o.out.join(format!("fault_{name}.lib"));
+        write_library(&l, &f)?;
+        let what: Vec<&str> = p.what.iter().map(String::as_str).collect();
+        results.push(judge(&p.fault, &p.arc, &what, check_lib(o, &f)?));
+    }
+    Ok(results)
 }
 
 #[derive(Debug, Clone)]
@@ -238,9 +280,13 @@ pub fn report(results: &[FaultResult]) -> String {
 }
 
 pub fn run_cli(o: &FaultOptions) -> Result<bool> {
-    let results = run(o)?;
+    let (results, alone) = match &o.entry_lib {
+        // an entry-type fault must show on its own entry and nowhere else
+        Some(lib) => (run_entry(o, lib)?, true),
+        None => (run(o)?, false),
+    };
     let md = report(&results);
     write_atomic(&o.out.join("faults.md"), &md)?;
     print!("{md}");
-    Ok(results.iter().all(|r| r.caught))
+    Ok(results.iter().all(|r| r.caught && (!alone || r.elsewhere.is_empty())))
 }
