@@ -54,7 +54,6 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Reliability: output folders and second writers | checked before simulation with the path named; a fit-made Liberty says so and `fit` refuses it | not built (errors only after all simulation, no path; `liberty-from-fit` silently replaces a simulated file) | `cargo test --release --test reliability` (not built) |
 | DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
 | Slew axes at points away from the kit's corners cover the slews a design sees | every input slew of scan_regs inside its cell's slew axis (no extrapolation below the first index) | at tt 0.55 V -40 C OpenSTA extrapolates below the first index: inv_1 A 0.49-0.58 ns against 0.649 ns, nand2_1 A/B 0.59-0.76 ns against 0.842 ns, sdfbbp_1 D 0.36 ns against 0.386 ns (unplaced scan_regs) | `zetherm signoff --libs DIR` |
-| The layout spine in CI at tt 1.2 V 25 C | a CI stage; CI within 60 minutes on 2 cores | not built | `bash scripts/test.sh` |
 | The flow's routed gcd linked to our Liberty at tt 1.2 V 25 C and timed with its SPEF | no black box; worst setup and hold slack against the kit's Liberty reported | 5 of 24 distinct cells ours (197 of 399 instances) | — (gcd run by hand) |
 | Yosys `abc -liberty` maps an adder and a comparator (tests/cases) onto our cells | as it does with the kit's Liberty, no warning | not built | `yosys -c yosys/map.tcl` |
 | Combinational arcs derived from the function (boolean difference, one `when`/`sdf_cond` per side-input state); function from a DC truth table checked against the kit's Verilog | every combinational cell | not built | `zetherm characterize`, then `zetherm check --lib` |
