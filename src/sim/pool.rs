@@ -78,8 +78,133 @@ pub fn ngspice_command(kit: &Kit, dir: &Path, deck: &str) -> Command {
     c
 }
 
-fn is_complete(dir: &Path) -> bool {
-    dir.join("ok").is_file()
+/// The marker a finished entry carries: the SHA-256 of its results.txt. An entry is trusted only
+/// when its results hash to the marker's value (a changed digit or two entries' results
+/// exchanged would otherwise be read as valid).
+fn marker_text(results: &str) -> String {
+    use sha2::{Digest, Sha256};
+    format!("results.txt sha256 {}\n", hex::encode(Sha256::digest(results.as_bytes())))
+}
+
+/// A published entry's results, verified against its marker. Ok(None): no entry. Err: an
+/// entry that is there but damaged (missing results, a marker that does not match), naming
+/// the path.
+fn read_entry(dir: &Path) -> Result<Option<String>> {
+    let ok = dir.join("ok");
+    let marker = match std::fs::read_to_string(&ok) {
+        Ok(m) => m,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+        Err(e) => return Err(e).with_context(|| format!("reading {}", ok.display())),
+    };
+    let path = dir.join("results.txt");
+    let results = std::fs::read_to_string(&path).with_context(|| format!("cache entry {}: cannot read {}", dir.display(), path.display()))?;
+    if marker != marker_text(&results) {
+        bail!("cache entry {}: {} does not match the hash in its marker", dir.display(), path.display());
+    }
+    Ok(Some(results))
+}
+
+/// Move a damaged entry out of the way (atomically, so another process never sees half of
+/// it) and remove it.
+fn set_aside(dir: &Path, why: &str) {
+    let aside = dir.with_extension(format!("bad{}", std::process::id()));
+    if std::fs::rename(dir, &aside).is_ok() {
+        let _ = std::fs::remove_dir_all(&aside);
+    }
+    eprintln!("warning: {why}; simulating it again");
+}
+
+/// Publish a finished run folder as the entry `dir`, safe against any number of processes
+/// publishing the same key: the rename is atomic; if an entry is already there and verifies,
+/// ours is dropped (the two are the same deck); a damaged one in the way is set aside first.
+fn publish(work: &Path, dir: &Path) -> Result<()> {
+    for _ in 0..8 {
+        match std::fs::rename(work, dir) {
+            Ok(()) => return Ok(()),
+            Err(e) if dir.exists() => match read_entry(dir) {
+                Ok(Some(_)) => {
+                    let _ = std::fs::remove_dir_all(work);
+                    return Ok(());
+                }
+                Ok(None) | Err(_) => {
+                    // a folder without a valid marker: another process's half-published or a
+                    // damaged entry; move it aside and try again
+                    let _ = e;
+                    let aside = dir.with_extension(format!("stale{}", std::process::id()));
+                    if std::fs::rename(dir, &aside).is_ok() {
+                        let _ = std::fs::remove_dir_all(&aside);
+                    }
+                }
+            },
+            Err(e) => return Err(e).with_context(|| format!("publishing {} as {}", work.display(), dir.display())),
+        }
+    }
+    bail!("could not publish {} as {} after 8 tries", work.display(), dir.display())
+}
+
+/// Remove run folders (`<key>.run<PID>`, `.bad<PID>`, `.stale<PID>`) left by processes that no
+/// longer run (an interrupted run); a live process's folders are left alone.
+pub fn remove_stale_runs(cache: &Path) {
+    let Ok(rd) = std::fs::read_dir(cache) else { return };
+    for e in rd.filter_map(|e| e.ok()) {
+        let name = e.file_name().to_string_lossy().to_string();
+        let Some((_, ext)) = name.rsplit_once('.') else { continue };
+        let pid = ["run", "bad", "stale"].iter().find_map(|p| ext.strip_prefix(p)).and_then(|n| n.parse::<i32>().ok());
+        if let Some(pid) = pid {
+            // SAFETY: kill with signal 0 only asks whether the process exists
+            let alive = unsafe { libc::kill(pid, 0) } == 0 || std::io::Error::last_os_error().raw_os_error() == Some(libc::EPERM);
+            if !alive {
+                let _ = std::fs::remove_dir_all(e.path());
+            }
+        }
+    }
+}
+
+/// Child ngspice processes now running, so a SIGINT or SIGTERM to zetherm ends them too.
+static CHILDREN: [std::sync::atomic::AtomicI32; 256] = [const { std::sync::atomic::AtomicI32::new(0) }; 256];
+
+fn register_child(pid: i32) {
+    for slot in &CHILDREN {
+        if slot.compare_exchange(0, pid, Ordering::SeqCst, Ordering::SeqCst).is_ok() {
+            return;
+        }
+    }
+}
+
+fn unregister_child(pid: i32) {
+    for slot in &CHILDREN {
+        if slot.compare_exchange(pid, 0, Ordering::SeqCst, Ordering::SeqCst).is_ok() {
+            return;
+        }
+    }
+}
+
+extern "C" fn end_children(sig: libc::c_int) {
+    // async-signal-safe only: kill, signal, raise
+    for slot in &CHILDREN {
+        let pid = slot.load(Ordering::SeqCst);
+        if pid > 0 {
+            // SAFETY: signalling our own child
+            unsafe { libc::kill(pid, libc::SIGTERM) };
+        }
+    }
+    // SAFETY: restore the default action and re-raise, so the process ends as the signal says
+    unsafe {
+        libc::signal(sig, libc::SIG_DFL);
+        libc::raise(sig);
+    }
+}
+
+/// Install the SIGINT/SIGTERM handler that ends running ngspice children (once).
+fn end_children_on_signal() {
+    static ONCE: std::sync::Once = std::sync::Once::new();
+    ONCE.call_once(|| {
+        // SAFETY: installing a handler that only makes async-signal-safe calls
+        unsafe {
+            libc::signal(libc::SIGINT, end_children as *const () as libc::sighandler_t);
+            libc::signal(libc::SIGTERM, end_children as *const () as libc::sighandler_t);
+        }
+    });
 }
 
 fn count_points(path: &Path) -> usize {
@@ -89,9 +214,10 @@ fn count_points(path: &Path) -> usize {
 /// Run one deck in `<cache>/<key>` unless a finished run is there already.
 fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>) -> Result<DeckOutcome> {
     let dir = cache.join(&job.key.0);
-    if is_complete(&dir) {
-        let results = std::fs::read_to_string(dir.join("results.txt"))?;
-        return Ok(DeckOutcome { dir, results, cached: true, cpu_s: 0.0, wall_s: 0.0 });
+    match read_entry(&dir) {
+        Ok(Some(results)) => return Ok(DeckOutcome { dir, results, cached: true, cpu_s: 0.0, wall_s: 0.0 }),
+        Ok(None) => {}
+        Err(e) => set_aside(&dir, &format!("{e:#} ({})", job.label)),
     }
     // Work in a private folder and rename it into place only when the run finished cleanly,
     // so a killed run never leaves a cache entry that looks complete.
@@ -109,7 +235,11 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
         .stderr(log)
         .spawn()
         .with_context(|| format!("cannot start '{}' for {}", ngspice_bin(), job.label))?;
-    let (code, cpu) = wait_with_cpu(child)?;
+    let pid = child.id() as i32;
+    register_child(pid);
+    let waited = wait_with_cpu(child);
+    unregister_child(pid);
+    let (code, cpu) = waited?;
     let wall = t0.elapsed().as_secs_f64();
     std::fs::write(work.join("time.txt"), format!("wall_s {wall:.3}\ncpu_s {cpu:.3}\n"))?;
     running.lock().unwrap().retain(|p| p != &work.join("results.txt"));
@@ -128,9 +258,8 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
             tail.into_iter().rev().collect::<Vec<_>>().join("\n    ")
         );
     }
-    std::fs::write(work.join("ok"), "")?;
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::rename(&work, &dir)?;
+    std::fs::write(work.join("ok"), marker_text(&results))?;
+    publish(&work, &dir)?;
     let _ = std::fs::remove_dir_all(&failed);
     Ok(DeckOutcome { dir, results, cached: false, cpu_s: cpu, wall_s: wall })
 }
@@ -157,6 +286,8 @@ fn wait_with_cpu(child: std::process::Child) -> Result<(i32, f64)> {
 /// for a failed deck).
 pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: &str) -> Result<(Vec<DeckOutcome>, RunStats)> {
     std::fs::create_dir_all(cache).with_context(|| format!("creating cache folder {}", cache.display()))?;
+    end_children_on_signal();
+    remove_stale_runs(cache);
     let t0 = Instant::now();
     let cpu_self0 = cpu_seconds(libc::RUSAGE_SELF);
     let next = AtomicUsize::new(0);

@@ -1,0 +1,164 @@
+//! Reliability of the shared cache and of interrupted runs (issue 16), with a stand-in for
+//! ngspice (`tests/cases/fake_ngspice.sh`) so that many rounds of racing processes stay cheap.
+//! The racing processes are copies of this test binary running `worker_child` (which does
+//! nothing unless `ZETHERM_RELIABILITY_WORKER` names a cache).
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use zetherm::kit::Kit;
+use zetherm::sim::{DeckInputs, DeckJob, run_decks};
+
+fn fake() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/fake_ngspice.sh")
+}
+
+fn jobs(inputs: &DeckInputs, n: usize) -> Vec<DeckJob> {
+    (0..n)
+        .map(|i| {
+            let text = format!("* reliability deck {i}\n* value {}\n.end\n", 1.25 + i as f64);
+            DeckJob { label: format!("deck {i}"), key: inputs.key(&text), text, expected_points: 1 }
+        })
+        .collect()
+}
+
+/// Run `n` decks on `cache` with the fake ngspice; the results, one line per deck.
+fn run(cache: &Path, n: usize) -> anyhow::Result<String> {
+    // SAFETY (edition 2024): tests of this binary that set it set the same value
+    unsafe { std::env::set_var("ZETHERM_NGSPICE", fake()) };
+    let kit = Kit::from_env()?;
+    let inputs = DeckInputs::new(vec![])?;
+    let (outs, _) = run_decks(&kit, cache, &jobs(&inputs, n), 4, "reliability")?;
+    Ok(outs.iter().map(|o| o.results.lines().next().unwrap_or("").to_string()).collect::<Vec<_>>().join("\n"))
+}
+
+/// One racing process: runs the decks on the cache named in the environment and writes what it
+/// read to `$ZETHERM_RELIABILITY_OUT`.
+#[test]
+fn worker_child() {
+    let Ok(cache) = std::env::var("ZETHERM_RELIABILITY_WORKER") else { return };
+    let text = run(Path::new(&cache), 12).unwrap();
+    std::fs::write(std::env::var("ZETHERM_RELIABILITY_OUT").unwrap(), text).unwrap();
+}
+
+fn spawn_worker(cache: &Path, out: &Path, slow_pidfile: Option<&Path>) -> std::process::Child {
+    let mut c = Command::new(std::env::current_exe().unwrap());
+    c.args(["--exact", "worker_child", "--nocapture", "--test-threads", "1"])
+        .env("ZETHERM_RELIABILITY_WORKER", cache)
+        .env("ZETHERM_RELIABILITY_OUT", out)
+        .env("ZETHERM_NGSPICE", fake())
+        .stdout(std::process::Stdio::null())
+        .stderr(std::process::Stdio::piped());
+    if let Some(p) = slow_pidfile {
+        c.env("FAKE_NGSPICE_SLOW", "1").env("FAKE_NGSPICE_PIDFILE", p);
+    }
+    c.spawn().unwrap()
+}
+
+/// Four processes on one cache, started together, 20 rounds: no failure, and every process
+/// reads the same results (was 14 failures in 108 processes: `Directory not empty`).
+#[test]
+fn four_processes_share_one_cache_for_20_rounds() {
+    let d = tempfile::tempdir().unwrap();
+    let want = (0..12).map(|i| format!("R {}", 1.25 + i as f64)).collect::<Vec<_>>().join("\n");
+    for round in 0..20 {
+        let cache = d.path().join(format!("cache{round}"));
+        let kids: Vec<_> = (0..4).map(|k| spawn_worker(&cache, &d.path().join(format!("out{round}_{k}")), None)).collect();
+        for (k, kid) in kids.into_iter().enumerate() {
+            let o = kid.wait_with_output().unwrap();
+            assert!(o.status.success(), "round {round}, process {k} failed:\n{}", String::from_utf8_lossy(&o.stderr));
+            let got = std::fs::read_to_string(d.path().join(format!("out{round}_{k}"))).unwrap();
+            assert_eq!(got, want, "round {round}, process {k}");
+        }
+    }
+}
+
+/// One changed digit in a cached results.txt: the entry no longer matches its marker, so it is
+/// simulated again (was: 12.2671 ns read where 1.22671 ns belongs, exit 0).
+#[test]
+fn a_changed_digit_in_a_cached_result_is_simulated_again() {
+    let d = tempfile::tempdir().unwrap();
+    let first = run(d.path(), 3).unwrap();
+    let entry = std::fs::read_dir(d.path()).unwrap().filter_map(|e| e.ok()).find(|e| e.path().join("results.txt").is_file()).unwrap().path();
+    let f = entry.join("results.txt");
+    let t = std::fs::read_to_string(&f).unwrap();
+    std::fs::write(&f, t.replacen('2', "7", 1).replacen('3', "8", 1)).unwrap();
+    assert_ne!(std::fs::read_to_string(&f).unwrap(), t);
+    assert_eq!(run(d.path(), 3).unwrap(), first);
+    assert_eq!(std::fs::read_to_string(&f).unwrap(), t, "the damaged entry was not replaced");
+}
+
+/// Two entries' results exchanged: each fails its marker and both are simulated again.
+#[test]
+fn two_entries_results_exchanged_are_simulated_again() {
+    let d = tempfile::tempdir().unwrap();
+    let first = run(d.path(), 2).unwrap();
+    let dirs: Vec<PathBuf> = std::fs::read_dir(d.path()).unwrap().filter_map(|e| e.ok()).map(|e| e.path()).filter(|p| p.join("ok").is_file()).collect();
+    assert_eq!(dirs.len(), 2);
+    let (a, b) = (dirs[0].join("results.txt"), dirs[1].join("results.txt"));
+    let (ta, tb) = (std::fs::read_to_string(&a).unwrap(), std::fs::read_to_string(&b).unwrap());
+    std::fs::write(&a, &tb).unwrap();
+    std::fs::write(&b, &ta).unwrap();
+    assert_eq!(run(d.path(), 2).unwrap(), first);
+}
+
+/// A deleted results.txt: simulated again (was: every rerun failed with os error 2, no path).
+#[test]
+fn a_deleted_results_file_is_simulated_again() {
+    let d = tempfile::tempdir().unwrap();
+    let first = run(d.path(), 2).unwrap();
+    let entry = std::fs::read_dir(d.path()).unwrap().filter_map(|e| e.ok()).map(|e| e.path()).find(|p| p.join("ok").is_file()).unwrap();
+    std::fs::remove_file(entry.join("results.txt")).unwrap();
+    assert_eq!(run(d.path(), 2).unwrap(), first);
+    assert!(entry.join("results.txt").is_file());
+}
+
+/// Run folders of a process that no longer runs are removed by the next run; a live one's stay.
+#[test]
+fn stale_run_folders_are_removed_by_the_next_run() {
+    let d = tempfile::tempdir().unwrap();
+    // a pid above the kernel's pid_max (4194304 at most) names no process
+    let dead = d.path().join("0123456789abcdef.run9999999");
+    let live = d.path().join(format!("0123456789abcdef.run{}", std::process::id()));
+    std::fs::create_dir_all(&dead).unwrap();
+    std::fs::create_dir_all(&live).unwrap();
+    run(d.path(), 1).unwrap();
+    assert!(!dead.exists(), "the dead process's run folder is still there");
+    assert!(live.exists(), "a live process's run folder was removed");
+}
+
+fn alive(pid: i32) -> bool {
+    // SAFETY: signal 0 only asks whether the process exists
+    unsafe { libc::kill(pid, 0) == 0 }
+}
+
+/// SIGTERM to zetherm's own pid ends its running ngspice children (was: they kept running).
+#[test]
+fn sigterm_to_zetherm_ends_its_ngspice_children() {
+    let d = tempfile::tempdir().unwrap();
+    let pidfile = d.path().join("pids");
+    let mut kid = spawn_worker(&d.path().join("cache"), &d.path().join("out"), Some(&pidfile));
+    // wait (by count) until the four slow fakes have started
+    let mut pids: Vec<i32> = Vec::new();
+    for _ in 0..400 {
+        pids = std::fs::read_to_string(&pidfile).unwrap_or_default().lines().filter_map(|l| l.trim().parse().ok()).collect();
+        if pids.len() >= 4 {
+            break;
+        }
+        std::thread::sleep(std::time::Duration::from_millis(25));
+    }
+    assert!(pids.len() >= 4, "the fake ngspice runs did not start: {pids:?}");
+    // SAFETY: signalling our own child process
+    unsafe { libc::kill(kid.id() as i32, libc::SIGTERM) };
+    let status = kid.wait().unwrap();
+    assert!(!status.success());
+    let mut left = pids.clone();
+    for _ in 0..400 {
+        left.retain(|p| alive(*p));
+        if left.is_empty() {
+            break;
+        }
+        std::thread::sleep(std::time::Duration::from_millis(25));
+    }
+    assert!(left.is_empty(), "ngspice children still running after SIGTERM to their parent: {left:?}");
+}
