@@ -162,3 +162,81 @@ fn sigterm_to_zetherm_ends_its_ngspice_children() {
     }
     assert!(left.is_empty(), "ngspice children still running after SIGTERM to their parent: {left:?}");
 }
+
+fn sample() -> (PathBuf, String) {
+    let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gate_sample_tt_1p20V_25C.lib");
+    let t = std::fs::read_to_string(&p).unwrap();
+    (p, t)
+}
+
+fn read_text(text: &str) -> anyhow::Result<zetherm::liberty::Library> {
+    let d = tempfile::tempdir().unwrap();
+    let f = d.path().join("m.lib");
+    std::fs::write(&f, text).unwrap();
+    zetherm::liberty::read::read_library(&f)
+}
+
+/// A stray `}` closes the library early: refused with file:line (was: compare read 98 of 294
+/// entries, check ran 8 of 21 checks, exit 0).
+#[test]
+fn a_stray_brace_is_refused_with_its_line() {
+    let (_, t) = sample();
+    let at = t.find("  cell (sg13g2_inv_1)").unwrap();
+    let bad = format!("{}}}\n{}", &t[..at], &t[at..]);
+    let line = bad[..at].lines().count() + 2;
+    let e = format!("{:#}", read_text(&bad).unwrap_err());
+    assert!(e.contains(&format!("m.lib:{line}")), "{e}");
+}
+
+/// A row of 6 values in a 7-column table, a row too many, and `nan`: refused, naming the table
+/// and its line (was: the short row passed; `nan` panicked with exit 101).
+#[test]
+fn short_and_long_rows_and_non_finite_numbers_are_refused() {
+    let (_, t) = sample();
+    let start = t.find("cell_rise (").unwrap();
+    let v = start + t[start..].find("values (").unwrap();
+    let row_start = v + t[v..].find('"').unwrap() + 1;
+    let comma = row_start + t[row_start..].find(", ").unwrap();
+    let short = format!("{}{}", &t[..row_start], &t[comma + 2..]);
+    let e = format!("{:#}", read_text(&short).unwrap_err());
+    assert!(e.contains("cell_rise at line") && e.contains("index_2 has 7"), "{e}");
+    let long = format!("{}0.5, {}", &t[..row_start], &t[row_start..]);
+    assert!(format!("{:#}", read_text(&long).unwrap_err()).contains("has 8 values"));
+    let nan = format!("{}nan{}", &t[..row_start], &t[comma..]);
+    let e = format!("{:#}", read_text(&nan).unwrap_err());
+    assert!(e.contains("not a finite number: 'nan'"), "{e}");
+}
+
+/// No input makes the reader panic: 3000 mutated copies of the sample (a byte deleted,
+/// duplicated or replaced by one of `{}();:,"` or a digit, or the file cut short), fixed seed.
+#[test]
+fn mutated_copies_never_panic_the_reader() {
+    let (_, t) = sample();
+    let bytes = t.as_bytes();
+    let mut seed: u64 = 0x5eed_2026_1216;
+    let mut next = |n: usize| {
+        seed = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+        ((seed >> 33) as usize) % n
+    };
+    let alphabet = b"{}();:,\"0123456789.-e ";
+    let (mut ok, mut refused) = (0, 0);
+    for k in 0..3000 {
+        let i = next(bytes.len());
+        let mut m = bytes.to_vec();
+        match k % 4 {
+            0 => {
+                m.remove(i);
+            }
+            1 => m.insert(i, bytes[i]),
+            2 => m[i] = alphabet[next(alphabet.len())],
+            _ => m.truncate(i),
+        }
+        let text = String::from_utf8_lossy(&m).to_string();
+        match std::panic::catch_unwind(|| read_text(&text).is_ok()) {
+            Ok(true) => ok += 1,
+            Ok(false) => refused += 1,
+            Err(_) => panic!("the reader panicked on mutation {k} at byte {i}"),
+        }
+    }
+    assert!(refused > 1000 && ok > 100, "{ok} read, {refused} refused");
+}

@@ -64,11 +64,16 @@ impl Group {
     }
 }
 
-/// Parse a comma/space separated number list such as `"0.0186, 0.0966"`.
+/// Parse a comma/space separated number list such as `"0.0186, 0.0966"`. `nan` and `inf` are
+/// refused: no table entry or index may be non-finite.
 pub fn parse_numbers(s: &str) -> Result<Vec<f64>, String> {
     s.split(|c: char| c == ',' || c.is_whitespace())
         .filter(|t| !t.is_empty())
-        .map(|t| t.parse::<f64>().map_err(|_| format!("not a number: '{t}'")))
+        .map(|t| match t.parse::<f64>() {
+            Ok(x) if x.is_finite() => Ok(x),
+            Ok(_) => Err(format!("not a finite number: '{t}'")),
+            Err(_) => Err(format!("not a number: '{t}'")),
+        })
         .collect()
 }
 
@@ -82,6 +87,11 @@ pub fn parse_str(text: &str, file: &str) -> Result<Group, ParseError> {
     let toks = lex(text, file)?;
     let mut p = Parser { toks, pos: 0, file: file.to_string() };
     let g = p.group_header()?;
+    // the whole file is one group: anything after its closing brace (a stray `}` closes it
+    // early, and the rest of the file would be silently dropped) is an error
+    if p.pos < p.toks.len() {
+        return Err(p.err(format!("text after the '{}' group's closing brace (line {}): an unbalanced '}}' above?", g.kind, g.line)));
+    }
     Ok(g)
 }
 
@@ -286,6 +296,18 @@ mod tests {
         assert_eq!(cr.attr("related_pin"), Some("CLK"));
         let v = cr.group("cell_rise", "T").unwrap().complex("values").unwrap();
         assert_eq!(v.len(), 2);
+    }
+
+    #[test]
+    fn refuses_text_after_the_library_and_non_finite_numbers() {
+        let e = parse_str("library (x) {\n cell (a) {\n }\n }\n cell (b) { }\n}", "stray.lib").unwrap_err();
+        assert_eq!(e.line, 5, "{e}");
+        assert!(e.to_string().contains("stray.lib:5"), "{e}");
+        let e = parse_str("library (x) {\n cell (a) {\n", "open.lib").unwrap_err();
+        assert!(e.to_string().contains("missing '}'"), "{e}");
+        assert!(parse_numbers("1, nan, 2").unwrap_err().contains("nan"));
+        assert!(parse_numbers("1, inf").is_err());
+        assert_eq!(parse_numbers("1e-3, -2").unwrap(), vec![1e-3, -2.0]);
     }
 
     #[test]

@@ -48,10 +48,26 @@ pub fn read_table(kind: &str, g: &Group) -> Result<NamedTable> {
         .iter()
         .map(|row| parse_numbers(row).map_err(|e| anyhow!("{kind} line {}: {e}", g.line)))
         .collect::<Result<Vec<_>>>()?;
-    Ok(NamedTable {
-        kind: kind.to_string(),
-        table: Table { template: g.name().to_string(), index_1: nums("index_1")?, index_2: nums("index_2")?, values },
-    })
+    let (index_1, index_2) = (nums("index_1")?, nums("index_2")?);
+    // the table's shape against its own indices: a short or long row is an error, not a
+    // table read with a hole in it
+    let bad = |msg: String| Err(anyhow!("{kind} at line {}: {msg}", g.line));
+    if !index_2.is_empty() {
+        if values.len() != index_1.len() {
+            return bad(format!("{} rows, index_1 has {} values", values.len(), index_1.len()));
+        }
+        if let Some((i, r)) = values.iter().enumerate().find(|(_, r)| r.len() != index_2.len()) {
+            return bad(format!("row {i} has {} values, index_2 has {}", r.len(), index_2.len()));
+        }
+    } else if !index_1.is_empty() {
+        let n: usize = values.iter().map(Vec::len).sum();
+        if n != index_1.len() {
+            return bad(format!("{n} values, index_1 has {}", index_1.len()));
+        }
+    } else if let Some(r) = values.iter().find(|r| r.len() != values[0].len()) {
+        return bad(format!("rows of {} and {} values", values[0].len(), r.len()));
+    }
+    Ok(NamedTable { kind: kind.to_string(), table: Table { template: g.name().to_string(), index_1, index_2, values } })
 }
 
 fn tables(g: &Group) -> Result<Vec<NamedTable>> {
