@@ -240,3 +240,43 @@ fn mutated_copies_never_panic_the_reader() {
     }
     assert!(refused > 1000 && ok > 100, "{ok} read, {refused} refused");
 }
+
+fn zetherm(args: &[&str], envs: &[(&str, &Path)]) -> (bool, String) {
+    let mut c = Command::new(env!("CARGO_BIN_EXE_zetherm"));
+    c.args(args);
+    for (k, v) in envs {
+        c.env(k, v);
+    }
+    let o = c.output().unwrap();
+    (o.status.success(), format!("{}{}", String::from_utf8_lossy(&o.stdout), String::from_utf8_lossy(&o.stderr)))
+}
+
+/// A copied cell file left unedited (its `cell` names another cell) is refused, naming the file.
+#[test]
+fn a_cell_file_named_after_another_cell_is_refused() {
+    let d = tempfile::tempdir().unwrap();
+    let src = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/sg13g2_inv_1.toml");
+    std::fs::copy(&src, d.path().join("sg13g2_buf_1.toml")).unwrap();
+    let out = d.path().join("out");
+    let (ok, text) = zetherm(&["characterize", "--cells", "sg13g2_buf_1", "--out", out.to_str().unwrap()], &[("ZETHERM_CELLS", d.path())]);
+    assert!(!ok && text.contains("sg13g2_buf_1.toml describes cell 'sg13g2_inv_1'"), "{text}");
+}
+
+/// The same cell twice in --cells is refused (was: written twice).
+#[test]
+fn a_cell_named_twice_is_refused() {
+    let d = tempfile::tempdir().unwrap();
+    let out = d.path().join("out");
+    let (ok, text) = zetherm(&["characterize", "--cells", "sg13g2_inv_1,sg13g2_inv_1", "--out", out.to_str().unwrap()], &[]);
+    assert!(!ok && text.contains("sg13g2_inv_1 is named twice"), "{text}");
+}
+
+/// An empty cells folder is refused (was: a Liberty with no cell).
+#[test]
+fn an_empty_cells_folder_is_refused() {
+    let d = tempfile::tempdir().unwrap();
+    let out = d.path().join("out");
+    let (ok, text) = zetherm(&["characterize", "--out", out.to_str().unwrap()], &[("ZETHERM_CELLS", d.path())]);
+    assert!(!ok && text.contains("no cell file"), "{text}");
+    assert!(!out.join("sg13g2_zetherm_tt_1p20V_25C.lib").exists());
+}

@@ -226,6 +226,11 @@ impl CellSpec {
     pub fn load(path: &Path) -> Result<CellSpec> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading cell file {}", path.display()))?;
         let spec: CellSpec = toml::from_str(&text).with_context(|| format!("in cell file {}", path.display()))?;
+        // a copied file left unedited would write the wrong cell, or one cell twice
+        let stem = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+        if spec.cell != stem {
+            bail!("cell file {} describes cell '{}': a cell file is named after its cell ({}.toml)", path.display(), spec.cell, spec.cell);
+        }
         spec.check().with_context(|| format!("in cell file {}", path.display()))?;
         Ok(spec)
     }
@@ -389,8 +394,13 @@ pub fn known_cells() -> Result<Vec<String>> {
     let mut v: Vec<String> = std::fs::read_dir(&dir)
         .with_context(|| format!("reading {}", dir.display()))?
         .filter_map(|e| e.ok())
-        .filter_map(|e| e.path().file_stem().map(|s| s.to_string_lossy().to_string()))
+        .map(|e| e.path())
+        .filter(|p| p.extension().is_some_and(|x| x == "toml"))
+        .filter_map(|p| p.file_stem().map(|s| s.to_string_lossy().to_string()))
         .collect();
     v.sort();
+    if v.is_empty() {
+        bail!("no cell file (*.toml) in {}: nothing to characterise", dir.display());
+    }
     Ok(v)
 }

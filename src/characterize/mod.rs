@@ -260,6 +260,13 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     if opts.points.is_empty() {
         bail!("no operating point given: use --vdd/--temp, --kit-corners or --points");
     }
+    if opts.cells.is_empty() {
+        bail!("no cell to characterise");
+    }
+    let mut seen = std::collections::BTreeSet::new();
+    if let Some(d) = opts.cells.iter().find(|c| !seen.insert(c.as_str())) {
+        bail!("cell {d} is named twice: each cell is characterised once per run");
+    }
     let mut setup = Setup::new(opts.netlist.as_deref())?;
     if let Some(a) = &opts.axes {
         setup.base = a.clone();

@@ -45,8 +45,7 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Planted fault: min_pulse_width high and low swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: max_transition written as the smallest index | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: a constraint written on the other clock edge | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Reliability: cell-file mistakes refused | name equals file name, no duplicates, at least one cell, `function` agrees with a DC truth table | not built (a copied file, a duplicate in `--cells`, an empty folder and a wrong `function` pass silently) | `cargo test --release --test reliability` (not built) |
-| Reliability: the Liberty reader reads the whole file and rejects bad input | short/long rows, non-finite numbers and unbalanced braces rejected with file:line; no panic | stray `}`: compare read 98 of 294 entries, check ran 8 of 21 checks, exit 0; `nan` panics (exit 101) | `cargo test --release --test reliability` (not built) |
+| Reliability: each cell file's `function` agrees with a DC truth-table run of its netlist | every input combination (sequential cells: the stored-state functions over their capture sequences); a wrong `function` refused | not built (a wrong `function` passes `check`; the name, duplicate and empty-folder cases are refused: tests/reliability.rs) | `cargo test --release --test reliability` |
 | Reliability: sg13g2_inv_1 at 0.35 V 175 C (inside the accepted range) | written as measured or refused before simulation; a failed point never loses the other points' files | fails (delay -0.50 ns); one failing point stops every other point's Liberty | `zetherm characterize --cells sg13g2_inv_1 --vdd 0.35 --temp 175` |
 | Reliability: output folders and second writers | checked before simulation with the path named; a fit-made Liberty says so and `fit` refuses it | not built (errors only after all simulation, no path; `liberty-from-fit` silently replaces a simulated file) | `cargo test --release --test reliability` (not built) |
 | DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
