@@ -226,12 +226,18 @@ impl CellSpec {
     pub fn load(path: &Path) -> Result<CellSpec> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading cell file {}", path.display()))?;
         let spec: CellSpec = toml::from_str(&text).with_context(|| format!("in cell file {}", path.display()))?;
-        // a copied file left unedited would write the wrong cell, or one cell twice
+        spec.check().with_context(|| format!("in cell file {}", path.display()))?;
+        Ok(spec)
+    }
+
+    /// Load a cell file of a cells folder, which must be named after its cell: a copied file
+    /// left unedited would write the wrong cell, or one cell twice.
+    pub fn load_named(path: &Path) -> Result<CellSpec> {
+        let spec = CellSpec::load(path)?;
         let stem = path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
         if spec.cell != stem {
             bail!("cell file {} describes cell '{}': a cell file is named after its cell ({}.toml)", path.display(), spec.cell, spec.cell);
         }
-        spec.check().with_context(|| format!("in cell file {}", path.display()))?;
         Ok(spec)
     }
 
@@ -386,7 +392,7 @@ pub fn load_cell(name: &str) -> Result<CellSpec> {
         let known = known_cells()?;
         bail!("unknown cell '{name}': zetherm describes {} (files in {})", known.join(", "), dir.display());
     }
-    CellSpec::load(&path)
+    CellSpec::load_named(&path)
 }
 
 pub fn known_cells() -> Result<Vec<String>> {

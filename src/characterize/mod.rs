@@ -274,7 +274,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     let mut cells: Vec<(CellSpec, Vec<String>)> = Vec::new();
     for name in &opts.cells {
         let spec = match &opts.cell_dir {
-            Some(d) => CellSpec::load(&d.join(format!("{name}.toml")))?,
+            Some(d) => CellSpec::load_named(&d.join(format!("{name}.toml")))?,
             None => load_cell(name)?,
         };
         let ports = subckt_ports(&setup.netlist, name)?;
