@@ -280,3 +280,16 @@ fn an_empty_cells_folder_is_refused() {
     assert!(!ok && text.contains("no cell file"), "{text}");
     assert!(!out.join("sg13g2_zetherm_tt_1p20V_25C.lib").exists());
 }
+
+/// A file where the output folder should be: refused before any simulation, naming the path
+/// (was: found only after all simulation, with no path).
+#[test]
+fn an_output_folder_that_is_a_file_is_refused_before_simulation() {
+    let d = tempfile::tempdir().unwrap();
+    let out = d.path().join("out");
+    std::fs::write(&out, "in the way").unwrap();
+    let cache = d.path().join("cache");
+    let (ok, text) = zetherm(&["characterize", "--cells", "sg13g2_inv_1", "--out", out.to_str().unwrap(), "--cache", cache.to_str().unwrap()], &[]);
+    assert!(!ok && text.contains(&format!("output folder {}", out.display())), "{text}");
+    assert!(!cache.exists(), "a simulation started before the output folder was checked");
+}

@@ -263,6 +263,7 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     if opts.cells.is_empty() {
         bail!("no cell to characterise");
     }
+    crate::liberty::write::check_output_dir(&opts.out)?;
     let mut seen = std::collections::BTreeSet::new();
     if let Some(d) = opts.cells.iter().find(|c| !seen.insert(c.as_str())) {
         bail!("cell {d} is named twice: each cell is characterised once per run");
@@ -547,6 +548,11 @@ pub fn run(opts: &Options) -> Result<Outcome> {
         }
         let lib = assemble::library(p, &setup.header, lib_cells, &slew_scale_notes, &opts.faults);
         let path = opts.out.join(format!("{}.lib", p.library_name()));
+        if path.exists() {
+            // a second writer of one point: say so (the file is replaced whole, never half)
+            let from_fit = crate::liberty::read::read_library(&path).is_ok_and(|l| crate::liberty::write::made_from_fit(&l.comment));
+            eprintln!("warning: replacing {}{}", path.display(), if from_fit { " (a Liberty made from a fit)" } else { ", written by an earlier run" });
+        }
         crate::liberty::write::write_library(&lib, &path)?;
         eprintln!("wrote {}", path.display());
         libraries.push(path);

@@ -282,6 +282,9 @@ pub fn load_dir(dir: &Path) -> Result<Vec<CornerData>> {
     let mut by_corner: BTreeMap<ProcessCorner, Vec<(OperatingPoint, PathBuf, Library)>> = BTreeMap::new();
     for f in files {
         let lib = read_library(&f)?;
+        if crate::liberty::write::made_from_fit(&lib.comment) {
+            bail!("{} was made from a fit, not characterised: a fit trains on characterisations only", f.display());
+        }
         let p = point_of(&lib).with_context(|| format!("in {}", f.display()))?;
         by_corner.entry(p.corner).or_default().push((p, f, lib));
     }

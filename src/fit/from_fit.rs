@@ -95,6 +95,12 @@ pub fn library_at(c: &CornerFit, fit_name: &str, vdd: f64, temp: f64) -> Result<
 pub fn write_at(c: &CornerFit, fit_name: &str, vdd: f64, temp: f64, dir: &Path) -> Result<PathBuf> {
     let lib = library_at(c, fit_name, vdd, temp)?;
     let path = dir.join(format!("{}.lib", lib.name));
+    // never replace a characterised Liberty with one made from a fit (fit would then train on it)
+    if let Ok(old) = crate::liberty::read::read_library(&path) {
+        if !crate::liberty::write::made_from_fit(&old.comment) {
+            bail!("{} holds a characterised Liberty: write the fit's Liberty into another folder", path.display());
+        }
+    }
     crate::liberty::write::write_library(&lib, &path).map_err(|e| anyhow!("writing {}: {e}", path.display()))?;
     Ok(path)
 }
@@ -144,6 +150,24 @@ mod tests {
         let got = lib.cells[0].pins[0].timings[0].tables[0].table.values[1][1];
         assert!((got / want - 1.0).abs() < 0.005, "{got} vs {want}");
         crate::validate::tools::tools_read(&[path]).unwrap();
+    }
+
+    /// A fit's Liberty never replaces a characterised one, and `fit` never trains on it.
+    #[test]
+    fn a_fit_liberty_never_replaces_a_characterisation_nor_trains_a_fit() {
+        let c = fitted();
+        let d = tempfile::tempdir().unwrap();
+        let simulated = d.path().join("sg13g2_zetherm_tt_0p55V_m40C.lib");
+        let f = |_: f64, _: f64, _: usize, _: usize| 0.1;
+        crate::liberty::write::write_library(&tiny_library(0.55, -40.0, &f), &simulated).unwrap();
+        let before = std::fs::read_to_string(&simulated).unwrap();
+        let e = write_at(&c, "FIT.json", 0.55, -40.0, d.path()).unwrap_err().to_string();
+        assert!(e.contains("holds a characterised Liberty"), "{e}");
+        assert_eq!(std::fs::read_to_string(&simulated).unwrap(), before);
+        let e2 = tempfile::tempdir().unwrap();
+        write_at(&c, "FIT.json", 0.55, -40.0, e2.path()).unwrap();
+        let e = crate::fit::data::load_dir(e2.path()).unwrap_err().to_string();
+        assert!(e.contains("was made from a fit"), "{e}");
     }
 
     #[test]

@@ -251,6 +251,22 @@ fn write_table(w: &mut W, nt: &NamedTable) {
 }
 
 /// Write to `<path>.tmp` and rename, so a reader never sees a partial file.
+/// Check before any simulation that `dir` can take our files: it is (or can be made) a folder
+/// we may write into. The error names the path.
+pub fn check_output_dir(dir: &Path) -> Result<()> {
+    std::fs::create_dir_all(dir).map_err(|e| anyhow::anyhow!("output folder {}: cannot create it ({e})", dir.display()))?;
+    let probe = dir.join(format!(".zetherm_probe{}", std::process::id()));
+    std::fs::write(&probe, b"probe").map_err(|e| anyhow::anyhow!("output folder {}: cannot write into it ({e})", dir.display()))?;
+    let _ = std::fs::remove_file(&probe);
+    Ok(())
+}
+
+/// Does this Liberty come from a fit alone (its header says so)? Such a file must never be
+/// taken for a characterisation.
+pub fn made_from_fit(comment: &[String]) -> bool {
+    comment.iter().any(|c| c.contains("from the fit") && c.contains("no simulation"))
+}
+
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(d) = path.parent() {
         std::fs::create_dir_all(d)?;
