@@ -317,6 +317,23 @@ rule and the worst slack of every check kind per corner ([reports/signoff/](repo
 - OpenSTA 3.1 links an instance to the first Liberty read that holds its cell but takes the
   delays from the last: `tcl/sta_common.tcl` refuses two Liberty files holding one cell.
 
+## Faults and bad input
+
+What the user sees (each case has a test in `tests/reliability.rs` unless said otherwise):
+
+| case | what happens |
+|---|---|
+| several runs share one `--cache` | each deck's entry is published by one atomic rename; an entry already there that verifies is used, a damaged one in the way is moved aside first (4 processes x 20 rounds: no failure, identical results) |
+| a cached `results.txt` changed, exchanged with another entry's, or deleted | the entry's marker holds the SHA-256 of its results; a mismatch or a missing file is a warning naming the entry, and the deck is simulated again |
+| SIGINT or SIGTERM to zetherm's pid | the running ngspice children are ended with it; the run folders it leaves are removed by the next run |
+| a Liberty with a stray `}`, a short or long table row, `nan` or `inf` | refused with file:line (a stray brace: the line of the text after the library's end); no input makes the reader panic (3000 mutated copies of a sample) |
+| a cell file whose `cell` is another cell's name, a cell named twice in `--cells`, an empty cells folder | refused, naming the file or cell |
+| `--out` is a file, or cannot be created or written | refused before any simulation, naming the folder |
+| a second run writes a point's Liberty into the same `--out` | the file is replaced whole (temporary name, then rename) with a warning saying so |
+| `liberty-from-fit` into a folder holding a characterised Liberty of that point | refused (tests in src/fit/from_fit.rs); `fit` refuses to train on a Liberty made from a fit (its header says so) |
+| a range, kit, corner or TOML error | a message naming the allowed range, the file or the key |
+| a failed or non-converged ngspice run | an error naming cell, arc, point, table entry and deck; no default value is written |
+
 ## Kit arcs that look physically wrong
 
 - `sg13g2_dllrq_1`, pin Q, related RESET_B, `timing_type : preset`, positive_unate. An
