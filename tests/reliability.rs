@@ -293,3 +293,4 @@ fn an_output_folder_that_is_a_file_is_refused_before_simulation() {
     assert!(!ok && text.contains(&format!("output folder {}", out.display())), "{text}");
     assert!(!cache.exists(), "a simulation started before the output folder was checked");
 }
+

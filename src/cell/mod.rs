@@ -3,6 +3,8 @@
 //! its state and make each measured edge, and which timing groups are built from which
 //! measurement. The Rust code knows kinds of measurement, never particular cells.
 
+pub mod function;
+
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 use std::collections::BTreeMap;

@@ -285,6 +285,15 @@ fn wait_with_cpu(child: std::process::Child) -> Result<(i32, f64)> {
 /// order. The first failure is reported after the running decks finish (nothing is cached
 /// for a failed deck).
 pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: &str) -> Result<(Vec<DeckOutcome>, RunStats)> {
+    // the same deck twice in one call runs once (two workers would share one run folder)
+    let mut first: std::collections::HashMap<&str, usize> = std::collections::HashMap::new();
+    let unique: Vec<usize> = (0..decks.len()).filter(|&i| *first.entry(decks[i].key.0.as_str()).or_insert(i) == i).collect();
+    if unique.len() < decks.len() {
+        let once: Vec<DeckJob> = unique.iter().map(|&i| decks[i].clone()).collect();
+        let (outs, stats) = run_decks(kit, cache, &once, jobs, what)?;
+        let at: std::collections::HashMap<&str, usize> = unique.iter().enumerate().map(|(k, &i)| (decks[i].key.0.as_str(), k)).collect();
+        return Ok((decks.iter().map(|d| outs[at[d.key.0.as_str()]].clone()).collect(), stats));
+    }
     std::fs::create_dir_all(cache).with_context(|| format!("creating cache folder {}", cache.display()))?;
     end_children_on_signal();
     remove_stale_runs(cache);

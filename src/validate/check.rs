@@ -316,6 +316,8 @@ pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
         }
         specs.push(spec);
     }
+    // each combinational output's function against a DC truth table of the netlist
+    rows.extend(super::truth::truth_rows(&specs, &setup, &o.cache, o.jobs)?);
 
     // delay and transition grow with load at every slew. A row that falls is out unless a
     // direct spot run at the two entries falls too: with a very slow internal edge (dfrbp_2

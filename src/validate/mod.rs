@@ -9,3 +9,4 @@ pub mod faults;
 pub mod playback;
 pub mod signoff;
 pub mod tools;
+pub mod truth;

@@ -328,6 +328,7 @@ What the user sees (each case has a test in `tests/reliability.rs` unless said o
 | SIGINT or SIGTERM to zetherm's pid | the running ngspice children are ended with it; the run folders it leaves are removed by the next run |
 | a Liberty with a stray `}`, a short or long table row, `nan` or `inf` | refused with file:line (a stray brace: the line of the text after the library's end); no input makes the reader panic (3000 mutated copies of a sample) |
 | a cell file whose `cell` is another cell's name, a cell named twice in `--cells`, an empty cells folder | refused, naming the file or cell |
+| a wrong `function` for a combinational output | `check` runs a DC truth table of the netlist (every input combination, `templates/truth.sp`) and reports the combinations that disagree (tests/truth_table.rs) |
 | `--out` is a file, or cannot be created or written | refused before any simulation, naming the folder |
 | a second run writes a point's Liberty into the same `--out` | the file is replaced whole (temporary name, then rename) with a warning saying so |
 | `liberty-from-fit` into a folder holding a characterised Liberty of that point | refused (tests in src/fit/from_fit.rs); `fit` refuses to train on a Liberty made from a fit (its header says so) |
