@@ -38,6 +38,10 @@ pub struct Compare {
 pub struct Check {
     pub kit_table_median: Limit,
     pub spot_worst: Limit,
+    /// leakage_power per state and cell_leakage_power against a DC operating point
+    pub leakage: Limit,
+    /// rise/fall pin capacitance against the charge a plain voltage source delivers
+    pub capacitance: Limit,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -1,10 +1,15 @@
 * zetherm input-capacitance deck: {{ cell }}, mos_{{ corner }}
 * For each input pin: set the state given in the cell file, then switch the pin once each way
 * at the table's smallest slew and integrate the current its source delivers over the ramp
-* and the settling that follows; C = |charge| / Vdd. Generated from templates/pincap.sp.
+* and the settling that follows (a window `per`: two ramps and {{ settle_delays }} nominal delays);
+* C = |charge| / Vdd. The switch back comes {{ gap_windows }} windows after the first, so that the
+* first switch's tail does not land in the second's window. Generated from templates/pincap.sp.
 {% include "common_head.sp" %}
 .control
 {% include "common_control.sp" %}
+* a tighter truncation-error control than the shared trtol 0.05: at tt 0.55 V -40 C that read
+* dfrbpq_1's pin charges up to 0.45% low (RESET_B 1.6575 fC; trtol 0.01 1.6638, 0.002 1.6655)
+option trtol=0.01
 let ipt = 0
 let per = 0
 let ramp = 0
@@ -29,7 +34,7 @@ while ipt < npt
 {% for c in caps %}
   * pin {{ c.pin }}
   let tm0 = {{ c.nslots }}*per
-  let tm1 = tm0 + per
+  let tm1 = tm0 + {{ gap_windows }}*per
   let tstop = tm1 + per
   let tmx = per/20
   let tstep = tstop/997

@@ -297,7 +297,22 @@ struct PinCapCtx {
     common: CommonCtx,
     caps: Vec<CapCase>,
     settle_delays: f64,
+    gap_windows: f64,
 }
+
+/// The settling a pin-capacitance switch is integrated over: the README's window, two ramps and
+/// this many nominal delays ([`crate::deck::guess_delay`]) from the switch's start. It is part
+/// of the definition: a pin whose switch leaves an internal node discharging in subthreshold
+/// keeps drawing charge as ln t (sg13g2_sdfbbp_1 SCD with SCE = 1 at tt 1.2 V 25 C: 2.401 fC
+/// 0.36 ns after the ramp, 2.429 fC at 5 ns, 2.444 fC at 29 ns).
+pub const PINCAP_SETTLE_DELAYS: f64 = 6.0;
+
+/// The switch back comes this many windows after the first: the tail of the first switch landed
+/// in the second's window when it followed at once (sdfbbp_1 SCD fall 2.2% low at tt 1.2 V
+/// 25 C). Also part of the definition: the charge of the switch back grows with the time the pin
+/// spent at the other level (dfrbpq_1 RESET_B rising at tt 0.6 V 25 C after 11 ns low
+/// 1.894 fC, after 50 ns 1.908 fC, after 1 us 1.966 fC: a node drifting in subthreshold).
+pub const PINCAP_GAP_WINDOWS: f64 = 10.0;
 
 /// The input-capacitance deck of a cell: one transient per capacitance case of the cell file.
 pub fn render_pincap_deck(d: &DeckScope) -> Result<String> {
@@ -316,7 +331,12 @@ pub fn render_pincap_deck(d: &DeckScope) -> Result<String> {
     }
     let prelets = caps.iter().flat_map(|c| event_vars(&c.sources)).collect();
     // the netlist declares one source per input; every case re-alters all of them
-    let ctx = PinCapCtx { common: d.common(declared_inputs(d.cell), prelets), caps, settle_delays: 6.0 };
+    let ctx = PinCapCtx {
+        common: d.common(declared_inputs(d.cell), prelets),
+        caps,
+        settle_delays: PINCAP_SETTLE_DELAYS,
+        gap_windows: PINCAP_GAP_WINDOWS,
+    };
     render("pincap.sp", &ctx)
 }
 
@@ -484,15 +504,76 @@ pub fn render_inpower_deck(d: &DeckScope, slews: &[f64]) -> Result<String> {
     render("inpower.sp", &ctx)
 }
 
-/// The leakage deck: every `[[leakage]]` state of the cell.
+#[derive(Debug, Serialize)]
+struct OutputLevel {
+    node: String,
+    /// the comparison with half the supply that means the output is at the wrong level
+    wrong: &'static str,
+}
+
+#[derive(Debug, Serialize)]
+struct LeakCase {
+    when: String,
+    nslots: usize,
+    sources: Vec<Source>,
+    /// the outputs the `when` names, at the levels it names
+    outputs: Vec<OutputLevel>,
+}
+
+#[derive(Debug, Serialize)]
+struct LeakCtx {
+    #[serde(flatten)]
+    common: CommonCtx,
+    cases: Vec<LeakCase>,
+    settle_delays: f64,
+    hold_slots: f64,
+    hold_points: f64,
+    settle_frac: f64,
+    settle_pct: f64,
+    max_tries: usize,
+}
+
+/// The output pins a `when` names and their levels: `D&!GATE&Q` -> [(Q, 1)] for a cell whose
+/// only output is Q.
+pub fn when_outputs(cell: &CellSpec, when: &str) -> Vec<(String, u8)> {
+    when.split('&')
+        .map(str::trim)
+        .filter_map(|lit| {
+            let (name, level) = match lit.strip_prefix('!') {
+                Some(n) => (n.trim(), 0),
+                None => (lit, 1),
+            };
+            cell.outputs().any(|p| p.name == name).then(|| (name.to_string(), level))
+        })
+        .collect()
+}
+
+/// The leakage deck: every `[[leakage]]` state of the cell. Each state is held until the supply
+/// current agrees over two decades of time (see templates/leakage.sp).
 pub fn render_leakage_deck(d: &DeckScope) -> Result<String> {
     let mut cases = Vec::new();
     for (k, c) in d.cell.leakage.iter().enumerate() {
         let what = format!("leakage state {}", c.when);
         let srcs = sources_for(d.cell, &c.init, &c.steps, &[], &format!("l{k}"), &what)?;
-        cases.push(ToggleCase { pin: String::new(), when: c.when.clone(), nslots: c.steps.len() + 1, first_rises: false, sources: srcs });
+        let outputs = when_outputs(d.cell, &c.when)
+            .into_iter()
+            .map(|(p, l)| OutputLevel { node: node(&p), wrong: if l == 1 { "<" } else { ">" } })
+            .collect();
+        cases.push(LeakCase { when: c.when.clone(), nslots: c.steps.len() + 1, sources: srcs, outputs });
     }
     let prelets = cases.iter().flat_map(|c| event_vars(&c.sources)).collect();
-    let ctx = ToggleCtx { common: d.common(declared_inputs(d.cell), prelets), cases, power_slews: vec![], settle_delays: 10.0, max_tries: 8 };
+    // the first hold is 10^8 slots (53 ms at tt 1.2 V 25 C, 6.6 s at tt 0.55 V -40 C), grown
+    // tenfold until settled; 50 time points over the hold besides the input edges
+    let settle_frac = 1e-4;
+    let ctx = LeakCtx {
+        common: d.common(declared_inputs(d.cell), prelets),
+        cases,
+        settle_delays: 10.0,
+        hold_slots: 1e8,
+        hold_points: 50.0,
+        settle_frac,
+        settle_pct: settle_frac * 100.0,
+        max_tries: 8,
+    };
     render("leakage.sp", &ctx)
 }

@@ -272,7 +272,9 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
 /// The independent simulations of every entry type other than delay and transition (those are
 /// the spot runs): each module compares the entries it owns. Empty modules are rows of UNMET.md.
 fn entry_checks(_o: &CheckOptions, _lib: &Library, _p: &OperatingPoint, _specs: &[CellSpec], _setup: &Setup) -> Result<Vec<Compared>> {
-    let v = Vec::new();
+    let mut v = Vec::new();
+    v.extend(super::check_leakage::leakage(_o, _lib, _p, _specs, _setup)?);
+    v.extend(super::check_leakage::capacitance(_o, _lib, _p, _specs, _setup)?);
     Ok(v)
 }
 
@@ -413,6 +415,7 @@ pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
             pass: confirmed,
         });
     }
+    rows.extend(super::check_structure::rows(&lib, &specs));
     let compared = entry_checks(o, &lib, &p, &specs, &setup)?;
     rows.extend(super::entry::rows(&compared));
     Ok((rows, compared))

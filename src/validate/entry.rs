@@ -76,12 +76,16 @@ impl Compared {
     }
     fn show(&self, e: f64) -> String {
         match self.tolerance {
+            // tolerances under 0.1% (leakage) are shown to the digits they judge
+            Tolerance::Relative(f) if f < 1e-3 => format!("{:+.4}%", e * 100.0),
             Tolerance::Relative(_) => format!("{:+.2}%", e * 100.0),
             Tolerance::Absolute { .. } => format!("{:+.4} {}", e, self.unit),
         }
     }
     fn show_allowed(&self) -> String {
         match self.tolerance {
+            Tolerance::Relative(f) if f < 1e-3 => format!("{:.4}%", f * 100.0),
+            Tolerance::Relative(f) if f < 1e-2 => format!("{:.2}%", f * 100.0),
             Tolerance::Relative(f) => format!("{:.1}%", f * 100.0),
             Tolerance::Absolute { .. } => format!("{:.4} {}", self.allowed(), self.unit),
         }

@@ -44,7 +44,11 @@ pub type Planter = fn(&mut Library) -> Result<Planted>;
 /// and required to show on its own entry and nowhere else. Each entry-type check module
 /// contributes its planters here.
 pub fn entry_faults() -> Vec<(&'static str, Planter)> {
-    vec![]
+    vec![
+        ("leakage_when_swapped", super::check_leakage::plant_leakage_swap),
+        ("pin_capacitance_x2", super::check_leakage::plant_capacitance_x2),
+        ("max_transition_smallest_index", super::check_structure::plant_max_transition_smallest),
+    ]
 }
 
 /// Plant every entry-type fault into a copy of `lib` and check each copy.

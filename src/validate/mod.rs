@@ -3,6 +3,8 @@
 
 pub mod bounds;
 pub mod check;
+pub mod check_leakage;
+pub mod check_structure;
 pub mod compare;
 pub mod entry;
 pub mod faults;

@@ -159,12 +159,23 @@ tables is written into our output.
   `when` state at each slew; an edge that moves an output is written 0 there, its energy being
   in the output's group; an unconditioned group holds the mean of the measured states. Units:
   the header's capacitance x voltage^2 (pJ).
-- **Leakage**: the supply current averaged over the last quarter of a window in each state,
-  accepted when it agrees within 1% with the quarter before (some states settle over
-  microseconds through leakage-driven nodes; the window grows until they do).
-  `cell_leakage_power` is the mean over the states, `leakage_power` one group per state.
+- **Leakage**: each state is reached by its cell file's inputs and steps, then every input is
+  held for a time H and the supply current read at H/100, H/10 and H after; the state is
+  settled when the three agree within 0.01% (two decades of time without a change), else H
+  grows tenfold (the first H is 10^8 slots: 53 ms at tt 1.2 V 25 C). Nodes between two off
+  transistors settle over 10 us to 1 ms at 1.2 V 25 C, and not monotonically: the 1% rule over
+  two quarters of a window this replaces wrote 31 of 132 states of the six first-release cells
+  0.5-5.0% off; now each agrees with a DC operating point within 0.0002% at tt 1.2 V 25 C
+  (0.002% at tt 0.55 V -40 C), and the 31 that moved with a 10 ms transient within 0.0002%
+  ([reports/leakage.md](reports/leakage.md)). The outputs must sit at the levels the `when`
+  names, else the input slots grow. `cell_leakage_power` is the mean over the states,
+  `leakage_power` one group per state.
 - **Pin capacitance**: the charge the input's source delivers over a switch each way and the
-  settling after it, divided by Vdd, in a state where no output moves.
+  settling after it, divided by Vdd, in a state where no output moves. The switch is at the
+  smallest table slew; the window runs two ramps and six nominal delays from its start (the
+  window is part of the definition: a pin whose switch leaves an internal node discharging in
+  subthreshold keeps drawing charge as ln t, sdfbbp_1 SCD 2.401 fC 0.36 ns after the ramp and
+  2.429 fC at 5 ns); the switch back comes ten windows after the first.
 
 ## zetherm mc
 
@@ -264,6 +275,16 @@ checks, SDF written and read back); `yosys/map.tcl` maps `tests/cases/shift_latc
 `dfflibmap` and `abc` and `tcl/sta_mapped.tcl` times the result; `zetherm playback` plays
 three kinds of timed path (flop through gates to flop, the clock-gate path, a latch path) at
 transistor level. Any `Warning`/`Error` line fails the run.
+
+`zetherm check` also compares, against decks of their own (plain netlists sharing none of the
+characterisation's templates), every `leakage_power` state and `cell_leakage_power` with the DC
+operating point of the state (driven there, then solved at DC by a sweep of holding
+conductances down to zero: `templates/check_leakage.sp`), every pin's `rise_capacitance`,
+`fall_capacitance` and `capacitance` with the charge a plain voltage source delivers
+(`templates/check_pincap.sp`), and the structure: each input's `max_transition` is the largest
+slew index of the tables it drives, each output's `max_capacitance`/`min_capacitance` the
+largest/smallest load index of its tables, and every constraint group's `timing_type` (its
+edge) and `related_pin` are the cell file's (tolerances `check.leakage`, `check.capacitance`).
 
 `zetherm check` also requires every delay and transition row to grow with load; a row that
 falls passes only when a direct spot run at the same two entries falls too (measured: dfrbp_2

@@ -27,23 +27,16 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Yosys maps the small design with every Liberty written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
 | Output `fall_power` against its definition (VDD energy less leakage, less C V^2 of a rising load) | within the check's tolerance of an independent run | -15 to -52% on all 15 entries checked (issue 15) | `zetherm check --lib FILE` |
-| Leakage of states reached through earlier input changes | within tolerance of a DC operating point or a settle over a decade of time | 3 of 30 states 2.6-3.7% high (dlhq_1 `D&!GATE&Q`: 323.05 pW written, 311.45 pW settled) | `zetherm check --lib FILE` |
 | Clock-gate stay entries: slgcp_1 GATE setup_rising fall_constraint and hold_rising rise_constraint [3][3] | within the search resolution of a 50%-crossing stay reference, or the measured reason beside the bound | 8.8 and 9.95 ps pessimistic | `zetherm check --lib FILE` |
 | Independent check in `check`: every constraint type (a search not using constraint.sp) | tolerance in the spec file; passes at tt 1.2 V 25 C (six cells) and tt 0.55 V -40 C (dfrbpq_1) | not built (by hand: within 0.2-6 ps) | `zetherm check --lib FILE` |
 | Independent check in `check`: min_pulse_width | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | Independent check in `check`: output rise_power / fall_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | Independent check in `check`: input internal power per `when` | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
-| Independent check in `check`: leakage_power per state and cell_leakage_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
-| Independent check in `check`: rise/fall pin capacitance | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built (by hand: within 0.67%) | `zetherm check --lib FILE` |
-| Independent check in `check`: structure (max/min capacitance, max_transition, the edge of every constraint group) | passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors | within 10% | not built | — (no command yet) |
 | Planted fault: an output power table x2 | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: rise_power and fall_power swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Planted fault: a leakage `when` given another state's value | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Planted fault: a pin capacitance x2 | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: a setup table written as hold | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: min_pulse_width high and low swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Planted fault: max_transition written as the smallest index | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: a constraint written on the other clock edge | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Reliability: runs sharing one `--cache` | 4 processes on one cache over 20 rounds: 0 failures, identical files | 14 of 108 processes failed (`Directory not empty (os error 39)`, no path named) | `cargo test --release --test reliability` (not built) |
 | Reliability: a cache entry verified when read | a changed or missing results.txt re-simulated with a warning naming it | one changed digit accepted (12.2671 ns where 1.22671 ns belongs, exit 0); a deleted results.txt fails every rerun | `cargo test --release --test reliability` (not built) |
