@@ -88,6 +88,12 @@ stage "layout spine: planted misses (missing cell, unclocked register, swapped L
 # 4. every arc against independent references (cell files, the kit, direct spot runs)
 stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs"
 
+# 4b. entry-type faults planted into copies of the sign-off library (power, leakage, capacitance,
+#     constraints, structure), each caught on its own entry and nowhere else; the reference runs
+#     are the check's, from the cache
+stage "planted entry-type faults in the sign-off library" \
+  "$z" faults --entry-lib "$signoff" --out "$work/faults_entry" --jobs "$jobs"
+
 # 5. planted faults, each caught on its own arc
 stage "planted faults" "$z" faults --out "$work/faults" --jobs "$jobs"
 
