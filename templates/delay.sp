@@ -123,7 +123,10 @@ while ipt < npt
       if abs(vend/vv - {{ p.final }}) > 0.1
         let d{{ loop.index0 }} = -1
       end
-      if d{{ loop.index0 }} <= 0 or t{{ loop.index0 }} <= 0
+      * a delay may be negative (an output that crosses its 50% point before a slow input
+      * ramp reaches its own, as at 0.35 V 175 C with a 40 ns ramp): only the sentinel a
+      * failed meas leaves behind marks a failure
+      if d{{ loop.index0 }} = -1 or t{{ loop.index0 }} <= 0
         let ok = 0
       else
         if d{{ loop.index0 }} > dmax

@@ -24,8 +24,10 @@ fn parse_f(s: &str) -> Result<f64> {
 }
 
 /// Parse `R <ipt> <ie> v...` lines; `first_entry` is the first `ie` that is a table entry
-/// (scout runs come before it). The first `npositive` values (delays, transitions) must be
-/// positive and finite, the rest (energies) finite. Any `FAIL` line, a missing entry, or a
+/// (scout runs come before it). The first `npositive` values are (delay, transition) pairs:
+/// a delay may be negative (an output crossing its 50% point before a slow input ramp reaches
+/// its own) but never the -1 sentinel a failed `meas` leaves, a transition must be positive;
+/// the rest (energies) finite. Any `FAIL` line, a missing entry, or a
 /// value out of range is an error.
 pub fn parse_rows(text: &str, first_entry: usize, npoints: usize, nentries: usize, npositive: usize, nvalues: usize, ctx: &Context) -> Result<Rows> {
     let mut rows = Rows::new();
@@ -40,7 +42,9 @@ pub fn parse_rows(text: &str, first_entry: usize, npoints: usize, nentries: usiz
                     bail!("{}: results line has {} values, expected {nvalues}: {line}", ctx.deck.display(), vals.len());
                 }
                 for (k, v) in vals.iter().enumerate() {
-                    if !v.is_finite() || (k < npositive && *v <= 0.0) {
+                    let delay = k < npositive && k % 2 == 0;
+                    let transition = k < npositive && k % 2 == 1;
+                    if !v.is_finite() || (delay && *v == -1.0) || (transition && *v <= 0.0) {
                         bail!(
                             "{} {}: measurement failed at {}, {} (value {v}); deck {}",
                             ctx.cell,
@@ -209,6 +213,11 @@ mod tests {
         // the sentinel value a failed meas leaves must never pass as a measurement
         let sentinel = "R 0 3 -1 2E-11\nR 0 4 2E-10 3E-11\nDONE\n";
         assert!(parse_rows(sentinel, 3, 1, 2, 2, 2, &ctx(&p, &e)).is_err());
+        // a negative delay is a measurement; a transition must be positive
+        let negative = "R 0 3 -5.0E-10 2E-11\nR 0 4 2E-10 3E-11\nDONE\n";
+        assert_eq!(parse_rows(negative, 3, 1, 2, 2, 2, &ctx(&p, &e)).unwrap()[&(0, 0)], vec![-5e-10, 2e-11]);
+        let no_transition = "R 0 3 1.5E-10 -2E-11\nR 0 4 2E-10 3E-11\nDONE\n";
+        assert!(parse_rows(no_transition, 3, 1, 2, 2, 2, &ctx(&p, &e)).is_err());
         let missing = "R 0 3 1E-10 2E-11\nDONE\n";
         assert!(parse_rows(missing, 3, 1, 2, 2, 2, &ctx(&p, &e)).unwrap_err().to_string().contains("no result"));
     }

@@ -243,7 +243,8 @@ fn parse_spot(text: &str, nprobes: usize) -> Option<Vec<(f64, f64)>> {
             let k: usize = t[1].parse().ok()?;
             let d: f64 = t[2].parse().ok()?;
             let tr: f64 = t[3].parse().ok()?;
-            if d > 0.0 && tr > 0.0 && k < nprobes {
+            // a negative delay is a measurement (slow input ramps); -1 is the failed-meas sentinel
+            if d != -1.0 && tr > 0.0 && k < nprobes {
                 v[k] = Some((d, tr));
             }
         }

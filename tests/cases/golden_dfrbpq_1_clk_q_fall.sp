@@ -177,7 +177,10 @@ while ipt < npt
       if abs(vend/vv - 0.0) > 0.1
         let d0 = -1
       end
-      if d0 <= 0 or t0 <= 0
+      * a delay may be negative (an output that crosses its 50% point before a slow input
+      * ramp reaches its own, as at 0.35 V 175 C with a 40 ns ramp): only the sentinel a
+      * failed meas leaves behind marks a failure
+      if d0 = -1 or t0 <= 0
         let ok = 0
       else
         if d0 > dmax
