@@ -85,8 +85,9 @@ stage "layout spine: planted misses (missing cell, unclocked register, swapped L
   planted_miss_cell_missing_from_liberty_fails_sta planted_miss_unclocked_register_fails_sta \
   planted_miss_lvs_pins_swapped_fails planted_miss_drc_violation_drawn_fails
 
-# 4. every arc against independent references (cell files, the kit, direct spot runs)
-stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs"
+# 4. every arc against independent references (cell files, the kit, direct spot runs); the
+#    independent constraint search at [0][0] of every table (the full check runs 3 entries)
+stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs" --constraint-entries 1
 
 # 5. planted faults, each caught on its own arc
 stage "planted faults" "$z" faults --out "$work/faults" --jobs "$jobs"

@@ -138,6 +138,9 @@ enum Cmd {
         /// Cell netlist for the spot runs (default: the kit's)
         #[arg(long)]
         netlist: Option<PathBuf>,
+        /// Entries per constraint table searched independently: 1 ([0][0]), 2 (and the last) or 3 (and the middle)
+        #[arg(long, default_value_t = zetherm::validate::check_constraint::DEFAULT_ENTRIES)]
+        constraint_entries: usize,
         #[command(flatten)]
         run: RunArgs,
     },
@@ -149,6 +152,9 @@ enum Cmd {
         /// copies of this full-arc-set library instead of the delay-arc faults
         #[arg(long)]
         entry_lib: Option<PathBuf>,
+        /// Entries per constraint table the check searches (as `check --constraint-entries`)
+        #[arg(long, default_value_t = zetherm::validate::check_constraint::DEFAULT_ENTRIES)]
+        constraint_entries: usize,
         #[command(flatten)]
         run: RunArgs,
     },
@@ -285,14 +291,14 @@ fn real_main() -> Result<()> {
             }
         }
         Cmd::Mc(a) => zetherm::energy::mc_cli::run(a)?,
-        Cmd::Check { lib, netlist, run } => {
-            let o = zetherm::validate::check::CheckOptions { lib: lib.clone(), jobs: run.jobs(), cache: run.cache(), netlist };
+        Cmd::Check { lib, netlist, constraint_entries, run } => {
+            let o = zetherm::validate::check::CheckOptions { lib: lib.clone(), jobs: run.jobs(), cache: run.cache(), netlist, constraint_entries };
             if !zetherm::validate::check::run_cli(&o)? {
                 bail!("{}: arcs out of tolerance (see {})", lib.display(), lib.with_extension("check.md").display());
             }
         }
-        Cmd::Faults { out, entry_lib, run } => {
-            let o = zetherm::validate::faults::FaultOptions { out: out.clone(), jobs: run.jobs(), cache: run.cache(), entry_lib };
+        Cmd::Faults { out, entry_lib, constraint_entries, run } => {
+            let o = zetherm::validate::faults::FaultOptions { out: out.clone(), jobs: run.jobs(), cache: run.cache(), entry_lib, constraint_entries };
             if !zetherm::validate::faults::run_cli(&o)? {
                 bail!("a planted fault was not caught on its arc (see {})", out.join("faults.md").display());
             }

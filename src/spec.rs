@@ -38,6 +38,8 @@ pub struct Compare {
 pub struct Check {
     pub kit_table_median: Limit,
     pub spot_worst: Limit,
+    pub constraint_abs_ps: Limit,
+    pub constraint_fraction: Limit,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -16,10 +16,12 @@
 cload {{ probe.node }} 0 {{ load }}
 .control
 {% include "common_control.sp" %}
-* a constraint is a pass/fail decision against a 10% pushout: reltol 1e-3 is enough. Measured
-* on dfrbpq_1 setup (D rising), 16 entries at 1.2 V: every answer within 4 ps (about the
-* bisection's resolution) of reltol 1e-4, for 35% less CPU.
-option reltol=1e-3
+* a constraint is a pass/fail decision against a 10% pushout: at the kit's supplies reltol 1e-3
+* is enough. Measured on dfrbpq_1 setup (D rising), 16 entries at 1.2 V: every answer within
+* 4 ps (about the bisection's resolution) of reltol 1e-4, for 35% less CPU. Below them it is
+* not, where the delay moves slowly with the offset: dfrbpq_1 hold_rising rise [2][2] at tt
+* 0.55 V -40 C (the delay within 1% of the criterion over 3 ns of offset) read -1.21 ns at
+* 1e-3, -0.51 ns at 1e-4, and an independent search (check) -0.52 to -0.70 ns. Set per point.
 compose econ values {{ entry_con | join(" ") }} 0
 compose erel values {{ entry_rel | join(" ") }} 0
 compose ei values {{ entry_i | join(" ") }} 0
@@ -99,6 +101,11 @@ while ipt < npt
   let ramp0 = smin*{{ ramp_per_slew }}
   alter vsupply dc = $&vv
   option temp = $&tt
+  if vv < {{ tight_below }}
+    option reltol=1e-4
+  else
+    option reltol=1e-3
+  end
   let vthr = vv*{{ reference.th }}
   let vthc = vv*{{ constrained.th }}
   let vthp = vv*{{ probe.th }}
@@ -231,6 +238,10 @@ while ipt < npt
 {% if check == "pushout" %}      if tstop < {{ trigger_var }} + (1 + {{ pushout }})*dcal*2 + 3*tcal
         let tstop = {{ trigger_var }} + (1 + {{ pushout }})*dcal*2 + 3*tcal
       end
+{% else %}      * a stay must also see a late wrong transition: near its balance point a flop resolves
+      * slowly (dfrbpq_1 removal [0][0] at tt 0.55 V -40 C: Q rose 124 ns, 25 time scales, after
+      * CLK at 0.11 ns from the boundary, and 3.75 time scales put the answer 0.62 ns early)
+      let tstop = tstop + {{ stay_tail }}*dcal
 {% endif %}      let tmx = tcal*{{ step_factor }}
       let tstep = tstop/997
 {% for src in sources %}{% if src.events %}{% for e in src.events %}      let {{ e.svar }} = {{ e.start }}
@@ -263,13 +274,17 @@ while ipt < npt
         * earlier edge: that holds the offset too, and since the calibration's offset is sized
         * from the time scale, each calibration grew the next (dfrbpq_1 removal at tt 1.2 V
         * 25 C: 36 ns by the fourth column, windows of 360 ns and a bisection tolerance of
-        * 364 ps, answers 170 ps off a 10 ps sweep)
-        let d = tw - tref_s
-        if tcon_s > tref_s and tw > tcon_s
-          let d = tw - tcon_s
+        * 364 ps, answers 170 ps off a 10 ps sweep). From the edge's 50% point, where offsets
+        * and delays are measured, not from its ramp's start: that held half the ramp, and the
+        * bisection's stop with it (slgcp_1 GATE setup_rising fall_constraint [3][3] at tt 1.2 V
+        * 25 C: 2.43 ns from the start of a 4.18 ns ramp, a 24 ps stop, the answer 8.8 ps above
+        * an independent search's; from the 50% point 0.34 ns and a 3.4 ps stop)
+        let d = tw - tref
+        if tcon > tref and tw > tcon
+          let d = tw - tcon
         end
-        if tcon_s < tref_s and tw < tref_s
-          let d = tw - tcon_s
+        if tcon < tref and tw < tref
+          let d = tw - tcon
         end
         if d < 1e-12
           let d = 1e-12

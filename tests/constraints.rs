@@ -83,3 +83,77 @@ fn stay_check_finds_the_known_pulse_limit_at_every_slew() {
         assert!(v.steps >= 2 && v.steps < 20, "entry {k}: {} steps", v.steps);
     }
 }
+
+/// The independent search of `check` (src/validate/check_constraint.rs, its own deck, the search
+/// in Rust) against the same closed-form answers, through a library holding them; and the same
+/// groups claimed on the other edge of A, where the cell does nothing: no reference, out.
+#[test]
+fn independent_check_finds_the_known_answers_and_no_other_edge() {
+    use zetherm::cell::TimingSpec;
+    use zetherm::liberty::{Cell, Library, NamedTable, Pin, Table, Timing};
+    use zetherm::validate::check::CheckOptions;
+    use zetherm::validate::check_constraint::compare;
+
+    let kit = Kit::from_env().unwrap();
+    let h = LibertyHeader::from_file(&kit.typical_liberty()).unwrap();
+    let mut spec = CellSpec::load(&case("zt_and_rc.toml")).unwrap();
+    let setup = zetherm::characterize::Setup::new(Some(&case("and_rc.spice"))).unwrap();
+    let p = zetherm::point::OperatingPoint::new(ProcessCorner::Tt, 1.2, 25.0).unwrap();
+    // relaxed delay of the setup entry: tau ln 2 plus half the A ramp (18.6 ps / 0.6 / 2)
+    let d0 = 1e-9 * std::f64::consts::LN_2 + 0.5 * 18.6e-12 / 0.6;
+    let want = [("setup_b", -0.1 * d0, 8e-12), ("stay_b", -1e-9 * std::f64::consts::LN_2, 40e-12)];
+    let slews = vec![0.0186, 0.04];
+    let group = |ttype: &str, value: f64| Timing {
+        related_pin: "A".into(),
+        timing_type: ttype.into(),
+        tables: vec![NamedTable {
+            kind: "rise_constraint".into(),
+            table: Table { template: "CONSTRAINT_2x2".into(), index_1: slews.clone(), index_2: slews.clone(), values: vec![vec![value * 1e9; 2]; 2] },
+        }],
+        ..Default::default()
+    };
+    // setup_b as a setup of B to A's rising edge, stay_b as a hold (any two types do)
+    let types = ["setup_rising", "hold_rising"];
+    for ((name, _, _), ttype) in want.iter().zip(types) {
+        spec.timing.push(TimingSpec {
+            pin: "B".into(),
+            related_pin: "A".into(),
+            timing_type: ttype.into(),
+            timing_sense: None,
+            when: None,
+            sdf_cond: None,
+            cell_rise: None,
+            cell_fall: None,
+            rise_constraint: Some(name.to_string()),
+            fall_constraint: None,
+        });
+    }
+    let lib_with = |types: [&str; 2]| Library {
+        name: "known_answer".into(),
+        header: h.clone(),
+        comment: vec![],
+        nom_process: 1.0,
+        nom_voltage: 1.2,
+        nom_temperature: 25.0,
+        cells: vec![Cell {
+            name: "zt_and_rc".into(),
+            pins: vec![Pin { name: "B".into(), direction: "input".into(), timings: want.iter().zip(types).map(|((_, v, _), t)| group(t, *v)).collect(), ..Default::default() }],
+            ..Default::default()
+        }],
+    };
+    let cache = tempfile::tempdir().unwrap();
+    let o = CheckOptions { lib: "known_answer.lib".into(), jobs: 2, cache: cache.path().to_path_buf(), netlist: None, constraint_entries: 1 };
+    let got = compare(&o, &lib_with(types), &p, std::slice::from_ref(&spec), &setup).unwrap();
+    assert_eq!(got.len(), 2);
+    for (c, (name, v, tol)) in got.iter().zip(want) {
+        eprintln!("{name}: {:.2} ps (closed form {:.2} ps), tolerance {:?}", c.reference * 1e3, v * 1e12, c.tolerance);
+        assert!((c.reference * 1e-9 - v).abs() < tol, "{name}: {:.1} ps against {:.1} ps", c.reference * 1e3, v * 1e12);
+        assert!(c.pass(), "{name}: the closed-form value written is out: {c:?}");
+    }
+    // the same groups claimed at A's falling edge: Q = A.B never rises there
+    let other = compare(&o, &lib_with(["setup_falling", "hold_falling"]), &p, std::slice::from_ref(&spec), &setup).unwrap();
+    for c in &other {
+        eprintln!("{} {}: {}", c.entry_type, c.at, c.reference);
+        assert!(c.reference.is_nan() && !c.pass(), "{} {}: a reference at the other edge: {c:?}", c.entry_type, c.at);
+    }
+}

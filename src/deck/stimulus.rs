@@ -354,6 +354,10 @@ struct ConstraintCtx {
     pushout: f64,
     settle_factor: f64,
     step_factor: f64,
+    /// a stay's window runs this many time scales longer (a late wrong transition)
+    stay_tail: f64,
+    /// reltol 1e-4 (not 1e-3) at supplies below this (V): the kit's lowest corner supply
+    tight_below: f64,
     nslots: usize,
     max_tries: usize,
     /// the bisection's stop: max(res_floor x relaxed delay / 100 ps, res_fraction x value)
@@ -432,6 +436,8 @@ pub fn render_constraint_deck(d: &DeckScope, c: &ConstraintSpec, con_slews: &[f6
         pushout,
         settle_factor: 1.5,
         step_factor: 2.0,
+        stay_tail: 30.0,
+        tight_below: crate::spec::limits().points.kit_vdd_min.value,
         nslots: c.steps.len() + 1,
         max_tries: 8,
         res_floor: format!("{}e-12", crate::spec::limits().constraint.bisection_floor_ps.value),

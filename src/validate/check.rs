@@ -87,6 +87,8 @@ pub struct CheckOptions {
     pub cache: PathBuf,
     /// cell netlist for the spot runs (default: the kit's)
     pub netlist: Option<PathBuf>,
+    /// entries checked per constraint table by the independent search (1 to 3)
+    pub constraint_entries: usize,
 }
 
 #[derive(Serialize)]
@@ -271,8 +273,9 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
 
 /// The independent simulations of every entry type other than delay and transition (those are
 /// the spot runs): each module compares the entries it owns. Empty modules are rows of UNMET.md.
-fn entry_checks(_o: &CheckOptions, _lib: &Library, _p: &OperatingPoint, _specs: &[CellSpec], _setup: &Setup) -> Result<Vec<Compared>> {
-    let v = Vec::new();
+fn entry_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<Compared>> {
+    let mut v = Vec::new();
+    v.extend(super::check_constraint::compare(o, lib, p, specs, setup)?);
     Ok(v)
 }
 

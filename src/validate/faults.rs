@@ -26,6 +26,8 @@ pub struct FaultOptions {
     pub cache: PathBuf,
     /// plant the entry-type faults into copies of this full-arc-set library instead
     pub entry_lib: Option<PathBuf>,
+    /// entries checked per constraint table (`check --constraint-entries`)
+    pub constraint_entries: usize,
 }
 
 /// Where a fault planted into a library must show: its description, the arc (`ArcKey` text, or
@@ -44,7 +46,11 @@ pub type Planter = fn(&mut Library) -> Result<Planted>;
 /// and required to show on its own entry and nowhere else. Each entry-type check module
 /// contributes its planters here.
 pub fn entry_faults() -> Vec<(&'static str, Planter)> {
-    vec![]
+    vec![
+        ("setup_written_as_hold", super::check_constraint::fault_setup_written_as_hold),
+        ("pulse_widths_swapped", super::check_constraint::fault_pulse_widths_swapped),
+        ("other_clock_edge", super::check_constraint::fault_other_clock_edge),
+    ]
 }
 
 /// Plant every entry-type fault into a copy of `lib` and check each copy.
@@ -124,7 +130,7 @@ fn characterise(o: &FaultOptions, name: &str, p: OperatingPoint, faults: Faults,
 }
 
 fn check_lib(o: &FaultOptions, lib: &Path) -> Result<Vec<ArcCheck>> {
-    check(&CheckOptions { lib: lib.to_path_buf(), jobs: o.jobs, cache: o.cache.clone(), netlist: None })
+    check(&CheckOptions { lib: lib.to_path_buf(), jobs: o.jobs, cache: o.cache.clone(), netlist: None, constraint_entries: o.constraint_entries })
 }
 
 /// A copy of the kit's cell netlist with one transistor of `CELL` twice as long.

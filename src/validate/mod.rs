@@ -3,6 +3,7 @@
 
 pub mod bounds;
 pub mod check;
+pub mod check_constraint;
 pub mod compare;
 pub mod entry;
 pub mod faults;

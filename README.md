@@ -136,16 +136,19 @@ tables is written into our output.
   (1 + pushout) times the relaxed delay (default 10%, `--pushout`), and the output must end at
   its new level. `stay`: the output must never make the wrong transition (used where the
   correct behaviour is no output change: removal, hold of a latch or clock gate,
-  non_seq_hold). A calibration run at the relaxed (or failing) offset gives the time scale
+  non_seq_hold); its window runs 30 time scales past the last edge, since near the boundary
+  a flop resolves slowly (dfrbpq_1 removal at tt 0.55 V -40 C: the wrong capture 124 ns after
+  the clock, 25 time scales). A calibration run at the relaxed (or failing) offset gives the time scale
   (a pushout calibration runs again when its slots were under half as long as the ones it
-  sizes; a stay check's time scale runs from the last edge before the wrong transition, never
-  including the offset); the bracket starts from the neighbouring entry's answer, extrapolated
+  sizes; a stay check's time scale runs from the 50% point of the last edge before the wrong
+  transition, never including the offset or half a ramp); the bracket starts from the neighbouring entry's answer, extrapolated
   bilinearly (along the first row and column widened by 5% of the change in ramp), and widens
   until one end passes and one fails. A pushout probe also measures how far its delay is from
   the criterion: the next entry first probes its guess and steps along the previous entry's
   slope, and inside a bracket whose ends both measured a delay the next probe is the regula
   falsi point (Illinois), else the middle. The search stops when the bracket is narrower than
-  max(1 ps, 1% of the value), the 1 ps scaled by the point's relaxed delay over 100 ps; both
+  max(1 ps, 1% of the value), the 1 ps scaled by the point's relaxed delay (a stay: the
+  delay of its wrong transition) over 100 ps; both
   ends were simulated in the search, and the reported value is the passing end.
   The number of simulations per entry is in the run report. Constraint tables have their own
   axes (constrained-pin x related-pin transition, 4x4 like the kit); a pulse width is 1-D, and
@@ -270,6 +273,21 @@ falls passes only when a direct spot run at the same two entries falls too (meas
 clear at tt 0.5 V -40 C, 33.91 -> 33.81 ns from 1 to 23 fF, direct 34.18 -> 34.08 ns: the
 Miller bump of a 34 ns internal edge shrinks with load). Spot runs step at 1/40 of the shortest
 of the entry's delay and transition.
+
+`zetherm check` searches every constraint and pulse-width table again at [0][0], the middle and
+the last entry (`--constraint-entries 1` keeps [0][0], `2` adds the last): `templates/check_constraint.sp`,
+a plain netlist at one offset per deck (trapezoidal, reltol 1e-4, trtol 0.05), none of
+constraint.sp's machinery, the search driven from Rust with the probes of every entry in
+parallel per round and the README's criterion implemented anew (pushout: the last crossing of
+the probe within (1 + pushout) x the relaxed delay and the probe within 10% of its new rail at
+the end; stay: no wrong crossing in the last slot, the passing answer re-probed in windows 4x
+as long until no late wrong transition shows). It stops at the bisection's own resolution and
+never reads the written value, so a planted fault re-uses its runs. A group whose edge is not
+the cell file's is searched at the edge it claims (a flop's setup at the falling clock edge has
+no passing offset: no reference, out). Each entry is within `check.constraint_abs_ps`, scaled
+like the bisection's floor, or `check.constraint_fraction` of its reference (spec/limits.toml,
+with the measured worst errors). Swap partners: setup and hold, recovery and removal,
+non_seq_setup and non_seq_hold, pulse widths high and low.
 
 Benchmark: `bash bench/run.sh [jobs]` (about 8 minutes on 8 cores) writes `bench/report.md`.
 Its baseline runs every table entry in its own ngspice process: a delay entry, a constraint

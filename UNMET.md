@@ -20,7 +20,7 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Constraint entries with no unique pass/fail boundary found and reported by `characterize` | reported, never written silently | not built (dlhq_1 GATE->D setup_falling rise [3][3] at 0.55 V -40 C: 47.8 vs 27.2 ns from two searches) | `zetherm verify --fit FIT.json --independent-from DIR ...` |
 | Kit comparison: error histograms per arc at each of the kit's six corners (PNG and SVG) | every arc at every kit corner | tt 1.20 V 25 C only (drawn by `verify`); `compare` draws none | `zetherm compare --lib OURS.lib` |
 | Kit comparison: described combinational cells (inv_1, buf_1, nand2_1, mux2_1) at the five kit corners other than tt 1.20 V 25 C | median at most 25% at each corner | not measured (tt 1.20 V 25 C: 4.4%, 1.4%, 3.8%, 1.4%) | `zetherm characterize --cells <four> --kit-corners`, then `zetherm compare --lib` per corner |
-| Kit comparison: constraint tables within their measured bound (six cells, tt 1.2 V 25 C) | 63 of 63, or the measured reason beside the bound | 51 of 63 (the 12 stay-check tables outside: kit medians 5-37 ps against bounds of 3-5 ps) | `zetherm constraint-bounds --lib L --lib-low L5 --lib-high L15 --out R.md` |
+| Kit comparison: constraint tables within their measured bound (six cells, tt 1.2 V 25 C) | 63 of 63, or the measured reason beside the bound | 51 of 63 (the 12 stay-check tables outside: kit medians 5-37 ps against bounds of 3-5 ps; measured before issue 15 moved the stay time scale to the 50% point and lengthened the stay window) | `zetherm constraint-bounds --lib L --lib-low L5 --lib-high L15 --out R.md` |
 | Kit comparison: characterisation from extracted netlists | median at most 10% against the kit's tables at its corners | not built | `zetherm characterize --netlist EXTRACTED --kit-corners`, then `zetherm compare --max-median 0.10` |
 | Kit comparison: internal power rerun with the fixed output-power definition, per cell | reported per cell | not built (old definition, tt 1.20 V 25 C: 14.9% to 209.6% median per cell) | `zetherm compare --lib OURS.lib` |
 | OpenSTA times scan_regs at every corner written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
@@ -28,9 +28,6 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
 | Output `fall_power` against its definition (VDD energy less leakage, less C V^2 of a rising load) | within the check's tolerance of an independent run | -15 to -52% on all 15 entries checked (issue 15) | `zetherm check --lib FILE` |
 | Leakage of states reached through earlier input changes | within tolerance of a DC operating point or a settle over a decade of time | 3 of 30 states 2.6-3.7% high (dlhq_1 `D&!GATE&Q`: 323.05 pW written, 311.45 pW settled) | `zetherm check --lib FILE` |
-| Clock-gate stay entries: slgcp_1 GATE setup_rising fall_constraint and hold_rising rise_constraint [3][3] | within the search resolution of a 50%-crossing stay reference, or the measured reason beside the bound | 8.8 and 9.95 ps pessimistic | `zetherm check --lib FILE` |
-| Independent check in `check`: every constraint type (a search not using constraint.sp) | tolerance in the spec file; passes at tt 1.2 V 25 C (six cells) and tt 0.55 V -40 C (dfrbpq_1) | not built (by hand: within 0.2-6 ps) | `zetherm check --lib FILE` |
-| Independent check in `check`: min_pulse_width | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | Independent check in `check`: output rise_power / fall_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | Independent check in `check`: input internal power per `when` | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | Independent check in `check`: leakage_power per state and cell_leakage_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
@@ -41,10 +38,7 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Planted fault: rise_power and fall_power swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: a leakage `when` given another state's value | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: a pin capacitance x2 | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Planted fault: a setup table written as hold | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Planted fault: min_pulse_width high and low swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: max_transition written as the smallest index | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Planted fault: a constraint written on the other clock edge | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Reliability: runs sharing one `--cache` | 4 processes on one cache over 20 rounds: 0 failures, identical files | 14 of 108 processes failed (`Directory not empty (os error 39)`, no path named) | `cargo test --release --test reliability` (not built) |
 | Reliability: a cache entry verified when read | a changed or missing results.txt re-simulated with a warning naming it | one changed digit accepted (12.2671 ns where 1.22671 ns belongs, exit 0); a deleted results.txt fails every rerun | `cargo test --release --test reliability` (not built) |
 | Reliability: cell-file mistakes refused | name equals file name, no duplicates, at least one cell, `function` agrees with a DC truth table | not built (a copied file, a duplicate in `--cells`, an empty folder and a wrong `function` pass silently) | `cargo test --release --test reliability` (not built) |
