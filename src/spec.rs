@@ -42,6 +42,8 @@ pub struct Check {
     pub leakage: Limit,
     /// rise/fall pin capacitance against the charge a plain voltage source delivers
     pub capacitance: Limit,
+    pub constraint_abs_ps: Limit,
+    pub constraint_fraction: Limit,
 }
 
 #[derive(Debug, Clone, Deserialize)]
