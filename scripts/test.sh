@@ -93,7 +93,7 @@ stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jo
 #     constraints, structure), each caught on its own entry and nowhere else; the reference runs
 #     are the check's, from the cache
 stage "planted entry-type faults in the sign-off library" \
-  "$z" faults --entry-lib "$signoff" --out "$work/faults_entry" --jobs "$jobs"
+  "$z" faults --entry-lib "$signoff" --out "$work/faults_entry" --jobs "$jobs" --constraint-entries 1
 
 # 5. planted faults, each caught on its own arc
 stage "planted faults" "$z" faults --out "$work/faults" --jobs "$jobs"
