@@ -294,3 +294,23 @@ fn an_output_folder_that_is_a_file_is_refused_before_simulation() {
     assert!(!cache.exists(), "a simulation started before the output folder was checked");
 }
 
+
+/// One point whose decks fail: the other point's Liberty is still written, the failed one is
+/// named, and the run exits non-zero (was: no Liberty at all).
+#[test]
+fn a_failed_point_does_not_lose_the_other_points_files() {
+    let d = tempfile::tempdir().unwrap();
+    let points = d.path().join("points.toml");
+    std::fs::write(&points, "[[point]]\ncorner = \"tt\"\nvdd = 1.2\ntemp = 25\n[[point]]\ncorner = \"ss\"\nvdd = 1.08\ntemp = 125\n").unwrap();
+    let out = d.path().join("out");
+    let cache = d.path().join("cache");
+    let ng = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ngspice_failing_ss.sh");
+    let (ok, text) = zetherm(
+        &["characterize", "--cells", "sg13g2_inv_1", "--delay-only", "--points", points.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", cache.to_str().unwrap(), "--no-tool-check"],
+        &[("ZETHERM_NGSPICE", &ng)],
+    );
+    assert!(!ok, "{text}");
+    assert!(text.contains("1 of 2 points failed") && text.contains("sg13g2_zetherm_ss_1p08V_125C"), "{text}");
+    assert!(out.join("sg13g2_zetherm_tt_1p20V_25C.lib").is_file(), "{text}");
+    assert!(!out.join("sg13g2_zetherm_ss_1p08V_125C.lib").exists());
+}

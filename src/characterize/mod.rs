@@ -376,17 +376,29 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     let mut order: Vec<usize> = (0..jobs.len()).collect();
     order.sort_by_key(|&i| std::cmp::Reverse(costs[i]));
     let sorted: Vec<DeckJob> = order.iter().map(|&i| jobs[i].clone()).collect();
-    let (outs_sorted, stats) = run_decks(&setup.kit, &opts.cache, &sorted, opts.jobs, "characterize")?;
-    let mut outs = vec![None; jobs.len()];
-    for (k, &i) in order.iter().enumerate() {
-        outs[i] = Some(outs_sorted[k].clone());
+    let (outs_sorted, stats) = crate::sim::run_decks_each(&setup.kit, &opts.cache, &sorted, opts.jobs, "characterize")?;
+    let mut outs: Vec<Option<Result<crate::sim::DeckOutcome>>> = (0..jobs.len()).map(|_| None).collect();
+    for (k, r) in outs_sorted.into_iter().enumerate() {
+        outs[order[k]] = Some(r);
     }
+    // a failed deck (or one whose results do not parse) fails its points only: the others'
+    // Liberty files are still written, and the run ends with an error listing the failures
+    let mut failed: BTreeMap<String, Vec<String>> = BTreeMap::new();
 
     // (cell, point name) -> results
     let mut results: BTreeMap<(usize, String), CellResults> = BTreeMap::new();
     let nentry = setup.base.slews.len() * setup.base.loads.len();
     for (pl, out) in plan.iter().zip(outs.into_iter()) {
-        let out = out.unwrap();
+        let out = match out.ok_or_else(|| anyhow::anyhow!("internal: a deck has no outcome"))? {
+            Ok(o) => o,
+            Err(e) => {
+                for p in &pl.points {
+                    failed.entry(p.library_name()).or_default().push(format!("{e:#}"));
+                }
+                continue;
+            }
+        };
+        let parsed = (|| -> Result<()> {
         let spec = &cells[pl.cell].0;
         let deck = out.deck_path();
         let ptxt = |i: usize| pl.points.get(i).map(|p| p.to_string()).unwrap_or_else(|| format!("point {i}"));
@@ -459,13 +471,20 @@ pub fn run(opts: &Options) -> Result<Outcome> {
                     let rows: Rows = parse_rows(&out.results, 3, 1, 1, np, np + 1, &ctx)?;
                     let r = results.entry((pl.cell, pl.points[0].library_name())).or_default();
                     r.delay.entry(st.clone()).or_insert_with(|| vec![vec![]; nentry])[e] = rows[&(0, 0)].clone();
-                    continue;
+                    return Ok(());
                 }
                 let rows: Rows = parse_rows(&out.results, 3, pl.points.len(), nentry, np, np + 1, &ctx)?;
                 for (ipt, p) in pl.points.iter().enumerate() {
                     let v: Vec<Vec<f64>> = (0..nentry).map(|e| rows[&(ipt, e)].clone()).collect();
                     results.entry((pl.cell, p.library_name())).or_default().delay.insert(st.clone(), v);
                 }
+            }
+        }
+        Ok(())
+        })();
+        if let Err(e) = parsed {
+            for p in &pl.points {
+                failed.entry(p.library_name()).or_default().push(format!("{e:#}"));
             }
         }
     }
@@ -512,10 +531,13 @@ pub fn run(opts: &Options) -> Result<Outcome> {
         "\nzetherm's own CPU over the whole run: {own:.2} s ({:.2}% of ngspice CPU).\n",
         if stats.ngspice_cpu_s > 0.0 { 100.0 * own / stats.ngspice_cpu_s } else { f64::NAN }
     ));
+    for (p, e) in &failed {
+        report.push_str(&format!("\nFAILED {p} (no Liberty written): {}\n", e.join("; ")));
+    }
     let report_path = opts.out.join("zetherm_run.md");
     crate::liberty::write::write_atomic(&report_path, &report)?;
     let mut libraries = Vec::new();
-    for p in &opts.points {
+    for p in opts.points.iter().filter(|p| !failed.contains_key(&p.library_name())) {
         let mut lib_cells = Vec::new();
         let mut slew_scale_notes = Vec::new();
         for (ci, (spec, _)) in cells.iter().enumerate() {
@@ -556,6 +578,16 @@ pub fn run(opts: &Options) -> Result<Outcome> {
         crate::liberty::write::write_library(&lib, &path)?;
         eprintln!("wrote {}", path.display());
         libraries.push(path);
+    }
+    if !failed.is_empty() {
+        let list: Vec<String> = failed.iter().map(|(p, e)| format!("{p}: {}", e.join("; "))).collect();
+        bail!(
+            "{} of {} points failed; their Liberty files are not written, the other points' are ({}):\n{}",
+            failed.len(),
+            opts.points.len(),
+            libraries.iter().map(|l| l.display().to_string()).collect::<Vec<_>>().join(", "),
+            list.join("\n")
+        );
     }
     Ok(Outcome { libraries, stats, report: report_path })
 }

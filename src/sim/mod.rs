@@ -5,4 +5,4 @@ pub mod cache;
 pub mod pool;
 
 pub use cache::{CacheKey, DeckInputs};
-pub use pool::{DeckJob, DeckOutcome, RunStats, run_decks};
+pub use pool::{DeckJob, DeckOutcome, RunStats, run_decks, run_decks_each};

@@ -285,14 +285,21 @@ fn wait_with_cpu(child: std::process::Child) -> Result<(i32, f64)> {
 /// order. The first failure is reported after the running decks finish (nothing is cached
 /// for a failed deck).
 pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: &str) -> Result<(Vec<DeckOutcome>, RunStats)> {
+    let (outs, stats) = run_decks_each(kit, cache, decks, jobs, what)?;
+    Ok((outs.into_iter().collect::<Result<Vec<_>>>()?, stats))
+}
+
+/// [`run_decks`], with each deck's own outcome: a failed deck does not hide the others'.
+pub fn run_decks_each(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: &str) -> Result<(Vec<Result<DeckOutcome>>, RunStats)> {
     // the same deck twice in one call runs once (two workers would share one run folder)
     let mut first: std::collections::HashMap<&str, usize> = std::collections::HashMap::new();
     let unique: Vec<usize> = (0..decks.len()).filter(|&i| *first.entry(decks[i].key.0.as_str()).or_insert(i) == i).collect();
     if unique.len() < decks.len() {
         let once: Vec<DeckJob> = unique.iter().map(|&i| decks[i].clone()).collect();
-        let (outs, stats) = run_decks(kit, cache, &once, jobs, what)?;
+        let (outs, stats) = run_decks_each(kit, cache, &once, jobs, what)?;
         let at: std::collections::HashMap<&str, usize> = unique.iter().enumerate().map(|(k, &i)| (decks[i].key.0.as_str(), k)).collect();
-        return Ok((decks.iter().map(|d| outs[at[d.key.0.as_str()]].clone()).collect(), stats));
+        let each = decks.iter().map(|d| outs[at[d.key.0.as_str()]].as_ref().map(|o| o.clone()).map_err(|e| anyhow!("{e:#}"))).collect();
+        return Ok((each, stats));
     }
     std::fs::create_dir_all(cache).with_context(|| format!("creating cache folder {}", cache.display()))?;
     end_children_on_signal();
@@ -360,15 +367,17 @@ pub fn run_decks(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, what: 
     let mut outs = Vec::new();
     let mut stats = RunStats::default();
     for r in results.into_inner().unwrap() {
-        let o = r.ok_or_else(|| anyhow!("internal: a deck was not run"))??;
-        if o.cached {
-            stats.decks_cached += 1;
-        } else {
-            stats.decks_run += 1;
+        let r = r.ok_or_else(|| anyhow!("internal: a deck was not run"))?;
+        if let Ok(o) = &r {
+            if o.cached {
+                stats.decks_cached += 1;
+            } else {
+                stats.decks_run += 1;
+            }
+            stats.ngspice_cpu_s += o.cpu_s;
+            stats.longest_deck_s = stats.longest_deck_s.max(o.wall_s);
         }
-        stats.ngspice_cpu_s += o.cpu_s;
-        stats.longest_deck_s = stats.longest_deck_s.max(o.wall_s);
-        outs.push(o);
+        outs.push(r);
     }
     stats.wall_s = t0.elapsed().as_secs_f64();
     stats.self_cpu_s = cpu_seconds(libc::RUSAGE_SELF) - cpu_self0;

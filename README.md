@@ -373,6 +373,8 @@ What the user sees (each case has a test in `tests/reliability.rs` unless said o
 | `liberty-from-fit` into a folder holding a characterised Liberty of that point | refused (tests in src/fit/from_fit.rs); `fit` refuses to train on a Liberty made from a fit (its header says so) |
 | a range, kit, corner or TOML error | a message naming the allowed range, the file or the key |
 | a failed or non-converged ngspice run | an error naming cell, arc, point, table entry and deck; no default value is written |
+| one point's decks fail (others succeed) | the other points' Liberty files are written, the failed points are listed in the error and in `zetherm_run.md`, and the run exits non-zero |
+| a delay that comes out negative (an output crossing 50% before a slow input ramp reaches its own, e.g. sg13g2_inv_1 at tt 0.35 V 175 C) | written as measured; only a failed `meas` (its sentinel) is a failure |
 
 ## Kit arcs that look physically wrong
 

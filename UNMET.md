@@ -33,7 +33,6 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Planted fault: an output power table x2 | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Planted fault: rise_power and fall_power swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Reliability: sequential cells' stored-state functions against their capture sequences | each `ff`/`latch`/`statetable` group's next state checked by a transistor-level capture sequence | not built (combinational outputs: every cell's `function` against a DC truth table of the netlist, in `check`) | `zetherm check --lib FILE` |
-| Reliability: one failed point never loses the other points' Liberty files | the points that succeeded written, the failed ones reported, exit non-zero | one failing deck stops every point's Liberty (sg13g2_inv_1 at 0.35 V 175 C itself is now written as measured: -14.9 ns at the slowest ramp, check passes) | `zetherm characterize --vdd 0.35,1.2 --temp 175` |
 | DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
 | Slew axes at points away from the kit's corners cover the slews a design sees | every input slew of scan_regs inside its cell's slew axis (no extrapolation below the first index) | at tt 0.55 V -40 C OpenSTA extrapolates below the first index: inv_1 A 0.49-0.58 ns against 0.649 ns, nand2_1 A/B 0.59-0.76 ns against 0.842 ns, sdfbbp_1 D 0.36 ns against 0.386 ns (unplaced scan_regs) | `zetherm signoff --libs DIR` |
 | The flow's routed gcd linked to our Liberty at tt 1.2 V 25 C and timed with its SPEF | no black box; worst setup and hold slack against the kit's Liberty reported | 5 of 24 distinct cells ours (197 of 399 instances) | — (gcd run by hand) |
