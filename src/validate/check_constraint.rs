@@ -905,7 +905,7 @@ pub fn fault_other_clock_edge(lib: &mut Library) -> Result<Planted> {
     Ok(planted(
         "dfrbpq_1 CLK->D setup_rising written as setup_falling",
         "CLK->D setup_falling",
-        &["setup_falling rise_constraint", "setup_falling fall_constraint", "timing_sense"],
+        &["setup_falling rise_constraint", "setup_falling fall_constraint", "timing_sense", "constraint edge"],
     ))
 }
 
