@@ -12,7 +12,7 @@ use zetherm::energy::ffbank::{BankOptions, BankOutcome, BankTemp};
 use zetherm::energy::fit::FitReport;
 use zetherm::energy::report::{bank_pass, chain_pass, vmin_agreement, vmin_agrees};
 use zetherm::energy::sweep::SweepMin;
-use zetherm::fit::data::{Class, Pos};
+use zetherm::fit::data::{Class, Pos, value_class};
 use zetherm::fit::verify::{EntryError, Verification, compare_libs, tol_rel};
 use zetherm::liberty::Library;
 use zetherm::liberty::read::read_library;
@@ -36,15 +36,7 @@ fn sample() -> Library {
 
 /// The class `compare_libs` gives a timing table kind (the tables the verify gate judges).
 fn timing_class(kind: &str) -> Option<Class> {
-    if kind.starts_with("cell_") {
-        Some(Class::Delay)
-    } else if kind.ends_with("_transition") {
-        Some(Class::Transition)
-    } else if kind.ends_with("_constraint") {
-        Some(Class::Constraint)
-    } else {
-        None
-    }
+    value_class(kind).filter(|c| *c != Class::Power)
 }
 
 /// A copy of `lib` with every value of every table of `class` multiplied by `factor`.

@@ -95,7 +95,8 @@ impl std::fmt::Display for NumberId {
     }
 }
 
-fn value_class(kind: &str) -> Option<Class> {
+/// The class of a table kind's values (None: a kind the fit does not model).
+pub fn value_class(kind: &str) -> Option<Class> {
     if kind.starts_with("cell_") {
         Some(Class::Delay)
     } else if kind.ends_with("_transition") {
