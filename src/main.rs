@@ -108,6 +108,11 @@ enum Cmd {
         /// constraint grid of a fit whose delay tables come from a delay-only grid
         #[arg(long, conflicts_with = "delay_only")]
         constraints_only: bool,
+        /// Every table at N of the kit's index values per axis (the first, the last and evenly
+        /// between) instead of all of them: a sample for stages that judge a few entries of
+        /// each table (the Liberty's header comment says so)
+        #[arg(long)]
+        sample_axes: Option<usize>,
         /// Skip the OpenSTA/Yosys read-back of the written files
         #[arg(long)]
         no_tool_check: bool,
@@ -203,11 +208,22 @@ enum Cmd {
     Spec {
         key: Option<String>,
     },
-    /// The CI budget gate: fail when a run's wall time exceeds spec/limits.toml `ci.minutes`
+    /// The CI budget gate, by count: print the run's counts and wall time per stage, and fail
+    /// when the ngspice time points of the ledger exceed spec/limits.toml `ci.time_points`
+    /// (wall time is printed, never judged)
     CiBudget {
-        /// the run's wall time (s)
+        /// the run's ledger (`$ZETHERM_LEDGER`: one line per ngspice process)
         #[arg(long)]
-        seconds: f64,
+        ledger: PathBuf,
+        /// the stages' wall times, `<seconds>\t<stage>` per line (printed only)
+        #[arg(long)]
+        stage_times: Option<PathBuf>,
+        /// the run's wall time in seconds (printed only)
+        #[arg(long)]
+        seconds: Option<f64>,
+        /// print the table without judging it (the summary of a run that stopped early)
+        #[arg(long)]
+        table_only: bool,
     },
 }
 
@@ -221,7 +237,7 @@ fn main() {
 fn real_main() -> Result<()> {
     let cli = Cli::parse();
     match cli.cmd {
-        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, process_per_point, delay_only, constraints_only, no_tool_check, run } => {
+        Cmd::Characterize { cells, points, out, netlist, fault_kelvin, fault_corner_section, pushout, process_per_point, delay_only, constraints_only, sample_axes, no_tool_check, run } => {
             let cells = if cells.is_empty() { zetherm::cell::known_cells()? } else { cells };
             let faults = Faults {
                 temp_in_kelvin: fault_kelvin,
@@ -233,9 +249,9 @@ fn real_main() -> Result<()> {
                 out,
                 jobs: run.jobs(),
                 cache: run.cache(),
+                axes: sample_axes.map(|n| characterize::Setup::new(netlist.as_deref())?.base.sampled(n)).transpose()?,
                 netlist,
                 faults,
-                axes: None,
                 pushout,
                 cell_dir: None,
                 process_per_point,
@@ -318,10 +334,20 @@ fn real_main() -> Result<()> {
             Some(k) => println!("{}", zetherm::spec::lookup(&k)?),
             None => print!("{}", zetherm::spec::LIMITS_TOML),
         },
-        Cmd::CiBudget { seconds } => {
-            zetherm::spec::ci_time_within(seconds)?;
-            let l = &zetherm::spec::limits().ci;
-            println!("{seconds:.0} s is within the CI budget of {} on {}", l.minutes.text, l.cores.text);
+        Cmd::CiBudget { ledger, stage_times, seconds, table_only } => {
+            use zetherm::sim::ledger;
+            let stages = ledger::read(&ledger)?;
+            let times = stage_times.as_deref().map(ledger::read_stage_times).transpose()?.unwrap_or_default();
+            print!("{}", ledger::table(&stages, &times));
+            let points: u64 = stages.iter().map(|(_, c)| c.time_points).sum();
+            if let Some(s) = seconds {
+                println!("wall time {s:.0} s (printed, not judged: it moves with the machine's load)");
+            }
+            if !table_only {
+                zetherm::spec::ci_time_points_within(points)?;
+                let l = &zetherm::spec::limits().ci;
+                println!("{points} ngspice time points: within the CI budget of {} ({})", l.time_points.value, l.time_points.text);
+            }
         }
         Cmd::ToolCheck { libs } => {
             let _ = Kit::from_env();

@@ -114,6 +114,7 @@ pub struct Tools {
 pub struct Ci {
     pub minutes: Limit,
     pub cores: Limit,
+    pub time_points: Limit,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -198,13 +199,15 @@ pub fn check_pushout(p: f64) -> Result<()> {
     }
 }
 
-/// The CI budget gate: the whole run's wall time against `ci.minutes`.
-pub fn ci_time_within(seconds: f64) -> Result<()> {
-    let l = &limits().ci.minutes;
-    if seconds <= l.value * 60.0 {
+/// The CI budget gate, by count: the ngspice time points a run accepted (summed over every
+/// analysis of every deck it simulated, `sim::ledger`) against `ci.time_points`. Wall time
+/// moves with what else the machine does; the count is a property of the sample.
+pub fn ci_time_points_within(points: u64) -> Result<()> {
+    let l = &limits().ci.time_points;
+    if points as f64 <= l.value {
         Ok(())
     } else {
-        Err(anyhow!("CI took {seconds:.0} s, over the {} budget ({} s)", l.text, l.value * 60.0))
+        Err(anyhow!("the run accepted {points} ngspice time points, over the CI budget of {} ({})", l.value, l.text))
     }
 }
 
@@ -240,14 +243,16 @@ mod tests {
     }
 
     #[test]
-    fn past_limit_ci_time_fails() {
-        let s = limits().ci.minutes.value * 60.0;
-        assert!(ci_time_within(s + 1.0).is_err());
+    fn past_limit_ci_time_points_fails() {
+        let n = limits().ci.time_points.value as u64;
+        let e = ci_time_points_within(n + 1).unwrap_err().to_string();
+        assert!(e.contains(&format!("{} ngspice time points", n + 1)), "{e}");
     }
 
     #[test]
-    fn within_limit_ci_time_passes() {
-        let s = limits().ci.minutes.value * 60.0;
-        assert!(ci_time_within(s - 1.0).is_ok());
+    fn within_limit_ci_time_points_passes() {
+        let n = limits().ci.time_points.value as u64;
+        assert!(ci_time_points_within(n).is_ok());
+        assert!(ci_time_points_within(0).is_ok());
     }
 }

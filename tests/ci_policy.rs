@@ -173,3 +173,48 @@ fn past_limit_ci_policy_script_swallows_failure() {
         assert!(bad[0].starts_with(&format!("scripts/a.sh:{line}:")), "{bad:?}");
     }
 }
+
+// ---- the fixed sample: every characterisation in CI names its cells ----
+
+/// Commands of a shell script that characterise without naming their cells (`--cells`): such a
+/// stage would run every described cell, and CI would grow with every cell file added.
+/// Continuation lines (`\` at the end) are joined first; (file:line of the command's start).
+fn unnamed_cells(file: &str, script: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    let lines: Vec<&str> = script.lines().collect();
+    let mut i = 0;
+    while i < lines.len() {
+        let start = i;
+        let mut cmd = shell_code(lines[i]).to_string();
+        while cmd.trim_end().ends_with('\\') && i + 1 < lines.len() {
+            cmd = cmd.trim_end().trim_end_matches('\\').to_string();
+            i += 1;
+            cmd.push(' ');
+            cmd.push_str(shell_code(lines[i]));
+        }
+        let w: Vec<&str> = cmd.split_whitespace().collect();
+        if w.contains(&"characterize") && !w.iter().any(|a| *a == "--cells" || a.starts_with("--cells=")) {
+            out.push(format!("{file}:{}: {}", start + 1, lines[start].trim()));
+        }
+        i += 1;
+    }
+    out
+}
+
+#[test]
+fn every_characterisation_in_ci_names_its_cells() {
+    let bad: Vec<String> = ci_scripts().iter().flat_map(|(f, s)| unnamed_cells(f, s)).collect();
+    assert!(bad.is_empty(), "characterisations that run every described cell:\n  {}", bad.join("\n  "));
+}
+
+#[test]
+fn past_limit_ci_policy_characterisation_without_cells() {
+    let s = "stage \"a\" \\\n  \"$z\" characterize --out x \\\n  --jobs 2\nstage \"b\" \"$z\" characterize --cells a,b --out y\n";
+    assert_eq!(unnamed_cells("scripts/a.sh", s), ["scripts/a.sh:1: stage \"a\" \\"]);
+}
+
+#[test]
+fn within_limit_ci_policy_characterisation_names_cells() {
+    let s = "# characterize every cell? never\nstage \"a\" \\\n  \"$z\" characterize --out x \\\n  --cells \"$cells\" --jobs 2\n";
+    assert!(unnamed_cells("scripts/a.sh", s).is_empty());
+}

@@ -86,7 +86,7 @@ fn contains_token(hay: &str, needle: &str) -> bool {
 }
 
 /// The number a limit's `text` writes, in the unit the code uses: `25%` 0.25, `25 mV` 0.025,
-/// `0.35 V`, `-55 C`, `1 ps` (a key ending `_ps`), `60 minutes`, `2 cores`, plain numbers, and
+/// `0.35 V`, `-55 C`, `1 ps` (a key ending `_ps`), `60 minutes`, `2 cores`, `N time points`, plain numbers, and
 /// the words `twice` 2, `none`, `fixed seeds` and `no error or warning` 0.
 fn text_value(key: &str, text: &str) -> Result<f64, String> {
     let t = text.trim();
@@ -103,7 +103,7 @@ fn text_value(key: &str, text: &str) -> Result<f64, String> {
     let number: f64 = t[..end].parse().map_err(|_| format!("{key}: text '{text}' does not start with a number or a known word"))?;
     let unit = t[end..].trim();
     let scale = match unit {
-        "" | "V" | "C" | "minutes" | "cores" => 1.0,
+        "" | "V" | "C" | "minutes" | "cores" | "time points" => 1.0,
         "%" => 0.01,
         "mV" => 1e-3,
         "ps" if key.ends_with("_ps") => 1.0,

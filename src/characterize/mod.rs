@@ -73,6 +73,25 @@ pub struct Axes {
     pub constraint_slews: Vec<f64>,
 }
 
+impl Axes {
+    /// Every axis cut to `n` of its values: the first, the last and evenly between (index
+    /// round(k (len - 1) / (n - 1))); an axis of at most `n` values is kept whole. A sample for
+    /// stages that judge a few entries of each table (`check`'s spot runs take the first, the
+    /// middle and the last entry: with n = 3 of the kit's 7 they are the same three).
+    pub fn sampled(&self, n: usize) -> Result<Axes> {
+        if n < 2 {
+            bail!("a sampled axis needs at least 2 values (its first and last), not {n}");
+        }
+        let cut = |a: &[f64]| -> Vec<f64> {
+            if a.len() <= n {
+                return a.to_vec();
+            }
+            (0..n).map(|k| a[((k * (a.len() - 1)) as f64 / (n - 1) as f64).round() as usize]).collect()
+        };
+        Ok(Axes { slews: cut(&self.slews), loads: cut(&self.loads), constraint_slews: cut(&self.constraint_slews) })
+    }
+}
+
 /// One constraint table entry's answer.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ConstraintValue {
@@ -568,7 +587,16 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             lib_cells.push(assemble::cell(spec, r, &axes, &setup.header, area)?);
             slew_scale_notes.push(format!("{} x{k:.4}", spec.cell));
         }
-        let lib = assemble::library(p, &setup.header, lib_cells, &slew_scale_notes, &opts.faults);
+        let mut lib = assemble::library(p, &setup.header, lib_cells, &slew_scale_notes, &opts.faults);
+        if let Some(a) = &opts.axes {
+            // not the kit's whole index: say so where every reader of the file sees it
+            lib.comment[0] += &format!(
+                " INDEX SAMPLE: {} slews x {} loads ({} constraint slews) of the kit's index values, not the whole grid.",
+                a.slews.len(),
+                a.loads.len(),
+                a.constraint_slews.len()
+            );
+        }
         let path = opts.out.join(format!("{}.lib", p.library_name()));
         if path.exists() {
             // a second writer of one point: say so (the file is replaced whole, never half)

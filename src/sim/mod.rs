@@ -2,6 +2,7 @@
 //! that hashes the deck text, every file it includes and the ngspice version.
 
 pub mod cache;
+pub mod ledger;
 pub mod pool;
 
 pub use cache::{CacheKey, DeckInputs};

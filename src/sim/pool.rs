@@ -32,6 +32,9 @@ pub struct DeckOutcome {
     /// ngspice's own CPU and wall time for this deck (0 when cached)
     pub cpu_s: f64,
     pub wall_s: f64,
+    /// analyses and accepted time points of this deck's run (0 when cached)
+    pub analyses: u64,
+    pub time_points: u64,
 }
 
 impl DeckOutcome {
@@ -51,6 +54,9 @@ pub struct RunStats {
     pub self_cpu_s: f64,
     pub decks_run: usize,
     pub decks_cached: usize,
+    /// analyses and accepted time points of the decks run (see `ledger`)
+    pub analyses: u64,
+    pub time_points: u64,
 }
 
 /// CPU seconds (user + system) of this process (`RUSAGE_SELF`) or its waited-for children.
@@ -215,7 +221,7 @@ fn count_points(path: &Path) -> usize {
 fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>) -> Result<DeckOutcome> {
     let dir = cache.join(&job.key.0);
     match read_entry(&dir) {
-        Ok(Some(results)) => return Ok(DeckOutcome { dir, results, cached: true, cpu_s: 0.0, wall_s: 0.0 }),
+        Ok(Some(results)) => return Ok(DeckOutcome { dir, results, cached: true, cpu_s: 0.0, wall_s: 0.0, analyses: 0, time_points: 0 }),
         Ok(None) => {}
         Err(e) => set_aside(&dir, &format!("{e:#} ({})", job.label)),
     }
@@ -241,7 +247,10 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
     unregister_child(pid);
     let (code, cpu) = waited?;
     let wall = t0.elapsed().as_secs_f64();
-    std::fs::write(work.join("time.txt"), format!("wall_s {wall:.3}\ncpu_s {cpu:.3}\n"))?;
+    let (analyses, time_points) = super::ledger::log_counts(&String::from_utf8_lossy(&std::fs::read(work.join("ngspice.log")).unwrap_or_default()));
+    std::fs::write(work.join("time.txt"), format!("wall_s {wall:.3}\ncpu_s {cpu:.3}\nanalyses {analyses}\ntime_points {time_points}\n"))?;
+    // a failed run is counted too: it was simulated
+    super::ledger::record(&job.label, &super::ledger::Counts { processes: 1, analyses, time_points, cpu_s: cpu, wall_s: wall })?;
     running.lock().unwrap().retain(|p| p != &work.join("results.txt"));
     let results = std::fs::read_to_string(work.join("results.txt")).unwrap_or_default();
     let failed = cache.join(format!("{}.failed", job.key.0));
@@ -261,7 +270,7 @@ fn run_one(kit: &Kit, cache: &Path, job: &DeckJob, running: &Mutex<Vec<PathBuf>>
     std::fs::write(work.join("ok"), marker_text(&results))?;
     publish(&work, &dir)?;
     let _ = std::fs::remove_dir_all(&failed);
-    Ok(DeckOutcome { dir, results, cached: false, cpu_s: cpu, wall_s: wall })
+    Ok(DeckOutcome { dir, results, cached: false, cpu_s: cpu, wall_s: wall, analyses, time_points })
 }
 
 /// Wait for the child and return its exit code (or 128 + signal) and its user+system CPU,
@@ -375,6 +384,8 @@ pub fn run_decks_each(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, w
                 stats.decks_run += 1;
             }
             stats.ngspice_cpu_s += o.cpu_s;
+            stats.analyses += o.analyses;
+            stats.time_points += o.time_points;
             stats.longest_deck_s = stats.longest_deck_s.max(o.wall_s);
         }
         outs.push(r);
@@ -382,10 +393,12 @@ pub fn run_decks_each(kit: &Kit, cache: &Path, decks: &[DeckJob], jobs: usize, w
     stats.wall_s = t0.elapsed().as_secs_f64();
     stats.self_cpu_s = cpu_seconds(libc::RUSAGE_SELF) - cpu_self0;
     eprintln!(
-        "{what}: {} decks ({} run, {} cached) in {:.1} s wall, ngspice CPU {:.1} s",
+        "{what}: {} decks ({} run, {} cached), {} analyses, {} time points, in {:.1} s wall, ngspice CPU {:.1} s",
         decks.len(),
         stats.decks_run,
         stats.decks_cached,
+        stats.analyses,
+        stats.time_points,
         stats.wall_s,
         stats.ngspice_cpu_s
     );

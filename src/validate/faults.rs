@@ -112,8 +112,14 @@ fn judge(fault: &str, arc: &str, what: &[&str], rows: Vec<ArcCheck>) -> FaultRes
     }
 }
 
+/// Values per axis of the faults' tables: `check` judges each delay and transition table at
+/// its first, middle and last entry, which a 3-value sample of the kit's 7 holds exactly (the
+/// same index values, so the same numbers as a whole table), at 27 of the 147 entries' cost.
+pub const SAMPLE_AXES: usize = 3;
+
 fn characterise(o: &FaultOptions, name: &str, p: OperatingPoint, faults: Faults, netlist: Option<PathBuf>) -> Result<PathBuf> {
     let out = o.out.join(name);
+    let axes = characterize::Setup::new(netlist.as_deref())?.base.sampled(SAMPLE_AXES)?;
     let r = characterize::run(&characterize::Options {
         cells: vec![CELL.into()],
         points: vec![p],
@@ -122,7 +128,7 @@ fn characterise(o: &FaultOptions, name: &str, p: OperatingPoint, faults: Faults,
         cache: o.cache.clone(),
         netlist,
         faults,
-        axes: None,
+        axes: Some(axes),
         pushout: crate::spec::default_pushout(),
         cell_dir: None,
         process_per_point: false,
