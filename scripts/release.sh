@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Cuts a release (an annotated git tag of HEAD, named after Cargo.toml's version). Refused while
-# UNMET.md holds a row: a release promises every figure of the brief met and every part built.
+# UNMET.md holds a row: a release promises every figure of the specification met and every part built.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 rows=$(bash scripts/unmet_rows.sh)

@@ -1,6 +1,6 @@
 //! The one place for every pass/fail limit and spec value: `spec/limits.toml`, compiled in.
 //! Every check reads its limit from here; `tests/spec.rs` holds each value to its source (the
-//! brief, the README, the SDC files, the kit's header) so that editing either side alone fails.
+//! specification, the README, the SDC files, the kit's header) so that editing either side alone fails.
 
 use anyhow::{Result, anyhow};
 use serde::Deserialize;

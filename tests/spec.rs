@@ -2,7 +2,7 @@
 //!
 //! - every limit (any table with `value` and `text`, found by walking the TOML, so a new entry
 //!   is covered without touching this file): `text` writes `value`; it has a `reason` or a
-//!   `source` and a `quote`; a quote of the brief (`../shared/reference/requirements.md`), the
+//!   `source` and a `quote`; a quote of the specification (`../shared/reference/requirements.md`), the
 //!   README or the kit's typical Liberty header is found there, whitespace-normalised; `text`
 //!   is in its quote;
 //! - `[sdc.*]`: each SDC file holds exactly those values, and every SDC file under tests/cases
@@ -23,7 +23,7 @@ fn repo() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn brief_path() -> PathBuf {
+fn specification_path() -> PathBuf {
     repo().join("../shared/reference/requirements.md")
 }
 
@@ -130,7 +130,7 @@ fn same(a: f64, b: f64) -> bool {
 
 /// The texts the quotes are found in; each is the file's text or why it could not be read.
 struct Sources {
-    brief: Result<String, String>,
+    specification: Result<String, String>,
     readme: Result<String, String>,
     kit_header: Result<String, String>,
 }
@@ -150,7 +150,7 @@ fn header_of(lib: &str) -> String {
 impl Sources {
     fn project() -> Sources {
         Sources {
-            brief: read(&brief_path(), "the brief (../shared/reference/requirements.md beside the repository)"),
+            specification: read(&specification_path(), "the specification (../shared/reference/requirements.md beside the repository)"),
             readme: read(&repo().join("README.md"), "README.md"),
             kit_header: read(&kit_lib_path(), "the kit's typical Liberty ($PDK_ROOT, default /opt/pdk)").map(|t| header_of(&t)),
         }
@@ -222,11 +222,11 @@ fn check_limit(key: &str, t: &toml::Table, src: &Sources) -> Vec<String> {
                 Err(e) => Some(format!("{key}: source {s}: {e}")),
             };
             let problem = match s {
-                "brief" => found_in(&src.brief, &format!("the brief ({})", brief_path().display())),
+                "specification" => found_in(&src.specification, &format!("the specification ({})", specification_path().display())),
                 "README.md" => found_in(&src.readme, "README.md"),
                 "kit" => found_in(&src.kit_header, &format!("the kit's header ({})", kit_lib_path().display())),
                 s if s.strip_prefix("issue ").is_some_and(|n| n.trim().parse::<u32>().is_ok()) => None,
-                other => Some(format!("{key}: unknown source '{other}' (brief, README.md, kit or issue N)")),
+                other => Some(format!("{key}: unknown source '{other}' (specification, README.md, kit or issue N)")),
             };
             bad.extend(problem);
         }
@@ -537,21 +537,21 @@ fn every_process_corner_is_timed_with_the_flows_rc_rules() {
 // ---------------------------------------------------------------------------------------------
 // the checks themselves, just past and just inside
 
-const BRIEF: &str = "> Values agree: median error at most 10% (extracted netlists) or 25% (plain)\n> against\n  the kit.";
+const SPECIFICATION: &str = "> Values agree: median error at most 10% (extracted netlists) or 25% (plain)\n> against\n  the kit.";
 
 fn fake_sources() -> Sources {
     Sources {
-        brief: Ok(BRIEF.into()),
+        specification: Ok(SPECIFICATION.into()),
         readme: Ok("Accepted points: supplies 0.35 V to 1.65 V.".into()),
         kit_header: Ok("library (x) {\n  slew_derate_from_library : 1;\n".into()),
     }
 }
 
-const BRIEF_LIMIT: &str = r#"
+const SPECIFICATION_LIMIT: &str = r#"
 [compare.kit_median_plain]
 value = 0.25
 text = "25%"
-source = "brief"
+source = "specification"
 quote = "median error at most 10% (extracted netlists) or 25% (plain)"
 "#;
 
@@ -580,14 +580,14 @@ fn text_values_in_their_units() {
 
 #[test]
 fn within_limit_spec_value_agrees_with_text() {
-    fail_on("inline", &check_limits(BRIEF_LIMIT, &fake_sources()));
+    fail_on("inline", &check_limits(SPECIFICATION_LIMIT, &fake_sources()));
     let own = "[a.b]\nvalue = 0.025\ntext = \"25 mV\"\nreason = \"measured\"\n";
     fail_on("inline", &check_limits(own, &fake_sources()));
 }
 
 #[test]
 fn past_limit_spec_value_disagrees_with_text() {
-    for variant in [BRIEF_LIMIT.replace("value = 0.25", "value = 0.2501"), "[a.b]\nvalue = 0.25\ntext = \"25 mV\"\nreason = \"r\"\n".into()] {
+    for variant in [SPECIFICATION_LIMIT.replace("value = 0.25", "value = 0.2501"), "[a.b]\nvalue = 0.25\ntext = \"25 mV\"\nreason = \"r\"\n".into()] {
         let bad = check_limits(&variant, &fake_sources());
         assert!(bad.iter().any(|b| b.contains("disagrees with its text")), "{bad:?}");
     }
@@ -596,25 +596,25 @@ fn past_limit_spec_value_disagrees_with_text() {
 }
 
 #[test]
-fn past_limit_spec_brief_quote_not_in_brief() {
-    let variant = BRIEF_LIMIT.replace("or 25% (plain)", "or 26% (plain)").replace("\"25%\"", "\"26%\"").replace("0.25", "0.26");
+fn past_limit_spec_quote_not_in_the_specification() {
+    let variant = SPECIFICATION_LIMIT.replace("or 25% (plain)", "or 26% (plain)").replace("\"25%\"", "\"26%\"").replace("0.25", "0.26");
     let bad = check_limits(&variant, &fake_sources());
     assert_eq!(bad.len(), 1, "{bad:?}");
-    assert!(bad[0].contains("is not in the brief"), "{bad:?}");
+    assert!(bad[0].contains("is not in the specification"), "{bad:?}");
 }
 
 #[test]
-fn past_limit_spec_brief_missing_fails_saying_where() {
+fn past_limit_spec_specification_missing_fails_saying_where() {
     let mut src = fake_sources();
-    src.brief = read(Path::new("/nonexistent/shared/reference/requirements.md"), "the brief");
-    let bad = check_limits(BRIEF_LIMIT, &src);
+    src.specification = read(Path::new("/nonexistent/shared/reference/requirements.md"), "the specification");
+    let bad = check_limits(SPECIFICATION_LIMIT, &src);
     assert!(bad.len() == 1 && bad[0].contains("/nonexistent/shared/reference/requirements.md"), "{bad:?}");
 }
 
 #[test]
 fn past_limit_spec_text_not_in_quote() {
     // 5% is not in "... 25% (plain)": a token match, not a substring
-    let variant = BRIEF_LIMIT.replace("text = \"25%\"", "text = \"5%\"").replace("value = 0.25", "value = 0.05");
+    let variant = SPECIFICATION_LIMIT.replace("text = \"25%\"", "text = \"5%\"").replace("value = 0.25", "value = 0.05");
     let bad = check_limits(&variant, &fake_sources());
     assert!(bad.len() == 1 && bad[0].contains("is not in its quote"), "{bad:?}");
 }
@@ -637,7 +637,7 @@ fn past_limit_spec_no_source_and_no_reason() {
     for variant in [
         "[a.b]\nvalue = 2\ntext = \"2\"\n",
         "[a.b]\nvalue = 2\ntext = \"2\"\nreason = \"  \"\n",
-        "[a.b]\nvalue = 2\ntext = \"2\"\nsource = \"brief\"\n",
+        "[a.b]\nvalue = 2\ntext = \"2\"\nsource = \"specification\"\n",
         "[a.b]\nvalue = 2\ntext = \"2\"\nquote = \"2\"\n",
         "[a.b]\nvalue = 2\ntext = \"2\"\nsource = \"a friend\"\nquote = \"2\"\n",
     ] {

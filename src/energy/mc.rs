@@ -56,7 +56,7 @@ pub const BOOT: usize = 2000;
 /// The worst-case level: Phi(3).
 pub const WORST_SIGMA: f64 = 3.0;
 
-/// Refuse sample counts outside the brief's 50 to 200 (spec/limits.toml `mc`).
+/// Refuse sample counts outside the specification's 50 to 200 (spec/limits.toml `mc`).
 pub fn check_samples(n: usize) -> Result<()> {
     let m = &crate::spec::limits().mc;
     let (lo, hi) = (m.samples_min.value, m.samples_max.value);

@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# The CI sample's wall time on 2 cores (spec ci.cores), measured as CI runs it: a clean clone of
+# HEAD beside a copy of ../shared, CI=true, an empty HOME, pinned to two cores with taskset.
+# Writes bench/ci_report.md: the stage table of that run (ngspice processes, analyses, time
+# points, ngspice CPU and wall time per stage) and its total. Not a test: the wall time moves
+# with what else the machine runs, so run it on a quiet machine for the figure UNMET.md holds;
+# CI itself judges the counts (spec ci.time_points), never the clock.
+# Usage: bash bench/ci.sh [cpu-list]   (default 0,1: the cores taskset pins the run to)
+set -euo pipefail
+cd "$(dirname "$0")/.."
+cpus="${1:-0,1}"
+n=$(( $(echo "$cpus" | tr ',' '\n' | wc -l) ))
+case "$cpus" in *-*) echo "give the cores as a list (0,1), not a range" >&2; exit 2 ;; esac
+[ -d ../shared ] || { echo "../shared is not beside this clone" >&2; exit 2; }
+d=$(mktemp -d)
+git clone -q . "$d/main"
+cp -r ../shared "$d/shared"
+rev=$(git rev-parse --short HEAD)
+start=$(date -u +%Y-%m-%dT%H:%MZ)
+rc=0
+( cd "$d/main" && CI=true HOME="$(mktemp -d)" RUSTUP_HOME="${RUSTUP_HOME:-$HOME/.rustup}" taskset -c "$cpus" bash .ci/run ) \
+  > "$d/ci.out" 2>&1 || rc=$?
+report=bench/ci_report.md
+{
+  echo "# The CI sample on $n cores"
+  echo
+  echo "\`bash bench/ci.sh $cpus\` on commit $rev, started $start: a clean clone, CI=true, an empty HOME, \`taskset -c $cpus\` ($(nproc) cores on the machine). Exit status $rc."
+  echo
+  table=$(awk '/^== stage counts and times/ {on = 1} /^== unmet/ {on = 0} on && /^\|/' "$d/ci.out")
+  echo "${table:-(no stage table: see $d/ci.out)}"
+  echo
+  awk '/^== (all stages passed|FAILED)/' "$d/ci.out"
+} > "$report"
+cat "$report"
+echo "full output: $d/ci.out"
+exit "$rc"

@@ -42,7 +42,7 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm mc --samples N --seed S [--vdd 0.18,0.21,0.25] [--temp 25] [--variation mismatch\|global] [--paths 1,100]` | Monte Carlo of the 50-stage chain: delay and leakage spread, A_stat, Vmin,stat ([below](#zetherm-mc), [reports/mc/](reports/mc/README.md)) |
 | `zetherm mc ... --expect REPORT.md` | the same, failing unless the report repeats REPORT.md byte for byte (the fixed-seed gate CI runs) |
 | `zetherm spec [KEY]` | a value of spec/limits.toml by its dotted key (`ci.minutes`), or the whole file |
-| `zetherm ci-budget --seconds N` | fails when a run's wall time exceeds the CI budget (`ci.minutes`) |
+| `zetherm ci-budget --ledger L [--stage-times T] [--seconds N]` | the CI budget by count: prints each stage's ngspice processes, analyses, accepted time points, ngspice CPU and wall time, and fails when the ledger's time points exceed `ci.time_points`; wall time is printed, never judged ([below](#ci-budget-by-count)) |
 
 Common options: `--jobs N` (ngspice processes at once, default all cores), `--cache DIR`
 (default `.zetherm/cache`, or `$ZETHERM_CACHE`), `--out DIR`, `--pushout 0.1` (constraint
@@ -58,7 +58,7 @@ supplies (1.08 V to 1.65 V) are flagged the same way.
 ## What is not met yet, and the limits
 
 - **[UNMET.md](UNMET.md)** is the one list of every figure the project does not meet yet and
-  every part of the brief not built yet (each kit cell `cells/` does not describe is a row of its
+  every part of the specification not built yet (each kit cell `cells/` does not describe is a row of its
   own), with the target, the value measured now and the command that measures it. CI prints it
   at the end of every run, pass or fail, under `== unmet (N rows)`. Nothing else is skipped: CI
   runs every ignored test by name, and no check warns instead of failing. No release is cut while
@@ -67,7 +67,7 @@ supplies (1.08 V to 1.65 V) are flagged the same way.
   value (kit-comparison medians, the unseen-point and path limits, `check`'s spot tolerance, the
   constraint-bound terms, the Vmin agreement, Monte Carlo samples, accepted and qualified ranges,
   pushout, the CI budget, the SDC values of tests/cases, derates, corner-RC pairs), each with the
-  words of the brief or README that set it, or the measured reason for a bound of our own. The
+  words of the specification or README that set it, or the measured reason for a bound of our own. The
   code reads it (compiled in); scripts ask `zetherm spec KEY`. `tests/spec.rs` holds each value to
   its source and to the SDC and Tcl files used, so that editing either side alone fails.
 - **Every gate is shown to fail**: `cargo test past_limit` runs cases just past each limit, on
@@ -310,6 +310,13 @@ like the bisection's floor, or `check.constraint_fraction` of its reference (spe
 with the measured worst errors). Swap partners: setup and hold, recovery and removal,
 non_seq_setup and non_seq_hold, pulse widths high and low.
 
+`--sample-axes N` writes every table at N of the kit's index values per axis (the first, the
+last and evenly between) instead of all of them, and says so in the Liberty's header comment:
+a sample for stages that judge a few entries of each table. With N = 3 the kit's 7 slews and
+loads give the first, middle and last values, the entries `check`'s spot runs take, and each
+entry's number is the same as in a whole table (each entry gets its own window and step from
+the same scouts). CI's planted faults and its fit stage use it.
+
 Benchmark: `bash bench/run.sh [jobs]` (about 8 minutes on 8 cores) writes `bench/report.md`.
 Its baseline runs every table entry in its own ngspice process: a delay entry, a constraint
 entry, an input-power entry (one `when` case at one slew) and a leakage state.
@@ -323,6 +330,25 @@ own arc: rise and fall tables swapped on CLK->Q; one table x1000; RESET_B->Q `cl
 negative_unate; the output pull-up XP15 twice as long in a copy of the netlist,
 re-characterised; temperatures written into the decks in kelvin; the -40 C and 125 C results
 swapped; `mos_ss` loaded where `mos_tt` is named.
+
+## CI budget by count
+
+CI must end within 60 minutes on 2 cores (the specification), but wall time on a shared machine
+moves with its load: on 2 cores the same commit characterised its cells in 1073 s with the
+other cores busy and in 792 s on a quiet machine, and planted its faults in 507 s and 282 s.
+So CI judges counts, which are properties of the sample: every ngspice process the pool
+starts appends a line to the ledger `$ZETHERM_LEDGER` (`src/sim/ledger.rs`) with its stage
+(`$ZETHERM_STAGE`), its analyses and its accepted time points (the `No. of Data Rows` line
+ngspice prints after every analysis in batch mode, which `reset` and `mc_source` do not clear,
+unlike `rusage`), with its CPU and wall seconds as information. A cached deck starts no
+process and counts nothing. `scripts/test.sh` prints the stage table (counts and wall time per
+stage, and totals) at the end of every run, pass or fail, and its last stage,
+`zetherm ci-budget`, fails when the time points exceed `ci.time_points` (spec/limits.toml, with
+the calibration beside it). The fixed sample names its cells and points: no stage runs every
+described cell (`tests/ci_policy.rs` refuses a `characterize` in a CI script without
+`--cells`), and a cell at a point is characterised once per run (the kit-corner stage takes
+the sign-off library for tt 1.20 V 25 C). `bash bench/ci.sh` measures the sample's wall time as
+CI runs it, pinned to two cores, and writes `bench/ci_report.md`.
 
 ## The layout spine
 

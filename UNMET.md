@@ -1,6 +1,6 @@
 # Unmet
 
-The project's one list of every figure not met yet and every part of the brief
+The project's one list of every figure not met yet and every part of the specification
 (`../shared/reference/requirements.md`, the README's promises and the open issues) not built yet,
 one row each; CI prints it at the end of every run, pass or fail. No release is cut while it holds
 a row, and a row leaves only when CI measures its figure met or the part is built.
@@ -15,8 +15,8 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Fit: constraints at corners other than tt | fitted; no entry outside its bound at unseen points | not measured (tt only) | `zetherm verify --fit FIT.json --corner ss --constraints-only ...` |
 | Fit: error histograms per arc and the k-factor / corner-interpolation comparison at every corner written | every corner written | tt only | `zetherm verify --fit FIT.json --corner C ...` |
 | Fit: constraint fit and its verify in CI | a CI stage, within 60 minutes on 2 cores | not built | `bash scripts/test.sh` |
-| Fit: internal power at the unseen points (reported, not judged) | worst at most 5% (the brief's bar against direct runs) | worst 52.14% over 12992 numbers (median 0.69%) | `zetherm verify --fit FIT.json ...` |
-| Fit: pin capacitance at the unseen points (reported, not judged) | worst at most 5% (the brief's bar against direct runs) | worst 5.30% over 480 numbers (median 0.23%) | `zetherm verify --fit FIT.json ...` |
+| Fit: internal power at the unseen points (reported, not judged) | worst at most 5% (the specification's bar against direct runs) | worst 52.14% over 12992 numbers (median 0.69%) | `zetherm verify --fit FIT.json ...` |
+| Fit: pin capacitance at the unseen points (reported, not judged) | worst at most 5% (the specification's bar against direct runs) | worst 5.30% over 480 numbers (median 0.23%) | `zetherm verify --fit FIT.json ...` |
 | Constraint entries with no unique pass/fail boundary found and reported by `characterize` | reported, never written silently | not built (dlhq_1 GATE->D setup_falling rise [3][3] at 0.55 V -40 C: 47.8 vs 27.2 ns from two searches) | `zetherm verify --fit FIT.json --independent-from DIR ...` |
 | Kit comparison: error histograms per arc at each of the kit's six corners (PNG and SVG) | every arc at every kit corner | tt 1.20 V 25 C only (drawn by `verify`); `compare` draws none | `zetherm compare --lib OURS.lib` |
 | Kit comparison: described combinational cells (inv_1, buf_1, nand2_1, mux2_1) at the five kit corners other than tt 1.20 V 25 C | median at most 25% at each corner | not measured (tt 1.20 V 25 C: 4.4%, 1.4%, 3.8%, 1.4%) | `zetherm characterize --cells <four> --kit-corners`, then `zetherm compare --lib` per corner |
