@@ -114,13 +114,16 @@ enum Cmd {
         #[command(flatten)]
         run: RunArgs,
     },
-    /// Compare one of our Liberty files with the kit's shipped tables of the same corner
+    /// Compare our Liberty files with the kit's shipped tables of the same corner
     Compare {
+        /// One of our Liberty files; give --lib several times (the kit's six corners) to judge
+        /// them at once: the verdict fails when any one fails, and names it
+        #[arg(long, required = true)]
+        lib: Vec<PathBuf>,
+        /// The kit Liberty to compare with (default: the one whose corner, V and T match); with
+        /// several --lib, one --kit-lib per --lib, paired in order
         #[arg(long)]
-        lib: PathBuf,
-        /// The kit Liberty to compare with (default: the one whose corner, V and T match)
-        #[arg(long)]
-        kit_lib: Option<PathBuf>,
+        kit_lib: Vec<PathBuf>,
         /// Folder for the Markdown and CSV report (default: beside the library)
         #[arg(long)]
         out: Option<PathBuf>,
@@ -253,24 +256,52 @@ fn real_main() -> Result<()> {
             }
         }
         Cmd::Compare { lib, kit_lib, out, max_median } => {
-            let c = compare::compare(&lib, kit_lib.as_deref())?;
+            if !kit_lib.is_empty() && kit_lib.len() != lib.len() {
+                bail!("{} --kit-lib for {} --lib: give none, or one per --lib in the same order", kit_lib.len(), lib.len());
+            }
+            let pairs: Vec<(PathBuf, Option<PathBuf>)> = lib.iter().enumerate().map(|(k, l)| (l.clone(), kit_lib.get(k).cloned())).collect();
+            // one library: its error exactly as before; several: each error names its library
+            let cs = match pairs.as_slice() {
+                [(l, k)] => vec![compare::compare(l, k.as_deref())?],
+                _ => compare::compare_many(&pairs)?,
+            };
             let limit = max_median.unwrap_or_else(compare::default_delay_limit);
-            let dir = out.unwrap_or_else(|| lib.parent().map(PathBuf::from).unwrap_or_default());
-            std::fs::create_dir_all(&dir)?;
-            let stem = lib.file_stem().context("library path has no file name")?.to_string_lossy().to_string();
-            let md = dir.join(format!("{stem}.compare.md"));
-            zetherm::liberty::write::write_atomic(&md, &c.markdown(limit))?;
-            zetherm::liberty::write::write_atomic(&dir.join(format!("{stem}.compare.csv")), &c.csv())?;
-            for f in &c.cells {
-                println!("{}", f.line(limit));
+            let several = cs.len() > 1;
+            for c in &cs {
+                let dir = out.clone().unwrap_or_else(|| c.ours.parent().map(PathBuf::from).unwrap_or_default());
+                std::fs::create_dir_all(&dir)?;
+                let stem = c.ours.file_stem().context("library path has no file name")?.to_string_lossy().to_string();
+                let md = dir.join(format!("{stem}.compare.md"));
+                zetherm::liberty::write::write_atomic(&md, &c.markdown(limit))?;
+                zetherm::liberty::write::write_atomic(&dir.join(format!("{stem}.compare.csv")), &c.csv())?;
+                // several libraries: each line says which one it is of
+                let of = if several { format!("{}: ", c.library) } else { String::new() };
+                for f in &c.cells {
+                    println!("{of}{}", f.line(limit));
+                }
+                if !c.missing.is_empty() {
+                    println!("{of}{} kit arcs have no counterpart (see {})", c.missing.len(), md.display());
+                }
+                println!("{of}report: {}", md.display());
             }
-            if !c.missing.is_empty() {
-                println!("{} kit arcs have no counterpart (see {})", c.missing.len(), md.display());
-            }
-            println!("report: {}", md.display());
-            let bad = c.gate(limit);
-            if !bad.is_empty() {
-                bail!("{} against the kit: {} judgement(s) failed:\n{}", lib.display(), bad.len(), bad.join("\n"));
+            let bad = compare::gate_many(&cs, limit);
+            if several {
+                let failed: std::collections::BTreeSet<&str> = bad.iter().map(|b| b.library.as_str()).collect();
+                if !bad.is_empty() {
+                    let lines: Vec<String> = bad.iter().map(|b| b.to_string()).collect();
+                    bail!(
+                        "{} of {} libraries against the kit failed ({}): {} judgement(s):\n{}",
+                        failed.len(),
+                        cs.len(),
+                        failed.into_iter().collect::<Vec<_>>().join(", "),
+                        bad.len(),
+                        lines.join("\n")
+                    );
+                }
+                println!("{} libraries against the kit: every judgement passed", cs.len());
+            } else if !bad.is_empty() {
+                let lines: Vec<&str> = bad.iter().map(|b| b.failure.as_str()).collect();
+                bail!("{} against the kit: {} judgement(s) failed:\n{}", lib[0].display(), bad.len(), lines.join("\n"));
             }
         }
         Cmd::Fit(a) => zetherm::fit::cli::fit(a)?,

@@ -9,6 +9,10 @@
 //! `compare.kit_median_plain`; and the median |error| in ps of its constraint entries at most
 //! `compare.constraint_median_of_clock_to_output` times the cell's clock-to-output delay in the
 //! kit's library ([`crate::fit::verify::clock_to_output_ps`]).
+//!
+//! Several libraries (the kit's six corners) are judged at once by [`compare_many`] and
+//! [`gate_many`]: each against its own reference, the verdict failing when any one library
+//! fails, and each failure naming its library.
 
 use anyhow::{Result, anyhow, bail};
 use std::fmt::Write as _;
@@ -36,6 +40,8 @@ pub struct TableError {
 #[derive(Debug, Clone)]
 pub struct Comparison {
     pub ours: PathBuf,
+    /// the Liberty name of ours (`sg13g2_zetherm_<corner>_<V>V_<T>C`): it names the point
+    pub library: String,
     pub kit: PathBuf,
     pub tables: Vec<TableError>,
     /// arcs of the kit (for our cells) without a counterpart in ours
@@ -311,7 +317,41 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
         let nl = le.len();
         power.push((oc.name.clone(), median(&mut pe), np, leak_ratio, median(&mut le), nl));
     }
-    Ok(Comparison { ours: ours_path.to_path_buf(), kit: kit_path, tables, missing, cells, power })
+    Ok(Comparison { ours: ours_path.to_path_buf(), library: ours.name.clone(), kit: kit_path, tables, missing, cells, power })
+}
+
+/// One failure of [`gate_many`]: a failure of one library's gate, with the library it is of.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibraryFailure {
+    /// the Liberty name of the library ([`Comparison::library`])
+    pub library: String,
+    /// the failure as [`Comparison::gate`] words it (cell, kind, figure, limit)
+    pub failure: String,
+}
+
+impl std::fmt::Display for LibraryFailure {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "{}: {}", self.library, self.failure)
+    }
+}
+
+/// [`compare`] of several of our libraries, each with its own reference (`None`: the kit's
+/// Liberty of the library's point), in the order given. A library that cannot be compared is
+/// an error naming it.
+pub fn compare_many(libs: &[(PathBuf, Option<PathBuf>)]) -> Result<Vec<Comparison>> {
+    libs.iter()
+        .map(|(ours, kit)| compare(ours, kit.as_deref()).map_err(|e| e.context(format!("comparing {}", ours.display()))))
+        .collect()
+}
+
+/// The gate over several libraries: every failure of every library's [`Comparison::gate`],
+/// each with the library's name. The verdict passes only when this is empty: one library past
+/// its limit fails it however well the others do.
+pub fn gate_many(comparisons: &[Comparison], delay_limit: f64) -> Vec<LibraryFailure> {
+    comparisons
+        .iter()
+        .flat_map(|c| c.gate(delay_limit).into_iter().map(|failure| LibraryFailure { library: c.library.clone(), failure }))
+        .collect()
 }
 
 impl Comparison {
