@@ -209,6 +209,11 @@ pub fn verify(a: VerifyArgs) -> Result<bool> {
         md.display(),
         t0.elapsed().as_secs_f64()
     );
+    let failing = v.failing_points();
+    if !failing.is_empty() {
+        let at: Vec<String> = failing.iter().map(|(vdd, t)| format!("{vdd} V {t} C")).collect();
+        println!("out of tolerance at {} of {} points: {}", failing.len(), v.points.len(), at.join(", "));
+    }
     Ok(v.passed())
 }
 

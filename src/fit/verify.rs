@@ -84,8 +84,15 @@ pub struct Verification {
 }
 
 impl Verification {
+    /// The verdict over every unseen point: every table matched, and every judged entry of every
+    /// point inside its tolerance (one point out fails it, however well the others do).
     pub fn passed(&self) -> bool {
         self.unmatched.is_empty() && self.entries.iter().all(|e| e.judged() != Some(false))
+    }
+    /// The points (V, C) with an entry out of tolerance, each once, in the order of `points`.
+    pub fn failing_points(&self) -> Vec<(f64, f64)> {
+        let at = |e: &EntryError, &(v, t): &(f64, f64)| (e.vdd - v).abs() < 1e-9 && (e.temp - t).abs() < 1e-9;
+        self.points.iter().filter(|p| self.entries.iter().any(|e| e.judged() == Some(false) && at(e, p))).copied().collect()
     }
 }
 
@@ -347,29 +354,17 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
     };
     let wall = t0.elapsed().as_secs_f64();
     let kit = KitCorners::load(&Kit::from_env()?).ok();
-    let mut entries = Vec::new();
-    let mut unmatched = Vec::new();
     let mut fitted = Vec::new();
-    for (p, path) in points.iter().zip(&direct) {
-        let direct = read_library(path)?;
-        if crate::validate::compare::point_of(&direct)? != *p {
-            bail!("{} is not a library of {p}", path.display());
-        }
+    let mut fitted_libs = Vec::new();
+    for p in &points {
         let fl = library_at(c, &fit_name, p.vdd, p.temp)?;
         let fpath = o.out.join("fit").join(format!("{}.lib", fl.name));
         crate::liberty::write::write_library(&fl, &fpath)?;
         fitted.push(fpath);
-        let mut at = compare_libs(&direct, &fl, kit.as_ref(), p.vdd, p.temp, &mut unmatched, o.constraints_only)?;
-        if let Some(dir) = &o.independent_from {
-            let f = dir.join(format!("{}.lib", p.library_name()));
-            if f.is_file() {
-                add_repeatability(&mut at, &direct, &read_library(&f)?).with_context(|| format!("independent reference {}", f.display()))?;
-            }
-        }
-        entries.extend(at);
+        fitted_libs.push(fl);
     }
-    unmatched.sort();
-    unmatched.dedup();
+    let mut unmatched = Vec::new();
+    let entries = compare_points(&points, &direct, &fitted_libs, kit.as_ref(), o.constraints_only, o.independent_from.as_deref(), &mut unmatched)?;
     Ok(Verification {
         corner: c.corner,
         points: o.points.clone(),
@@ -381,6 +376,43 @@ pub fn run(o: &VerifyOptions) -> Result<Verification> {
         wall_characterize_s: wall,
         direct_from: o.direct_from.clone(),
     })
+}
+
+/// The entries of every unseen point: the direct library of each point (read from its file,
+/// which must be a library of that point) against the fit's library at the same point, in the
+/// order of `points`. Tables on one side only go to `unmatched` (sorted, each once). With
+/// `independent_from`, a constraint entry also gets its `repeat` where that folder holds the
+/// point's library.
+pub fn compare_points(
+    points: &[OperatingPoint],
+    direct: &[PathBuf],
+    fitted: &[Library],
+    kit: Option<&KitCorners>,
+    constraints_only: bool,
+    independent_from: Option<&Path>,
+    unmatched: &mut Vec<String>,
+) -> Result<Vec<EntryError>> {
+    if direct.len() != points.len() || fitted.len() != points.len() {
+        bail!("{} points, {} direct and {} fitted libraries: one of each per point", points.len(), direct.len(), fitted.len());
+    }
+    let mut entries = Vec::new();
+    for ((p, path), fl) in points.iter().zip(direct).zip(fitted) {
+        let direct = read_library(path)?;
+        if crate::validate::compare::point_of(&direct)? != *p {
+            bail!("{} is not a library of {p}", path.display());
+        }
+        let mut at = compare_libs(&direct, fl, kit, p.vdd, p.temp, unmatched, constraints_only)?;
+        if let Some(dir) = independent_from {
+            let f = dir.join(format!("{}.lib", p.library_name()));
+            if f.is_file() {
+                add_repeatability(&mut at, &direct, &read_library(&f)?).with_context(|| format!("independent reference {}", f.display()))?;
+            }
+        }
+        entries.extend(at);
+    }
+    unmatched.sort();
+    unmatched.dedup();
+    Ok(entries)
 }
 
 /// Set each constraint entry's `repeat`: |direct - independent| in ps, the same entry found by
