@@ -4,6 +4,10 @@
 //! side and passing just inside it. Every case is built from the committed Liberty sample
 //! `tests/cases/gate_sample_tt_1p20V_25C.lib` (our dfrbpq_1 and inv_1 at tt 1.2 V 25 C, full arc
 //! set), never from a new simulation; every limit comes from spec/limits.toml.
+//!
+//! The verify verdict over several unseen points is also shown failing when one point alone is
+//! just past (delay, transition, and a constraint's absolute bound or 5% of its value), naming
+//! that point, and passing when it is just inside.
 
 use std::path::{Path, PathBuf};
 
@@ -13,11 +17,11 @@ use zetherm::energy::fit::FitReport;
 use zetherm::energy::report::{bank_pass, chain_pass, vmin_agreement, vmin_agrees};
 use zetherm::energy::sweep::SweepMin;
 use zetherm::fit::data::{Class, Pos, value_class};
-use zetherm::fit::verify::{EntryError, Verification, compare_libs, tol_rel};
+use zetherm::fit::verify::{EntryError, Verification, compare_libs, compare_points, tol_rel};
 use zetherm::liberty::Library;
 use zetherm::liberty::read::read_library;
 use zetherm::liberty::write::write_library;
-use zetherm::point::ProcessCorner;
+use zetherm::point::{OperatingPoint, ProcessCorner, read_points_file};
 use zetherm::validate::playback::{path_error, path_limit, path_within};
 
 const VDD: f64 = 1.2;
@@ -178,6 +182,12 @@ fn entry_key(e: &EntryError) -> (String, String, String, Pos) {
 /// A copy of `lib` with the constraint entry `e` moved by `ps` picoseconds.
 fn moved(lib: &Library, e: &EntryError, ps: f64) -> Library {
     let mut l = lib.clone();
+    move_entry(&mut l, e, ps);
+    l
+}
+
+/// Move the constraint entry `e` of `l` by `ps` picoseconds.
+fn move_entry(l: &mut Library, e: &EntryError, ps: f64) {
     let time_ps = l.header.units.time_s / 1e-12;
     let Pos::Value(i, j) = e.pos else { panic!("{:?}", e.pos) };
     let c = l.cells.iter_mut().find(|c| c.name == e.cell).unwrap();
@@ -192,7 +202,6 @@ fn moved(lib: &Library, e: &EntryError, ps: f64) -> Library {
         }
     }
     assert_eq!(hit, 1, "{} {} {} {:?}", e.cell, e.group, e.kind, e.pos);
-    l
 }
 
 /// Which term of the bound an entry's allowance comes from.
@@ -200,6 +209,11 @@ fn moved(lib: &Library, e: &EntryError, ps: f64) -> Library {
 enum Term {
     OwnValue,
     Absolute,
+}
+
+/// The term a constraint entry's allowance comes from.
+fn term_of(e: &EntryError) -> Term {
+    if e.bound.unwrap() >= e.own_allowed_ps() { Term::Absolute } else { Term::OwnValue }
 }
 
 /// Move every constraint entry of `direct`, one at a time, by `side` x (its own allowance +
@@ -214,7 +228,7 @@ fn constraint_cases(direct: &Library, constraints_only: bool, side: f64, margin_
     for e in &cons {
         let allowed = e.own_allowed_ps();
         assert!(allowed > 0.0 && margin_ps.abs() < allowed);
-        terms.push(if e.bound.unwrap() >= allowed { Term::Absolute } else { Term::OwnValue });
+        terms.push(term_of(e));
         let f = moved(direct, e, side * (allowed + margin_ps));
         let (pass, failing, _) = verdict(direct, &f, constraints_only);
         assert_eq!(pass, want_pass, "{} {} {} {:?}: moved {:+.3} ps, allowed {allowed:.3} ps", e.cell, e.group, e.kind, e.pos, side * (allowed + margin_ps));
@@ -285,6 +299,232 @@ fn within_limit_verify_constraint_resolution_term_passes_both_ways() {
     let s = constraints_only_sample();
     constraint_cases(&s, true, 1.0, -0.01, true);
     constraint_cases(&s, true, -1.0, -0.01, true);
+}
+
+// ---------------------------------------------------------------------------------------------
+// zetherm verify over its unseen points: one point just past or just inside, the others exact
+
+/// The unseen points: CI's (tests/cases/verify_points.toml) and a third, off the fit's grid too.
+fn unseen() -> Vec<OperatingPoint> {
+    let mut p = read_points_file(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/verify_points.toml")).unwrap();
+    p.push(OperatingPoint::new(ProcessCorner::Tt, 0.9, 60.0).unwrap());
+    assert_eq!(p.len(), 3);
+    p
+}
+
+/// The direct run of each unseen point: the sample labelled with the point (the Liberty name
+/// and nominal conditions `compare_points` checks against it), written where `verify
+/// --direct-from` looks for it, and read back.
+struct Direct {
+    _dir: tempfile::TempDir,
+    points: Vec<OperatingPoint>,
+    files: Vec<PathBuf>,
+    libs: Vec<Library>,
+}
+
+fn direct_runs() -> Direct {
+    let dir = tempfile::tempdir().unwrap();
+    let points = unseen();
+    let (mut files, mut libs) = (Vec::new(), Vec::new());
+    for p in &points {
+        let mut l = sample();
+        l.name = p.library_name();
+        l.nom_voltage = p.vdd;
+        l.nom_temperature = p.temp;
+        l.comment = vec![format!("a copy of tests/cases/gate_sample_tt_1p20V_25C.lib labelled {p}")];
+        let f = dir.path().join(format!("{}.lib", p.library_name()));
+        write_library(&l, &f).unwrap();
+        libs.push(read_library(&f).unwrap());
+        files.push(f);
+    }
+    Direct { _dir: dir, points, files, libs }
+}
+
+impl Direct {
+    /// The verdict of `zetherm verify` over every point, the fit there being the direct run
+    /// exactly but at point `k`, where it is `fitted`.
+    fn verdict(&self, k: usize, fitted: Library) -> Verification {
+        let mut fits = self.libs.clone();
+        fits[k] = fitted;
+        let mut unmatched = Vec::new();
+        let entries = compare_points(&self.points, &self.files, &fits, None, false, None, &mut unmatched).unwrap();
+        assert!(unmatched.is_empty(), "{unmatched:?}");
+        Verification {
+            corner: ProcessCorner::Tt,
+            points: self.points.iter().map(|p| (p.vdd, p.temp)).collect(),
+            direct: self.files.clone(),
+            fitted: vec![],
+            entries,
+            unmatched,
+            kit_files: vec![],
+            wall_characterize_s: 0.0,
+            direct_from: None,
+        }
+    }
+}
+
+fn at(e: &EntryError, p: &OperatingPoint) -> bool {
+    e.vdd == p.vdd && e.temp == p.temp
+}
+
+/// The verdict of `v`, after checking that it judged every point, and that no entry of a point
+/// other than `k` is off by anything: only the planted point moved.
+fn checked(v: &Verification, d: &Direct, k: usize) -> (bool, Vec<EntryError>) {
+    for (j, p) in d.points.iter().enumerate() {
+        let judged: Vec<&EntryError> = v.entries.iter().filter(|e| at(e, p) && e.judged().is_some()).collect();
+        assert!(judged.len() > 100, "{p}: {} judged entries", judged.len());
+        if j != k {
+            assert!(judged.iter().all(|e| e.err == 0.0), "{p} was left exact");
+        }
+    }
+    let failing: Vec<EntryError> = v.entries.iter().filter(|e| e.judged() == Some(false)).cloned().collect();
+    assert_eq!(v.passed(), failing.is_empty());
+    let named: Vec<(f64, f64)> = failing.iter().map(|e| (e.vdd, e.temp)).fold(Vec::new(), |mut n, p| {
+        if !n.contains(&p) {
+            n.push(p);
+        }
+        n
+    });
+    assert_eq!(v.failing_points(), named);
+    (v.passed(), failing)
+}
+
+/// Point `k`'s `class` tables alone scaled just past (or just inside) the limit on `side`, the
+/// other points exact, for each of the points in turn: just past, the verdict fails on that
+/// point alone, on every entry of the class there, each off by the scaling; just inside, it
+/// passes with the class's worst error at the scaling.
+fn one_point_relative(class: Class, side: f64, is_past: bool) {
+    let d = direct_runs();
+    let factor = if is_past { past(side) } else { within(side) };
+    for k in 0..d.points.len() {
+        let v = d.verdict(k, scaled(&d.libs[k], class, factor));
+        let (pass, failing) = checked(&v, &d, k);
+        let of_class: Vec<&EntryError> = v.entries.iter().filter(|e| at(e, &d.points[k]) && e.class == class).collect();
+        let worst = of_class.iter().map(|e| e.err.abs()).fold(0.0, f64::max);
+        assert!((worst - (factor - 1.0).abs()).abs() < 1e-9, "{}: worst {class:?} error {worst}", d.points[k]);
+        assert_eq!(pass, !is_past, "{} x{factor}", d.points[k]);
+        if is_past {
+            assert_eq!(v.failing_points(), vec![(d.points[k].vdd, d.points[k].temp)]);
+            assert_eq!(failing.len(), of_class.len(), "every scaled entry is past the limit");
+            assert!(failing.iter().all(|e| e.class == class && at(e, &d.points[k])));
+        }
+    }
+}
+
+#[test]
+fn past_limit_one_point_verify_delay_above() {
+    one_point_relative(Class::Delay, 1.0, true);
+}
+#[test]
+fn within_limit_one_point_verify_delay_above() {
+    one_point_relative(Class::Delay, 1.0, false);
+}
+#[test]
+fn past_limit_one_point_verify_delay_below() {
+    one_point_relative(Class::Delay, -1.0, true);
+}
+#[test]
+fn within_limit_one_point_verify_delay_below() {
+    one_point_relative(Class::Delay, -1.0, false);
+}
+#[test]
+fn past_limit_one_point_verify_transition_above() {
+    one_point_relative(Class::Transition, 1.0, true);
+}
+#[test]
+fn within_limit_one_point_verify_transition_above() {
+    one_point_relative(Class::Transition, 1.0, false);
+}
+#[test]
+fn past_limit_one_point_verify_transition_below() {
+    one_point_relative(Class::Transition, -1.0, true);
+}
+#[test]
+fn within_limit_one_point_verify_transition_below() {
+    one_point_relative(Class::Transition, -1.0, false);
+}
+
+/// Point `k`'s constraint entries whose allowance comes from `term` all moved `side` x (their
+/// allowance + `margin_ps`) at once, the other points exact, for each of the points in turn:
+/// just past, the verdict fails on that point alone, on exactly the moved entries, each off by
+/// what was planted; just inside, it passes.
+fn one_point_constraint(term: Term, side: f64, margin_ps: f64) {
+    let d = direct_runs();
+    for k in 0..d.points.len() {
+        let exact = d.verdict(k, d.libs[k].clone());
+        let picked: Vec<&EntryError> = exact
+            .entries
+            .iter()
+            .filter(|e| at(e, &d.points[k]) && e.class == Class::Constraint && term_of(e) == term)
+            .collect();
+        assert!(picked.len() > 5, "{}: {} {term:?} entries", d.points[k], picked.len());
+        let mut fitted = d.libs[k].clone();
+        for e in &picked {
+            move_entry(&mut fitted, e, side * (e.own_allowed_ps() + margin_ps));
+        }
+        let v = d.verdict(k, fitted);
+        let (pass, failing) = checked(&v, &d, k);
+        // the figures the verdict judged: each moved entry off by exactly what was planted
+        for e in &picked {
+            let got = v.entries.iter().find(|x| at(x, &d.points[k]) && entry_key(x) == entry_key(e)).unwrap();
+            assert!((got.err - side * (e.own_allowed_ps() + margin_ps)).abs() < 1e-6, "{} {} {:?}: {}", e.group, e.kind, e.pos, got.err);
+        }
+        let is_past = margin_ps > 0.0;
+        assert_eq!(pass, !is_past, "{}", d.points[k]);
+        if is_past {
+            assert_eq!(v.failing_points(), vec![(d.points[k].vdd, d.points[k].temp)]);
+            let mut want: Vec<_> = picked.iter().map(|e| entry_key(e)).collect();
+            let mut got: Vec<_> = failing.iter().map(entry_key).collect();
+            want.sort();
+            got.sort();
+            assert_eq!(got, want, "exactly the moved entries fail");
+        }
+    }
+}
+
+#[test]
+fn past_limit_one_point_verify_constraint_bound_above() {
+    one_point_constraint(Term::Absolute, 1.0, 0.01);
+}
+#[test]
+fn within_limit_one_point_verify_constraint_bound_above() {
+    one_point_constraint(Term::Absolute, 1.0, -0.01);
+}
+#[test]
+fn past_limit_one_point_verify_constraint_bound_below() {
+    one_point_constraint(Term::Absolute, -1.0, 0.01);
+}
+#[test]
+fn within_limit_one_point_verify_constraint_bound_below() {
+    one_point_constraint(Term::Absolute, -1.0, -0.01);
+}
+#[test]
+fn past_limit_one_point_verify_constraint_value_above() {
+    one_point_constraint(Term::OwnValue, 1.0, 0.01);
+}
+#[test]
+fn within_limit_one_point_verify_constraint_value_above() {
+    one_point_constraint(Term::OwnValue, 1.0, -0.01);
+}
+#[test]
+fn past_limit_one_point_verify_constraint_value_below() {
+    one_point_constraint(Term::OwnValue, -1.0, 0.01);
+}
+#[test]
+fn within_limit_one_point_verify_constraint_value_below() {
+    one_point_constraint(Term::OwnValue, -1.0, -0.01);
+}
+
+/// A direct library written under another point's name is refused, naming the file: the
+/// points are matched to their libraries, not taken in order on trust.
+#[test]
+fn verify_refuses_a_direct_library_of_another_point() {
+    let d = direct_runs();
+    let mut files = d.files.clone();
+    files.swap(0, 1);
+    let mut unmatched = Vec::new();
+    let e = compare_points(&d.points, &files, &d.libs, None, false, None, &mut unmatched).unwrap_err().to_string();
+    assert!(e.contains(&format!("{} is not a library of {}", files[0].display(), d.points[0])), "{e}");
 }
 
 // ---------------------------------------------------------------------------------------------
