@@ -29,7 +29,7 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm characterize [--cells a,b] [--corner tt] [--vdd 0.5,1.2] [--temp -40,25,150]` | one Liberty per (V, T): `sg13g2_zetherm_<corner>_<V>V_<T>C.lib` (`1p20V`, `m40C`) |
 | `zetherm characterize --kit-corners` | the kit's six corners: tt 1.20/1.50 V 25 C, ss 1.08/1.35 V 125 C, ff 1.32/1.65 V -40 C |
 | `zetherm characterize --points points.toml` | `[[point]] corner = "tt", vdd = 0.5, temp = -40` entries |
-| `zetherm compare --lib OURS.lib [--kit-lib K.lib] [--max-median F]` | our tables against the kit's shipped tables of the same corner: Markdown and CSV beside the library; fails unless, per cell, the median delay error and the median transition error are each within `compare.kit_median_plain` (or `--max-median`) and the median constraint error within `compare.constraint_median_of_clock_to_output` of the cell's clock-to-output delay (spec/limits.toml) |
+| `zetherm compare --lib OURS.lib [--kit-lib K.lib] [--max-median F]` | our tables against the kit's shipped tables of the same corner: Markdown and CSV beside the library (`--lib` given several times, e.g. once per kit corner, judges them all at once, each against its own kit library or the `--kit-lib` paired with it in order, and fails naming every library that fails); fails unless, per cell, the median delay error and the median transition error are each within `compare.kit_median_plain` (or `--max-median`) and the median constraint error within `compare.constraint_median_of_clock_to_output` of the cell's clock-to-output delay (spec/limits.toml) |
 | `zetherm tool-check FILES...` | OpenSTA and Yosys read the files with no `Warning`/`Error` line |
 | `zetherm check --lib FILE` | every arc against independent references: the cell files (type, sense), the kit's tables at its corners (median at most 25%), direct spot runs of `templates/spot.sp` at three entries of every delay and transition table (worst at most 5%), every combinational `function` against a DC truth table, and independent simulations of every other entry type (constraints and pulse widths by a search of its own, leakage per state by a DC operating point, pin capacitance by charge, structure against the indices and cell files), each type with its tolerance in spec/limits.toml; prints each row in or out and per type the worst error and the margins of a x2 and a swap; writes `<lib>.check.md` (`--constraint-entries 1..3`) |
 | `zetherm faults` | plants each listed fault and requires `check` to catch it on its own arc (see below) |
