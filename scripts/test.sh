@@ -84,7 +84,8 @@ stage "kit comparison of the sign-off sample (limits: spec compare.*)" \
 #    at the same point is not characterised twice in one run)
 stage "characterise dfrbpq_1 delay arcs at the kit's five other corners" \
   "$z" characterize --cells sg13g2_dfrbpq_1 --points tests/cases/ci_kit_corners.toml --delay-only --out "$work/kit" --jobs "$jobs"
-compare_kit() { for f in "$signoff" "$work"/kit/*.lib; do "$z" compare --lib "$f"; done; }
+# one verdict over the six corners: every library judged, each failing one named
+compare_kit() { local a=(--lib "$signoff"); for f in "$work"/kit/*.lib; do a+=(--lib "$f"); done; "$z" compare "${a[@]}"; }
 stage "kit comparison at the six corners (limits: spec compare.*)" compare_kit
 
 # 3. the timing tools: read every Liberty written, time the scan design, SDF out and in, Yosys
