@@ -255,7 +255,7 @@ fn parse_spot(text: &str, nprobes: usize) -> Option<Vec<(f64, f64)>> {
 }
 
 /// Which probe of which stimulus gives a table of a timing group (from the cell file).
-fn table_source<'a>(spec: &'a CellSpec, pin: &str, related: &str, ttype: &str, when: &Option<String>, kind: &str) -> Option<(&'a str, usize)> {
+pub fn table_source<'a>(spec: &'a CellSpec, pin: &str, related: &str, ttype: &str, when: &Option<String>, kind: &str) -> Option<(&'a str, usize)> {
     let t = spec.timing.iter().find(|t| t.pin == pin && t.related_pin == related && t.timing_type == ttype && &t.when == when)?;
     let r = match kind {
         "cell_rise" | "rise_transition" => t.cell_rise.as_ref()?,
@@ -273,13 +273,109 @@ pub fn check(o: &CheckOptions) -> Result<Vec<ArcCheck>> {
 }
 
 /// The independent simulations of every entry type other than delay and transition (those are
-/// the spot runs): each module compares the entries it owns. Empty modules are rows of UNMET.md.
-fn entry_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<Compared>> {
-    let mut v = Vec::new();
-    v.extend(super::check_leakage::leakage(o, lib, p, specs, setup)?);
-    v.extend(super::check_leakage::capacitance(o, lib, p, specs, setup)?);
-    v.extend(super::check_constraint::compare(o, lib, p, specs, setup)?);
-    Ok(v)
+/// the spot runs): each module measures the references of the entries it owns. Empty modules
+/// are rows of UNMET.md.
+fn entry_references(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup, spot: SpotValues) -> Result<References> {
+    Ok(References {
+        spot,
+        leakage: super::check_leakage::reference_leakage(o, lib, p, specs, setup)?,
+        capacitance: super::check_leakage::reference_capacitance(o, lib, p, specs, setup)?,
+        constraint_entries: o.constraint_entries,
+        constraints: super::check_constraint::search(o, lib, p, specs, setup)?,
+    })
+}
+
+/// Everything `check` measures by simulation to judge a library's values against, keyed as each
+/// module's reference function gives it. A test may give these without simulating.
+#[derive(Debug, Clone, Default)]
+pub struct References {
+    /// the spot runs: (delay, transition) per probe of each (cell, stimulus, table entry)
+    pub spot: SpotValues,
+    /// leakage (W) per (cell, leakage state of the cell file)
+    pub leakage: BTreeMap<(usize, usize), f64>,
+    /// (rise, fall) capacitance (F) per (cell, input pin)
+    pub capacitance: BTreeMap<(usize, String), (f64, f64)>,
+    /// entries searched per constraint table (1 to 3)
+    pub constraint_entries: usize,
+    /// the constraint search of every entry `check_constraint::targets` lists, in its order
+    pub constraints: Vec<super::check_constraint::Found>,
+}
+
+/// The rows of every value judged against a tolerance, in the order the check prints them.
+#[derive(Debug, Clone)]
+pub struct Judged {
+    /// each delay and transition table against the kit's (median error)
+    pub kit: Vec<ArcCheck>,
+    /// each delay and transition table against the spot runs (worst error)
+    pub spot: Vec<ArcCheck>,
+    /// max_transition, max/min_capacitance and the constraint edges against the tables and the
+    /// cell files
+    pub structure: Vec<ArcCheck>,
+    /// leakage, pin capacitance and constraint entries against their references
+    pub entries: Vec<Compared>,
+}
+
+impl Judged {
+    /// Every judged row: kit, spot, structure, then the entry types' (the order `check` prints
+    /// them in, where the physics rows follow the spot rows).
+    pub fn rows(&self) -> Vec<ArcCheck> {
+        let mut v = self.kit.clone();
+        v.extend(self.spot.iter().cloned());
+        v.extend(self.structure.iter().cloned());
+        v.extend(super::entry::rows(&self.entries));
+        v
+    }
+}
+
+/// Judge every value of `lib` that has a tolerance against the kit's library (`kit`, when the
+/// point has one) and the measured references: the part of a check that turns measurements into
+/// rows, with no simulation. (`specs[i]` describes `lib.cells[i]`.)
+pub fn judge(lib: &Library, specs: &[CellSpec], kit: Option<&Library>, refs: &References) -> Result<Judged> {
+    let mut entries = super::check_leakage::judge_leakage(lib, specs, &refs.leakage);
+    entries.extend(super::check_leakage::judge_capacitance(lib, &refs.capacitance));
+    let targets = super::check_constraint::targets(lib, specs, refs.constraint_entries)?;
+    entries.extend(super::check_constraint::judge(lib, &targets, &refs.constraints)?);
+    Ok(Judged {
+        kit: kit.map(|k| kit_rows(lib, k)).unwrap_or_default(),
+        spot: spot_rows(lib, specs, &refs.spot)?,
+        structure: super::check_structure::rows(lib, specs),
+        entries,
+    })
+}
+
+/// The verdict of a check: every row in tolerance.
+pub fn verdict(rows: &[ArcCheck]) -> bool {
+    rows.iter().all(|r| r.pass)
+}
+
+/// Each delay and transition table of `lib` against the kit's table of the same arc (median
+/// relative error, [`kit_table_within`]); arcs the kit does not have are not judged.
+pub fn kit_rows(lib: &Library, kit: &Library) -> Vec<ArcCheck> {
+    let mut rows = Vec::new();
+    for c in &lib.cells {
+        let Some(kc) = kit.cell(&c.name) else { continue };
+        for (pin, t) in c.arcs() {
+            let key = t.key(&pin.name);
+            let Some((_, kt)) = kc.arcs().find(|(kp, kt)| kt.key(&kp.name) == key) else { continue };
+            for nt in &t.tables {
+                if !matches!(nt.kind.as_str(), "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition") {
+                    continue;
+                }
+                let Some(ktab) = kt.table(&nt.kind) else { continue };
+                let (m, pass) = kit_table_within(&entry_errors(&nt.table, ktab, true, 1.0));
+                rows.push(ArcCheck {
+                    cell: c.name.clone(),
+                    arc: key.to_string(),
+                    what: nt.kind.clone(),
+                    reference: "kit",
+                    figure: format!("median error {:.1}%", m * 100.0),
+                    tolerance: format!("{:.0}%", kit_tolerance() * 100.0),
+                    pass,
+                });
+            }
+        }
+    }
+    rows
 }
 
 /// Every row of a check, and the entry-type comparisons behind the "independent" rows.
@@ -364,37 +460,12 @@ pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
     }
 
     // the kit's tables at its corners
-    if let Some(kp) = setup.kit.liberty_for(&p) {
-        let kit = read_library(&kp)?;
-        for c in &lib.cells {
-            let Some(kc) = kit.cell(&c.name) else { continue };
-            for (pin, t) in c.arcs() {
-                let key = t.key(&pin.name);
-                let Some((_, kt)) = kc.arcs().find(|(kp, kt)| kt.key(&kp.name) == key) else { continue };
-                for nt in &t.tables {
-                    if !matches!(nt.kind.as_str(), "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition") {
-                        continue;
-                    }
-                    let Some(ktab) = kt.table(&nt.kind) else { continue };
-                    let (m, pass) = kit_table_within(&entry_errors(&nt.table, ktab, true, 1.0));
-                    rows.push(ArcCheck {
-                        cell: c.name.clone(),
-                        arc: key.to_string(),
-                        what: nt.kind.clone(),
-                        reference: "kit",
-                        figure: format!("median error {:.1}%", m * 100.0),
-                        tolerance: format!("{:.0}%", kit_tolerance() * 100.0),
-                        pass,
-                    });
-                }
-            }
-        }
-    }
+    let kit = setup.kit.liberty_for(&p).map(|kp| read_library(&kp)).transpose()?;
 
     // direct spot runs, with the entries of every falling row among them
     let extra: Vec<Spot> = falls.iter().flat_map(|f| [f.6.clone(), f.7.clone()]).collect();
-    let (spot_rows, measured) = spot_checks(o, &lib, &p, &specs, &setup, extra)?;
-    rows.extend(spot_rows);
+    let measured = spot_runs(o, &lib, &p, &specs, &setup, extra)?;
+    let mut fall_rows = Vec::new();
     for (ci, arc, kind, st, k, (i, _), s0, s1) in falls {
         let pick = |s: &Spot| -> Result<f64> {
             let v = measured.get(&(ci, st.clone(), s.at)).ok_or_else(|| anyhow!("internal: spot missing"))?;
@@ -402,7 +473,7 @@ pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
         };
         let (d0, d1) = (pick(&s0)?, pick(&s1)?);
         let confirmed = d1 <= d0;
-        rows.push(ArcCheck {
+        fall_rows.push(ArcCheck {
             cell: lib.cells[ci].name.clone(),
             arc,
             what: format!("{kind} grows with load"),
@@ -421,17 +492,27 @@ pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
             pass: confirmed,
         });
     }
-    rows.extend(super::check_structure::rows(&lib, &specs));
-    let compared = entry_checks(o, &lib, &p, &specs, &setup)?;
-    rows.extend(super::entry::rows(&compared));
-    Ok((rows, compared))
+    let refs = entry_references(o, &lib, &p, &specs, &setup, measured)?;
+    let judged = judge(&lib, &specs, kit.as_ref(), &refs)?;
+    rows.extend(judged.kit);
+    rows.extend(judged.spot);
+    rows.extend(fall_rows);
+    rows.extend(judged.structure);
+    rows.extend(super::entry::rows(&judged.entries));
+    Ok((rows, judged.entries))
 }
 
-type SpotValues = BTreeMap<(usize, String, (usize, usize)), Vec<(f64, f64)>>;
+/// Measured (delay, transition) of every probe per (cell index, stimulus, table entry), s.
+pub type SpotValues = BTreeMap<(usize, String, (usize, usize)), Vec<(f64, f64)>>;
 
-/// Spot runs at three entries of every delay table, plus `extra` entries; returns the rows and
-/// every measured (delay, transition) per probe.
-fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup, extra: Vec<Spot>) -> Result<(Vec<ArcCheck>, SpotValues)> {
+/// The entries of an n x m delay or transition table that the spot runs check: first, middle, last.
+pub fn spot_entries(n: usize, m: usize) -> [(usize, usize); 3] {
+    [(0, 0), (n / 2, m / 2), (n - 1, m - 1)]
+}
+
+/// Spot runs at three entries of every delay table, plus `extra` entries; returns every
+/// measured (delay, transition) per probe.
+fn spot_runs(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup, extra: Vec<Spot>) -> Result<SpotValues> {
     let tu = lib.header.units.time_s;
     let cu = lib.header.units.cap_f;
     let netlist = setup.netlist.display().to_string();
@@ -459,7 +540,7 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
                     continue;
                 }
                 let (n, m) = (tab.index_1.len(), tab.index_2.len());
-                for at in [(0, 0), (n / 2, m / 2), (n - 1, m - 1)] {
+                for at in spot_entries(n, m) {
                     // the time scale from this table: its delay or transition entry, both
                     // scaled the same when the lib is off (the window widens on retry). The
                     // step follows the shortest of them: a step set by a 458 ps delay
@@ -525,6 +606,13 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
             s.load * 1e12
         );
     }
+    Ok(measured)
+}
+
+/// Each delay and transition table of `lib` against the spot runs at its three entries
+/// ([`spot_entries`]; worst relative error, [`spot_within`]). No simulation: the judgement alone.
+pub fn spot_rows(lib: &Library, specs: &[CellSpec], measured: &SpotValues) -> Result<Vec<ArcCheck>> {
+    let tu = lib.header.units.time_s;
     let mut rows = Vec::new();
     for (ci, c) in lib.cells.iter().enumerate() {
         for (pin, t) in c.arcs() {
@@ -537,7 +625,7 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
                 let (n, m) = (tab.index_1.len(), tab.index_2.len());
                 let mut worst: (f64, String) = (0.0, String::new());
                 let mut pass = true;
-                for at in [(0, 0), (n / 2, m / 2), (n - 1, m - 1)] {
+                for at in spot_entries(n, m) {
                     let v = measured.get(&(ci, st.to_string(), at)).ok_or_else(|| anyhow!("internal: spot missing"))?;
                     let sim = if nt.kind.starts_with("cell_") { v[k].0 } else { v[k].1 };
                     let ours = tab.values[at.0][at.1] * tu;
@@ -559,7 +647,7 @@ fn spot_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
             }
         }
     }
-    Ok((rows, measured))
+    Ok(rows)
 }
 
 /// The Markdown report of a check.
@@ -594,5 +682,5 @@ pub fn run_cli(o: &CheckOptions) -> Result<bool> {
     let md = o.lib.with_extension("check.md");
     crate::liberty::write::write_atomic(&md, &report(&o.lib, &rows, &compared))?;
     let _ = Kit::from_env();
-    Ok(rows.iter().all(|r| r.pass))
+    Ok(verdict(&rows))
 }

@@ -280,6 +280,20 @@ fn num(x: f64) -> String {
 }
 
 impl Entry {
+    fn target(&self) -> Target {
+        Target { cell: self.cell, arc: self.arc.clone(), entry_type: self.entry_type.clone(), at: self.at.clone(), lib: self.lib, swapped: self.swapped }
+    }
+
+    /// The finished search's answer.
+    fn found(&self) -> Result<Found> {
+        let (value_s, note) = match &self.state {
+            State::Done { value, limited } => (Some(*value), if *limited { " (ramp-limited)" } else { "" }.to_string()),
+            State::NoReference(m) => (None, format!(": {m}")),
+            s => bail!("internal: entry {} {} left in state {s:?}", self.arc, self.at),
+        };
+        Ok(Found { value_s, note, delay_s: self.d0 })
+    }
+
     /// Where the input crosses its threshold along a ramp to `to` (fraction of the ramp).
     fn cross(th: &Thresholds, to: u8) -> f64 {
         if to == 1 { th.input_rise / 100.0 } else { 1.0 - th.input_fall / 100.0 }
@@ -666,22 +680,84 @@ fn definition(spec: &CellSpec, pin: &str, t: &Timing, kind: &str) -> Result<Opti
     Ok(None)
 }
 
+/// One entry `check` searches again: where it sits and what the library writes there.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Target {
+    /// index into the library's cells
+    pub cell: usize,
+    pub arc: String,
+    pub entry_type: String,
+    /// `[i][j]`, or `[i]` in a 1-D table
+    pub at: String,
+    /// the written value and its swap partner's (library unit)
+    pub lib: f64,
+    pub swapped: Option<f64>,
+}
+
+/// What the independent search found for one entry.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Found {
+    /// the boundary (s); None: no reference (the group's edge does nothing in the cell)
+    pub value_s: Option<f64>,
+    /// shown after the entry's place: ` (ramp-limited)`, or why there is no reference
+    pub note: String,
+    /// the delay the search calibrated (s): the tolerance's absolute term scales with it
+    pub delay_s: f64,
+}
+
 /// Compare `entries` entries (1 to 3) of every constraint table of `lib` with the independent
 /// search. Returns one [`Compared`] per entry, in ns.
 pub fn compare(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<Compared>> {
-    compare_n(o, lib, p, specs, setup, o.constraint_entries)
+    let entries = entries(lib, specs, o.constraint_entries, crate::deck::guess_delay(p.vdd, p.temp))?;
+    let targets: Vec<Target> = entries.iter().map(Entry::target).collect();
+    judge(lib, &targets, &search_entries(o, lib, p, specs, setup, entries)?)
 }
 
-fn compare_n(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup, k: usize) -> Result<Vec<Compared>> {
+/// The entries `check` searches again: `k` (1 to 3) of every constraint table of `lib` whose
+/// group the cell file describes (on either edge), in the order [`search`] answers them.
+pub fn targets(lib: &Library, specs: &[CellSpec], k: usize) -> Result<Vec<Target>> {
+    Ok(entries(lib, specs, k, 0.0)?.iter().map(Entry::target).collect())
+}
+
+/// The independent search of every entry [`targets`] lists for `o.constraint_entries`.
+pub fn search(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<Found>> {
+    search_entries(o, lib, p, specs, setup, entries(lib, specs, o.constraint_entries, crate::deck::guess_delay(p.vdd, p.temp))?)
+}
+
+/// Every written entry of `targets` against what the search found there (`found`, in the same
+/// order): one [`Compared`] each, in ns. No simulation: the judgement alone.
+pub fn judge(lib: &Library, targets: &[Target], found: &[Found]) -> Result<Vec<Compared>> {
+    if targets.len() != found.len() {
+        bail!("internal: {} constraint entries, {} search results", targets.len(), found.len());
+    }
+    let tu = lib.header.units.time_s;
+    Ok(targets
+        .iter()
+        .zip(found)
+        .map(|(t, f)| Compared {
+            cell: lib.cells[t.cell].name.clone(),
+            arc: t.arc.clone(),
+            entry_type: t.entry_type.clone(),
+            at: format!("{}{}", t.at, f.note),
+            lib: t.lib,
+            reference: f.value_s.map_or(f64::NAN, |v| v / tu),
+            swapped: t.swapped,
+            tolerance: scaled(tolerance(f.delay_s), tu),
+            unit: "ns",
+        })
+        .collect())
+}
+
+/// The entries to search, each with its first time unit from `delay_guess` (the point's
+/// nominal delay, s).
+fn entries(lib: &Library, specs: &[CellSpec], k: usize, delay_guess: f64) -> Result<Vec<Entry>> {
     if !(1..=3).contains(&k) {
         bail!("--constraint-entries {k}: give 1, 2 or 3 entries per table");
     }
     let tu = lib.header.units.time_s;
     let th = &lib.header.thresholds;
     let rps = th.slew_derate / ((th.slew_upper_rise - th.slew_lower_rise) / 100.0);
-    let pushout = crate::spec::default_pushout();
     let mut entries: Vec<Entry> = Vec::new();
-    let mut ports = BTreeMap::new();
     for (ci, c) in lib.cells.iter().enumerate() {
         let spec = &specs[ci];
         for (pin, t) in c.arcs() {
@@ -691,9 +767,6 @@ fn compare_n(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellS
                     continue;
                 }
                 let Some((def, mirrored)) = definition(spec, &pin.name, t, kind)? else { continue };
-                if !ports.contains_key(&spec.cell) {
-                    ports.insert(spec.cell.clone(), subckt_ports(&setup.netlist, &spec.cell)?);
-                }
                 let tab = &nt.table;
                 let one_d = tab.index_2.is_empty();
                 let (n, m) = (tab.index_1.len(), if one_d { 1 } else { tab.index_2.len() });
@@ -757,7 +830,7 @@ fn compare_n(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellS
                         state: State::Calibrate,
                         // first time unit: a guess that grows x4 until the edge completes; the
                         // slow input ramps lengthen the cell's response by a fraction of them
-                        u: 6.0 * crate::deck::guess_delay(p.vdd, p.temp) + 0.25 * con_slew.max(rel_slew) * rps,
+                        u: 6.0 * delay_guess + 0.25 * con_slew.max(rel_slew) * rps,
                         cals: 0,
                         d0: 0.0,
                         lo: End { x: 0.0, f: None, sim: false },
@@ -778,8 +851,22 @@ fn compare_n(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellS
             }
         }
     }
+    Ok(entries)
+}
+
+/// Search every entry; one [`Found`] each, in order.
+fn search_entries(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup, mut entries: Vec<Entry>) -> Result<Vec<Found>> {
     if entries.is_empty() {
         return Ok(Vec::new());
+    }
+    let th = &lib.header.thresholds;
+    let pushout = crate::spec::default_pushout();
+    let mut ports = BTreeMap::new();
+    for e in &entries {
+        let spec = &specs[e.cell];
+        if !ports.contains_key(&spec.cell) {
+            ports.insert(spec.cell.clone(), subckt_ports(&setup.netlist, &spec.cell)?);
+        }
     }
     let common = DeckCommon {
         th,
@@ -841,26 +928,7 @@ fn compare_n(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellS
         run,
         cpu
     );
-    let mut v = Vec::new();
-    for e in entries {
-        let (reference, note) = match &e.state {
-            State::Done { value, limited } => (value / tu, if *limited { " (ramp-limited)" } else { "" }.to_string()),
-            State::NoReference(m) => (f64::NAN, format!(": {m}")),
-            s => bail!("internal: entry {} {} left in state {s:?}", e.arc, e.at),
-        };
-        v.push(Compared {
-            cell: lib.cells[e.cell].name.clone(),
-            arc: e.arc.clone(),
-            entry_type: e.entry_type.clone(),
-            at: format!("{}{note}", e.at),
-            lib: e.lib,
-            reference,
-            swapped: e.swapped,
-            tolerance: scaled(tolerance(e.d0), tu),
-            unit: "ns",
-        });
-    }
-    Ok(v)
+    entries.iter().map(Entry::found).collect()
 }
 
 /// The cell the constraint faults are planted on.

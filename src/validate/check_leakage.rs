@@ -385,7 +385,13 @@ pub fn reference_leakage(o: &CheckOptions, lib: &Library, p: &OperatingPoint, sp
 
 /// Every written leakage_power state and cell_leakage_power against the DC operating point.
 pub fn leakage(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<Compared>> {
-    let refs = reference_leakage(o, lib, p, specs, setup)?;
+    Ok(judge_leakage(lib, specs, &reference_leakage(o, lib, p, specs, setup)?))
+}
+
+/// Every written leakage_power state and cell_leakage_power against the leakage of each state
+/// (`refs`, W, as [`reference_leakage`] gives it; cell_leakage_power's reference is the mean of
+/// the cell's). No simulation: the judgement alone.
+pub fn judge_leakage(lib: &Library, specs: &[CellSpec], refs: &BTreeMap<(usize, usize), f64>) -> Vec<Compared> {
     let unit = lib.header.units.leakage_power_w;
     let tol = Tolerance::Relative(leakage_tolerance());
     let mut v = Vec::new();
@@ -434,7 +440,7 @@ pub fn leakage(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Cel
             unit: "pW",
         });
     }
-    Ok(v)
+    v
 }
 
 /// Per cell index and input pin: (rise, fall) capacitance in F from the charge its source delivers.
@@ -502,7 +508,13 @@ pub fn reference_capacitance(o: &CheckOptions, lib: &Library, p: &OperatingPoint
 
 /// Every written input-pin capacitance (rise, fall and their mean) against the charge its source delivers.
 pub fn capacitance(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup) -> Result<Vec<Compared>> {
-    let refs = reference_capacitance(o, lib, p, specs, setup)?;
+    Ok(judge_capacitance(lib, &reference_capacitance(o, lib, p, specs, setup)?))
+}
+
+/// Every written input-pin capacitance (rise, fall and their mean) against the (rise, fall)
+/// capacitance of each pin (`refs`, F, as [`reference_capacitance`] gives it). No simulation:
+/// the judgement alone.
+pub fn judge_capacitance(lib: &Library, refs: &BTreeMap<(usize, String), (f64, f64)>) -> Vec<Compared> {
     let cu = lib.header.units.cap_f;
     let tol = Tolerance::Relative(capacitance_tolerance());
     let mut v = Vec::new();
@@ -530,7 +542,7 @@ pub fn capacitance(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &
             add("capacitance", pin.capacitance, 0.5 * (rr + rf), None);
         }
     }
-    Ok(v)
+    v
 }
 
 /// Planted fault: the largest leakage state of the first cell with two or more (the faults'

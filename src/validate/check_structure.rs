@@ -16,9 +16,13 @@ use super::check_leakage::pin_arc;
 use crate::cell::CellSpec;
 use crate::liberty::{Cell, Library, Table};
 
+/// How far apart two printed Liberty numbers may be and still be the same (6 significant
+/// digits each), relative to the larger: the structure checks' only tolerance.
+pub const SAME_NUMBER_RELATIVE: f64 = 1e-6;
+
 /// Two printed Liberty numbers are the same (6 significant digits each).
 pub fn same_number(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-6 * a.abs().max(b.abs())
+    (a - b).abs() <= SAME_NUMBER_RELATIVE * a.abs().max(b.abs())
 }
 
 fn delay_kind(k: &str) -> bool {
