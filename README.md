@@ -330,6 +330,9 @@ own arc: rise and fall tables swapped on CLK->Q; one table x1000; RESET_B->Q `cl
 negative_unate; the output pull-up XP15 twice as long in a copy of the netlist,
 re-characterised; temperatures written into the decks in kelvin; the -40 C and 125 C results
 swapped; `mos_ss` loaded where `mos_tt` is named.
+Its libraries hold every table at 3 of the kit's 7 index values per axis (`--sample-axes 3`):
+`check` judges each delay and transition table at its first, middle and last entry, which the
+sample holds with the same numbers as a whole table, at 9/49 of the cost.
 
 ## CI budget by count
 
