@@ -17,8 +17,10 @@ git clone -q . "$d/main"
 cp -r ../shared "$d/shared"
 rev=$(git rev-parse --short HEAD)
 start=$(date -u +%Y-%m-%dT%H:%MZ)
+# the toolchain stays where it is installed; only HOME is fresh, as in CI
+rustup_home="${RUSTUP_HOME:-$HOME/.rustup}"
 rc=0
-( cd "$d/main" && CI=true HOME="$(mktemp -d)" RUSTUP_HOME="${RUSTUP_HOME:-$HOME/.rustup}" taskset -c "$cpus" bash .ci/run ) \
+( cd "$d/main" && CI=true HOME="$(mktemp -d)" RUSTUP_HOME="$rustup_home" taskset -c "$cpus" bash .ci/run ) \
   > "$d/ci.out" 2>&1 || rc=$?
 report=bench/ci_report.md
 {
