@@ -31,6 +31,26 @@ report=bench/ci_report.md
   table=$(awk '/^== stage counts and times/ {on = 1} /^== unmet/ {on = 0} on && /^\|/' "$d/ci.out")
   echo "${table:-(no stage table: see $d/ci.out)}"
   echo
+  # which count tracks the wall time: Pearson r over the stages that ran ngspice, and the wall
+  # time per time point of those stages against the time of the stages without ngspice
+  echo "$table" | awk -F'|' '
+    function r(k,   n, i, mx, my, sxy, sxx, syy) {
+      for (i = 1; i <= m; i++) { mx += x[k, i]; my += w[i] }
+      mx /= m; my /= m
+      for (i = 1; i <= m; i++) { sxy += (x[k, i] - mx) * (w[i] - my); sxx += (x[k, i] - mx)^2; syy += (w[i] - my)^2 }
+      return (sxx > 0 && syy > 0) ? sxy / sqrt(sxx * syy) : 0
+    }
+    $2 ~ /^ (stage|total|---)/ || $2 ~ /^-/ || NF < 8 { next }
+    { gsub(/ /, "", $7) }
+    $7 == "-" { next }
+    $5 + 0 == 0 { fixed += $7; next }
+    { m++; for (k = 3; k <= 6; k++) x[k, m] = $k + 0; w[m] = $7 + 0; pts += $5; wall += $7 }
+    END {
+      if (m < 2) exit
+      printf "Correlation with the stage wall time over the %d stages that ran ngspice: processes r = %.3f, analyses r = %.3f, time points r = %.3f (ngspice CPU, information: r = %.3f).\n", m, r(3), r(4), r(5), r(6)
+      printf "Those stages: %.0f s for %d time points, %.0f us per time point; the stages without ngspice: %.0f s.\n", wall, pts, 1e6 * wall / pts, fixed
+    }'
+  echo
   awk '/^== (all stages passed|FAILED)/' "$d/ci.out"
 } > "$report"
 cat "$report"
