@@ -73,7 +73,15 @@ supplies (1.08 V to 1.65 V) are flagged the same way.
 - **Every gate is shown to fail**: `cargo test past_limit` runs cases just past each limit, on
   each side and for each kind a gate judges (built from scaled copies of
   `tests/cases/gate_sample_tt_1p20V_25C.lib`, no new simulation), and `cargo test within_limit`
-  the cases just inside, which pass.
+  the cases just inside, which pass. A gate that judges several items at once also has
+  `past_limit_one_<item>_*` / `within_limit_one_<item>_*` cases, where one item alone is moved
+  just past (or just inside) while every other passes, for each side and each term of its
+  verdict: `check` over cells and entry types (tests/gates_check.rs), `compare` over cells and
+  over the six kit corners (`compare --lib A --lib B ...`, one verdict naming each library that
+  fails) (tests/gates_compare.rs), `verify` over its unseen points (tests/gates_verify.rs), the
+  spine's STA over corners and check kinds and its DRC over rules and layers
+  (tests/gates_signoff.rs), `tool-check` over several files (tests/gates_tools.rs), and the CI
+  budget over stages (tests/ci_budget.rs).
 
 ## How a cell is described
 
@@ -350,8 +358,16 @@ stage, and totals) at the end of every run, pass or fail, and its last stage,
 the calibration beside it). The fixed sample names its cells and points: no stage runs every
 described cell (`tests/ci_policy.rs` refuses a `characterize` in a CI script without
 `--cells`), and a cell at a point is characterised once per run (the kit-corner stage takes
-the sign-off library for tt 1.20 V 25 C). `bash bench/ci.sh` measures the sample's wall time as
-CI runs it, pinned to two cores, and writes `bench/ci_report.md`.
+the sign-off library for tt 1.20 V 25 C), and stages that judge a few entries of each table
+characterise only those (`--sample-axes 3`: the planted faults, the fit's grid and its unseen
+points). `bash bench/ci.sh` measures the sample's wall time as CI runs it, pinned to two cores,
+and writes `bench/ci_report.md` with the stage table and, per count, its correlation with the
+stages' wall time: over the stages that run ngspice, time points r = 0.967, analyses 0.963,
+processes 0.080 (quiet machine, 2026-12-17), hence the gate on time points. The limit, 4.1
+million, is 60 minutes on 2 cores at the slowest rate measured (681 us per time point plus
+783 s without ngspice) and 40 minutes at the previous day's (476 us plus 472 s): stage for
+stage the one day ran 30-75% slower than the other, and the same decks took 27% more ngspice
+CPU than two hours before, which is why the clock is never the gate.
 
 ## The layout spine
 
