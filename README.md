@@ -367,7 +367,7 @@ processes 0.080 (quiet machine, 2026-12-17), hence the gate on time points. The 
 million, is 60 minutes on 2 cores at the slowest rate measured (681 us per time point plus
 783 s without ngspice) and 40 minutes at the previous day's (476 us plus 472 s): stage for
 stage the one day ran 30-75% slower than the other, and the same decks took 27% more ngspice
-CPU than two hours before, which is why the clock is never the gate.
+CPU than 80 minutes before, which is why the clock is never the gate.
 
 ## The layout spine
 
