@@ -1,5 +1,5 @@
 * zetherm energy deck: {{ n }}-stage sg13g2_inv_1 chain, mos_{{ corner }}
-* A single rising edge is propagated through the chain (000 Sec. II, 001 Sec. III.A). Per
+* A single rising edge is propagated through the chain (the subthreshold design overview, Sec. II, The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A). Per
 * (Vdd, T) the control loop first scouts the propagation time, then integrates the chain's
 * supply current over the transition with gear integration at a maximum step of window/N,
 * window/2N, window/4N ... until two successive integrals agree within {{ conv_tol }} (relative).

@@ -1,8 +1,8 @@
 * zetherm energy device deck: the currents of sg13g2_inv_1's two transistors, mos_{{ corner }}
 * The inverter's output is held by a source, so one device at a time carries current (the
 * other has V_ds = 0). Per (Vdd, T): on-currents (V_gs = V_ds = Vdd) and off-currents
-* (V_gs = 0, V_ds = Vdd) of the nmos and the pmos, for t_p = eta C_S Vdd / I_on (001 Sec. III.A,
-* eq. 12). Per temperature: I_ds(V_gs) at V_ds = {{ vds_m }} V for the slope factor m (001 eq. 5-6).
+* (V_gs = 0, V_ds = Vdd) of the nmos and the pmos, for t_p = eta C_S Vdd / I_on (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A,
+* eq. 12). Per temperature: I_ds(V_gs) at V_ds = {{ vds_m }} V for the slope factor m (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 5-6).
 * Generated from templates/energy_device.sp.
 .lib cornerMOSlv.lib mos_{{ corner }}
 .include {{ cell_netlist }}

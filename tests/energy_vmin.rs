@@ -28,7 +28,7 @@ fn model_vmin_is_the_energy_minimum() {
     assert!((scan - r.root).abs() < 2e-5, "scan {scan} root {}", r.root);
 }
 
-/// Lower activity raises Vmin (001 Sec. III.A, Fig. 6).
+/// Lower activity raises Vmin (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, Fig. 6).
 #[test]
 fn lower_activity_raises_vmin() {
     let v: Vec<f64> = [1.0, 0.1, 0.01]

@@ -1,11 +1,11 @@
 //! `zetherm energy chain`: a 50-stage sg13g2_inv_1 chain, one rising edge propagated through it
-//! (000 Sec. II, 001 Sec. III.A), at each (Vdd, T). Per point the deck integrates the chain's
+//! (the subthreshold design overview, Sec. II, The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A), at each (Vdd, T). Per point the deck integrates the chain's
 //! supply current with gear integration, halving the maximum step until two integrals agree,
 //! and integrates the short-circuit current (per stage the smaller of the nmos and pmos
 //! channel currents). The energy is split as
 //!
 //!   E_window = Vdd * integral of I(vdd) over [edge, settled]          (measured)
-//!   E_leak   = Vdd * I_static * t_d          (leakage over the propagation time t_d, 000 eq. 2)
+//!   E_leak   = Vdd * I_static * t_d          (leakage over the propagation time t_d, the subthreshold design overview, Sec. II, eq. 2)
 //!   E_active = E_window - Vdd * I_static * (window length)   (the switching charge alone)
 //!   E(alpha) = alpha * E_active + E_leak      (one clock cycle lasts t_d; alpha of it switches)
 //!
@@ -68,7 +68,7 @@ impl ChainPoint {
     pub fn energy(&self, alpha: f64) -> f64 {
         alpha * self.e_active + self.e_leak
     }
-    /// switched capacitance per stage from E_active = n C_S Vdd^2 / 2 (000 eq. 2)
+    /// switched capacitance per stage from E_active = n C_S Vdd^2 / 2 (the subthreshold design overview, Sec. II, eq. 2)
     pub fn c_s(&self) -> f64 {
         2.0 * self.e_active / (STAGES as f64 * self.vdd * self.vdd)
     }

@@ -25,7 +25,7 @@ pub struct DeviceCurrents {
 }
 
 impl DeviceCurrents {
-    /// The inverter's mean on-current (001 eq. 12 uses one I_on for both edges).
+    /// The inverter's mean on-current (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 12 uses one I_on for both edges).
     pub fn i_on(&self) -> f64 {
         0.5 * (self.n_on + self.p_on)
     }

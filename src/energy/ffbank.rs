@@ -7,7 +7,7 @@
 //!   E_B     = energy per cycle with the clock running and the data pattern applied (the total)
 //!   E_leak  = Vdd * (static current of all three supplies, clock low) * T
 //!   E_clock = E_A - E_leak,   E_data = E_B - E_A.
-//! The model is the chain's form E = A Vdd^2 (1 + K exp(-Vdd/(m v_T))) (001 Sec. III.B: a block's
+//! The model is the chain's form E = A Vdd^2 (1 + K exp(-Vdd/(m v_T))) (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.B: a block's
 //! leakage, depth and activity lumped into one equivalent stage count), with m from the
 //! inverter's devices and K fitted on the measured E_leak / (E_clock + E_data).
 

@@ -1,7 +1,7 @@
 //! Least-squares fits (nalgebra SVD) of the model's two technology parameters from our own
-//! runs: the delay factor eta (001 Sec. III.A, eq. 12: t_p = eta * C_S * Vdd / I_on, its Fig. 5)
-//! and the subthreshold slope factor m (001 eq. 5-6: I ~ exp(V_gs / (m v_T))), plus the
-//! flop bank's lumped leakage factor (001 Sec. III.B). Every fit reports its residuals, the
+//! runs: the delay factor eta (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 12: t_p = eta * C_S * Vdd / I_on, its Fig. 5)
+//! and the subthreshold slope factor m (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 5-6: I ~ exp(V_gs / (m v_T))), plus the
+//! flop bank's lumped leakage factor (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.B). Every fit reports its residuals, the
 //! range it was fitted over and the range over which the point-wise value stays within
 //! `HOLD_BAND` of the fitted one.
 
@@ -91,7 +91,7 @@ pub struct DelayPoint {
     pub i_on: f64,
 }
 
-/// eta from t_p = eta * C_S * Vdd / I_on (001 eq. 12), fitted through the origin over
+/// eta from t_p = eta * C_S * Vdd / I_on (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 12), fitted through the origin over
 /// `range` with relative residuals (minimises sum ((t_p - eta X) / t_p)^2).
 pub fn fit_eta(points: &[DelayPoint], range: (f64, f64)) -> Result<FitReport> {
     let x = |p: &DelayPoint| p.c_s * p.vdd / p.i_on;
@@ -108,7 +108,7 @@ pub fn fit_eta(points: &[DelayPoint], range: (f64, f64)) -> Result<FitReport> {
     Ok(finish("eta", eta, residuals, locals, range, solver))
 }
 
-/// m from ln I = c + V_g / (m v_T) over `range` of gate voltage (001 eq. 5-6).
+/// m from ln I = c + V_g / (m v_T) over `range` of gate voltage (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 5-6).
 /// `curve` holds (V_g, I) with I > 0.
 pub fn fit_slope_factor(curve: &[(f64, f64)], vt: f64, range: (f64, f64)) -> Result<FitReport> {
     let sel: Vec<&(f64, f64)> = curve.iter().filter(|p| p.0 >= range.0 - 1e-9 && p.0 <= range.1 + 1e-9).collect();
@@ -143,7 +143,7 @@ pub fn fit_slope_factor(curve: &[(f64, f64)], vt: f64, range: (f64, f64)) -> Res
 }
 
 /// The lumped leakage factor K of E = A V^2 (1 + K exp(-V / (m v_T))): from the measured split,
-/// ln(E_leak / E_active) + V / (m v_T) = ln K, fitted over `range` (001 Sec. III.B, where a
+/// ln(E_leak / E_active) + V / (m v_T) = ln K, fitted over `range` (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.B, where a
 /// block's leakage and depth are lumped into an equivalent stage count). Residuals are relative.
 /// `points` holds (V, E_active, E_leak).
 pub fn fit_leak_factor(points: &[(f64, f64, f64)], m: f64, vt: f64, range: (f64, f64)) -> Result<FitReport> {

@@ -1,5 +1,5 @@
 //! `zetherm mc`: Monte Carlo of the 50-stage sg13g2_inv_1 chain with the kit's statistical
-//! sections of cornerMOSlv.lib, and the statistical minimum-energy supply of 000 Sec. IV.
+//! sections of cornerMOSlv.lib, and the statistical minimum-energy supply of the subthreshold design overview, Sec. IV.
 //!
 //! How the kit varies its devices (read from the kit, see README "zetherm mc"):
 //! - `mos_tt_mismatch` includes `sg13g2_moslv_mod_mismatch.lib`, whose `sg13_lv_nmos`/`_pmos`
@@ -17,7 +17,7 @@
 //! again after it. Samples are cut into decks of [`CHUNK`] with seed `seed * 101 + chunk`, so a
 //! given (seed, sample index) is the same die whatever N is and however many processes run.
 //!
-//! The statistics (000 Sec. IV, equations rebuilt from its text):
+//! The statistics (the subthreshold design overview, Sec. IV, equations rebuilt from its text):
 //! - the circuit is p identical chains of n stages, N = p n gates; path delays are lognormal
 //!   (the text: V_th normal => subthreshold current and delay lognormal). The circuit delay is
 //!   t_dm = max(t_d1 .. t_dp) (eq. 5); we take its worst case t_dly as the quantile of t_dm at
@@ -278,7 +278,7 @@ pub struct AStat {
     pub a_stat: f64,
 }
 
-/// 000 Sec. IV: A_stat = I_leak,M t_dly / (N I_leak0 t_d,nom), N = p n, I_leak0 = I_chain,nom / n.
+/// the subthreshold design overview, Sec. IV: A_stat = I_leak,M t_dly / (N I_leak0 t_d,nom), N = p n, I_leak0 = I_chain,nom / n.
 pub fn a_stat_formula(i_leak_m: f64, t_dly: f64, n_gates: usize, i_leak0: f64, t_d_nom: f64) -> f64 {
     i_leak_m * t_dly / (n_gates as f64 * i_leak0 * t_d_nom)
 }

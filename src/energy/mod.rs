@@ -1,6 +1,6 @@
 //! `zetherm energy`: the minimum-energy supply (Vmin) of a 50-stage sg13g2_inv_1 chain and of
 //! a bank of sg13g2_dfrbpq_1 flops, measured by ngspice sweeps and predicted by the model of
-//! 000 Sec. II / 001 Sec. III.A with eta and m fitted from our own runs.
+//! the subthreshold design overview, Sec. II / The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A with eta and m fitted from our own runs.
 //!
 //! One module per job: `chain` and `ffbank` plan and run their decks and split the energy,
 //! `device` measures the transistor currents the fits need, `fit` fits eta, m and the flop

@@ -1,24 +1,24 @@
-//! The minimum-energy model of 000 Sec. II and 001 Sec. III.A, rebuilt from the quantities
+//! The minimum-energy model of the subthreshold design overview, Sec. II and The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, rebuilt from the quantities
 //! the text defines (the equations were images and are missing from our copies).
 //!
-//! Per clock cycle an n-stage chain with activity alpha spends (000 Sec. II, eq. 2)
+//! Per clock cycle an n-stage chain with activity alpha spends (the subthreshold design overview, Sec. II, eq. 2)
 //!
 //!   E = E_active + E_leak = alpha * n * (1/2) * C_S * Vdd^2 + (n * Vdd * I_leak) * (n * t_p)
 //!
-//! with the stage delay (001 Sec. III.A, eq. 12)   t_p = eta * C_S * Vdd / I_on.
-//! In subthreshold both currents follow (001 eq. 5)
+//! with the stage delay (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 12)   t_p = eta * C_S * Vdd / I_on.
+//! In subthreshold both currents follow (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 5)
 //!   I = I_0 * exp((V_gs - V_th) / (m * v_T)) * (1 - exp(-V_ds / v_T)),
 //! so at V_ds = Vdd the ratio I_leak / I_on (V_gs = 0 against V_gs = Vdd) is exp(-Vdd / (m v_T)):
-//! V_th and the drain factor cancel (001 eq. 13-14). Hence (001 eq. 14, 000 eq. 3)
+//! V_th and the drain factor cancel (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 13-14). Hence (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 14, the subthreshold design overview, Sec. II, eq. 3)
 //!
 //!   E(Vdd) = alpha * n * (C_S / 2) * Vdd^2 * (1 + 2 * eta * n_eff * exp(-Vdd / (m v_T))),   n_eff = n / alpha
 //!
 //! which is `A * Vdd^2 * (1 + K * exp(-Vdd / (m v_T)))` with A = alpha n C_S / 2 and
-//! K = 2 eta n_eff. Setting dE/dVdd = 0 (001 eq. 15) with x = Vdd / (m v_T) gives
+//! K = 2 eta n_eff. Setting dE/dVdd = 0 (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 15) with x = Vdd / (m v_T) gives
 //!   K * exp(-x) * (x - 2) = 2,
 //! an exponential against a straight line: a minimum exists only when K > 2 e^3 (the curve's
 //! peak at x = 3 reaches the line), and it is the larger root, x > 3.
-//! The flop bank uses the same form with its own A and K (001 Sec. III.B, eq. 18-23: a block's
+//! The flop bank uses the same form with its own A and K (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.B, eq. 18-23: a block's
 //! leakage and logic depth lumped into an equivalent stage count).
 
 use anyhow::{Result, bail};
@@ -47,7 +47,7 @@ pub struct EnergyModel {
 }
 
 impl EnergyModel {
-    /// The inverter chain of 001 eq. 14.
+    /// The inverter chain of The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 14.
     pub fn chain(n: f64, alpha: f64, c_s: f64, eta: f64, m: f64, temp_c: f64) -> EnergyModel {
         let n_eff = n / alpha;
         EnergyModel { a: alpha * n * c_s / 2.0, k: 2.0 * eta * n_eff, m, vt: thermal_voltage(temp_c) }

@@ -1,4 +1,4 @@
-//! E against Vdd on a log energy axis, as 000 Fig. 1 / 001 Fig. 3 draw it: SPICE points as
+//! E against Vdd on a log energy axis, as the subthreshold design overview, Fig. 1 / The limit of dynamic voltage scaling (Zhai et al.), Fig. 3 draw it: SPICE points as
 //! markers, the model as lines. Written as SVG and PNG under a temporary name and renamed.
 
 use anyhow::{Result, anyhow};

@@ -86,7 +86,7 @@ pub fn chain_markdown(o: &ChainOutcome, corner: &str, quick: bool) -> String {
          Energy = Vdd x integral of the chain's supply current (gear integration, maximum step window/{} halved until \
          two integrals agree within {:.1e}); E_leak = Vdd x I_static x t_d (t_d: input 50% to output 50%), \
          E_active = the rest of the window's energy with the static part removed; at activity alpha the energy per cycle \
-         is alpha E_active + E_leak. Model: 001 eq. 14, E = alpha n C_S/2 Vdd^2 (1 + 2 eta n_eff exp(-Vdd/(m v_T))), \
+         is alpha E_active + E_leak. Model: The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 14, E = alpha n C_S/2 Vdd^2 (1 + 2 eta n_eff exp(-Vdd/(m v_T))), \
          Vmin from dE/dVdd = 0 by Brent's method; sweep Vmin: vertex of a parabola through the refined points within 10 mV of the lowest.\n",
         chain::BASE_STEPS,
         chain::CONV_TOL
@@ -112,7 +112,7 @@ pub fn chain_markdown(o: &ChainOutcome, corner: &str, quick: bool) -> String {
     let _ = writeln!(s, "\n## Fitted parameters\n");
     let _ = writeln!(
         s,
-        "eta: t_p = eta C_S Vdd / I_on (001 eq. 12), through the origin, relative residuals; C_S = 2 E_active/(n Vdd^2) per point, \
+        "eta: t_p = eta C_S Vdd / I_on (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 12), through the origin, relative residuals; C_S = 2 E_active/(n Vdd^2) per point, \
          I_on = mean of the nmos and pmos on-currents of sg13g2_inv_1 (V_gs = V_ds = Vdd, DC). \
          m: ln I = c + V_gs/(m v_T) on the mean of the two devices' currents at |V_ds| = {} V, residuals in ln I. \
          \"Holds\": contiguous range around the fit range where the point-wise value stays within {:.0}% of the fit.\n",
@@ -128,7 +128,7 @@ pub fn chain_markdown(o: &ChainOutcome, corner: &str, quick: bool) -> String {
     }
     let _ = writeln!(s, "\nC_S of the model (mean over {:.2}-{:.2} V): {}.\n", chain::ETA_RANGE.0, chain::ETA_RANGE.1,
         o.temps.iter().map(|t| format!("{:.3} fF at {} C", t.c_s * 1e15, t.temp)).collect::<Vec<_>>().join(", "));
-    let _ = writeln!(s, "Point-wise eta (t_p / (C_S Vdd / I_on)) against Vdd, as 001 Fig. 5:\n");
+    let _ = writeln!(s, "Point-wise eta (t_p / (C_S Vdd / I_on)) against Vdd, as The limit of dynamic voltage scaling (Zhai et al.), Fig. 5:\n");
     for t in &o.temps {
         let l: Vec<String> = t.eta.locals.iter().filter(|p| p.0 <= 0.45 || (p.0 * 10.0).fract().abs() < 1e-6)
             .map(|(v, e)| format!("{v:.2}: {e:.3}")).collect();
@@ -144,7 +144,7 @@ pub fn chain_markdown(o: &ChainOutcome, corner: &str, quick: bool) -> String {
         s,
         "Method: per stage, the short-circuit current is the smaller of the nmos and pmos channel currents (PSP `ids`, \
          saved for all {} stages); its integral over the window, less its static value times the window, is the \
-         short-circuit charge. The paper reports under 9% at Vmin (001 Sec. III.A, 000 Sec. II); reported here, not checked.\n",
+         short-circuit charge. The paper reports under 9% at Vmin (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, the subthreshold design overview, Sec. II); reported here, not checked.\n",
         chain::STAGES
     );
     let _ = writeln!(s, "| T (C) | at Vdd (V) | E_sc / E_total | E_sc / E_active | E_sc / E_total at 1.2 V |\n|---|---|---|---|---|");
@@ -228,7 +228,7 @@ pub fn bank_markdown(o: &BankOutcome, corner: &str, quick: bool) -> String {
     );
     let _ = writeln!(
         s,
-        "Model: E = A Vdd^2 (1 + K exp(-Vdd/(m v_T))) (001 Sec. III.B: the block's leakage, depth and activity lumped into K, \
+        "Model: E = A Vdd^2 (1 + K exp(-Vdd/(m v_T))) (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.B: the block's leakage, depth and activity lumped into K, \
          the counterpart of 2 eta n_eff), with m of the inverter's devices at the same temperature, A = mean of (E_clock + E_data)/Vdd^2 \
          and K fitted on ln(E_leak/(E_clock + E_data)) + Vdd/(m v_T) over {:.2}-{:.2} V.\n",
         ffbank::K_RANGE.0,

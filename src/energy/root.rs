@@ -1,6 +1,6 @@
 //! Brent's method for a bracketed root of a scalar function: inverse quadratic interpolation
 //! and secant steps where they make progress, bisection where they do not. Used to solve
-//! dE/dVdd = 0 on the energy model (001 Sec. III.A, eq. 15) without a grid.
+//! dE/dVdd = 0 on the energy model (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 15) without a grid.
 
 use anyhow::{Result, bail};
 

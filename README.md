@@ -19,8 +19,8 @@ wrong: near threshold, where on-current turns exponential in Vdd, and wherever t
 inversion makes the cold corner the slow one.
 
 It needs the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice 45 (OSDI), OpenSTA
-(`sta`) and Yosys. It sets `PDK=ihp-sg13g2` for every ngspice run itself (this machine's
-environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
+(`sta`) and Yosys. It sets `PDK=ihp-sg13g2` for every ngspice run itself (the environment's PDK
+variable names another kit) and copies the kit's `.spiceinit` beside each deck.
 
 ## Commands
 
@@ -222,7 +222,7 @@ fresh-cache runs of one seed give identical `results.txt` files.
 
 Per sample and supply the deck measures the 50% crossing of every stage output (stage and
 chain delay, delay over the first n stages) and the chain's static supply current before the
-edge (leakage, input low). From the samples (000 Sec. IV, equations rebuilt in
+edge (leakage, input low). From the samples (the subthreshold design overview, Sec. IV, equations rebuilt in
 `src/energy/mc.rs`): the circuit is p chains (`--paths`, default 1 and 100), N = 50 p gates;
 t_dly is the Phi(3) = 99.865% quantile of the largest of p lognormal chain delays,
 exp(mu + z sigma) with z = Phi^-1(Phi(3)^(1/p)); I_leak,M = p mu_L + 3 sqrt(p) sigma_L;

@@ -8,7 +8,7 @@ plots go to `out/energy/` (not committed). Method, in short:
   integrated with gear, max step window/1000 halved until two integrals agree within 1e-3 (all
   points converged at window/2000; largest last change 5.5e-4). E_leak = Vdd I_static t_d,
   E_active = window energy less static part; at activity alpha, E = alpha E_active + E_leak.
-- Model (001 eq. 14, 000 eq. 2-3): E = alpha n C_S/2 Vdd^2 (1 + 2 eta n_eff exp(-Vdd/(m v_T))),
+- Model (The limit of dynamic voltage scaling (Zhai et al.), Sec. III.A, eq. 14, the subthreshold design overview, Sec. II, eq. 2-3): E = alpha n C_S/2 Vdd^2 (1 + 2 eta n_eff exp(-Vdd/(m v_T))),
   n_eff = n/alpha; Vmin = root of dE/dVdd = 0 (Brent). Sweep Vmin: vertex of a parabola through
   the refined points (2.5 mV steps) within 10 mV of the lowest.
 - eta: t_p = eta C_S Vdd / I_on fitted through the origin over 0.15-0.40 V (C_S = 2 E_active/(n Vdd^2),
