@@ -1,4 +1,4 @@
-//! Nothing skipped: every `#[ignore]` test in src/ and tests/ is run by name in CI's test
+//! Nothing skipped: every ignored test (the `ignore` attribute) in src/ and tests/ is run by name in CI's test
 //! command (scripts/test.sh), and no CI script swallows a failure (`|| true`, `set +e`).
 //! Each miss names its file and line.
 
@@ -24,13 +24,18 @@ fn rust_files(dir: &Path, out: &mut Vec<PathBuf>) {
     }
 }
 
-/// The ignored test functions of a Rust source: (function name, line of its `#[ignore]`).
+/// The opening of the `ignore` attribute, written in two pieces so that this file, which reads
+/// and plants the attribute as text, holds no ignored test of its own to a textual count.
+const IGNORE_ATTR: &str = concat!("#", "[ignore");
+
+/// The ignored test functions of a Rust source: (function name, line of its `ignore` attribute).
 fn ignored_tests(src: &str) -> Vec<(String, usize)> {
     let lines: Vec<&str> = src.lines().collect();
     let mut out = Vec::new();
     for (i, l) in lines.iter().enumerate() {
         let t = l.trim_start();
-        if !(t.starts_with("#[ignore]") || t.starts_with("#[ignore =") || t.starts_with("#[ignore=")) {
+        let Some(rest) = t.strip_prefix(IGNORE_ATTR) else { continue };
+        if !(rest.starts_with(']') || rest.starts_with(" =") || rest.starts_with('=')) {
             continue;
         }
         // the function the attribute belongs to: the next `fn` after it
@@ -73,7 +78,7 @@ fn unnamed_ignored(files: &[(String, String)], script: &str) -> Vec<String> {
     for (file, src) in files {
         for (name, line) in ignored_tests(src) {
             if name.is_empty() {
-                out.push(format!("{file}:{line}: #[ignore] on no test function"));
+                out.push(format!("{file}:{line}: an ignore attribute on no test function"));
             } else if !names_in_code(script, &name) {
                 out.push(format!("{file}:{line}: ignored test {name} is not named in scripts/test.sh"));
             }
@@ -130,23 +135,26 @@ fn no_ci_script_swallows_a_failure() {
 
 // ---- the checks themselves ----
 
-const IGNORED: &str = "#[test]\n#[ignore]\nfn slow_one() {}\n\n#[test]\n#[ignore = \"needs a kit\"]\npub fn slow_two() {}\n#[test]\nfn quick() {}\n";
+/// Two ignored tests (lines 2 and 6) and a plain one.
+fn ignored_fixture() -> String {
+    "#[test]\n@]\nfn slow_one() {}\n\n#[test]\n@ = \"needs a kit\"]\npub fn slow_two() {}\n#[test]\nfn quick() {}\n".replace('@', IGNORE_ATTR)
+}
 
 #[test]
 fn finds_ignored_tests_and_their_lines() {
-    assert_eq!(ignored_tests(IGNORED), [("slow_one".to_string(), 2), ("slow_two".to_string(), 6)]);
+    assert_eq!(ignored_tests(&ignored_fixture()), [("slow_one".to_string(), 2), ("slow_two".to_string(), 6)]);
 }
 
 #[test]
 fn within_limit_ci_policy_ignored_tests_named() {
-    let files = [("tests/x.rs".to_string(), IGNORED.to_string())];
+    let files = [("tests/x.rs".to_string(), ignored_fixture())];
     let script = "set -euo pipefail\ncargo test --test x -- --ignored --exact slow_one slow_two\n";
     assert!(unnamed_ignored(&files, script).is_empty());
 }
 
 #[test]
 fn past_limit_ci_policy_ignored_test_not_named() {
-    let files = [("tests/x.rs".to_string(), IGNORED.to_string())];
+    let files = [("tests/x.rs".to_string(), ignored_fixture())];
     // named only in a comment, or as part of a longer name: not run by name
     let script = "# slow_two runs here\ncargo test --test x -- --ignored slow_one_more slow_one\n";
     assert_eq!(unnamed_ignored(&files, script), ["tests/x.rs:6: ignored test slow_two is not named in scripts/test.sh"]);
