@@ -27,7 +27,7 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | OpenSTA times scan_regs at every corner written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Yosys maps the small design with every Liberty written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
-| Output `fall_power` against its definition (VDD energy less leakage, less C V^2 of a rising load) | within the check's tolerance of an independent run | -15 to -52% on all 15 entries checked (issue 15); fixed in wip/i15-power.patch (slgcp_1 CLK->GCLK [0][0] 0.00819 -> 0.01692 pJ against 0.01701 pJ independent), not merged: with it CI accepts 4619311 ngspice time points, over the count budget of 4100000 (wip/README.md) | `zetherm check --lib FILE` |
+| Output `fall_power` against its definition (VDD energy less leakage, less C V^2 of a rising load) | within the check's tolerance of an independent run | -15 to -52% on all 15 entries checked (issue 15); fixed on branch i22-power (slgcp_1 CLK->GCLK [0][0] 0.00819 -> 0.01692 pJ against 0.01701 pJ independent), not merged: with it CI accepts 4619311 ngspice time points (3391 s on 2 cores), over the count budget of 4100000 by about 520000 | `zetherm check --lib FILE` |
 | Independent check in `check`: output rise_power / fall_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | Independent check in `check`: input internal power per `when` | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
 | OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors | within 10% | not built | — (no command yet) |
