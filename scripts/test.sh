@@ -76,15 +76,14 @@ signoff_cells+=,sg13g2_inv_1,sg13g2_buf_1,sg13g2_buf_4,sg13g2_nand2_1,sg13g2_mux
 signoff=$work/signoff/sg13g2_zetherm_tt_1p20V_25C.lib
 stage "characterise the sign-off sample (11 cells) at tt 1.20 V 25 C" \
   "$z" characterize --cells "$signoff_cells" --out "$work/signoff" --jobs "$jobs"
-stage "kit comparison of the sign-off sample (limits: spec compare.*)" \
-  "$z" compare --lib "$signoff"
 
 # 2. sg13g2_dfrbpq_1's delay arcs at the kit's other five corners (tests/cases/ci_kit_corners.toml),
 #    against the kit's tables; at tt 1.20 V 25 C the sign-off library stands for it (the same cell
 #    at the same point is not characterised twice in one run)
 stage "characterise dfrbpq_1 delay arcs at the kit's five other corners" \
   "$z" characterize --cells sg13g2_dfrbpq_1 --points tests/cases/ci_kit_corners.toml --delay-only --out "$work/kit" --jobs "$jobs"
-# one verdict over the six corners: every library judged, each failing one named
+# one verdict over the six corners (the sign-off library, every cell of it, at tt 1.20 V 25 C):
+# every library judged, each failing one named
 compare_kit() { local a=(--lib "$signoff"); for f in "$work"/kit/*.lib; do a+=(--lib "$f"); done; "$z" compare "${a[@]}"; }
 stage "kit comparison at the six corners (limits: spec compare.*)" compare_kit
 

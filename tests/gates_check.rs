@@ -28,7 +28,7 @@ use zetherm::cell::{CellSpec, load_cell};
 use zetherm::fit::verify::clock_to_output_ps;
 use zetherm::liberty::Library;
 use zetherm::liberty::read::read_library;
-use zetherm::validate::check::{ArcCheck, Judged, References, SpotValues, judge, kit_tolerance, spot_entries, spot_tolerance, table_source, verdict};
+use zetherm::validate::check::{ArcCheck, Judged, References, SpotValues, judge, kit_tolerance, spot_entries, spot_tables, spot_tolerance, table_source, verdict};
 use zetherm::validate::check_constraint::{self, DEFAULT_ENTRIES, Found};
 use zetherm::validate::check_leakage::{CELL_LEAKAGE_ARC, capacitance_tolerance, leakage_arc, leakage_tolerance, pin_arc};
 use zetherm::validate::check_structure::{SAME_NUMBER_RELATIVE, cell_slew_max, pin_load_range, pin_slew_max};
@@ -75,21 +75,14 @@ fn search_delay(lib: &Library) -> f64 {
 fn exact_references(lib: &Library, specs: &[CellSpec]) -> References {
     let tu = lib.header.units.time_s;
     let mut spot: SpotValues = BTreeMap::new();
-    for (ci, c) in lib.cells.iter().enumerate() {
-        for (pin, t) in c.arcs() {
-            for nt in &t.tables {
-                let Some((st, k)) = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind) else { continue };
-                let tab = &nt.table;
-                if tab.index_2.is_empty() {
-                    continue;
-                }
-                let np = specs[ci].stimulus(st).unwrap().probes.len();
-                for at in spot_entries(tab.index_1.len(), tab.index_2.len()) {
-                    let v = spot.entry((ci, st.to_string(), at)).or_insert_with(|| vec![(f64::NAN, f64::NAN); np]);
-                    let x = tab.values[at.0][at.1] * tu;
-                    if nt.kind.starts_with("cell_") { v[k].0 = x } else { v[k].1 = x }
-                }
-            }
+    for st in spot_tables(lib, specs) {
+        let (nt, k) = (st.table, st.probe);
+        let tab = &nt.table;
+        let np = specs[st.cell].stimulus(st.stimulus).unwrap().probes.len();
+        for at in spot_entries(tab.index_1.len(), tab.index_2.len()) {
+            let v = spot.entry((st.cell, st.stimulus.to_string(), at)).or_insert_with(|| vec![(f64::NAN, f64::NAN); np]);
+            let x = tab.values[at.0][at.1] * tu;
+            if nt.kind.starts_with("cell_") { v[k].0 = x } else { v[k].1 = x }
         }
     }
     let unit = lib.header.units.leakage_power_w;

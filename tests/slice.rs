@@ -117,6 +117,7 @@ fn small_characterisation_is_read_by_sta_and_yosys_and_cached() {
         netlist: None,
         faults: Faults::default(),
         axes: Some(Axes { slews: vec![18.6e-12, 0.6408e-9], loads: vec![1e-15, 0.108e-12], constraint_slews: vec![18.6e-12, 1.263e-9] }),
+        sample_axes: None,
         pushout: 0.1,
     };
     let t0 = std::time::Instant::now();

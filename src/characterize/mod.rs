@@ -42,6 +42,9 @@ pub struct Options {
     pub faults: Faults,
     /// Table axes to use instead of the kit's (tests use a 2x2 grid to stay fast)
     pub axes: Option<Axes>,
+    /// Keep this many values of each axis ([`Axes::sampled`]): a sample for stages that judge
+    /// a few entries of each table
+    pub sample_axes: Option<usize>,
     /// Constraint pushout criterion: the fraction by which the output delay may grow
     pub pushout: f64,
     /// Folder of cell files instead of the default (`cells/`)
@@ -290,6 +293,9 @@ pub fn run(opts: &Options) -> Result<Outcome> {
     let mut setup = Setup::new(opts.netlist.as_deref())?;
     if let Some(a) = &opts.axes {
         setup.base = a.clone();
+    }
+    if let Some(n) = opts.sample_axes {
+        setup.base = setup.base.sampled(n)?;
     }
     let mut cells: Vec<(CellSpec, Vec<String>)> = Vec::new();
     for name in &opts.cells {
@@ -588,8 +594,9 @@ pub fn run(opts: &Options) -> Result<Outcome> {
             slew_scale_notes.push(format!("{} x{k:.4}", spec.cell));
         }
         let mut lib = assemble::library(p, &setup.header, lib_cells, &slew_scale_notes, &opts.faults);
-        if let Some(a) = &opts.axes {
+        if opts.axes.is_some() || opts.sample_axes.is_some() {
             // not the kit's whole index: say so where every reader of the file sees it
+            let a = &setup.base;
             lib.comment[0] += &format!(
                 " INDEX SAMPLE: {} slews x {} loads ({} constraint slews) of the kit's index values, not the whole grid.",
                 a.slews.len(),

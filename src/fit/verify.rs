@@ -459,6 +459,7 @@ fn characterize_points(o: &VerifyOptions, points: &[OperatingPoint], cells: &[St
                         netlist: None,
                         faults: Faults::default(),
                         axes: None,
+                        sample_axes: None,
                         pushout: o.pushout,
                         cell_dir: None,
                         process_per_point: false,

@@ -510,6 +510,36 @@ pub fn spot_entries(n: usize, m: usize) -> [(usize, usize); 3] {
     [(0, 0), (n / 2, m / 2), (n - 1, m - 1)]
 }
 
+/// A 2-D delay or transition table whose numbers a stimulus of the cell file measures.
+pub struct SpotTable<'a> {
+    /// the cell's index in the library (and in `specs`)
+    pub cell: usize,
+    pub pin: &'a crate::liberty::Pin,
+    pub timing: &'a crate::liberty::Timing,
+    pub table: &'a crate::liberty::NamedTable,
+    /// the stimulus that measures it, and the probe of that stimulus
+    pub stimulus: &'a str,
+    pub probe: usize,
+}
+
+/// Every table the spot runs check, in library order: the one walk that plans the spot runs,
+/// judges them and lets a test give their values.
+pub fn spot_tables<'a>(lib: &'a Library, specs: &'a [CellSpec]) -> Vec<SpotTable<'a>> {
+    let mut v = Vec::new();
+    for (ci, c) in lib.cells.iter().enumerate() {
+        for (pin, t) in c.arcs() {
+            for nt in &t.tables {
+                let Some((st, k)) = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind) else { continue };
+                if nt.table.index_2.is_empty() {
+                    continue;
+                }
+                v.push(SpotTable { cell: ci, pin, timing: t, table: nt, stimulus: st, probe: k });
+            }
+        }
+    }
+    v
+}
+
 /// Spot runs at three entries of every delay table, plus `extra` entries; returns every
 /// measured (delay, transition) per probe.
 fn spot_runs(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellSpec], setup: &Setup, extra: Vec<Spot>) -> Result<SpotValues> {
@@ -531,24 +561,14 @@ fn spot_runs(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellS
             spots.push(s);
         }
     };
-    for (ci, c) in lib.cells.iter().enumerate() {
-        for (pin, t) in c.arcs() {
-            for nt in &t.tables {
-                let Some((st, _)) = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind) else { continue };
-                let tab = &nt.table;
-                if tab.index_2.is_empty() {
-                    continue;
-                }
-                let (n, m) = (tab.index_1.len(), tab.index_2.len());
-                for at in spot_entries(n, m) {
-                    // the time scale from this table: its delay or transition entry, both
-                    // scaled the same when the lib is off (the window widens on retry). The
-                    // step follows the shortest of them: a step set by a 458 ps delay
-                    // (11 ps) read a 26.3 ps edge as 27.9 ps (sdfbbp_1 at ss 1.08 V -40 C;
-                    // 26.3 ps at a 2 ps step, trap and gear alike)
-                    add(Spot::at_entry(ci, st, tab, at, tu, cu));
-                }
-            }
+    for st in spot_tables(lib, specs) {
+        let tab = &st.table.table;
+        for at in spot_entries(tab.index_1.len(), tab.index_2.len()) {
+            // the time scale from this table: its delay or transition entry, both scaled the
+            // same when the lib is off (the window widens on retry). The step follows the
+            // shortest of them: a step set by a 458 ps delay (11 ps) read a 26.3 ps edge as
+            // 27.9 ps (sdfbbp_1 at ss 1.08 V -40 C; 26.3 ps at a 2 ps step, trap and gear alike)
+            add(Spot::at_entry(st.cell, st.stimulus, tab, at, tu, cu));
         }
     }
     for s in extra {
@@ -614,38 +634,30 @@ fn spot_runs(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellS
 pub fn spot_rows(lib: &Library, specs: &[CellSpec], measured: &SpotValues) -> Result<Vec<ArcCheck>> {
     let tu = lib.header.units.time_s;
     let mut rows = Vec::new();
-    for (ci, c) in lib.cells.iter().enumerate() {
-        for (pin, t) in c.arcs() {
-            for nt in &t.tables {
-                let Some((st, k)) = table_source(&specs[ci], &pin.name, &t.related_pin, &t.timing_type, &t.when, &nt.kind) else { continue };
-                let tab: &Table = &nt.table;
-                if tab.index_2.is_empty() {
-                    continue;
-                }
-                let (n, m) = (tab.index_1.len(), tab.index_2.len());
-                let mut worst: (f64, String) = (0.0, String::new());
-                let mut pass = true;
-                for at in spot_entries(n, m) {
-                    let v = measured.get(&(ci, st.to_string(), at)).ok_or_else(|| anyhow!("internal: spot missing"))?;
-                    let sim = if nt.kind.starts_with("cell_") { v[k].0 } else { v[k].1 };
-                    let ours = tab.values[at.0][at.1] * tu;
-                    let (e, ok) = spot_within(ours, sim);
-                    pass &= ok;
-                    if !(e.abs() < worst.0.abs()) {
-                        worst = (e, format!("{:.4} ns vs {:.4} ns at slew {:.4} ns, load {:.4} pF", ours * 1e9, sim * 1e9, tab.index_1[at.0], tab.index_2[at.1]));
-                    }
-                }
-                rows.push(ArcCheck {
-                    cell: c.name.clone(),
-                    arc: t.key(&pin.name).to_string(),
-                    what: nt.kind.clone(),
-                    reference: "spot",
-                    figure: format!("worst error {:+.1}% ({})", worst.0 * 100.0, worst.1),
-                    tolerance: format!("{:.0}%", spot_tolerance() * 100.0),
-                    pass,
-                });
+    for st in spot_tables(lib, specs) {
+        let (nt, k) = (st.table, st.probe);
+        let tab: &Table = &nt.table;
+        let mut worst: (f64, String) = (0.0, String::new());
+        let mut pass = true;
+        for at in spot_entries(tab.index_1.len(), tab.index_2.len()) {
+            let v = measured.get(&(st.cell, st.stimulus.to_string(), at)).ok_or_else(|| anyhow!("internal: spot missing"))?;
+            let sim = if nt.kind.starts_with("cell_") { v[k].0 } else { v[k].1 };
+            let ours = tab.values[at.0][at.1] * tu;
+            let (e, ok) = spot_within(ours, sim);
+            pass &= ok;
+            if !(e.abs() < worst.0.abs()) {
+                worst = (e, format!("{:.4} ns vs {:.4} ns at slew {:.4} ns, load {:.4} pF", ours * 1e9, sim * 1e9, tab.index_1[at.0], tab.index_2[at.1]));
             }
         }
+        rows.push(ArcCheck {
+            cell: lib.cells[st.cell].name.clone(),
+            arc: st.timing.key(&st.pin.name).to_string(),
+            what: nt.kind.clone(),
+            reference: "spot",
+            figure: format!("worst error {:+.1}% ({})", worst.0 * 100.0, worst.1),
+            tolerance: format!("{:.0}%", spot_tolerance() * 100.0),
+            pass,
+        });
     }
     Ok(rows)
 }

@@ -119,7 +119,6 @@ pub const SAMPLE_AXES: usize = 3;
 
 fn characterise(o: &FaultOptions, name: &str, p: OperatingPoint, faults: Faults, netlist: Option<PathBuf>) -> Result<PathBuf> {
     let out = o.out.join(name);
-    let axes = characterize::Setup::new(netlist.as_deref())?.base.sampled(SAMPLE_AXES)?;
     let r = characterize::run(&characterize::Options {
         cells: vec![CELL.into()],
         points: vec![p],
@@ -128,7 +127,8 @@ fn characterise(o: &FaultOptions, name: &str, p: OperatingPoint, faults: Faults,
         cache: o.cache.clone(),
         netlist,
         faults,
-        axes: Some(axes),
+        axes: None,
+        sample_axes: Some(SAMPLE_AXES),
         pushout: crate::spec::default_pushout(),
         cell_dir: None,
         process_per_point: false,

@@ -496,6 +496,7 @@ pub fn run_cli(a: SignoffArgs) -> Result<bool> {
                     netlist: None,
                     faults: Default::default(),
                     axes: None,
+                    sample_axes: None,
                     pushout: crate::spec::default_pushout(),
                     cell_dir: None,
                     process_per_point: false,
