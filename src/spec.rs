@@ -44,6 +44,11 @@ pub struct Check {
     pub capacitance: Limit,
     pub constraint_abs_ps: Limit,
     pub constraint_fraction: Limit,
+    pub power_output: Limit,
+    pub power_output_floor_ff: Limit,
+    pub power_input: Limit,
+    pub power_input_floor_ff: Limit,
+    pub power_tail_multiple: Limit,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -7,6 +7,8 @@
 {% endfor %}
 .control
 {% include "common_control.sp" %}
+* the rising loads' currents, whose charge is taken out of the event's energy
+save all{% for p in probes %}{% if p.dir == "rise" %} @cload{{ loop.index0 }}[i]{% endif %}{% endfor %}
 compose eslew values {{ entry_slew | join(" ") }} 0
 compose eload values {{ entry_load | join(" ") }} 0
 let nentry = {{ entry_slew | length }}
@@ -39,7 +41,12 @@ let tb = 0
 let vend = 0
 let vrel = 0
 let qdd = 0
+let qload = 0
+let ql = 0
 let ilk = 0
+let ilq = 0
+let tq = 0
+let ew = 0
 let eint = 0
 {% for p in probes %}let d{{ loop.index0 }} = 0
 let t{{ loop.index0 }} = 0
@@ -96,6 +103,7 @@ while ipt < npt
     end
     let ramp = s*{{ ramp_per_slew }}
     let try = 0
+    let ew = 0
     let ok = 0
     while ok = 0
       * slot period: edges before the measured one settle within it
@@ -139,20 +147,36 @@ while ipt < npt
           let tmin = t{{ loop.index0 }}
         end
       end
-{% endfor %}      * internal energy of the event, from the start of the measured edge to the end of the
-      * window, less the settled leakage of the end state over the same window, less C V^2 for
-      * each switching load. An event that raises an output is counted on the supply current
-      * (the rising loads' charge comes from there); one that only lowers outputs on the ground
-      * current (the falling loads' charge goes there), so that neither is skewed by the input
-      * edge coupling through gate capacitance into the other rail.
+{% endfor %}      * internal energy of the event (README, "Internal power"): the supply energy from VDD
+      * from the start of the measured edge to the end of the window, less the settled leakage
+      * of the end state over the same window, less C V^2 for each rising output's load, on a
+      * rising and a falling event alike. The ground current is not used: the switching input's
+      * gate charge passes through VSS, and a falling event counted there (before issue 15)
+      * wrote slgcp_1 CLK->GCLK fall_power [0][0] at tt 1.2 V 25 C as 0.00819 pJ where the VDD
+      * energy is 0.0169 pJ (dfrbpq_1 CLK->Q, a rising input: 0.0267 pJ where it is 0.0217).
+      * The rising loads' C V^2 is taken as Vdd times the charge their capacitors took in this
+      * run: gear's capacitor currents do not sum to C dV under the trapezoidal `integ`, and at a
+      * 0.3 pF load the difference is most of the internal energy (inv_1 A->Y rise_power [6][6]
+      * at tt 1.2 V 25 C: the load took C V (1 - 6.7e-4), and with C V^2 the entry read 5.95 fJ
+      * where a converged run gives 6.235 fJ; with the load's own charge 6.240 fJ).
       let qdd = 0
-{% if n_rising > 0 %}      meas tran qdd integ i(vsupply) from=$&tm0 to=$&tend
-      let ilk = i(vsupply)[length(time) - 1]
-      let eint = -vv*(qdd - ilk*(tend - tm0)) - {{ n_rising }}*l*vv*vv
-{% else %}      meas tran qdd integ i(vground) from=$&tm0 to=$&tend
-      let ilk = i(vground)[length(time) - 1]
-      let eint = vv*(qdd - ilk*(tend - tm0)) - {{ n_falling }}*l*vv*vv
-{% endif %}      if tend < tstop*0.9999
+      let qload = 0
+      meas tran qdd integ i(vsupply) from=$&tm0 to=$&tend
+{% for p in probes %}{% if p.dir == "rise" %}      let ql = 0
+      meas tran ql integ @cload{{ loop.index0 }}[i] from=$&tm0 to=$&tend
+      let qload = qload + ql
+{% endif %}{% endfor %}      let ilk = i(vsupply)[length(time) - 1]
+      let eint = -vv*(qdd - ilk*(tend - tm0)) - vv*qload
+      * the event's energy must have settled by the end of the window: the supply current's
+      * change over the window's last quarter, carried over the window, under 1% of it. The
+      * window follows the outputs' delay and transition, and some events go on inside the cell
+      * after the output has switched (dllrq_1 RESET_B->Q clear at tt 1.2 V 25 C [0][0]: Q falls
+      * 62 ps after the edge's start, the VDD energy is 8.8 fJ at 0.18 ns and 17.0 fJ from 0.3 ns
+      * on; a window of 1.5 x (delay + 3 transitions) wrote 12.9 fJ)
+      let tq = tend - 0.25*(tend - tm0)
+      let ilq = 0
+      meas tran ilq find i(vsupply) at=$&tq
+      if tend < tstop*0.9999
         let ok = 0
       end
       let try = try + 1
@@ -161,6 +185,13 @@ while ipt < npt
         if tmx > tmin*{{ step_refine }}
           let ok = 0
           let test = tmin
+        else
+          * an unsettled energy widens the window after the edge alone, at most {{ energy_widen }} times (x2 each)
+          if ie >= nscout and ew < {{ energy_widen }} and abs(ilk - ilq)*(tend - tm0)*vv > 0.01*abs(eint) + 1e-18
+            let ok = 0
+            let ew = ew + 1
+            let dest = dest*2
+          end
         end
       else
         * the edge did not complete inside the window: widen it

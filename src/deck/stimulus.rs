@@ -138,8 +138,7 @@ struct DelayCtx {
     step_refine: f64,
     nslots: usize,
     max_tries: usize,
-    n_rising: usize,
-    n_falling: usize,
+    energy_widen: usize,
 }
 
 /// Deck node of a cell pin: `p_` + the pin in lower case. The prefix keeps node vectors apart
@@ -277,8 +276,7 @@ pub fn render_delay_deck(d: &DeckScope, stimulus: &DelayStimulus) -> Result<Stri
         step_refine: 8.0,
         nslots: stimulus.steps.len() + 1,
         max_tries: 8,
-        n_rising: stimulus.probes.iter().filter(|p| p.edge == "rise").count(),
-        n_falling: stimulus.probes.iter().filter(|p| p.edge == "fall").count(),
+        energy_widen: 4,
     };
     render("delay.sp", &ctx)
 }

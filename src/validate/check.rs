@@ -279,6 +279,7 @@ fn entry_checks(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[Ce
     v.extend(super::check_leakage::leakage(o, lib, p, specs, setup)?);
     v.extend(super::check_leakage::capacitance(o, lib, p, specs, setup)?);
     v.extend(super::check_constraint::compare(o, lib, p, specs, setup)?);
+    v.extend(super::check_power::check_power(o, lib, p, specs, setup)?);
     Ok(v)
 }
 

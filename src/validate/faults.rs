@@ -53,6 +53,8 @@ pub fn entry_faults() -> Vec<(&'static str, Planter)> {
         ("setup_written_as_hold", super::check_constraint::fault_setup_written_as_hold),
         ("pulse_widths_swapped", super::check_constraint::fault_pulse_widths_swapped),
         ("other_clock_edge", super::check_constraint::fault_other_clock_edge),
+        ("output_power_x2", super::check_power::plant_output_power_x2),
+        ("output_power_swap", super::check_power::plant_output_power_swap),
     ]
 }
 

@@ -4,6 +4,7 @@
 pub mod bounds;
 pub mod check;
 pub mod check_leakage;
+pub mod check_power;
 pub mod check_structure;
 pub mod check_constraint;
 pub mod compare;

@@ -31,7 +31,7 @@ environment says `sky130A`) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm characterize --points points.toml` | `[[point]] corner = "tt", vdd = 0.5, temp = -40` entries |
 | `zetherm compare --lib OURS.lib [--kit-lib K.lib] [--max-median F]` | our tables against the kit's shipped tables of the same corner: Markdown and CSV beside the library (`--lib` given several times, e.g. once per kit corner, judges them all at once, each against its own kit library or the `--kit-lib` paired with it in order, and fails naming every library that fails); fails unless, per cell, the median delay error and the median transition error are each within `compare.kit_median_plain` (or `--max-median`) and the median constraint error within `compare.constraint_median_of_clock_to_output` of the cell's clock-to-output delay (spec/limits.toml) |
 | `zetherm tool-check FILES...` | OpenSTA and Yosys read the files with no `Warning`/`Error` line |
-| `zetherm check --lib FILE` | every arc against independent references: the cell files (type, sense), the kit's tables at its corners (median at most 25%), direct spot runs of `templates/spot.sp` at three entries of every delay and transition table (worst at most 5%), every combinational `function` against a DC truth table, and independent simulations of every other entry type (constraints and pulse widths by a search of its own, leakage per state by a DC operating point, pin capacitance by charge, structure against the indices and cell files), each type with its tolerance in spec/limits.toml; prints each row in or out and per type the worst error and the margins of a x2 and a swap; writes `<lib>.check.md` (`--constraint-entries 1..3`) |
+| `zetherm check --lib FILE` | every arc against independent references: the cell files (type, sense), the kit's tables at its corners (median at most 25%), direct spot runs of `templates/spot.sp` at three entries of every delay and transition table (worst at most 5%), every combinational `function` against a DC truth table, and independent simulations of every other entry type (constraints and pulse widths by a search of its own, leakage per state by a DC operating point, pin capacitance by charge, output and `when` input internal power by runs of `templates/check_power.sp` at two entries of every table, structure against the indices and cell files), each type with its tolerance in spec/limits.toml; prints each row in or out and per type the worst error and the margins of a x2 and a swap; writes `<lib>.check.md` (`--constraint-entries 1..3`) |
 | `zetherm faults` | plants each listed fault and requires `check` to catch it on its own arc (see below) |
 | `zetherm fit --libs DIR --out FIT.json` | fits every table entry against V and T, with each arc's temperature-inversion voltage ([docs/fit.md](docs/fit.md)) |
 | `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
@@ -155,10 +155,14 @@ tables is written into our output.
   a pulse narrower than its own two half-ramps never reaches full swing, so that is the
   search floor (entries that pass at it are reported as ramp-limited, as the kit's are).
   The output of a constraint search drives the smallest table load.
-- **Internal power.** Output groups: the supply energy from the start of the measured input
-  edge to the end of the window, less the settled leakage over the same window, less C V^2 for
-  each rising output's load; shared equally among the outputs the event moves (a timing tool
-  adds every switching pin's group). Input groups: the pin switches away and back in each
+- **Internal power.** Output groups: the supply energy from VDD (on a rising and a falling
+  event alike) from the start of the measured input edge to the end of the window, less the
+  settled leakage over the same window, less C V^2 for each rising output's load (as Vdd times
+  the charge its capacitor took in the same run); shared equally among the outputs the event
+  moves (a timing tool adds every switching pin's group). Some events go on inside the cell
+  after the output has switched: the window after the edge doubles (at most four times) while
+  the supply current's change over its last quarter, carried over the window, is over 1% of
+  the energy. Input groups: the pin switches away and back in each
   `when` state at each slew; an edge that moves an output is written 0 there, its energy being
   in the output's group; an unconditioned group holds the mean of the measured states. Units:
   the header's capacitance x voltage^2 (pJ).
@@ -309,6 +313,18 @@ no passing offset: no reference, out). Each entry is within `check.constraint_ab
 like the bisection's floor, or `check.constraint_fraction` of its reference (spec/limits.toml,
 with the measured worst errors). Swap partners: setup and hold, recovery and removal,
 non_seq_setup and non_seq_hold, pulse widths high and low.
+
+`zetherm check` simulates every output internal-power table again at [0][0] and its last
+entry, and every input internal-power table with a `when` at its first and last slew:
+`templates/check_power.sp`, a plain netlist with absolute PWL stimuli and one `.tran`, the VDD
+charge measured per window after the run, none of the characterisation decks' machinery, the
+definition above ("Internal power") implemented anew. Its windows come from the library's delay
+and transition tables, never from the power value checked, so a planted fault re-uses its runs.
+Each entry is within `check.power_output` or `check.power_input` of its reference, or a floor of
+`check.power_output_floor_ff` or `check.power_input_floor_ff` x Vdd^2, widened to
+`check.power_tail_multiple` times what the reference's energy still moved over the last quarter
+of its window (spec/limits.toml, with the measured worst errors). Swap partners: rise_power and
+fall_power.
 
 `--sample-axes N` writes every table at N of the kit's index values per axis (the first, the
 last and evenly between) instead of all of them, and says so in the Liberty's header comment:

@@ -22,16 +22,12 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Kit comparison: described combinational cells (inv_1, buf_1, nand2_1, mux2_1) at the five kit corners other than tt 1.20 V 25 C | median at most 25% at each corner | not measured (tt 1.20 V 25 C: 4.4%, 1.4%, 3.8%, 1.4%) | `zetherm characterize --cells <four> --kit-corners`, then `zetherm compare --lib` per corner |
 | Kit comparison: constraint tables within their measured bound (six cells, tt 1.2 V 25 C) | 63 of 63, or the measured reason beside the bound | 51 of 63 (the 12 stay-check tables outside: kit medians 5-37 ps against bounds of 3-5 ps; measured before issue 15 moved the stay time scale to the 50% point and lengthened the stay window) | `zetherm constraint-bounds --lib L --lib-low L5 --lib-high L15 --out R.md` |
 | Kit comparison: characterisation from extracted netlists | median at most 10% against the kit's tables at its corners | not built | `zetherm characterize --netlist EXTRACTED --kit-corners`, then `zetherm compare --max-median 0.10` |
-| Kit comparison: internal power rerun with the fixed output-power definition, per cell | reported per cell | not built (old definition, tt 1.20 V 25 C: 14.9% to 209.6% median per cell) | `zetherm compare --lib OURS.lib` |
+| Kit comparison: internal power rerun with the fixed output-power definition, per cell | reported per cell | rerun with issue 15's definition at the kit's six corners before the constraint, leakage and ledger changes (reports/kit_corners.md; tt 1.20 V 25 C: 14.9% to 145.1% median per cell); not rerun since, not in CI | `zetherm compare --lib OURS.lib` |
 | OpenSTA times scan_regs at every corner written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Yosys maps the small design with every Liberty written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
-| Output `fall_power` against its definition (VDD energy less leakage, less C V^2 of a rising load) | within the check's tolerance of an independent run | -15 to -52% on all 15 entries checked (issue 15); fixed in wip/i15-power.patch (slgcp_1 CLK->GCLK [0][0] 0.00819 -> 0.01692 pJ against 0.01701 pJ independent), not merged: CI budget | `zetherm check --lib FILE` |
-| Independent check in `check`: output rise_power / fall_power | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
-| Independent check in `check`: input internal power per `when` | tolerance in the spec file; passes at tt 1.2 V 25 C and tt 0.55 V -40 C | not built | `zetherm check --lib FILE` |
+| Output internal power of a small cell's slow falling event: the delay deck's integration (gear, trtol 0.05) | within 1% of a converged run | nand2_1 A->Y fall_power [6][6] at tt 1.2 V 25 C: 0.989 fJ written, 0.940 fJ converged (+5.2%; check passes it on `check.power_output_floor_ff`) | `zetherm check --lib FILE` |
 | OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors | within 10% | not built | — (no command yet) |
-| Planted fault: an output power table x2 | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
-| Planted fault: rise_power and fall_power swapped | caught by `check` on its own entry, nowhere else | not built | `zetherm faults` |
 | Reliability: sequential cells' stored-state functions against their capture sequences | each `ff`/`latch`/`statetable` group's next state checked by a transistor-level capture sequence | not built (combinational outputs: every cell's `function` against a DC truth table of the netlist, in `check`) | `zetherm check --lib FILE` |
 | DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
 | Slew axes at points away from the kit's corners cover the slews a design sees | every input slew of scan_regs inside its cell's slew axis (no extrapolation below the first index) | at tt 0.55 V -40 C OpenSTA extrapolates below the first index: inv_1 A 0.49-0.58 ns against 0.649 ns, nand2_1 A/B 0.59-0.76 ns against 0.842 ns, sdfbbp_1 D 0.36 ns against 0.386 ns (unplaced scan_regs) | `zetherm signoff --libs DIR` |
