@@ -493,7 +493,10 @@ pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
         });
     }
     let refs = entry_references(o, &lib, &p, &specs, &setup, measured)?;
-    let judged = judge(&lib, &specs, kit.as_ref(), &refs)?;
+    let mut judged = judge(&lib, &specs, kit.as_ref(), &refs)?;
+    // internal power is measured and judged in one module (check_power); its rows join the
+    // entry types' after the judged ones
+    judged.entries.extend(super::check_power::check_power(o, &lib, &p, &specs, &setup)?);
     rows.extend(judged.kit);
     rows.extend(judged.spot);
     rows.extend(fall_rows);
