@@ -47,6 +47,7 @@ let ilk = 0
 let ilq = 0
 let tq = 0
 let ew = 0
+let wmul = 1
 let eint = 0
 {% for p in probes %}let d{{ loop.index0 }} = 0
 let t{{ loop.index0 }} = 0
@@ -68,6 +69,7 @@ while ipt < npt
   let vt{{ loop.index0 }} = vv*{{ p.slew_to }}
 {% endfor %}  option temp = $&tt
   let ie = 0
+  let wmul = 1
   while ie < nentry + nscout
     * scouts: A = (smin, lmin), B = (smin, lmax), C = (smax, lmax); each starts from the
     * previous one's result, the table entries from all three
@@ -103,6 +105,12 @@ while ipt < npt
     end
     let ramp = s*{{ ramp_per_slew }}
     let try = 0
+    * the window after the edge starts as wide as the previous entry's ended (its energy's
+    * widening carried over: neighbouring entries of a table settle alike, and each widening
+    * reruns the whole event)
+    if ie > nscout
+      let dest = dest*wmul
+    end
     let ew = 0
     let ok = 0
     while ok = 0
@@ -191,6 +199,7 @@ while ipt < npt
             let ok = 0
             let ew = ew + 1
             let dest = dest*2
+            let wmul = wmul*2
           end
         end
       else
