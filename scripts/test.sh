@@ -80,8 +80,11 @@ stage "characterise the sign-off sample (11 cells) at tt 1.20 V 25 C" \
 # 2. sg13g2_dfrbpq_1's delay arcs at the kit's other five corners (tests/cases/ci_kit_corners.toml),
 #    against the kit's tables; at tt 1.20 V 25 C the sign-off library stands for it (the same cell
 #    at the same point is not characterised twice in one run)
-stage "characterise dfrbpq_1 delay arcs at the kit's five other corners" \
-  "$z" characterize --cells sg13g2_dfrbpq_1 --points tests/cases/ci_kit_corners.toml --delay-only --out "$work/kit" --jobs "$jobs"
+#    Each table at 3 of the kit's 7 index values per axis (first, middle, last), compared with
+#    the kit at those 9 entries (compare::entry_errors): whole tables at the six corners are
+#    reports/kit_corners.md's run
+stage "characterise dfrbpq_1 delay arcs at the kit's five other corners (3x3 entries)" \
+  "$z" characterize --cells sg13g2_dfrbpq_1 --points tests/cases/ci_kit_corners.toml --delay-only --sample-axes 3 --out "$work/kit" --jobs "$jobs"
 # one verdict over the six corners (the sign-off library, every cell of it, at tt 1.20 V 25 C):
 # every library judged, each failing one named
 compare_kit() { local a=(--lib "$signoff"); for f in "$work"/kit/*.lib; do a+=(--lib "$f"); done; "$z" compare "${a[@]}"; }
@@ -107,14 +110,15 @@ stage "layout spine: planted misses (missing cell, unclocked register, swapped L
   planted_miss_lvs_pins_swapped_fails planted_miss_drc_violation_drawn_fails
 
 # 4. every arc against independent references (cell files, the kit, direct spot runs); the
-#    independent constraint search at [0][0] of every table (the full check runs 3 entries)
-stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs" --constraint-entries 1
+#    independent constraint search and the independent internal-power run at [0][0] of every
+#    table (the full check runs 3 constraint and 2 power entries)
+stage "check every arc of the sign-off library" "$z" check --lib "$signoff" --jobs "$jobs" --constraint-entries 1 --power-entries 1
 
 # 4b. entry-type faults planted into copies of the sign-off library (power, leakage, capacitance,
 #     constraints, structure), each caught on its own entry and nowhere else; the reference runs
 #     are the check's, from the cache
 stage "planted entry-type faults in the sign-off library" \
-  "$z" faults --entry-lib "$signoff" --out "$work/faults_entry" --jobs "$jobs" --constraint-entries 1
+  "$z" faults --entry-lib "$signoff" --out "$work/faults_entry" --jobs "$jobs" --constraint-entries 1 --power-entries 1
 
 # 5. planted faults, each caught on its own arc
 #    (each table at 3 of the kit's 7 index values per axis: check judges the first, middle and

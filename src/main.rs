@@ -149,6 +149,9 @@ enum Cmd {
         /// Entries per constraint table searched independently: 1 ([0][0]), 2 (and the last) or 3 (and the middle)
         #[arg(long, default_value_t = zetherm::validate::check_constraint::DEFAULT_ENTRIES)]
         constraint_entries: usize,
+        /// Entries per internal-power table simulated independently: 1 ([0][0], the first slew) or 2 (and the last)
+        #[arg(long, default_value_t = zetherm::validate::check_power::DEFAULT_ENTRIES)]
+        power_entries: usize,
         #[command(flatten)]
         run: RunArgs,
     },
@@ -163,6 +166,9 @@ enum Cmd {
         /// Entries per constraint table the check searches (as `check --constraint-entries`)
         #[arg(long, default_value_t = zetherm::validate::check_constraint::DEFAULT_ENTRIES)]
         constraint_entries: usize,
+        /// Entries per internal-power table the check simulates (as `check --power-entries`)
+        #[arg(long, default_value_t = zetherm::validate::check_power::DEFAULT_ENTRIES)]
+        power_entries: usize,
         #[command(flatten)]
         run: RunArgs,
     },
@@ -339,14 +345,14 @@ fn real_main() -> Result<()> {
             }
         }
         Cmd::Mc(a) => zetherm::energy::mc_cli::run(a)?,
-        Cmd::Check { lib, netlist, constraint_entries, run } => {
-            let o = zetherm::validate::check::CheckOptions { lib: lib.clone(), jobs: run.jobs(), cache: run.cache(), netlist, constraint_entries };
+        Cmd::Check { lib, netlist, constraint_entries, power_entries, run } => {
+            let o = zetherm::validate::check::CheckOptions { lib: lib.clone(), jobs: run.jobs(), cache: run.cache(), netlist, constraint_entries, power_entries };
             if !zetherm::validate::check::run_cli(&o)? {
                 bail!("{}: arcs out of tolerance (see {})", lib.display(), lib.with_extension("check.md").display());
             }
         }
-        Cmd::Faults { out, entry_lib, constraint_entries, run } => {
-            let o = zetherm::validate::faults::FaultOptions { out: out.clone(), jobs: run.jobs(), cache: run.cache(), entry_lib, constraint_entries };
+        Cmd::Faults { out, entry_lib, constraint_entries, power_entries, run } => {
+            let o = zetherm::validate::faults::FaultOptions { out: out.clone(), jobs: run.jobs(), cache: run.cache(), entry_lib, constraint_entries, power_entries };
             if !zetherm::validate::faults::run_cli(&o)? {
                 bail!("a planted fault was not caught on its arc (see {})", out.join("faults.md").display());
             }

@@ -41,7 +41,7 @@ fn power_check_deck_gives_the_ideal_inverters_energies() {
     lib.cells.retain(|c| c.name == "sg13g2_inv_1");
     let p = OperatingPoint::new(ProcessCorner::Tt, 1.2, 25.0).unwrap();
     // the power check reads no constraint setting
-    let o = CheckOptions { lib: sample, jobs: 2, cache: dir.path().join("cache"), netlist: Some(netlist), constraint_entries: 1 };
+    let o = CheckOptions { lib: sample, jobs: 2, cache: dir.path().join("cache"), netlist: Some(netlist), constraint_entries: 1, power_entries: 2 };
     let specs = vec![load_cell("sg13g2_inv_1").unwrap()];
     let got = check_power(&o, &lib, &p, &specs, &setup).unwrap();
     assert_eq!(got.len(), 4, "two entries of each table: {got:?}");

@@ -142,7 +142,7 @@ fn independent_check_finds_the_known_answers_and_no_other_edge() {
         }],
     };
     let cache = tempfile::tempdir().unwrap();
-    let o = CheckOptions { lib: "known_answer.lib".into(), jobs: 2, cache: cache.path().to_path_buf(), netlist: None, constraint_entries: 1 };
+    let o = CheckOptions { lib: "known_answer.lib".into(), jobs: 2, cache: cache.path().to_path_buf(), netlist: None, constraint_entries: 1, power_entries: 2 };
     let got = compare(&o, &lib_with(types), &p, std::slice::from_ref(&spec), &setup).unwrap();
     assert_eq!(got.len(), 2);
     for (c, (name, v, tol)) in got.iter().zip(want) {

@@ -89,6 +89,8 @@ pub struct CheckOptions {
     pub netlist: Option<PathBuf>,
     /// entries checked per constraint table by the independent search (1 to 3)
     pub constraint_entries: usize,
+    /// entries checked per internal-power table by the independent run (1 or 2)
+    pub power_entries: usize,
 }
 
 #[derive(Serialize)]

@@ -333,24 +333,31 @@ fn delay_tables(c: &Cell) -> impl Iterator<Item = &Table> {
     c.arcs().filter_map(|(_, t)| t.table("cell_rise").or(t.table("cell_fall")))
 }
 
-/// The entries compared in a 2-D output power table: its two corners on the diagonal.
-pub fn output_entries(t: &Table) -> Vec<(usize, usize)> {
+/// Entries compared per internal-power table unless told otherwise (`check --power-entries`).
+pub const DEFAULT_ENTRIES: usize = 2;
+
+/// The entries compared in a 2-D output power table: its two corners on the diagonal, or
+/// [0][0] alone when `count` is 1 (CI's sample).
+pub fn output_entries(t: &Table, count: usize) -> Vec<(usize, usize)> {
     let (n, m) = (t.index_1.len(), t.index_2.len());
     if n == 0 || m == 0 {
         return vec![];
     }
     let mut v = vec![(0, 0), (n - 1, m - 1)];
+    v.truncate(count.max(1));
     v.dedup();
     v
 }
 
-/// The entries compared in a 1-D input power table: the first and last slew.
-pub fn input_entries(t: &Table) -> Vec<usize> {
+/// The entries compared in a 1-D input power table: the first and last slew, or the first
+/// alone when `count` is 1.
+pub fn input_entries(t: &Table, count: usize) -> Vec<usize> {
     let n = t.index_1.len();
     if n == 0 {
         return vec![];
     }
     let mut v = vec![0, n - 1];
+    v.truncate(count.max(1));
     v.dedup();
     v
 }
@@ -406,7 +413,7 @@ pub fn check_power(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &
                             let (st_name, _) = split_ref(&r)?;
                             let st = spec.stimulus(st_name)?;
                             let (erel, eto) = st.related()?;
-                            for at in output_entries(tab) {
+                            for at in output_entries(tab, o.power_entries) {
                                 let (slew, load) = (tab.index_1[at.0], tab.index_2[at.1]);
                                 let win = stimulus_scale(c, spec, st_name, at, tu).with_context(|| format!("{}: no delay tables for stimulus {st_name}", c.name))?;
                                 let k = add(Case {
@@ -451,7 +458,7 @@ pub fn check_power(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &
                         // one run per slew, each from the DC state: a node isolated under
                         // reset settles over milliseconds, so an earlier toggle in the same run
                         // would leave it elsewhere
-                        for i in input_entries(idx) {
+                        for i in input_entries(idx, o.power_entries) {
                             let slew = idx.index_1[i];
                             let win = cell_scale(c, slew, l0, tu).context("no delay tables")?;
                             let k = add(Case {
@@ -621,7 +628,7 @@ pub fn plant_output_power_swap(lib: &mut Library) -> Result<Planted> {
     };
     let g = output_group(lib, cell, pin, related)?;
     let (r, f) = (table_of(g, "rise_power").context("no rise_power")?, table_of(g, "fall_power").context("no fall_power")?);
-    let differ = output_entries(r).iter().map(|&(i, j)| ((r.values[i][j] - f.values[i][j]) / f.values[i][j]).abs()).fold(f64::INFINITY, f64::min);
+    let differ = output_entries(r, DEFAULT_ENTRIES).iter().map(|&(i, j)| ((r.values[i][j] - f.values[i][j]) / f.values[i][j]).abs()).fold(f64::INFINITY, f64::min);
     if differ <= 2.0 * tol {
         bail!("{cell} {related}->{pin} rise_power and fall_power differ by only {:.1}% at a compared entry: no use for the swap fault", differ * 100.0);
     }
@@ -724,8 +731,10 @@ mod tests {
     #[test]
     fn the_compared_entries_are_the_corners() {
         let t = Table { template: "t".into(), index_1: vec![1.0, 2.0, 3.0], index_2: vec![1.0, 2.0], values: vec![vec![0.0; 2]; 3] };
-        assert_eq!(output_entries(&t), vec![(0, 0), (2, 1)]);
+        assert_eq!(output_entries(&t, 2), vec![(0, 0), (2, 1)]);
+        assert_eq!(output_entries(&t, 1), vec![(0, 0)]);
         let t1 = Table { template: "t".into(), index_1: vec![1.0, 2.0, 3.0], index_2: vec![], values: vec![vec![0.0; 3]] };
-        assert_eq!(input_entries(&t1), vec![0, 2]);
+        assert_eq!(input_entries(&t1, 2), vec![0, 2]);
+        assert_eq!(input_entries(&t1, 1), vec![0]);
     }
 }

@@ -190,11 +190,30 @@ fn is_constraint_kind(k: &str) -> bool {
     matches!(k, "rise_constraint" | "fall_constraint")
 }
 
+/// Whether `x` is one of the index values `axis` holds (to 1e-9, the writer's rounding).
+fn holds(axis: &[f64], x: f64) -> bool {
+    axis.iter().any(|a| (a - x).abs() <= 1e-9 * x.abs().max(a.abs()))
+}
+
+/// Whether `ours` is written at a sample of the kit's index values (`characterize
+/// --sample-axes`): every index value of ours is one of the kit's, and some of the kit's are
+/// missing.
+pub fn is_sample_of(ours: &Table, kit: &Table) -> bool {
+    let sub = |o: &[f64], k: &[f64]| o.iter().all(|&x| holds(k, x));
+    sub(&ours.index_1, &kit.index_1)
+        && sub(&ours.index_2, &kit.index_2)
+        && (ours.index_1.len() < kit.index_1.len() || ours.index_2.len() < kit.index_2.len())
+}
+
 /// Entry-wise errors of `ours` against `kit` at the kit's index points (ours interpolated
-/// when its axes differ).
+/// when its axes differ). A table written at a sample of the kit's index values is compared at
+/// the entries both hold, never at values interpolated between sampled ones (a CI sample of
+/// 3 of 7 values per axis would otherwise be judged on its interpolation error).
 pub fn entry_errors(ours: &Table, kit: &Table, relative: bool, time_s: f64) -> Vec<f64> {
+    let sample = is_sample_of(ours, kit);
     kit.entries()
         .into_iter()
+        .filter(|&(x1, x2, _)| !sample || (holds(&ours.index_1, x1) && (ours.index_2.is_empty() || holds(&ours.index_2, x2))))
         .map(|(x1, x2, k)| {
             let o = ours.lookup(x1, x2);
             if relative { (o - k) / k } else { (o - k) * time_s / 1e-12 }
@@ -433,5 +452,46 @@ impl Comparison {
             let _ = writeln!(s, "{},\"{}\",{},{},{},{:.6},{:.6},{:.6}", t.cell, t.arc, t.kind, t.metric, t.entries, t.median, t.worst, t.bias);
         }
         s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(i1: &[f64], i2: &[f64], f: impl Fn(f64, f64) -> f64) -> Table {
+        Table {
+            template: "t".into(),
+            index_1: i1.to_vec(),
+            index_2: i2.to_vec(),
+            values: i1.iter().map(|&x| i2.iter().map(|&y| f(x, y)).collect()).collect(),
+        }
+    }
+
+    /// A kit table curved along both axes; ours holds the same values at 3 of its 5 index
+    /// values per axis: compared at the 9 shared entries, all exact, where interpolating ours
+    /// at the other 16 would read errors of several percent.
+    #[test]
+    fn a_sampled_table_is_compared_at_the_entries_it_holds() {
+        let (a1, a2) = ([0.01, 0.02, 0.05, 0.1, 0.3], [0.001, 0.004, 0.01, 0.05, 0.2]);
+        let f = |x: f64, y: f64| 0.1 + x.sqrt() + 3.0 * y * y;
+        let kit = table(&a1, &a2, f);
+        let ours = table(&[0.01, 0.05, 0.3], &[0.001, 0.01, 0.2], f);
+        assert!(is_sample_of(&ours, &kit));
+        let e = entry_errors(&ours, &kit, true, 1e-9);
+        assert_eq!(e.len(), 9);
+        assert!(e.iter().all(|x| x.abs() < 1e-12), "{e:?}");
+        // ours x2 at one shared entry shows there
+        let mut bad = ours.clone();
+        bad.values[1][1] *= 2.0;
+        let e = entry_errors(&bad, &kit, true, 1e-9);
+        assert_eq!(e.iter().filter(|x| (*x - 1.0).abs() < 1e-12).count(), 1);
+        // a table on other axes is interpolated at every kit entry, as before
+        let other = table(&[0.01, 0.04, 0.3], &[0.001, 0.01, 0.2], f);
+        assert!(!is_sample_of(&other, &kit));
+        assert_eq!(entry_errors(&other, &kit, true, 1e-9).len(), 25);
+        // the full table is no sample of itself
+        assert!(!is_sample_of(&kit, &kit));
+        assert_eq!(entry_errors(&kit, &kit, true, 1e-9).len(), 25);
     }
 }

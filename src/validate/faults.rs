@@ -28,6 +28,8 @@ pub struct FaultOptions {
     pub entry_lib: Option<PathBuf>,
     /// entries checked per constraint table (`check --constraint-entries`)
     pub constraint_entries: usize,
+    /// entries checked per internal-power table (`check --power-entries`)
+    pub power_entries: usize,
 }
 
 /// Where a fault planted into a library must show: its description, the arc (`ArcKey` text, or
@@ -141,7 +143,7 @@ fn characterise(o: &FaultOptions, name: &str, p: OperatingPoint, faults: Faults,
 }
 
 fn check_lib(o: &FaultOptions, lib: &Path) -> Result<Vec<ArcCheck>> {
-    check(&CheckOptions { lib: lib.to_path_buf(), jobs: o.jobs, cache: o.cache.clone(), netlist: None, constraint_entries: o.constraint_entries })
+    check(&CheckOptions { lib: lib.to_path_buf(), jobs: o.jobs, cache: o.cache.clone(), netlist: None, constraint_entries: o.constraint_entries, power_entries: o.power_entries })
 }
 
 /// A copy of the kit's cell netlist with one transistor of `CELL` twice as long.

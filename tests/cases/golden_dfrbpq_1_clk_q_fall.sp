@@ -94,6 +94,7 @@ let ilk = 0
 let ilq = 0
 let tq = 0
 let ew = 0
+let wmul = 1
 let eint = 0
 let d0 = 0
 let t0 = 0
@@ -115,6 +116,7 @@ while ipt < npt
   let vt0 = vv*0.2
   option temp = $&tt
   let ie = 0
+  let wmul = 1
   while ie < nentry + nscout
     * scouts: A = (smin, lmin), B = (smin, lmax), C = (smax, lmax); each starts from the
     * previous one's result, the table entries from all three
@@ -150,6 +152,12 @@ while ipt < npt
     end
     let ramp = s*1.6666666666666667
     let try = 0
+    * the window after the edge starts as wide as the previous entry's ended (its energy's
+    * widening carried over: neighbouring entries of a table settle alike, and each widening
+    * reruns the whole event)
+    if ie > nscout
+      let dest = dest*wmul
+    end
     let ew = 0
     let ok = 0
     while ok = 0
@@ -242,6 +250,7 @@ while ipt < npt
             let ok = 0
             let ew = ew + 1
             let dest = dest*2
+            let wmul = wmul*2
           end
         end
       else

@@ -29,7 +29,7 @@ variable names another kit) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm characterize [--cells a,b] [--corner tt] [--vdd 0.5,1.2] [--temp -40,25,150]` | one Liberty per (V, T): `sg13g2_zetherm_<corner>_<V>V_<T>C.lib` (`1p20V`, `m40C`) |
 | `zetherm characterize --kit-corners` | the kit's six corners: tt 1.20/1.50 V 25 C, ss 1.08/1.35 V 125 C, ff 1.32/1.65 V -40 C |
 | `zetherm characterize --points points.toml` | `[[point]] corner = "tt", vdd = 0.5, temp = -40` entries |
-| `zetherm compare --lib OURS.lib [--kit-lib K.lib] [--max-median F]` | our tables against the kit's shipped tables of the same corner: Markdown and CSV beside the library (`--lib` given several times, e.g. once per kit corner, judges them all at once, each against its own kit library or the `--kit-lib` paired with it in order, and fails naming every library that fails); fails unless, per cell, the median delay error and the median transition error are each within `compare.kit_median_plain` (or `--max-median`) and the median constraint error within `compare.constraint_median_of_clock_to_output` of the cell's clock-to-output delay (spec/limits.toml) |
+| `zetherm compare --lib OURS.lib [--kit-lib K.lib] [--max-median F]` | our tables against the kit's shipped tables of the same corner, entry by entry at the kit's index values (a table written with `--sample-axes` at the entries it holds): Markdown and CSV beside the library (`--lib` given several times, e.g. once per kit corner, judges them all at once, each against its own kit library or the `--kit-lib` paired with it in order, and fails naming every library that fails); fails unless, per cell, the median delay error and the median transition error are each within `compare.kit_median_plain` (or `--max-median`) and the median constraint error within `compare.constraint_median_of_clock_to_output` of the cell's clock-to-output delay (spec/limits.toml) |
 | `zetherm tool-check FILES...` | OpenSTA and Yosys read the files with no `Warning`/`Error` line |
 | `zetherm check --lib FILE` | every arc against independent references: the cell files (type, sense), the kit's tables at its corners (median at most 25%), direct spot runs of `templates/spot.sp` at three entries of every delay and transition table (worst at most 5%), every combinational `function` against a DC truth table, and independent simulations of every other entry type (constraints and pulse widths by a search of its own, leakage per state by a DC operating point, pin capacitance by charge, output and `when` input internal power by runs of `templates/check_power.sp` at two entries of every table, structure against the indices and cell files), each type with its tolerance in spec/limits.toml; prints each row in or out and per type the worst error and the margins of a x2 and a swap; writes `<lib>.check.md` (`--constraint-entries 1..3`) |
 | `zetherm faults` | plants each listed fault and requires `check` to catch it on its own arc (see below) |
@@ -170,7 +170,10 @@ tables is written into our output.
   moves (a timing tool adds every switching pin's group). Some events go on inside the cell
   after the output has switched: the window after the edge doubles (at most four times) while
   the supply current's change over its last quarter, carried over the window, is over 1% of
-  the energy. Input groups: the pin switches away and back in each
+  the energy, and the next entry of the table starts from the window the previous one ended
+  with (each widening reruns the whole event: the sign-off sample's delay decks took 849k time
+  points widening entry by entry and take 658k, every power entry within 0.85% of the
+  entry-by-entry values and no farther from `check`'s independent runs). Input groups: the pin switches away and back in each
   `when` state at each slew; an edge that moves an output is written 0 there, its energy being
   in the output's group; an unconditioned group holds the mean of the measured states. Units:
   the header's capacitance x voltage^2 (pJ).
@@ -323,7 +326,8 @@ with the measured worst errors). Swap partners: setup and hold, recovery and rem
 non_seq_setup and non_seq_hold, pulse widths high and low.
 
 `zetherm check` simulates every output internal-power table again at [0][0] and its last
-entry, and every input internal-power table with a `when` at its first and last slew:
+entry, and every input internal-power table with a `when` at its first and last slew
+(`--power-entries 1`: [0][0] and the first slew alone, as CI runs it):
 `templates/check_power.sp`, a plain netlist with absolute PWL stimuli and one `.tran`, the VDD
 charge measured per window after the run, none of the characterisation decks' machinery, the
 definition above ("Internal power") implemented anew. Its windows come from the library's delay
@@ -375,8 +379,10 @@ the calibration beside it). The fixed sample names its cells and points: no stag
 described cell (`tests/ci_policy.rs` refuses a `characterize` in a CI script without
 `--cells`), and a cell at a point is characterised once per run (the kit-corner stage takes
 the sign-off library for tt 1.20 V 25 C), and stages that judge a few entries of each table
-characterise only those (`--sample-axes 3`: the planted faults, the fit's grid and its unseen
-points). `bash bench/ci.sh` measures the sample's wall time as CI runs it, pinned to two cores,
+characterise only those (`--sample-axes 3`: the kit-corner stage, the planted faults, the fit's
+grid and its unseen points; `compare` judges a sampled table at the entries it holds, never at
+values interpolated between them), and `check` runs its independent constraint search and its
+independent power runs at [0][0] of each table (`--constraint-entries 1 --power-entries 1`). `bash bench/ci.sh` measures the sample's wall time as CI runs it, pinned to two cores,
 and writes `bench/ci_report.md` with the stage table and, per count, its correlation with the
 stages' wall time: over the stages that run ngspice, time points r = 0.967, analyses 0.963,
 processes 0.080 (quiet machine, 2026-12-17), hence the gate on time points. The limit, 4.1
