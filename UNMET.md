@@ -27,7 +27,7 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | OpenSTA times scan_regs at every corner written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Yosys maps the small design with every Liberty written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
-| Output internal power of a small cell's slow falling event: the delay deck's integration (gear, trtol 0.05) | within 1% of a converged run | nand2_1 A->Y fall_power [6][6] at tt 1.2 V 25 C: 0.989 fJ written, 0.940 fJ converged (+5.2%; check passes it on `check.power_output_floor_ff`) | `zetherm check --lib FILE` |
+| Output internal power of a small cell's slow falling event: the delay deck's time steps along a slow input ramp (gear, trtol 0.05) | within 1% of a converged run, at no more than 10% more delay-deck time points | nand2_1 A->Y fall_power [6][6] at tt 1.2 V 25 C: 0.989 fJ written, 0.940 fJ converged (+5.2%); inv_1 A->Y fall_power [6][6]: 0.651 against 0.612 fJ (+6.4%; check passes both on `check.power_output_floor_ff`). Tried on the inv_1 entry: trtol 0.01 reads +2.0% for 1.49x the time points, 0.002 +0.2% for 2.3x; 32 breakpoints along the ramp +1.2% for 1.9x | `zetherm check --lib FILE` |
 | OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors | within 10% | not built | — (no command yet) |
 | Reliability: sequential cells' stored-state functions against their capture sequences | each `ff`/`latch`/`statetable` group's next state checked by a transistor-level capture sequence | not built (combinational outputs: every cell's `function` against a DC truth table of the netlist, in `check`) | `zetherm check --lib FILE` |
 | DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
