@@ -88,11 +88,13 @@ compare_kit() { local a=(--lib "$signoff"); for f in "$work"/kit/*.lib; do a+=(-
 stage "kit comparison at the six corners (limits: spec compare.*)" compare_kit
 
 # 3. the timing tools: read every Liberty written, time the scan design, SDF out and in, Yosys
-#    maps an RTL design and OpenSTA times the result, paths played back against ngspice
+#    maps an RTL design and OpenSTA times the result, paths played back against ngspice, and
+#    OpenSTA's report_power of the scan design against one ngspice run of the same vectors
 stage "OpenSTA and Yosys read every Liberty written" "$z" tool-check "$signoff" "$work"/kit/*.lib
-stage "sign-off: OpenSTA, SDF, Yosys mapping, path playback (limit: spec playback.path_worst)" \
+stage "sign-off: OpenSTA, SDF, Yosys mapping, path playback, design power (limits: spec playback.path_worst, playback.power_total)" \
   env ZETHERM_SIGNOFF_LIBS="$PWD/$signoff" cargo test --release --quiet --test playback_signoff -- --ignored --exact \
-  opensta_times_scan_regs_and_round_trips_sdf yosys_maps_shift_latch_and_opensta_times_it played_back_paths_within_the_path_limit
+  opensta_times_scan_regs_and_round_trips_sdf yosys_maps_shift_latch_and_opensta_times_it played_back_paths_within_the_path_limit \
+  power_playback_within_the_power_limit
 
 # 3b. the layout spine: scan_regs through OpenROAD-flow-scripts, the kit's DRC and LVS, and
 #     OpenSTA on the routed netlist with its SPEF and our Liberty alone; then each of its gates

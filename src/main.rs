@@ -198,6 +198,9 @@ enum Cmd {
     /// Time paths of the scan register design with a Liberty in OpenSTA and play them back in
     /// ngspice on the kit's netlists
     Playback(zetherm::validate::playback::PlaybackArgs),
+    /// OpenSTA's report_power of the scan design, with the activity of a transistor-level
+    /// ngspice run of fixed vectors, against that run's supply power
+    PowerPlayback(zetherm::validate::power_playback::PowerPlaybackArgs),
     /// Minimum-energy supply of a 50-stage inverter chain and of a flop bank: SPICE sweeps,
     /// eta and m fitted, Vmin by model and by sweep
     Energy(zetherm::energy::cli::EnergyArgs),
@@ -331,6 +334,11 @@ fn real_main() -> Result<()> {
         Cmd::Playback(a) => {
             if !zetherm::validate::playback::run_cli(a)? {
                 bail!("a played-back path is outside its error bound (see the report)");
+            }
+        }
+        Cmd::PowerPlayback(a) => {
+            if !zetherm::validate::power_playback::run_cli(a)? {
+                bail!("OpenSTA's total power is outside the limit of the transistor-level run (see the report)");
             }
         }
         Cmd::Energy(a) => {

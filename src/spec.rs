@@ -70,6 +70,9 @@ pub struct Constraint {
 #[serde(deny_unknown_fields)]
 pub struct Playback {
     pub path_worst: Limit,
+    /// OpenSTA's report_power of the scan design against a transistor-level run of the same
+    /// vectors (`zetherm power-playback`)
+    pub power_total: Limit,
 }
 
 #[derive(Debug, Clone, Deserialize)]

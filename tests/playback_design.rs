@@ -1,6 +1,7 @@
 //! Fast checks of path playback's inputs: the scan register design parses, every path of
 //! its path file resolves to nets, the decks instantiate the side loads the Verilog wires to
-//! the path, and OpenSTA's JSON path report is read. No simulator runs here.
+//! the path, OpenSTA's JSON path report is read, and the design power deck holds the whole
+//! design. No simulator runs here.
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -130,4 +131,54 @@ fn results_are_relative_to_the_clock_crossing() {
     assert_eq!(a[1], None);
     assert_eq!(e, vec![1.2, 0.6]);
     assert!(parse_results("P 0 1e-9 1.2\nREF -1 3e-9\n", 1).is_err());
+}
+
+#[test]
+fn power_deck_holds_every_instance_source_load_and_net() {
+    use zetherm::validate::power_playback::{DesignDeck, VectorPlan, design_nets, net_node, read_power_sdc, vectors};
+    let n = Netlist::read(&cases().join("scan_regs.v")).unwrap();
+    let sdc = read_power_sdc(&std::fs::read_to_string(cases().join("scan_regs.sdc")).unwrap()).unwrap();
+    let header = zetherm::liberty::read::read_library(&cases().join("gate_sample_tt_1p20V_25C.lib")).unwrap().header;
+    let plan = VectorPlan {
+        clock: sdc.clock.clone(),
+        reset: "rst_n".into(),
+        ties: BTreeMap::from([("set_n".to_string(), 1)]),
+        cycles: 4,
+        seed: 1,
+        period: sdc.period * header.units.time_s,
+        input_delay: sdc.input_delay * header.units.time_s,
+    };
+    let v = vectors(&n.inputs, &plan).unwrap();
+    let deck = DesignDeck {
+        netlist: &n,
+        info: &Fixed,
+        header: &header,
+        drive: &sdc.drive,
+        corner: zetherm::point::ProcessCorner::parse("tt").unwrap(),
+        vdd: 1.2,
+        temp: 25.0,
+        cell_netlist: Path::new("/kit/cells.spice"),
+    };
+    let (text, nets) = deck.render(&v, 4).unwrap();
+    assert_eq!(nets, design_nets(&n));
+    for i in &n.instances {
+        // each instance on its own supply node, fed through a 0 V source whose charge is measured
+        let x = net_node(&i.name);
+        assert!(text.contains(&format!("\nvi_{x} vdd vdd_{x} 0\n")), "{}", i.name);
+        assert!(text.lines().any(|l| l.starts_with(&format!("x{x} ")) && l.contains(&format!(" vdd_{x} 0 {}", i.cell))), "{}", i.name);
+        assert!(text.contains(&format!("integ i(vi_{x})")), "{}", i.name);
+    }
+    for inp in &n.inputs {
+        let s = net_node(inp);
+        assert!(text.contains(&format!("\nbsrc_{s} {s} 0 v = v(vdd)*v(src_{s})\n")), "{inp}");
+    }
+    for o in &n.outputs {
+        assert!(text.contains(&format!("\ncport_{0} {0} 0 5.000000e-15\n", net_node(o))), "{o}");
+    }
+    for net in &nets {
+        assert!(text.contains(&format!("let b = v({}) gt th", net_node(net))), "{net}");
+    }
+    // the net `ge` is also an operator of the control language: never a bare node
+    assert!(!text.contains("v(ge)") && text.contains("v(n_ge)"));
+    assert!(text.contains("meas tran qdd integ i(vsupply)") && text.contains("option method=gear reltol=1e-3"));
 }

@@ -1,6 +1,7 @@
 //! Sign-off runs against Liberty files named in `ZETHERM_SIGNOFF_LIBS` (space separated; every
-//! cell of scan_regs.v must be in them). Slow (OpenSTA, Yosys and six ngspice decks, about a
-//! minute on 2 cores), so ignored by default:
+//! cell of scan_regs.v must be in them; the power playback reads the first alone, which must
+//! hold them all). Slow (OpenSTA, Yosys, six ngspice path decks and the whole design's power
+//! run, a few minutes on 2 cores), so ignored by default:
 //!   ZETHERM_SIGNOFF_LIBS="out/x/sg13g2_zetherm_tt_1p20V_25C.lib" cargo test --release --test playback_signoff -- --ignored
 //! Each check fails on any line of the tool's output that reports a problem.
 
@@ -8,6 +9,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use zetherm::validate::playback::{Options, default_paths_file, playback};
+use zetherm::validate::power_playback::{PowerOptions, power_playback, power_within};
 use zetherm::validate::tools::{problem_lines, repo_file};
 
 fn libs() -> Vec<PathBuf> {
@@ -93,6 +95,38 @@ fn played_back_paths_within_the_path_limit() {
     for r in &res {
         assert!(r.error.abs() <= limit, "{}: STA off ngspice by {:+.1}% (limit {:.0}%)", r.name, r.error * 100.0, limit * 100.0);
     }
+}
+
+#[test]
+#[ignore]
+fn power_playback_within_the_power_limit() {
+    let lib = libs()[0].clone();
+    let p = read_point(&lib);
+    let d = tempfile::tempdir().unwrap();
+    let opts = PowerOptions::scan_regs(2, zetherm::sim::cache::default_cache_dir(), d.path().to_path_buf());
+    let r = power_playback(&lib, p.corner, p.vdd, p.temp, &opts).unwrap();
+    let limit = zetherm::spec::limits().playback.power_total.value;
+    // the ledger counts the run's time points; the log shows them too
+    eprintln!(
+        "power playback: OpenSTA {:.3} uW (internal {:.3}, switching {:.3}, leakage {:.5}), ngspice {:.3} uW, error {:+.2}%, {} time points",
+        r.sta.total * 1e6,
+        r.sta.internal * 1e6,
+        r.sta.switching * 1e6,
+        r.sta.leakage * 1e6,
+        r.spice * 1e6,
+        r.error * 100.0,
+        r.time_points
+    );
+    assert_eq!(r.sta.unannotated, 0, "every pin's activity comes from the run");
+    assert!(
+        power_within(r.error, limit),
+        "OpenSTA's total {:.3} uW is {:+.1}% off ngspice's {:.3} uW (limit {:.0}%); the report:\n{}",
+        r.sta.total * 1e6,
+        r.error * 100.0,
+        r.spice * 1e6,
+        limit * 100.0,
+        zetherm::validate::power_playback::markdown(&r, limit)
+    );
 }
 
 fn read_point(lib: &std::path::Path) -> zetherm::point::OperatingPoint {

@@ -724,3 +724,38 @@ fn tokens_are_whole() {
     assert!(!contains_token("1.65 V", "1.6"));
     assert!(contains_token("CI 60 minutes on 2 cores", "2 cores"));
 }
+
+/// Issue 15's words: "OpenSTA `report_power` of tests/cases/scan_regs.v with a fixed activity
+/// against an ngspice run of the same vectors, within 10%".
+const ISSUE_15: &str = "within 10%";
+
+#[test]
+fn playback_power_total_is_issue_15s_ten_percent() {
+    let l = &zetherm::spec::limits().playback.power_total;
+    assert!(same(l.value, text_value("playback.power_total", ISSUE_15.trim_start_matches("within ")).unwrap()), "{} against issue 15's 10%", l.value);
+    assert_eq!((l.text.as_str(), l.source.as_deref()), ("10%", Some("issue 15")));
+    let q = normalise(l.quote.as_deref().unwrap_or(""));
+    assert!(q.contains("report_power") && q.ends_with(ISSUE_15), "the quote is issue 15's words: {q}");
+    // the gate reads this value
+    assert!(same(zetherm::validate::power_playback::power_limit(), l.value));
+}
+
+#[test]
+fn past_limit_spec_power_total_differs_from_issue_15() {
+    let v = limits_value();
+    let entry = v["playback"]["power_total"].as_table().unwrap();
+    let text = |value: f64| {
+        let mut t = entry.clone();
+        t.insert("value".into(), Value::Float(value));
+        let mut outer = toml::Table::new();
+        outer.insert("power_total".into(), Value::Table(t));
+        let mut doc = toml::Table::new();
+        doc.insert("playback".into(), Value::Table(outer));
+        toml::to_string(&doc).unwrap()
+    };
+    fail_on("inline", &check_limits(&text(0.10), &fake_sources()));
+    for wrong in [0.11, 0.09] {
+        let bad = check_limits(&text(wrong), &fake_sources());
+        assert!(bad.len() == 1 && bad[0].contains("disagrees with its text"), "{wrong}: {bad:?}");
+    }
+}

@@ -11,6 +11,7 @@ pub mod compare;
 pub mod entry;
 pub mod faults;
 pub mod playback;
+pub mod power_playback;
 pub mod signoff;
 pub mod tools;
 pub mod truth;

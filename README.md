@@ -37,6 +37,7 @@ variable names another kit) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
 | `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms (`--constraints-only`, `--independent-from DIR`: see docs/fit.md) |
 | `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
+| `zetherm power-playback --lib FILE [--design V] [--sdc S] [--cycles N] [--seed S] [--out DIR]` | OpenSTA `report_power` of the scan design with the activity of one ngspice run of fixed vectors, against that run's supply power; fails outside `playback.power_total` (10%, issue 15) ([below](#design-power-playback)) |
 | `zetherm signoff [--libs DIR] [--out DIR]` | the layout spine of scan_regs: the flow, the kit's DRC and LVS, OpenSTA on the routed netlist with its SPEF and our Liberty alone at every Liberty of `--libs` ([below](#the-layout-spine)) |
 | `zetherm energy chain` / `zetherm energy ffbank` | minimum-energy supply of a 50-stage inverter chain and of a flop bank ([reports/energy/README.md](reports/energy/README.md)) |
 | `zetherm mc --samples N --seed S [--vdd 0.18,0.21,0.25] [--temp 25] [--variation mismatch\|global] [--paths 1,100]` | Monte Carlo of the 50-stage chain: delay and leakage spread, A_stat, Vmin,stat ([below](#zetherm-mc), [reports/mc/](reports/mc/README.md)) |
@@ -289,7 +290,9 @@ is timed by `tcl/sta_signoff.tcl` (setup, hold, recovery, removal, clock-gating 
 checks, SDF written and read back); `yosys/map.tcl` maps `tests/cases/shift_latch.v` with
 `dfflibmap` and `abc` and `tcl/sta_mapped.tcl` times the result; `zetherm playback` plays
 three kinds of timed path (flop through gates to flop, the clock-gate path, a latch path) at
-transistor level. Any `Warning`/`Error` line fails the run.
+transistor level; `zetherm power-playback` plays fixed vectors through the whole design at
+transistor level and into OpenSTA's `report_power` ([below](#design-power-playback)). Any
+`Warning`/`Error` line fails the run.
 
 `zetherm check` also compares, against decks of their own (plain netlists sharing none of the
 characterisation's templates), every `leakage_power` state and `cell_leakage_power` with the DC
@@ -357,6 +360,28 @@ swapped; `mos_ss` loaded where `mos_tt` is named.
 Its libraries hold every table at 3 of the kit's 7 index values per axis (`--sample-axes 3`):
 `check` judges each delay and transition table at its first, middle and last entry, which the
 sample holds with the same numbers as a whole table, at 9/49 of the cost.
+
+## Design power playback
+
+`zetherm power-playback --lib FILE` runs the whole of `tests/cases/scan_regs.v` (or `--design`)
+at transistor level in one ngspice transient (`templates/design_power.sp`: every instance from
+the kit's cell netlists, each supply pin through its own 0 V source, the inputs as supply-scaled
+PWL sources at the SDC's input transition, the SDC's load on the outputs) and OpenSTA
+(`tcl/sta_power.tcl`) on the same design with the Liberty under test alone. The vectors are a
+count, never a time: the clock at the SDC's period, the reset low for 2 rising edges, `set_n`
+held high (`--reset`, `--tie`), every other input a new xorshift bit (`--seed`, default 1) at the
+SDC's input delay after each rising edge, 2 warm-up cycles, then `--cycles` (default 32) measured
+cycles. The window runs over whole cycles from a quarter period before a rising edge. ngspice
+gives the supply charge over the window (E = Vdd Q, P = E / window) and every net's crossings of
+Vdd/2; from those the command writes a VCD of every pin (one scope per instance: `read_vcd`
+annotates pins, not bare nets), so `report_power` sees exactly the run's activity (a pin left
+unannotated is an error). The report (`<lib>.power.md` and the folder `<lib>.power/` beside the
+library, or in `--out`) gives OpenSTA's internal, switching and leakage power, both totals, the
+error, each instance's power in both (its own supply pin in the run), the window, the time
+points of the run and every net's transitions and duty; the command fails when the error exceeds
+`playback.power_total`. 32 cycles of scan_regs at tt 1.2 V 25 C are about 10000 time points
+(but a time point of the whole design costs 12-15 ms of ngspice CPU, about 11 times one of
+the sign-off sample's characterisation decks, 1.2 ms, on the same machine: 115-150 s per run). What it measures now is in UNMET.md.
 
 ## CI budget by count
 

@@ -28,7 +28,7 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Yosys maps the small design with every Liberty written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
 | Output internal power of a small cell's slow falling event: the delay deck's integration (gear, trtol 0.05) | within 1% of a converged run | nand2_1 A->Y fall_power [6][6] at tt 1.2 V 25 C: 0.989 fJ written, 0.940 fJ converged (+5.2%; check passes it on `check.power_output_floor_ff`) | `zetherm check --lib FILE` |
-| OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors | within 10% | not built | — (no command yet) |
+| OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors (issue 15) | within 10% | +56.6% at tt 1.2 V 25 C (32 cycles, seed 1: OpenSTA 102.10 uW, of it internal 95.25, switching 6.84, leakage 0.005; ngspice 65.17 uW; 9984 time points). Combinational cells +9.5%, flops, latches and the clock gate +62%. OpenSTA 3.1 adds each input pin's unconditioned `internal_power` group (the mean of the `when` states, as the kit writes it too) at full activity on top of the conditional ones: 51.4 uW of the 102.1; without those groups 50.7 uW (-22%), with them only where no `when` holds about 82.9 uW (+27%, from OpenSTA's own state duties). The `when` states of the clock and gate pins cover little of what the design visits (OpenSTA's duties: dllrq_1 GATE_N 7%, dlhq_1 GATE 6%, sdfbbp_1 CLK 35-43%, slgcp_1 CLK 41%; OpenSTA multiplies pin duties as if independent, Q and Q_N too). Inputs changing 0.5 ns after the falling edge instead of after the rising one: ngspice 66.23 uW, OpenSTA 102.01 uW (+54.0%). The kit's own Liberty on the same VCD: 121.1 uW (+86%) | `zetherm power-playback --lib FILE` |
 | Reliability: sequential cells' stored-state functions against their capture sequences | each `ff`/`latch`/`statetable` group's next state checked by a transistor-level capture sequence | not built (combinational outputs: every cell's `function` against a DC truth table of the netlist, in `check`) | `zetherm check --lib FILE` |
 | DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
 | Slew axes at points away from the kit's corners cover the slews a design sees | every input slew of scan_regs inside its cell's slew axis (no extrapolation below the first index) | at tt 0.55 V -40 C OpenSTA extrapolates below the first index: inv_1 A 0.49-0.58 ns against 0.649 ns, nand2_1 A/B 0.59-0.76 ns against 0.842 ns, sdfbbp_1 D 0.36 ns against 0.386 ns (unplaced scan_regs) | `zetherm signoff --libs DIR` |
