@@ -231,14 +231,17 @@ pub fn library(p: &OperatingPoint, h: &LibertyHeader, cells: Vec<Cell>, slew_sca
 
 /// Input pins' internal power: one group per `[[input_power]]` case (rise_power/fall_power over
 /// input slew; the edge that moves an output is 0 here, its energy being in the output's
-/// group), then an unconditioned group with the mean of the measured cases.
+/// group). No unconditioned group: OpenSTA adds every group of an input pin weighted by the
+/// probability of its `when`, and one without `when` at probability 1, on top of the others
+/// (the mean of the measured states written there put report_power of scan_regs at +56.6%
+/// against a transistor-level run of the same vectors, 51.4 of its 102.1 uW); a state no `when`
+/// names draws nothing on its own pin, every edge there moving an output (the cell files name
+/// every state in which an edge of the pin moves none).
 fn input_power(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader, pins: &mut [Pin]) -> Result<()> {
     let tpl = h.passive_power_template()?.name.clone();
     let idx: Vec<f64> = axes.slews.iter().map(|s| s / h.units.time_s).collect();
     let row = |v: Vec<f64>| Table { template: tpl.clone(), index_1: idx.clone(), index_2: vec![], values: vec![v] };
     for pin in pins.iter_mut().filter(|p| p.direction == "input") {
-        let mut sums: [Vec<f64>; 2] = [vec![0.0; idx.len()], vec![0.0; idx.len()]];
-        let mut counts = [0usize; 2];
         for (k, c) in spec.input_power.iter().enumerate().filter(|(_, c)| c.pin == pin.name) {
             let vals = r.input_power.get(&k).ok_or_else(|| anyhow!("{}: no input power for {} when {}", spec.cell, c.pin, c.when))?;
             let mut tables = Vec::new();
@@ -249,26 +252,9 @@ fn input_power(spec: &CellSpec, r: &CellResults, axes: &Axes, h: &LibertyHeader,
                     continue;
                 }
                 let v: Vec<f64> = vals.iter().map(|x| (if e == 0 { x.0 } else { x.1 }) / h.units.energy_j()).collect();
-                for (s, x) in sums[e].iter_mut().zip(&v) {
-                    *s += x;
-                }
-                counts[e] += 1;
                 tables.push(NamedTable { kind: kind.into(), table: row(v) });
             }
             pin.internal_power.push(InternalPower { related_pin: None, when: Some(c.when.clone()), tables });
-        }
-        if counts[0] + counts[1] > 0 {
-            let mean = |e: usize| {
-                if counts[e] == 0 { Table::scalar(0.0) } else { row(sums[e].iter().map(|s| s / counts[e] as f64).collect()) }
-            };
-            pin.internal_power.push(InternalPower {
-                related_pin: None,
-                when: None,
-                tables: vec![
-                    NamedTable { kind: "rise_power".into(), table: mean(0) },
-                    NamedTable { kind: "fall_power".into(), table: mean(1) },
-                ],
-            });
         }
     }
     Ok(())

@@ -180,6 +180,19 @@ pub fn same_state(a: &str, b: &str) -> bool {
     lits(a) == lits(b)
 }
 
+/// Two internal-power `when` strings name the same state: [`same_state`] once the Q_N literals
+/// are dropped from both (Q_N is !Q; our input groups name states by Q alone).
+pub fn same_power_state(a: &str, b: &str) -> bool {
+    let drop_qn = |w: &str| {
+        w.split(|c: char| c == '&' || c == '*')
+            .map(|t| t.trim().trim_matches(|c| c == '(' || c == ')').replace(' ', ""))
+            .filter(|t| !t.is_empty() && t != "Q_N" && t != "!Q_N")
+            .collect::<Vec<_>>()
+            .join("*")
+    };
+    same_state(&drop_qn(a), &drop_qn(b))
+}
+
 fn is_delay_kind(k: &str) -> bool {
     matches!(k, "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition")
 }
@@ -295,13 +308,18 @@ pub fn compare(ours_path: &Path, kit_path: Option<&Path>) -> Result<Comparison> 
             clock_to_output_ps: crate::fit::verify::clock_to_output_ps(&kit, &oc.name),
         });
 
-        // internal power, matched by pin, related_pin and when; scalars (0) skipped
+        // internal power, matched by pin, related_pin and when (Q_N dropped: ours name states
+        // by Q alone); scalars (0) skipped. The kit's unconditioned input groups have no
+        // counterpart by design (README, "Internal power"): not listed as missing.
         let mut pe = Vec::new();
         for kp in &kc.pins {
             let Some(op) = oc.pin(&kp.name) else { continue };
             for kg in &kp.internal_power {
+                if kg.related_pin.is_none() && kg.when.is_none() {
+                    continue;
+                }
                 let same_when = |a: &Option<String>, b: &Option<String>| match (a, b) {
-                    (Some(x), Some(y)) => same_state(x, y),
+                    (Some(x), Some(y)) => same_power_state(x, y),
                     (None, None) => true,
                     _ => false,
                 };
@@ -466,6 +484,14 @@ mod tests {
             index_2: i2.to_vec(),
             values: i1.iter().map(|&x| i2.iter().map(|&y| f(x, y)).collect()).collect(),
         }
+    }
+
+    #[test]
+    fn a_power_state_named_with_and_without_q_n_is_one_state() {
+        assert!(same_power_state("(D * RESET_B * Q * !Q_N)", "(D * RESET_B * Q)"));
+        assert!(same_power_state("(!RESET_B * !Q * Q_N)", "!Q&!RESET_B"));
+        assert!(!same_power_state("(D * RESET_B * Q * !Q_N)", "(D * RESET_B * !Q)"));
+        assert!(!same_power_state("(D * RESET_B * Q)", "(D * Q)"));
     }
 
     /// A kit table curved along both axes; ours holds the same values at 3 of its 5 index

@@ -174,10 +174,17 @@ tables is written into our output.
   the energy, and the next entry of the table starts from the window the previous one ended
   with (each widening reruns the whole event: the sign-off sample's delay decks took 849k time
   points widening entry by entry and take 658k, every power entry within 0.85% of the
-  entry-by-entry values and no farther from `check`'s independent runs). Input groups: the pin switches away and back in each
-  `when` state at each slew; an edge that moves an output is written 0 there, its energy being
-  in the output's group; an unconditioned group holds the mean of the measured states. Units:
-  the header's capacitance x voltage^2 (pJ).
+  entry-by-entry values and no farther from `check`'s independent runs).
+  Input groups: the pin switches away and back in each `when` state at each slew; an edge that
+  moves an output is written 0 there, its energy being in the output's group. The cell file
+  names every reachable state in which an edge of the pin moves no output (a state no group
+  names draws nothing on the pin: each of its edges moves an output), in the pin's inputs and
+  Q, never Q_N; there is no unconditioned group. OpenSTA weights each group by the probability
+  of its `when`, multiplying pin probabilities as if independent (Q and Q_N both in a `when`
+  make a state held half the time count a quarter), and adds a group without `when` at
+  probability 1 on top of the others: with the kit's states and an unconditioned mean,
+  `report_power` of scan_regs read +56.6% against a transistor-level run of the same vectors
+  (`zetherm power-playback`). Units: the header's capacitance x voltage^2 (pJ).
 - **Leakage**: each state is reached by its cell file's inputs and steps, then every input is
   held for a time H and the supply current read at H/100, H/10 and H after; the state is
   settled when the three agree within 0.01% (two decades of time without a change), else H
