@@ -273,23 +273,26 @@ pub fn node(net: &str) -> String {
     if l == "vdd" || l == "vss" || l == "gnd" || l == "0" { format!("n_{n}") } else { n }
 }
 
+/// A PWL source of a deck (also the design power deck's, `power_playback`).
 #[derive(Debug, Serialize)]
-struct SourceCtx {
-    node: String,
-    pwl: Vec<String>,
+pub(crate) struct SourceCtx {
+    pub(crate) node: String,
+    pub(crate) pwl: Vec<String>,
 }
 
+/// An instance line of a deck.
 #[derive(Debug, Serialize)]
-struct InstCtx {
-    name: String,
-    cell: String,
-    nodes: Vec<String>,
+pub(crate) struct InstCtx {
+    pub(crate) name: String,
+    pub(crate) cell: String,
+    pub(crate) nodes: Vec<String>,
 }
 
+/// A port load of a deck.
 #[derive(Debug, Serialize)]
-struct LoadCtx {
-    node: String,
-    farad: String,
+pub(crate) struct LoadCtx {
+    pub(crate) node: String,
+    pub(crate) farad: String,
 }
 
 #[derive(Debug, Serialize)]

@@ -219,24 +219,7 @@ pub fn vectors(inputs: &[String], plan: &VectorPlan) -> Result<Vectors> {
 // ---------------------------------------------------------------------------------------------
 // The deck
 
-#[derive(Debug, Serialize)]
-struct SourceCtx {
-    node: String,
-    pwl: Vec<String>,
-}
-
-#[derive(Debug, Serialize)]
-struct InstCtx {
-    name: String,
-    cell: String,
-    nodes: Vec<String>,
-}
-
-#[derive(Debug, Serialize)]
-struct LoadCtx {
-    node: String,
-    farad: String,
-}
+use super::playback::{InstCtx, LoadCtx, SourceCtx};
 
 #[derive(Debug, Serialize)]
 struct DesignDeckCtx {
