@@ -39,21 +39,28 @@ meas tran qi integ i(vi_{{ i.name }}) from={{ t0 }} to={{ t1 }}
 echo "I {{ loop.index0 }} $&qi" >> results.txt
 {% endfor %}let th = {{ half }}
 let npts = length(time)
-{% for n in nets %}* {{ n }}: level at t = 0, number of crossings, then each crossing's time as whole
-* ns and the rest (echo prints 6 digits: fs at a whole run's length)
+{% for n in nets %}* {{ n }}: level at t = 0, how often the sampled level flips (a bound on the
+* crossings: a sample exactly at Vdd/2 flips it twice without a crossing), level at the end,
+* then each crossing meas finds, its time as whole ns and the rest (echo prints 6 digits: fs at
+* a whole run's length), until the first it does not find
 let b = v({{ n }}) gt th
 let d = b[1,npts-1] - b[0,npts-2]
 let c = mean(abs(d))*length(d)
 let b0 = b[0]
-echo "N {{ loop.index0 }} $&b0 $&c" >> results.txt
+let bend = b[npts-1]
+echo "N {{ loop.index0 }} $&b0 $&c $&bend" >> results.txt
 let k = 1
 while k le c
   let tc = -1
   meas tran tc when v({{ n }})={{ half }} cross=$&k
-  let hi = floor(tc*1e9)
-  let lo = tc*1e9 - hi
-  echo "X {{ loop.index0 }} $&k $&hi $&lo" >> results.txt
-  let k = k + 1
+  if tc < 0
+    let k = c + 1
+  else
+    let hi = floor(tc*1e9)
+    let lo = tc*1e9 - hi
+    echo "X {{ loop.index0 }} $&k $&hi $&lo" >> results.txt
+    let k = k + 1
+  end
 end
 {% endfor %}echo "DONE" >> results.txt
 .endc

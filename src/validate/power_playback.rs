@@ -392,7 +392,7 @@ pub struct SimResult {
 pub fn parse_results(text: &str, nets: &[String], instances: usize) -> Result<SimResult> {
     let mut charge = None;
     let mut inst: Vec<Option<f64>> = vec![None; instances];
-    let mut heads: Vec<Option<(bool, usize)>> = vec![None; nets.len()];
+    let mut heads: Vec<Option<(bool, usize, bool)>> = vec![None; nets.len()];
     let mut xs: Vec<Vec<f64>> = vec![Vec::new(); nets.len()];
     let idx = |s: &str| -> Result<usize> {
         let k: usize = s.parse()?;
@@ -424,10 +424,10 @@ pub fn parse_results(text: &str, nets: &[String], instances: usize) -> Result<Si
                 }
                 *slot = Some(q);
             }
-            ["N", k, b0, c] => {
+            ["N", k, b0, c, bend] => {
                 let k = idx(k)?;
                 let c: f64 = c.parse()?;
-                heads[k] = Some((b0.parse::<f64>()? > 0.5, c.round() as usize));
+                heads[k] = Some((b0.parse::<f64>()? > 0.5, c.round() as usize, bend.parse::<f64>()? > 0.5));
             }
             ["X", k, j, hi, lo] => {
                 let k = idx(k)?;
@@ -447,10 +447,18 @@ pub fn parse_results(text: &str, nets: &[String], instances: usize) -> Result<Si
     let instances = inst.iter().enumerate().map(|(k, q)| q.ok_or_else(|| anyhow!("results hold no charge of instance {k}"))).collect::<Result<Vec<f64>>>()?;
     let mut out = Vec::new();
     for (k, net) in nets.iter().enumerate() {
-        let (init, count) = heads[k].ok_or_else(|| anyhow!("results hold no line for net {net}"))?;
+        let (init, flips, end) = heads[k].ok_or_else(|| anyhow!("results hold no line for net {net}"))?;
         let crossings = std::mem::take(&mut xs[k]);
-        if crossings.len() != count {
-            bail!("net {net}: {count} crossings counted, {} measured", crossings.len());
+        // the sampled level's flips bound the crossings (a sample exactly at Vdd/2 flips it
+        // twice without one: seed 2 of scan_regs, net d0, 21 flips and 20 crossings); the
+        // crossings must take the level from its start to its end
+        if crossings.len() > flips || (init ^ (crossings.len() % 2 == 1)) != end {
+            bail!(
+                "net {net}: {} crossings measured from level {} to level {} ({flips} flips of the sampled level)",
+                crossings.len(),
+                init as u8,
+                end as u8
+            );
         }
         if let Some(bad) = crossings.iter().find(|t| t.is_nan() || **t <= 0.0) {
             bail!("net {net}: a crossing was not measured (read {bad} s)");
@@ -1162,7 +1170,7 @@ mod tests {
     #[test]
     fn results_are_read_and_checked() {
         let nets = vec!["a".to_string(), "b".to_string()];
-        let ok = "Q -2.5e-12 1e-9 2e-9\nI 0 2e-12\nI 1 0.5e-12\nN 0 1 2\nX 0 1 1 0.25\nX 0 2 3 0.5\nN 1 0 0\nDONE\n";
+        let ok = "Q -2.5e-12 1e-9 2e-9\nI 0 2e-12\nI 1 0.5e-12\nN 0 1 2 1\nX 0 1 1 0.25\nX 0 2 3 0.5\nN 1 0 0 0\nDONE\n";
         let parse_results = |t: &str, n: &[String]| super::parse_results(t, n, 2);
         let r = parse_results(ok, &nets).unwrap();
         assert!((r.charge - 2.5e-12).abs() < 1e-24);
@@ -1175,9 +1183,12 @@ mod tests {
         assert!(r.nets[1].crossings.is_empty() && !r.nets[1].init);
         assert!(parse_results(&ok.replace("DONE\n", ""), &nets).is_err(), "no DONE");
         assert!(parse_results(&ok.replace("Q -2.5e-12", "Q 1"), &nets).is_err(), "charge not measured");
-        assert!(parse_results(&ok.replace("N 0 1 2", "N 0 1 3"), &nets).is_err(), "a crossing missing");
+        assert!(parse_results(&ok.replace("N 0 1 2 1", "N 0 1 2 0"), &nets).is_err(), "a crossing missing: the level does not end where the crossings take it");
+        assert!(parse_results(&ok.replace("N 0 1 2 1", "N 0 1 1 1"), &nets).is_err(), "more crossings than the sampled level flips");
+        // a sample exactly at Vdd/2 flips the sampled level twice without a crossing
+        assert_eq!(parse_results(&ok.replace("N 0 1 2 1", "N 0 1 4 1"), &nets).unwrap().nets[0].crossings.len(), 2);
         assert!(parse_results(&ok.replace("X 0 2 3 0.5", "X 0 2 -1e+09 0"), &nets).is_err(), "a failed meas");
-        assert!(parse_results(&ok.replace("N 1 0 0\n", ""), &nets).is_err(), "a net missing");
+        assert!(parse_results(&ok.replace("N 1 0 0 0\n", ""), &nets).is_err(), "a net missing");
     }
 
     #[test]
