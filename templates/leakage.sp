@@ -6,7 +6,10 @@
 * internal nodes between two off transistors settle over 10 us to 1 ms at 1.2 V 25 C, and not
 * monotonically, so a test over one short window stops early); otherwise H grows tenfold. The
 * outputs must sit at the levels the `when` names, else the slots grow (the state was not
-* reached). Lines: L <point> <state> <leakage power W> <hold H accepted, s>.
+* reached). A run that stops short of its end (ngspice's "timestep too small" at an input edge
+* under a maximum step sized for a long hold: sg13g2_dlhq_1 D&!GATE&Q at ff 1.65 V -40 C, H =
+* 0.39 s) runs again with eight times the time points over the hold, not a longer hold.
+* Lines: L <point> <state> <leakage power W> <hold H accepted, s>.
 * Generated from templates/leakage.sp.
 {% include "common_head.sp" %}
 .control
@@ -29,6 +32,7 @@ let slots = 0
 let ok = 0
 let lvl = 0
 let settle = 0
+let hpts = 0
 while ipt < npt
   let vv = vlist[ipt]
   let tt = tlist[ipt]
@@ -43,12 +47,13 @@ while ipt < npt
   let ok = 0
   let per = ramp0 + settle
   let hold = {{ hold_slots }}*per
+  let hpts = {{ hold_points }}
   while ok = 0
     let tstate = {{ c.nslots }}*per
     let tstop = tstate + hold
     let ta = tstate + hold/100
     let tb = tstate + hold/10
-    let tmx = hold/{{ hold_points }}
+    let tmx = hold/hpts
     let tstep = per/20
 {% for src in c.sources %}{% for e in src.events %}    let {{ e.svar }} = {{ e.start }}
     let {{ e.evar }} = {{ e.svar }} + {{ e.ramp }}
@@ -68,9 +73,19 @@ while ipt < npt
     end
 {% endfor %}    let ok = 1
     if tend < tstop*0.9999
-      let ok = 0
+      let ok = 3
     end
     destroy all
+    if ok = 3
+      * the run stopped short: a finer maximum step, the same hold
+      let ok = 0
+      let hpts = hpts*8
+      let tries = tries + 1
+      if tries > {{ max_tries }}
+        echo "FAIL $&ipt {{ loop.index0 }} run_stopped_short" >> results.txt
+        let ok = 2
+      end
+    else
     if lvl = 0
       * the state was not reached: longer slots
       let ok = 0
@@ -95,6 +110,7 @@ while ipt < npt
           let ok = 2
         end
       end
+    end
     end
     if ok = 1
       let ic = -ic*vv
