@@ -40,11 +40,9 @@ echo "I {{ loop.index0 }} $&qi" >> results.txt
 {% endfor %}let th = {{ half }}
 let npts = length(time)
 {% for n in nets %}* {{ n }}: level at t = 0, how often the sampled level flips (a bound on the
-* crossings: a sample exactly at the level flips it twice without a crossing), level at the
-* end, then each crossing meas finds, its time as whole ns and the rest (echo prints 6 digits:
-* fs at a whole run's length), until the first it does not find. The level is a millionth above
-* Vdd/2: a ramp passes Vdd/2 exactly at its middle, where a time point may fall, and meas finds
-* no crossing through a sample equal to its level.
+* crossings: a sample exactly at Vdd/2 flips it twice without a crossing), level at the end,
+* then each crossing meas finds, its time as whole ns and the rest (echo prints 6 digits: fs at
+* a whole run's length), until the first it does not find
 let b = v({{ n }}) gt th
 let d = b[1,npts-1] - b[0,npts-2]
 let c = mean(abs(d))*length(d)

@@ -362,11 +362,7 @@ impl DesignDeck<'_> {
             tmax: sp(2.0 * guess_delay(self.vdd, self.temp)),
             t0: sp(v.window.0),
             t1: sp(v.window.1),
-            // a millionth above Vdd/2: a PWL input's ramp passes Vdd/2 exactly at its middle,
-            // where the run may place a time point, and meas finds no crossing through a sample
-            // that equals its level (seed 2, d0 at 142.54 ns: 21 transitions, 20 found); the
-            // offset moves a crossing by a millionth of a ramp
-            half: sp(self.vdd / 2.0 * (1.0 + 1e-6)),
+            half: sp(self.vdd / 2.0),
         };
         Ok((render("design_power.sp", &ctx)?, nets))
     }
