@@ -45,7 +45,8 @@ let npts = length(time)
 * a whole run's length), until the first it does not find
 let b = v({{ n }}) gt th
 let d = b[1,npts-1] - b[0,npts-2]
-let c = mean(abs(d))*length(d)
+* rounded: mean x length is a float (20.999... for 21 flips would end the loop one early)
+let c = floor(mean(abs(d))*length(d) + 0.5)
 let b0 = b[0]
 let bend = b[npts-1]
 echo "N {{ loop.index0 }} $&b0 $&c $&bend" >> results.txt

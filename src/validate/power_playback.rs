@@ -450,7 +450,7 @@ pub fn parse_results(text: &str, nets: &[String], instances: usize) -> Result<Si
         let (init, flips, end) = heads[k].ok_or_else(|| anyhow!("results hold no line for net {net}"))?;
         let crossings = std::mem::take(&mut xs[k]);
         // the sampled level's flips bound the crossings (a sample exactly at Vdd/2 flips it
-        // twice without one: seed 2 of scan_regs, net d0, 21 flips and 20 crossings); the
+        // twice without one); the
         // crossings must take the level from its start to its end
         if crossings.len() > flips || (init ^ (crossings.len() % 2 == 1)) != end {
             bail!(
