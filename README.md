@@ -392,7 +392,12 @@ error, each instance's power in both (its own supply pin in the run), the window
 points of the run and every net's transitions and duty; the command fails when the error exceeds
 `playback.power_total`. 32 cycles of scan_regs at tt 1.2 V 25 C are about 10000 time points
 (but a time point of the whole design costs 12-15 ms of ngspice CPU, about 11 times one of
-the sign-off sample's characterisation decks, 1.2 ms, on the same machine: 115-150 s per run). What it measures now is in UNMET.md.
+the sign-off sample's characterisation decks, 1.2 ms, on the same machine: 115-150 s per run).
+Measured at tt 1.2 V 25 C with the sign-off library: +5.06%, +4.70% and +4.17% at seeds 1, 2
+and 3 (seed 1: OpenSTA 68.47 uW, ngspice 65.17 uW; the storage cells +5.1% together, the
+combinational ones +4.6%; per instance from -22% for dlhq_1 to +16% for sdfbbp_1). With the
+kit's `when` states and an unconditioned mean group on every input pin (as the kit writes
+them) the same run read +56.6%, and the kit's own Liberty +86% (README, "Internal power").
 
 ## CI budget by count
 

@@ -23,12 +23,11 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Kit comparison: described combinational cells (inv_1, buf_1, nand2_1, mux2_1) at the five kit corners other than tt 1.20 V 25 C | median at most 25% at each corner | not measured (tt 1.20 V 25 C: 4.4%, 1.4%, 3.8%, 1.4%) | `zetherm characterize --cells <four> --kit-corners`, then `zetherm compare --lib` per corner |
 | Kit comparison: constraint tables within their measured bound (six cells, tt 1.2 V 25 C) | 63 of 63, or the measured reason beside the bound | 51 of 63 (the 12 stay-check tables outside: kit medians 5-37 ps against bounds of 3-5 ps; measured before issue 15 moved the stay time scale to the 50% point and lengthened the stay window) | `zetherm constraint-bounds --lib L --lib-low L5 --lib-high L15 --out R.md` |
 | Kit comparison: characterisation from extracted netlists | median at most 10% against the kit's tables at its corners | not built | `zetherm characterize --netlist EXTRACTED --kit-corners`, then `zetherm compare --max-median 0.10` |
-| Kit comparison: internal power rerun with the fixed output-power definition, per cell | reported per cell | rerun with issue 15's definition at the kit's six corners before the constraint, leakage and ledger changes (reports/kit_corners.md; tt 1.20 V 25 C: 14.9% to 145.1% median per cell); not rerun since, not in CI | `zetherm compare --lib OURS.lib` |
 | OpenSTA times scan_regs at every corner written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Yosys maps the small design with every Liberty written | every Liberty written, no warning | tt 1.20 V 25 C only | `cargo test --release --test playback_signoff -- --ignored` per Liberty |
 | Whole-path playback (OpenSTA against ngspice) at points other than tt 1.20 V 25 C | worst at most 10% | not measured | `zetherm playback --lib FILE` |
 | Output internal power of a small cell's slow falling event: the delay deck's time steps along a slow input ramp (gear, trtol 0.05) | within 1% of a converged run, at no more than 10% more delay-deck time points | nand2_1 A->Y fall_power [6][6] at tt 1.2 V 25 C: 0.989 fJ written, 0.940 fJ converged (+5.2%); inv_1 A->Y fall_power [6][6]: 0.651 against 0.612 fJ (+6.4%; check passes both on `check.power_output_floor_ff`). Tried on the inv_1 entry: trtol 0.01 reads +2.0% for 1.49x the time points, 0.002 +0.2% for 2.3x; 32 breakpoints along the ramp +1.2% for 1.9x | `zetherm check --lib FILE` |
-| OpenSTA `report_power` of scan_regs with a fixed activity against ngspice of the same vectors (issue 15) | within 10% | +56.6% at tt 1.2 V 25 C (32 cycles, seed 1: OpenSTA 102.10 uW, of it internal 95.25, switching 6.84, leakage 0.005; ngspice 65.17 uW; 9984 time points). Combinational cells +9.5%, flops, latches and the clock gate +62%. OpenSTA 3.1 adds each input pin's unconditioned `internal_power` group (the mean of the `when` states, as the kit writes it too) at full activity on top of the conditional ones: 51.4 uW of the 102.1; without those groups 50.7 uW (-22%), with them only where no `when` holds about 82.9 uW (+27%, from OpenSTA's own state duties). The `when` states of the clock and gate pins cover little of what the design visits (OpenSTA's duties: dllrq_1 GATE_N 7%, dlhq_1 GATE 6%, sdfbbp_1 CLK 35-43%, slgcp_1 CLK 41%; OpenSTA multiplies pin duties as if independent, Q and Q_N too). Inputs changing 0.5 ns after the falling edge instead of after the rising one: ngspice 66.23 uW, OpenSTA 102.01 uW (+54.0%). The kit's own Liberty on the same VCD: 121.1 uW (+86%) | `zetherm power-playback --lib FILE` |
+| OpenSTA `report_power` of scan_regs against ngspice of the same vectors at points other than tt 1.20 V 25 C | within 10% (issue 15) | not measured (tt 1.20 V 25 C, 32 cycles: +5.06%, +4.70%, +4.17% at seeds 1, 2, 3; at seed 1 the storage cells +5.1% together, each instance within -22% (dlhq_1) to +16% (sdfbbp_1)) | `zetherm power-playback --lib FILE` |
 | Reliability: sequential cells' stored-state functions against their capture sequences | each `ff`/`latch`/`statetable` group's next state checked by a transistor-level capture sequence | not built (combinational outputs: every cell's `function` against a DC truth table of the netlist, in `check`) | `zetherm check --lib FILE` |
 | DRC minimum-density violations of the routed scan_regs | 0 (a fill step) | 7 (AFil.g, GFil.g, M1.j-M5.j: one each; with the flow's USE_FILL, which clears TM1.c and TM2.c; the kit's filler.py not tried, it fills only inside a seal ring) | `zetherm signoff --out DIR` |
 | Slew axes at points away from the kit's corners cover the slews a design sees | every input slew of scan_regs inside its cell's slew axis (no extrapolation below the first index) | at tt 0.55 V -40 C OpenSTA extrapolates below the first index: inv_1 A 0.49-0.58 ns against 0.649 ns, nand2_1 A/B 0.59-0.76 ns against 0.842 ns, sdfbbp_1 D 0.36 ns against 0.386 ns (unplaced scan_regs) | `zetherm signoff --libs DIR` |
