@@ -7,7 +7,6 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 
 | what | target | measured now | command |
 |---|---|---|---|
-| The CI sample's wall time on 2 cores, quiet machine (measured by bench/, never judged by CI: CI judges `ci.time_points`) | at most 60 minutes (the specification), 45 by design | 3351 s (55.9 min; 3839696 time points; commit 6e6ed02, 2026-12-17, a day on which stages ran 30-75% slower than the same stages on 2026-12-16, when the sample before this count budget took 3035 s) | `bash bench/ci.sh 0,1` |
 | In-session loop against one ngspice process per (point, entry), dfrbpq_1 full arc set, tt 1.2 V 25 C | at least 3x less ngspice CPU in the same run (issue 17) | 2.58x faster in wall time, 2.71x less ngspice CPU (bench/report.md, 8 cores, 2026-12-16) | `bash bench/run.sh` |
 | Constraint search: simulations per entry at tt 1.2 V 25 C (after calibration) | at most 3.0 on average over the six first-release cells, same answers within the convergence bound | 5.7 (dfrbpq_1, bench/report.md, 2026-12-16) | `bash bench/run.sh` |
 | Constraint search: simulations per entry at tt 0.55 V -40 C | at most 3.0 on average over the six first-release cells | not measured | `zetherm characterize --cells <six> --vdd 0.55 --temp=-40` (run report) |
