@@ -60,3 +60,23 @@ fn power_check_deck_gives_the_ideal_inverters_energies() {
         assert!((c.reference - want).abs() < 1e-4 * drawn, "{} {}: {} fJ, known {} fJ", c.entry_type, c.at, c.reference, want);
     }
 }
+
+/// Entry counts outside what the checks sample are refused before any file is read or deck run.
+#[test]
+fn entry_counts_outside_their_range_are_refused() {
+    let o = |power_entries, constraint_entries| CheckOptions {
+        lib: "no_such.lib".into(),
+        jobs: 1,
+        cache: std::env::temp_dir(),
+        netlist: None,
+        constraint_entries,
+        power_entries,
+    };
+    for (p, c, what) in [(0, 1, "--power-entries 0"), (3, 1, "--power-entries 3"), (1, 0, "--constraint-entries 0"), (1, 4, "--constraint-entries 4")] {
+        let e = zetherm::validate::check::check_all(&o(p, c)).unwrap_err().to_string();
+        assert!(e.contains(what), "{e}");
+    }
+    // in range, the next refusal is the missing file
+    let e = format!("{:#}", zetherm::validate::check::check_all(&o(2, 3)).unwrap_err());
+    assert!(e.contains("no_such.lib"), "{e}");
+}

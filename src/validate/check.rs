@@ -382,6 +382,13 @@ pub fn kit_rows(lib: &Library, kit: &Library) -> Vec<ArcCheck> {
 
 /// Every row of a check, and the entry-type comparisons behind the "independent" rows.
 pub fn check_all(o: &CheckOptions) -> Result<(Vec<ArcCheck>, Vec<Compared>)> {
+    // refused before any simulation
+    if !(1..=2).contains(&o.power_entries) {
+        bail!("--power-entries {}: give 1 or 2 entries per internal-power table", o.power_entries);
+    }
+    if !(1..=3).contains(&o.constraint_entries) {
+        bail!("--constraint-entries {}: give 1, 2 or 3 entries per table", o.constraint_entries);
+    }
     let lib = read_library(&o.lib)?;
     let p = point_of(&lib)?;
     let setup = Setup::new(o.netlist.as_deref())?;
