@@ -425,10 +425,56 @@ pub struct DeckBuild<'a> {
     pub cell_netlist: &'a Path,
 }
 
+/// A connected pin of an instance: (pin, net, whether the pin drives the net).
+pub(crate) type PinNet = (String, String, bool);
+
+/// Full 0-100% ramp of an input driven at the SDC's input transition (s).
+pub fn input_ramp(drive: &Drive, header: &LibertyHeader) -> f64 {
+    drive.input_transition * header.units.time_s * ramp_per_slew(header)
+}
+
+/// The deck line of instance `i`: its ports in the kit netlist's order, the supply on node
+/// `vdd`, ground on 0, a connected pin on `node_of(net)`, an open output on a node of its own;
+/// and each connected pin with its net and whether the pin drives it. `name_of` spells the instance
+/// and open-pin names as the deck's nodes are spelt. A pin the kit netlist lacks and an open
+/// input are errors. Shared by the path decks and the design power deck.
+pub(crate) fn instance_ctx(
+    i: &Instance,
+    info: &dyn CellInfo,
+    vdd: String,
+    name_of: fn(&str) -> String,
+    mut node_of: impl FnMut(&str) -> Result<String>,
+) -> Result<(InstCtx, Vec<PinNet>)> {
+    let ports = info.ports(&i.cell)?;
+    for pin in i.conns.keys() {
+        if !ports.contains(pin) {
+            bail!("instance {} connects {pin}, which is not a port of {} in the kit netlist", i.name, i.cell);
+        }
+    }
+    let mut nodes = Vec::new();
+    let mut nets = Vec::new();
+    for port in &ports {
+        let nd = match port.as_str() {
+            "VDD" | "VPWR" => vdd.clone(),
+            "VSS" | "VGND" => "0".to_string(),
+            pin => match i.conns.get(pin) {
+                Some(net) => {
+                    nets.push((pin.to_string(), net.clone(), info.is_output(&i.cell, pin)?));
+                    node_of(net)?
+                }
+                None if info.is_output(&i.cell, pin)? => format!("nc_{}_{}", name_of(&i.name), name_of(pin)),
+                None => bail!("instance {} ({}): input {pin} is not connected", i.name, i.cell),
+            },
+        };
+        nodes.push(nd);
+    }
+    Ok((InstCtx { name: name_of(&i.name), cell: i.cell.clone(), nodes }, nets))
+}
+
 impl DeckBuild<'_> {
     /// Full 0-100% ramp of an input driven at the SDC's input transition (s).
     pub fn ramp(&self) -> f64 {
-        self.drive.input_transition * self.header.units.time_s * ramp_per_slew(self.header)
+        input_ramp(self.drive, self.header)
     }
 
     pub fn render(&self, p: &PathSpec, scale: f64) -> Result<String> {
@@ -448,33 +494,15 @@ impl DeckBuild<'_> {
             Ok(nd)
         };
         for i in &insts {
-            let ports = self.info.ports(&i.cell)?;
-            let mut nodes = Vec::new();
-            for port in &ports {
-                let nd = match port.as_str() {
-                    "VDD" | "VPWR" => "vdd".to_string(),
-                    "VSS" | "VGND" => "0".to_string(),
-                    pin => match i.conns.get(pin) {
-                        Some(net) => {
-                            if self.info.is_output(&i.cell, pin)? {
-                                driven.insert(net.clone());
-                            } else {
-                                needed.insert(net.clone());
-                            }
-                            check_node(net)?
-                        }
-                        None if self.info.is_output(&i.cell, pin)? => format!("nc_{}_{}", node(&i.name), node(pin)),
-                        None => bail!("instance {} ({}): input {pin} is not connected", i.name, i.cell),
-                    },
-                };
-                nodes.push(nd);
-            }
-            for pin in i.conns.keys() {
-                if !ports.contains(pin) {
-                    bail!("instance {} connects {pin}, which is not a port of {} in the kit netlist", i.name, i.cell);
+            let (ctx, nets) = instance_ctx(i, self.info, "vdd".to_string(), node, &mut check_node)?;
+            for (_, net, drives) in nets {
+                if drives {
+                    driven.insert(net);
+                } else {
+                    needed.insert(net);
                 }
             }
-            instances.push(InstCtx { name: node(&i.name), cell: i.cell.clone(), nodes });
+            instances.push(ctx);
         }
         let sources: Vec<String> = needed.difference(&driven).cloned().collect();
         let missing: Vec<&String> = sources.iter().filter(|s| !p.init.contains_key(*s)).collect();

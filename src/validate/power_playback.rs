@@ -18,7 +18,6 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use crate::characterize::Setup;
-use crate::deck::stimulus::ramp_per_slew;
 use crate::deck::{guess_delay, render, sp};
 use crate::kit::header::LibertyHeader;
 use crate::liberty::read::read_library;
@@ -219,7 +218,7 @@ pub fn vectors(inputs: &[String], plan: &VectorPlan) -> Result<Vectors> {
 // ---------------------------------------------------------------------------------------------
 // The deck
 
-use super::playback::{InstCtx, LoadCtx, SourceCtx};
+use super::playback::{InstCtx, LoadCtx, SourceCtx, input_ramp, instance_ctx};
 
 #[derive(Debug, Serialize)]
 struct DesignDeckCtx {
@@ -271,7 +270,7 @@ pub struct DesignDeck<'a> {
 impl DesignDeck<'_> {
     /// Full 0-100% ramp of an input driven at the SDC's input transition (s).
     pub fn ramp(&self) -> f64 {
-        self.drive.input_transition * self.header.units.time_s * ramp_per_slew(self.header)
+        input_ramp(self.drive, self.header)
     }
 
     /// The deck and its nets (in the order results.txt numbers them).
@@ -290,35 +289,17 @@ impl DesignDeck<'_> {
         let mut loaded = BTreeSet::new();
         let mut instances = Vec::new();
         for i in &n.instances {
-            let ports = self.info.ports(&i.cell)?;
-            for pin in i.conns.keys() {
-                if !ports.contains(pin) {
-                    bail!("instance {} connects {pin}, which is not a port of {} in the kit netlist", i.name, i.cell);
+            let (ctx, conns) = instance_ctx(i, self.info, format!("vdd_{}", net_node(&i.name)), net_node, |net| Ok(net_node(net)))?;
+            for (pin, net, drives) in conns {
+                if drives {
+                    if let Some(d) = driven.insert(net.clone(), format!("{}/{pin}", i.name)) {
+                        bail!("net {net} has two drivers: {d} and {}/{pin}", i.name);
+                    }
+                } else {
+                    loaded.insert(net);
                 }
             }
-            let mut nodes = Vec::new();
-            for port in &ports {
-                let nd = match port.as_str() {
-                    "VDD" | "VPWR" => format!("vdd_{}", net_node(&i.name)),
-                    "VSS" | "VGND" => "0".to_string(),
-                    pin => match i.conns.get(pin) {
-                        Some(net) => {
-                            if self.info.is_output(&i.cell, pin)? {
-                                if let Some(d) = driven.insert(net.clone(), format!("{}/{pin}", i.name)) {
-                                    bail!("net {net} has two drivers: {d} and {}/{pin}", i.name);
-                                }
-                            } else {
-                                loaded.insert(net.clone());
-                            }
-                            net_node(net)
-                        }
-                        None if self.info.is_output(&i.cell, pin)? => format!("nc_{}_{}", net_node(&i.name), net_node(pin)),
-                        None => bail!("instance {} ({}): input {pin} is not connected", i.name, i.cell),
-                    },
-                };
-                nodes.push(nd);
-            }
-            instances.push(InstCtx { name: net_node(&i.name), cell: i.cell.clone(), nodes });
+            instances.push(ctx);
         }
         for inp in &n.inputs {
             if let Some(d) = driven.get(inp) {
