@@ -168,29 +168,25 @@ pub fn point_of(lib: &Library) -> Result<OperatingPoint> {
 /// Two `when` strings name the same state if they hold the same literals, whatever their
 /// order or operator spelling (`A&!B` = `!B * A`).
 pub fn same_state(a: &str, b: &str) -> bool {
-    let lits = |w: &str| {
-        let mut v: Vec<String> = w
-            .split(|c: char| c == '&' || c == '*')
-            .map(|t| t.trim().trim_matches(|c| c == '(' || c == ')').replace(' ', ""))
-            .filter(|t| !t.is_empty())
-            .collect();
-        v.sort();
-        v
-    };
-    lits(a) == lits(b)
+    literals(a) == literals(b)
+}
+
+/// The literals of a conjunction `when`, sorted: `(!B * A)` -> [A, !B].
+fn literals(w: &str) -> Vec<String> {
+    let mut v: Vec<String> = w
+        .split(|c: char| c == '&' || c == '*')
+        .map(|t| t.trim().trim_matches(|c| c == '(' || c == ')').replace(' ', ""))
+        .filter(|t| !t.is_empty())
+        .collect();
+    v.sort();
+    v
 }
 
 /// Two internal-power `when` strings name the same state: [`same_state`] once the Q_N literals
 /// are dropped from both (Q_N is !Q; our input groups name states by Q alone).
 pub fn same_power_state(a: &str, b: &str) -> bool {
-    let drop_qn = |w: &str| {
-        w.split(|c: char| c == '&' || c == '*')
-            .map(|t| t.trim().trim_matches(|c| c == '(' || c == ')').replace(' ', ""))
-            .filter(|t| !t.is_empty() && t != "Q_N" && t != "!Q_N")
-            .collect::<Vec<_>>()
-            .join("*")
-    };
-    same_state(&drop_qn(a), &drop_qn(b))
+    let without_qn = |w: &str| literals(w).into_iter().filter(|t| t != "Q_N" && t != "!Q_N").collect::<Vec<_>>();
+    without_qn(a) == without_qn(b)
 }
 
 fn is_delay_kind(k: &str) -> bool {
