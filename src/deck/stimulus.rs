@@ -138,7 +138,8 @@ struct DelayCtx {
     step_refine: f64,
     nslots: usize,
     max_tries: usize,
-    energy_widen: usize,
+    /// the most the energy's window after the edge is widened (x2 steps), carried or not
+    energy_widen_max: f64,
 }
 
 /// Deck node of a cell pin: `p_` + the pin in lower case. The prefix keeps node vectors apart
@@ -276,7 +277,7 @@ pub fn render_delay_deck(d: &DeckScope, stimulus: &DelayStimulus) -> Result<Stri
         step_refine: 8.0,
         nslots: stimulus.steps.len() + 1,
         max_tries: 8,
-        energy_widen: 4,
+        energy_widen_max: 16.0,
     };
     render("delay.sp", &ctx)
 }

@@ -93,7 +93,6 @@ let ql = 0
 let ilk = 0
 let ilq = 0
 let tq = 0
-let ew = 0
 let wmul = 1
 let eint = 0
 let d0 = 0
@@ -158,7 +157,6 @@ while ipt < npt
     if ie > nscout
       let dest = dest*wmul
     end
-    let ew = 0
     let ok = 0
     while ok = 0
       * slot period: edges before the measured one settle within it
@@ -245,10 +243,11 @@ while ipt < npt
           let ok = 0
           let test = tmin
         else
-          * an unsettled energy widens the window after the edge alone, at most 4 times (x2 each)
-          if ie >= nscout and ew < 4 and abs(ilk - ilq)*(tend - tm0)*vv > 0.01*abs(eint) + 1e-18
+          * an unsettled energy widens the window after the edge alone, x2 each time, to at most
+          * 16.0 times its own width, carried or not (a tail that never settles
+          * must not grow the window from one entry to the next without bound)
+          if ie >= nscout and wmul < 16.0 and abs(ilk - ilq)*(tend - tm0)*vv > 0.01*abs(eint) + 1e-18
             let ok = 0
-            let ew = ew + 1
             let dest = dest*2
             let wmul = wmul*2
           end

@@ -172,7 +172,7 @@ tables is written into our output.
   after the output has switched: the window after the edge doubles (at most four times) while
   the supply current's change over its last quarter, carried over the window, is over 1% of
   the energy, and the next entry of the table starts from the window the previous one ended
-  with (each widening reruns the whole event: the sign-off sample's delay decks took 849k time
+  with, never past 16 times its own (each widening reruns the whole event: the sign-off sample's delay decks took 849k time
   points widening entry by entry and take 658k, every power entry within 0.85% of the
   entry-by-entry values and no farther from `check`'s independent runs).
   Input groups: the pin switches away and back in each `when` state at each slew; an edge that
