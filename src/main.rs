@@ -197,6 +197,9 @@ enum Cmd {
     },
     /// Fit every number of our Liberty files against V and T; report inversion voltages
     Fit(zetherm::fit::cli::FitArgs),
+    /// Per arc, the supply where dD/dT = 0 at 25 C and where the -40 C and 125 C delays cross, at
+    /// a fixed input slew and load, from a fit; and the worst temperature at each supply
+    Inversion(zetherm::fit::cli::InversionArgs),
     /// Write Liberty at (V, T) points from a fit alone, no simulation
     LibertyFromFit(zetherm::fit::cli::FromFitArgs),
     /// Characterise at points the fit never saw and report the fit's error per arc and entry
@@ -331,6 +334,7 @@ fn real_main() -> Result<()> {
             }
         }
         Cmd::Fit(a) => zetherm::fit::cli::fit(a)?,
+        Cmd::Inversion(a) => zetherm::fit::cli::inversion(a)?,
         Cmd::LibertyFromFit(a) => zetherm::fit::cli::liberty_from_fit(a)?,
         Cmd::Verify(a) => {
             if !zetherm::fit::cli::verify(a)? {

@@ -57,6 +57,7 @@ pub struct Verify {
     pub unseen_worst: Limit,
     pub constraint_resolution_multiple: Limit,
     pub constraint_clock_to_output: Limit,
+    pub delay_floor_of_transition: Limit,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -174,6 +174,56 @@ fn past_limit_verify_delay_written_and_read_back_fails_and_within_passes() {
     }
 }
 
+/// A delay entry near zero (a slow input ramp into a small load: the output crosses 50% before
+/// the input does) is held to 5% of spec verify.delay_floor_of_transition times its output
+/// transition. The sample's sg13g2_inv_1 A->Y cell_fall [6][0] is set to -0.01 ns in the direct
+/// library and moved by the limit +/- 0.01% of it in the fitted one, on each side, alone.
+fn near_zero_case(side: f64, margin: f64) -> (bool, Vec<EntryError>) {
+    let mut direct = sample();
+    let floor = zetherm::spec::limits().verify.delay_floor_of_transition.value;
+    let (tr, at) = {
+        let c = direct.cells.iter_mut().find(|c| c.name == "sg13g2_inv_1").expect("inv_1 in the sample");
+        let t = c.pins.iter_mut().flat_map(|p| p.timings.iter_mut()).find(|t| t.related_pin == "A").expect("A->Y");
+        let tr = t.tables.iter().find(|nt| nt.kind == "fall_transition").unwrap().table.values[6][0];
+        let d = &mut t.tables.iter_mut().find(|nt| nt.kind == "cell_fall").unwrap().table.values[6][0];
+        *d = -0.01;
+        (tr, *d)
+    };
+    assert!(floor * tr > 0.01, "the case needs |delay| below the floor: transition {tr}");
+    let mut fitted = direct.clone();
+    {
+        let c = fitted.cells.iter_mut().find(|c| c.name == "sg13g2_inv_1").unwrap();
+        let t = c.pins.iter_mut().flat_map(|p| p.timings.iter_mut()).find(|t| t.related_pin == "A").unwrap();
+        t.tables.iter_mut().find(|nt| nt.kind == "cell_fall").unwrap().table.values[6][0] = at + side * tol_rel() * floor * tr * (1.0 + margin);
+    }
+    let (pass, failing, _) = verdict(&direct, &fitted, false);
+    (pass, failing)
+}
+
+#[test]
+fn past_limit_verify_near_zero_delay_late_fails() {
+    let (pass, failing) = near_zero_case(1.0, 1e-4);
+    assert!(!pass);
+    assert_eq!(failing.len(), 1);
+    assert_eq!((failing[0].cell.as_str(), failing[0].kind.as_str(), failing[0].pos), ("sg13g2_inv_1", "cell_fall", Pos::Value(6, 0)));
+}
+
+#[test]
+fn past_limit_verify_near_zero_delay_early_fails() {
+    let (pass, failing) = near_zero_case(-1.0, 1e-4);
+    assert!(!pass && failing.len() == 1, "{failing:?}");
+}
+
+#[test]
+fn within_limit_verify_near_zero_delay_late_passes() {
+    assert!(near_zero_case(1.0, -1e-4).0);
+}
+
+#[test]
+fn within_limit_verify_near_zero_delay_early_passes() {
+    assert!(near_zero_case(-1.0, -1e-4).0);
+}
+
 /// Where a constraint entry sits in a library: (cell, group, kind, position).
 fn entry_key(e: &EntryError) -> (String, String, String, Pos) {
     (e.cell.clone(), e.group.clone(), e.kind.clone(), e.pos)

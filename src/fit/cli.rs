@@ -8,7 +8,8 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use super::from_fit::write_at;
-use super::inversion::{arc_inversions, csv, markdown};
+use super::inversion::{FixedInversion, arc_inversions, csv, fixed_inversions, fixed_markdown, markdown, worst_csv};
+use super::train::CornerFit;
 use super::report::{fit_markdown, write_verify};
 use super::train::{FitFile, FitOptions, run_fit};
 use super::verify::{VerifyOptions, kit_comparison};
@@ -43,11 +44,20 @@ pub fn fit(a: FitArgs) -> Result<()> {
     write_atomic(&dir.join("fit.md"), &fit_markdown(&f, &a.out))?;
     let mut md = String::new();
     let mut cs = String::new();
+    let mut worst = String::new();
     for (c, d) in f.corners.iter().zip(&data) {
         let train: BTreeMap<String, Vec<f64>> = d.series.iter().map(|(id, v)| (id.to_string(), v.clone())).collect();
         let rows = arc_inversions(c, &train);
         md.push_str(&markdown(c, &rows));
         md.push('\n');
+        let (slew, load) = kit_middle(c)?;
+        let fixed = fixed_inversions(c, Some(d), slew, load, a.threads.unwrap_or_else(threads))?;
+        let u = &c.skeleton.header.units;
+        md.push_str(&fixed_markdown(c, &fixed, u.time_s / 1e-9, u.cap_f / 1e-12));
+        md.push('\n');
+        let w = worst_csv(c, &fixed, u.time_s / 1e-9);
+        worst.push_str(if worst.is_empty() { &w } else { w.split_once('\n').map(|x| x.1).unwrap_or("") });
+        print_fixed(c, &fixed);
         let t = csv(c, &rows);
         cs.push_str(if cs.is_empty() { &t } else { t.split_once('\n').map(|x| x.1).unwrap_or("") });
         for r in &rows {
@@ -59,7 +69,129 @@ pub fn fit(a: FitArgs) -> Result<()> {
     }
     write_atomic(&dir.join("inversion.md"), &md)?;
     write_atomic(&dir.join("inversion.csv"), &cs)?;
-    println!("wrote {} ({:.1} s); reports fit.md, inversion.md, inversion.csv in {}", a.out.display(), t0.elapsed().as_secs_f64(), dir.display());
+    write_atomic(&dir.join("worst_temperature.csv"), &worst)?;
+    println!("wrote {} ({:.1} s); reports fit.md, inversion.md, inversion.csv, worst_temperature.csv in {}", a.out.display(), t0.elapsed().as_secs_f64(), dir.display());
+    Ok(())
+}
+
+/// The kit's middle index values of its delay template (slew, load; library units): the
+/// default fixed entry of the inversion figures (0.3294 ns, 0.0648 pF in sg13g2_stdcell).
+pub fn kit_middle(c: &CornerFit) -> Result<(f64, f64)> {
+    let t = c.skeleton.header.delay_template()?;
+    match (t.indices.first(), t.indices.get(1)) {
+        (Some(a), Some(b)) if !a.is_empty() && !b.is_empty() => Ok((a[a.len() / 2], b[b.len() / 2])),
+        _ => bail!("the delay template {} has no two index axes", t.name),
+    }
+}
+
+fn print_fixed(c: &CornerFit, rows: &[FixedInversion]) {
+    let u = &c.skeleton.header.units;
+    let roots = |r: &[(f64, f64)]| {
+        if r.is_empty() {
+            "none".to_string()
+        } else {
+            r.iter().map(|(v, e)| format!("{v:.3} V ± {e:.3}")).collect::<Vec<_>>().join(", ")
+        }
+    };
+    for r in rows {
+        let inside = super::inversion::inside_ranges(&r.worst);
+        println!(
+            "{} {} {} {} at {:.4} ns, {:.4} pF: dD/dT = 0 at {}; {}/{} C crossing at {}; worst temperature inside the range at {}",
+            c.corner,
+            r.cell,
+            r.arc,
+            r.kind,
+            r.slew * u.time_s / 1e-9,
+            r.load * u.cap_f / 1e-12,
+            roots(&r.dddt),
+            crate::point::model_temp_range().0,
+            crate::point::model_temp_range().1,
+            roots(&r.cross),
+            if inside.is_empty() {
+                "no supply".to_string()
+            } else {
+                inside.iter().map(|(a, b, w)| format!("{a:.3}-{b:.3} V (up to {:+.2}%)", 100.0 * w.excess)).collect::<Vec<_>>().join(", ")
+            }
+        );
+    }
+}
+
+#[derive(Args, Clone, Debug)]
+pub struct InversionArgs {
+    /// The fit (FIT.json of `zetherm fit`)
+    #[arg(long)]
+    pub fit: PathBuf,
+    #[arg(long, default_value = "tt")]
+    pub corner: String,
+    /// Input slew (ns, the Liberty's slew thresholds); default the kit's middle index value
+    #[arg(long)]
+    pub slew: Option<f64>,
+    /// Output load (pF); default the kit's middle index value
+    #[arg(long)]
+    pub load: Option<f64>,
+    /// Only these cells (comma separated)
+    #[arg(long, value_delimiter = ',')]
+    pub cells: Vec<String>,
+    /// The fit's training libraries, for the uncertainty of each supply (default: the folder
+    /// the fit names as its sources)
+    #[arg(long)]
+    pub libs: Option<PathBuf>,
+    /// Write inversion.md and worst_temperature.csv of this slew and load here
+    #[arg(long)]
+    pub out: Option<PathBuf>,
+    #[arg(long)]
+    pub threads: Option<usize>,
+}
+
+/// `zetherm inversion`: per arc, the supply where dD/dT = 0 at 25 C and the supply where the
+/// cold and hot delays cross, at any fixed input slew and load, from the fit.
+pub fn inversion(a: InversionArgs) -> Result<()> {
+    let f = FitFile::load(&a.fit)?;
+    let mut c = f.corner(ProcessCorner::parse(&a.corner)?)?.clone();
+    if !a.cells.is_empty() {
+        for cell in &a.cells {
+            if !c.skeleton.cells.iter().any(|k| &k.name == cell) {
+                bail!("the fit {} has no cell {cell}", a.fit.display());
+            }
+        }
+        c.numbers.retain(|n| a.cells.contains(&n.id.cell));
+    }
+    let u = c.skeleton.header.units.clone();
+    let (ks, kl) = kit_middle(&c)?;
+    for (name, x) in [("--slew", a.slew), ("--load", a.load)] {
+        if let Some(x) = x {
+            if !(x > 0.0 && x.is_finite()) {
+                bail!("{name} must be a positive number (got {x})");
+            }
+        }
+    }
+    let slew = a.slew.map(|s| s * 1e-9 / u.time_s).unwrap_or(ks);
+    let load = a.load.map(|l| l * 1e-12 / u.cap_f).unwrap_or(kl);
+    let libs = match &a.libs {
+        Some(l) => l.clone(),
+        None => c
+            .sources
+            .first()
+            .and_then(|s| Path::new(s).parent().map(Path::to_path_buf))
+            .ok_or_else(|| anyhow::anyhow!("the fit names no training libraries: give --libs DIR"))?,
+    };
+    let data = super::data::load_dir(&libs).map_err(|e| anyhow::anyhow!("the fit's training libraries (for the uncertainties): {e:#}; give --libs DIR"))?;
+    let d = data
+        .into_iter()
+        .find(|d| d.corner == c.corner)
+        .ok_or_else(|| anyhow::anyhow!("{} holds no libraries at corner {}", libs.display(), c.corner))?;
+    let pts: Vec<(f64, f64)> = d.points.iter().map(|p| (p.vdd, p.temp)).collect();
+    if pts != c.points {
+        bail!("the libraries in {} are not the fit's training set ({} points against the fit's {})", libs.display(), pts.len(), c.points.len());
+    }
+    let rows = fixed_inversions(&c, Some(&d), slew, load, a.threads.unwrap_or_else(threads))?;
+    print_fixed(&c, &rows);
+    if let Some(dir) = &a.out {
+        std::fs::create_dir_all(dir)?;
+        write_atomic(&dir.join("inversion.md"), &fixed_markdown(&c, &rows, u.time_s / 1e-9, u.cap_f / 1e-12))?;
+        write_atomic(&dir.join("worst_temperature.csv"), &worst_csv(&c, &rows, u.time_s / 1e-9))?;
+        println!("wrote inversion.md and worst_temperature.csv in {}", dir.display());
+    }
     Ok(())
 }
 

@@ -12,12 +12,16 @@ use crate::liberty::Library;
 use crate::point::OperatingPoint;
 
 /// The fit's library at (V, T). Refuses points outside the fit's range, and any entry whose
-/// model gives a value a Liberty reader would reject (a non-positive delay, transition or
-/// axis step).
+/// model gives a value a Liberty reader would reject (a non-positive transition or axis step)
+/// or the fit did not train it to (a non-positive delay whose training values were all
+/// positive).
 pub fn library_at(c: &CornerFit, fit_name: &str, vdd: f64, temp: f64) -> Result<Library> {
     let p = OperatingPoint::new(c.corner, vdd, temp)?;
     c.check_range(vdd, temp)?;
     let models = c.models();
+    // delays fitted signed may pass through zero (slow input ramps); every other time, and an
+    // axis, must stay positive
+    let signed: std::collections::BTreeSet<&super::data::NumberId> = c.numbers.iter().filter(|n| n.signed).map(|n| &n.id).collect();
     let mut lib = c.skeleton.clone();
     let mut err: Option<String> = None;
     walk(&mut lib, &mut |id, x| {
@@ -26,7 +30,8 @@ pub fn library_at(c: &CornerFit, fit_name: &str, vdd: f64, temp: f64) -> Result<
             return;
         };
         let y = m.eval(vdd, temp);
-        if !y.is_finite() || (matches!(id.class, Class::Delay | Class::Transition | Class::SlewAxis | Class::LoadAxis) && y <= 0.0 && *x > 0.0) {
+        let positive = matches!(id.class, Class::Transition | Class::SlewAxis | Class::LoadAxis) || (id.class == Class::Delay && !signed.contains(id));
+        if !y.is_finite() || (positive && y <= 0.0 && *x > 0.0) {
             err.get_or_insert_with(|| format!("{id}: the fit gives {y} at {vdd} V {temp} C"));
         }
         *x = y;
@@ -177,5 +182,47 @@ mod tests {
         assert!(e.contains("0.45 V to 1.32 V"), "{e}");
         let e = library_at(&c, "FIT.json", 1.0, 160.0).unwrap_err().to_string();
         assert!(e.contains("-40 C to 150 C"), "{e}");
+    }
+
+    /// A delay entry that crosses zero (slow input ramp, small load) is fitted signed, in the
+    /// scale of its transition, and written negative where the fit gives it so; an entry whose
+    /// training values are all positive is still refused a non-positive value.
+    #[test]
+    fn a_delay_through_zero_is_fitted_signed_and_written_negative() {
+        let ratio = |v: f64, t: f64| truth().eval(v, t) / truth().eval(1.2, 25.0);
+        let mut libs = Vec::new();
+        for v in [0.45, 0.6, 0.8, 1.0, 1.2, 1.32] {
+            for t in [-40.0, 25.0, 85.0, 150.0] {
+                let p = OperatingPoint::new(ProcessCorner::Tt, v, t).unwrap();
+                // [1][0] = 1e-2 (ratio - 1.5): negative near 1.2 V, positive below
+                let f = |v: f64, t: f64, i: usize, j: usize| 1e-2 * (ratio(v, t) * (1.0 + 0.5 * j as f64) - if (i, j) == (1, 0) { 1.5 } else { 0.0 });
+                let mut lib = tiny_library(v, t, &f);
+                let tr = &mut lib.cells[0].pins[0].timings[0].tables[1].table;
+                for (i, row) in tr.values.iter_mut().enumerate() {
+                    for (j, x) in row.iter_mut().enumerate() {
+                        *x = 0.8e-2 * ratio(v, t) * (1.0 + 0.5 * j as f64 + 0.2 * i as f64);
+                    }
+                }
+                libs.push((p, PathBuf::from(format!("{}.lib", p.library_name())), lib));
+            }
+        }
+        let c = fit_corner(&corner_data(libs).unwrap(), 1, 2).unwrap();
+        let signed: Vec<String> = c.numbers.iter().filter(|n| n.signed).map(|n| n.id.to_string()).collect();
+        assert_eq!(signed.len(), 1, "{signed:?}");
+        assert!(signed[0].ends_with("cell_rise [1][0]"), "{signed:?}");
+        let lib = library_at(&c, "FIT.json", 1.25, 40.0).unwrap();
+        let got = lib.cells[0].pins[0].timings[0].tables[0].table.values[1][0];
+        let want = 1e-2 * (ratio(1.25, 40.0) - 1.5);
+        assert!(want < 0.0 && got < 0.0, "{got} vs {want}");
+        // within 5% of its delay scale (here the transition's 10%)
+        let tr = 0.8e-2 * ratio(1.25, 40.0) * 1.2;
+        let scale = crate::fit::train::delay_scale(want, tr);
+        assert!((got - want).abs() <= 0.05 * scale, "{got} vs {want} (scale {scale})");
+        // a positive-only entry whose model is pushed below zero is refused
+        let mut c2 = c.clone();
+        let n = c2.numbers.iter_mut().find(|n| n.id.to_string().ends_with("cell_rise [0][0]")).unwrap();
+        n.model = Model::Constant { value: -1e-3 };
+        let e = library_at(&c2, "FIT.json", 1.25, 40.0).unwrap_err().to_string();
+        assert!(e.contains("cell_rise [0][0]") && e.contains("gives -0.001"), "{e}");
     }
 }

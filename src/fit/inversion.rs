@@ -6,7 +6,10 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
-use super::data::{Class, Pos};
+use anyhow::Result;
+
+use super::data::{Class, CornerData, Pos};
+use super::fixed_entry::{TableFit, jackknife_se, jackknife_tables, lookup_inside, training_tables};
 use super::model::Model;
 use super::train::{CornerFit, NumberFit};
 
@@ -30,7 +33,9 @@ pub struct Inversion {
     pub crossover: Option<f64>,
 }
 
-fn roots_of(f: &dyn Fn(f64) -> f64, lo: f64, hi: f64) -> Vec<f64> {
+/// Every sign change of f over [lo, hi] (400 steps, each bisected); NaN values (a point where
+/// f is not defined) are skipped.
+pub fn roots_of(f: &dyn Fn(f64) -> f64, lo: f64, hi: f64) -> Vec<f64> {
     let n = 400;
     let mut out = Vec::new();
     let mut x0 = lo;
@@ -100,23 +105,48 @@ fn root_sigma(m: &Model, cov: &[f64], v0: f64) -> f64 {
     var.max(0.0).sqrt() / slope.abs()
 }
 
-/// Fit-free crossover from the training data: the supply where ln(D(-40 C) / D(125 C))
-/// changes sign, interpolated linearly between the supplies characterised at both.
-pub fn data_crossover(points: &[(f64, f64)], vals: &[f64]) -> Option<f64> {
+/// The training data's crossover: the supply where D(-40 C) - D(125 C) changes sign, read with
+/// the fit's shape between the supplies characterised at both ends: the model's difference
+/// plus the data's residual from it, the residual interpolated linearly between those
+/// supplies (held at the end values beyond them). Between supplies far apart (1.0 to 1.2 V
+/// on the committed grid) a straight line across the data's own values misplaces the root
+/// where the difference is curved. `model(v, t)` is the fit (NaN where not defined).
+pub fn data_crossover(points: &[(f64, f64)], vals: &[f64], model: &dyn Fn(f64, f64) -> f64, range: (f64, f64)) -> Option<f64> {
     let at = |t: f64| -> BTreeMap<i64, f64> {
         points
             .iter()
             .zip(vals)
-            .filter(|(p, _)| (p.1 - t).abs() < 1e-9)
+            .filter(|(p, y)| (p.1 - t).abs() < 1e-9 && y.is_finite())
             .map(|(p, y)| ((p.0 * 1e6).round() as i64, *y))
             .collect()
     };
-    let (cold, hot) = (at(cold_hot().0), at(cold_hot().1));
-    let pairs: Vec<(f64, f64)> = cold
+    let (tc, th) = cold_hot();
+    let (cold, hot) = (at(tc), at(th));
+    let resid: Vec<(f64, f64)> = cold
         .iter()
-        .filter_map(|(k, c)| hot.get(k).filter(|h| **h > 0.0 && *c > 0.0).map(|h| (*k as f64 * 1e-6, (c / h).ln())))
+        .filter_map(|(k, c)| {
+            let v = *k as f64 * 1e-6;
+            let m = model(v, tc) - model(v, th);
+            hot.get(k).filter(|_| m.is_finite()).map(|h| (v, (c - h) - m))
+        })
         .collect();
-    pairs.windows(2).find(|w| w[0].1 * w[1].1 < 0.0).map(|w| w[0].0 + (w[1].0 - w[0].0) * w[0].1 / (w[0].1 - w[1].1))
+    if resid.len() < 2 {
+        return None;
+    }
+    let r = |v: f64| -> f64 {
+        if v <= resid[0].0 {
+            return resid[0].1;
+        }
+        for w in resid.windows(2) {
+            if v <= w[1].0 {
+                return w[0].1 + (w[1].1 - w[0].1) * (v - w[0].0) / (w[1].0 - w[0].0);
+            }
+        }
+        resid[resid.len() - 1].1
+    };
+    let lo = range.0.max(resid[0].0);
+    let hi = range.1.min(resid[resid.len() - 1].0);
+    roots_of(&|v| model(v, tc) - model(v, th) + r(v), lo, hi).first().copied()
 }
 
 /// One report row: a table (cell, arc, kind).
@@ -158,7 +188,7 @@ pub fn arc_inversions(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>) -> Vec<
         let spread = (!firsts.is_empty()).then(|| {
             (firsts.iter().cloned().fold(f64::INFINITY, f64::min), firsts.iter().cloned().fold(f64::NEG_INFINITY, f64::max))
         });
-        let data_crossover = train.get(&mid.id.to_string()).and_then(|v| data_crossover(&c.points, v));
+        let data_crossover = train.get(&mid.id.to_string()).and_then(|v| data_crossover(&c.points, v, &|x, t| mid.model.eval(x, t), c.vdd_range));
         out.push(ArcInversion {
             cell,
             arc,
@@ -172,6 +202,283 @@ pub fn arc_inversions(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>) -> Vec<
         });
     }
     out
+}
+
+/// Temperature step of the worst-temperature scan (C).
+pub const WORST_T_STEP: f64 = 1.0;
+/// Supply step of the worst-temperature report (V).
+pub const WORST_V_STEP: f64 = 0.025;
+
+/// At one supply, the temperature in the qualified range where an arc's delay at the fixed
+/// entry is largest, and by how much that delay exceeds the larger of the two ends'.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WorstTemp {
+    pub vdd: f64,
+    pub temp: f64,
+    /// D(temp) / max(D(cold), D(hot)) - 1: 0 when an end is the worst
+    pub excess: f64,
+    /// the delays at the cold and hot ends (library units)
+    pub cold: f64,
+    pub hot: f64,
+}
+
+impl WorstTemp {
+    /// Is the worst temperature strictly inside the range (the corners alone are optimistic)?
+    pub fn inside(&self) -> bool {
+        self.excess > 0.0
+    }
+}
+
+/// The worst temperature at supply v of `d(v, t)` over the qualified range, scanned in
+/// [`WORST_T_STEP`] steps; None where d is not defined at some temperature.
+pub fn worst_temperature(d: &dyn Fn(f64, f64) -> f64, v: f64) -> Option<WorstTemp> {
+    let (tc, th) = cold_hot();
+    let n = ((th - tc) / WORST_T_STEP).round() as usize;
+    let mut best = (f64::NEG_INFINITY, tc);
+    for k in 0..=n {
+        let t = tc + (th - tc) * k as f64 / n as f64;
+        let y = d(v, t);
+        if !y.is_finite() {
+            return None;
+        }
+        if y > best.0 {
+            best = (y, t);
+        }
+    }
+    let (cold, hot) = (d(v, tc), d(v, th));
+    let ends = cold.max(hot);
+    let inside = best.1 > tc && best.1 < th && best.0 > ends;
+    Some(WorstTemp { vdd: v, temp: best.1, excess: if inside { best.0 / ends - 1.0 } else { 0.0 }, cold, hot })
+}
+
+/// One delay table's inversion figures at a fixed physical input slew and load.
+#[derive(Debug, Clone)]
+pub struct FixedInversion {
+    pub cell: String,
+    pub arc: String,
+    pub kind: String,
+    /// the fixed input slew and load (library units)
+    pub slew: f64,
+    pub load: f64,
+    /// supplies where (slew, load) lies inside the table at the cold end, 25 C and the hot end
+    pub inside: Option<(f64, f64)>,
+    /// supplies where dD/dT = 0 at 25 C, each with its uncertainty (2 jackknife standard
+    /// errors, V; NaN where a replicate finds no root near it)
+    pub dddt: Vec<(f64, f64)>,
+    /// supplies where D(cold) = D(hot), each with its uncertainty
+    pub cross: Vec<(f64, f64)>,
+    /// the data's crossover read with the fit's shape ([`data_crossover`])
+    pub data_cross: Option<f64>,
+    /// which end is slower at the bottom of the inside range: "cold" or "hot"
+    pub slower_low: &'static str,
+    /// the worst temperature every [`WORST_V_STEP`] over the inside range
+    pub worst: Vec<WorstTemp>,
+}
+
+/// The uncertainty a stated root carries: this many jackknife standard errors.
+pub const ROOT_SE_MULTIPLE: f64 = 2.0;
+
+fn dddt_of(tf: &TableFit, slew: f64, load: f64) -> impl Fn(f64) -> f64 + '_ {
+    move |v| match (tf.at(v, T_REF + 0.5, slew, load), tf.at(v, T_REF - 0.5, slew, load)) {
+        (Ok(a), Ok(b)) => a - b,
+        _ => f64::NAN,
+    }
+}
+
+fn cross_of(tf: &TableFit, slew: f64, load: f64) -> impl Fn(f64) -> f64 + '_ {
+    let (tc, th) = cold_hot();
+    move |v| match (tf.at(v, tc, slew, load), tf.at(v, th, slew, load)) {
+        (Ok(a), Ok(b)) => a - b,
+        _ => f64::NAN,
+    }
+}
+
+/// Each root of `full` with 2 jackknife standard errors from the replicates' roots (the
+/// replicate root nearest to it; NaN when a replicate has none within 0.1 V).
+fn with_uncertainty(full: &[f64], replicates: &[Vec<f64>]) -> Vec<(f64, f64)> {
+    full.iter()
+        .map(|&r| {
+            let near: Vec<f64> = replicates
+                .iter()
+                .filter_map(|rs| rs.iter().copied().min_by(|a, b| (a - r).abs().total_cmp(&(b - r).abs())).filter(|x| (x - r).abs() <= 0.1))
+                .collect();
+            let u = if near.len() == replicates.len() { ROOT_SE_MULTIPLE * jackknife_se(&near) } else { f64::NAN };
+            (r, u)
+        })
+        .collect()
+}
+
+/// The fixed-entry inversion figures of one delay table. With training data `d`, each root's
+/// uncertainty comes from refitting the table without each training supply in turn.
+pub fn fixed_inversion(tf: &TableFit, c: &CornerFit, d: Option<&CornerData>, slew: f64, load: f64) -> Result<FixedInversion> {
+    let (tc, th) = cold_hot();
+    let (lo, hi) = c.vdd_range;
+    let n = 400;
+    let grid: Vec<f64> = (0..=n).map(|k| lo + (hi - lo) * k as f64 / n as f64).collect();
+    let ok = |v: f64| [tc, T_REF, th].iter().all(|&t| tf.at(v, t, slew, load).is_ok());
+    let defined: Vec<f64> = grid.iter().copied().filter(|&v| ok(v)).collect();
+    let inside = defined.first().map(|&a| (a, *defined.last().unwrap()));
+    let h = dddt_of(tf, slew, load);
+    let x = cross_of(tf, slew, load);
+    let dddt_full = roots_of(&h, lo, hi);
+    let cross_full = roots_of(&x, lo, hi);
+    let (dddt, cross, data_cross) = match d {
+        Some(d) => {
+            let probe: Vec<(f64, f64)> = defined.iter().flat_map(|&v| [(v, tc), (v, T_REF - 0.5), (v, T_REF + 0.5), (v, th)]).collect();
+            let reps = jackknife_tables(tf, c, d, slew, load, &probe)?;
+            let r_dddt: Vec<Vec<f64>> = reps.iter().map(|(_, t)| roots_of(&dddt_of(t, slew, load), lo, hi)).collect();
+            let r_cross: Vec<Vec<f64>> = reps.iter().map(|(_, t)| roots_of(&cross_of(t, slew, load), lo, hi)).collect();
+            let tabs = training_tables(d, &tf.cell, &tf.group, &tf.kind)?;
+            let pts: Vec<(f64, f64)> = d.points.iter().map(|p| (p.vdd, p.temp)).collect();
+            let vals: Vec<f64> = tabs.iter().map(|t| lookup_inside(t, slew, load).unwrap_or(f64::NAN)).collect();
+            let model = |v: f64, t: f64| tf.at(v, t, slew, load).unwrap_or(f64::NAN);
+            (with_uncertainty(&dddt_full, &r_dddt), with_uncertainty(&cross_full, &r_cross), data_crossover(&pts, &vals, &model, c.vdd_range))
+        }
+        None => (dddt_full.iter().map(|&r| (r, f64::NAN)).collect(), cross_full.iter().map(|&r| (r, f64::NAN)).collect(), None),
+    };
+    let slower_low = match inside {
+        Some((a, _)) if x(a) < 0.0 => "hot",
+        _ => "cold",
+    };
+    let mut worst = Vec::new();
+    if let Some((a, b)) = inside {
+        let k0 = (a / WORST_V_STEP).ceil() as i64;
+        let k1 = (b / WORST_V_STEP + 1e-9).floor() as i64;
+        for k in k0..=k1 {
+            let v = k as f64 * WORST_V_STEP;
+            if let Some(w) = worst_temperature(&|v, t| tf.at(v, t, slew, load).unwrap_or(f64::NAN), v) {
+                worst.push(w);
+            }
+        }
+    }
+    Ok(FixedInversion { cell: tf.cell.clone(), arc: tf.group.clone(), kind: tf.kind.clone(), slew, load, inside, dddt, cross, data_cross, slower_low, worst })
+}
+
+/// Every delay table's fixed-entry figures, in parallel over tables.
+pub fn fixed_inversions(c: &CornerFit, d: Option<&CornerData>, slew: f64, load: f64, threads: usize) -> Result<Vec<FixedInversion>> {
+    let tabs = TableFit::of_corner(c);
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let out: std::sync::Mutex<Vec<Option<Result<FixedInversion>>>> = std::sync::Mutex::new(Vec::new());
+    out.lock().unwrap().resize_with(tabs.len(), || None);
+    std::thread::scope(|s| {
+        for _ in 0..threads.max(1) {
+            s.spawn(|| {
+                loop {
+                    let k = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                    let Some(tf) = tabs.get(k) else { break };
+                    let r = fixed_inversion(tf, c, d, slew, load);
+                    out.lock().unwrap()[k] = Some(r);
+                }
+            });
+        }
+    });
+    out.into_inner().unwrap().into_iter().map(|r| r.expect("every table visited")).collect()
+}
+
+/// Contiguous supply ranges (first, last, worst excess and its (V, T)) where the worst
+/// temperature lies inside the range.
+pub fn inside_ranges(w: &[WorstTemp]) -> Vec<(f64, f64, WorstTemp)> {
+    let mut out: Vec<(f64, f64, WorstTemp)> = Vec::new();
+    let mut open = false;
+    for x in w {
+        if x.inside() {
+            match out.last_mut() {
+                Some(r) if open => {
+                    r.1 = x.vdd;
+                    if x.excess > r.2.excess {
+                        r.2 = *x;
+                    }
+                }
+                _ => out.push((x.vdd, x.vdd, *x)),
+            }
+            open = true;
+        } else {
+            open = false;
+        }
+    }
+    out
+}
+
+fn roots_text(r: &[(f64, f64)], range: Option<(f64, f64)>) -> String {
+    if r.is_empty() {
+        return match range {
+            Some((a, b)) => format!("none in {a:.3}-{b:.3} V"),
+            None => "outside the table".into(),
+        };
+    }
+    r.iter()
+        .map(|(v, u)| if u.is_finite() { format!("{v:.3} V ± {u:.3}") } else { format!("{v:.3} V (± not determined)") })
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+/// The fixed-entry section of inversion.md: per table both supplies, the data's crossover,
+/// and the supplies where the slowest temperature lies between the corners.
+pub fn fixed_markdown(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64, cap_unit_pf: f64) -> String {
+    let mut s = String::new();
+    let (tc, th) = cold_hot();
+    let Some(r0) = rows.first() else { return s };
+    let _ = writeln!(
+        s,
+        "## At a fixed input slew and load: {:.4} ns, {:.4} pF, corner {}
+
+         Every library read at the same physical slew and load (bilinear, as a timing tool reads it), the slew axes          being the fit's own at each (V, T). dD/dT = 0: the supply where the delay does not change with temperature at          {T_REF} C. Crossing: the supply where the {tc} C and {th} C delays are equal; only the crossing decides which          corner is the slower one. ± is {ROOT_SE_MULTIPLE} jackknife standard errors: the table refitted without each          training supply in turn. Data: the training libraries' own crossing, read with the fit's shape between the          supplies characterised at both ends. Worst temperature inside: the supplies (every {WORST_V_STEP} V) where          the delay is largest at a temperature between the corners, with the largest excess over the slower corner.
+",
+        r0.slew * time_unit_ns,
+        r0.load * cap_unit_pf,
+        c.corner
+    );
+    let _ = writeln!(s, "| cell | arc | table | dD/dT = 0 at {T_REF} C | crossing {tc}/{th} C | crossing, data | slower corner at low supply | worst temperature inside the range |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|");
+    for r in rows {
+        let ins = inside_ranges(&r.worst);
+        let worst = if ins.is_empty() {
+            "nowhere".to_string()
+        } else {
+            ins.iter()
+                .map(|(a, b, w)| format!("{a:.3}-{b:.3} V (worst {:+.2}% at {:.3} V {:.0} C)", 100.0 * w.excess, w.vdd, w.temp))
+                .collect::<Vec<_>>()
+                .join("; ")
+        };
+        let _ = writeln!(
+            s,
+            "| {} | {} | {} | {} | {} | {} | {} | {} |",
+            r.cell,
+            r.arc,
+            r.kind,
+            roots_text(&r.dddt, r.inside),
+            roots_text(&r.cross, r.inside),
+            v3(r.data_cross),
+            if r.inside.is_some() { r.slower_low } else { "-" },
+            worst
+        );
+    }
+    s
+}
+
+/// Every (table, supply) of the worst-temperature scan as CSV.
+pub fn worst_csv(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64) -> String {
+    let mut s = String::from("corner,cell,arc,table,slew_ns,load_units,vdd,worst_temp,excess,delay_cold_ns,delay_hot_ns\n");
+    for r in rows {
+        for w in &r.worst {
+            let _ = writeln!(
+                s,
+                "{},{},\"{}\",{},{:.4},{},{:.3},{:.0},{:.5},{:.5},{:.5}",
+                c.corner,
+                r.cell,
+                r.arc,
+                r.kind,
+                r.slew * time_unit_ns,
+                r.load,
+                w.vdd,
+                w.temp,
+                w.excess,
+                w.cold * time_unit_ns,
+                w.hot * time_unit_ns
+            );
+        }
+    }
+    s
 }
 
 fn v3(x: Option<f64>) -> String {
@@ -296,6 +603,7 @@ mod tests {
             model: f.model,
             report: f.report,
             covariance: f.covariance,
+            signed: false,
         };
         let inv = inversion(&n, (0.45, 1.32), (-40.0, 150.0));
         let v = inv.roots[0];
@@ -304,7 +612,7 @@ mod tests {
         assert_eq!(inv.low_sign, -1.0, "cold is slower at low supply");
         // the data crossover of the noise-free series lies near the model's crossover
         let vals: Vec<f64> = pts.iter().map(|&(v, t)| truth.eval(v, t)).collect();
-        let dc = data_crossover(&pts, &vals).unwrap();
+        let dc = data_crossover(&pts, &vals, &|v, t| n.model.eval(v, t), (0.45, 1.32)).unwrap();
         let mc = roots_of(&|v| truth.eval(v, -40.0) - truth.eval(v, 125.0), 0.45, 1.32)[0];
         assert!((dc - mc).abs() < 0.03, "{dc} vs {mc}");
     }
@@ -317,9 +625,112 @@ mod tests {
             model: m,
             report: crate::fit::lsq::FitReport { stop: String::new(), evaluations: 0, n: 0, p: 0, rms: 0.0, max: 0.0, starts: 0, stray: 0.0 },
             covariance: vec![],
+            signed: false,
         };
         let inv = inversion(&n, (0.45, 1.32), (-40.0, 150.0));
         assert!(inv.roots.is_empty(), "{:?}", inv.roots);
         assert_eq!(inv.low_sign, 1.0);
+    }
+
+    fn one_device(vth0: f64, kappa_mv: f64, m: f64) -> Model {
+        Model::Drive { devices: vec![Device { vth0, kappa_mv, s: 1.35, alpha: 1.3, m }], a: vec![0.0, 1.0] }
+    }
+
+    /// A fitted corner of synthetic libraries (the 2x2 tables of `tiny_library`) whose delays
+    /// follow `truth` times a factor per entry, with relative noise of `noise`.
+    fn synthetic(truth: Model, noise: f64) -> (CornerFit, CornerData) {
+        use crate::fit::data::{corner_data, tests::tiny_library};
+        use crate::point::{OperatingPoint, ProcessCorner};
+        let mut rng = crate::fit::lsq::tests::Rng::new(7);
+        let mut libs = Vec::new();
+        for v in [0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.32] {
+            for t in [-40.0, 25.0, 85.0, 125.0, 150.0] {
+                let p = OperatingPoint::new(ProcessCorner::Tt, v, t).unwrap();
+                let e: Vec<f64> = (0..4).map(|_| 1.0 + noise * rng.normal()).collect();
+                let m = truth.clone();
+                let f = move |v: f64, t: f64, i: usize, j: usize| 1e-2 * m.eval(v, t) * (1.0 + 0.3 * i as f64 + 0.5 * j as f64) / m.eval(1.2, 25.0) * e[2 * i + j];
+                libs.push((p, std::path::PathBuf::from(format!("{}.lib", p.library_name())), tiny_library(v, t, &f)));
+            }
+        }
+        let d = corner_data(libs).unwrap();
+        (crate::fit::train::fit_corner(&d, 1, 2).unwrap(), d)
+    }
+
+    #[test]
+    fn the_fixed_entry_roots_are_the_models_and_the_jackknife_covers_the_truth() {
+        let truth = one_device(0.42, 0.9, 1.6);
+        let v_dddt = roots_of(&|v| truth.d_dt(v, T_REF), 0.45, 1.32)[0];
+        let v_cross = roots_of(&|v| truth.eval(v, -40.0) - truth.eval(v, 125.0), 0.45, 1.32)[0];
+        // noise-free: the fit is the truth, every replicate agrees
+        let (c, d) = synthetic(truth.clone(), 0.0);
+        let tabs = TableFit::of_corner(&c);
+        let rise = tabs.iter().find(|t| t.kind == "cell_rise").unwrap();
+        // a slew and load between the entries: the look-up mixes four entries of one shape
+        let f = fixed_inversion(rise, &c, Some(&d), 0.05, 0.01).unwrap();
+        assert_eq!(f.dddt.len(), 1, "{:?}", f.dddt);
+        assert!((f.dddt[0].0 - v_dddt).abs() < 2e-3, "{:?} vs {v_dddt}", f.dddt);
+        assert!((f.cross[0].0 - v_cross).abs() < 2e-3, "{:?} vs {v_cross}", f.cross);
+        assert!(f.dddt[0].1 < 2e-3 && f.cross[0].1 < 2e-3, "{:?} {:?}", f.dddt, f.cross);
+        assert!((f.data_cross.unwrap() - v_cross).abs() < 2e-3, "{:?}", f.data_cross);
+        assert_eq!(f.slower_low, "cold");
+        // 0.5% noise: the stated interval holds the truth and is not vacuous
+        let (c, d) = synthetic(truth, 0.005);
+        let tabs = TableFit::of_corner(&c);
+        let rise = tabs.iter().find(|t| t.kind == "cell_rise").unwrap();
+        let f = fixed_inversion(rise, &c, Some(&d), 0.05, 0.01).unwrap();
+        let (r, u) = f.cross[0];
+        assert!(u > 1e-4 && u < 0.05, "uncertainty {u}");
+        assert!((r - v_cross).abs() <= u, "{r} ± {u} against {v_cross}");
+        let (r, u) = f.dddt[0];
+        assert!(u > 1e-4 && u < 0.05, "uncertainty {u}");
+        assert!((r - v_dddt).abs() <= u, "{r} ± {u} against {v_dddt}");
+    }
+
+    #[test]
+    fn a_slew_beyond_the_axes_is_outside_the_table() {
+        let (c, _) = synthetic(one_device(0.42, 0.9, 1.6), 0.0);
+        let tabs = TableFit::of_corner(&c);
+        let f = fixed_inversion(&tabs[0], &c, None, 0.5, 0.01).unwrap();
+        assert_eq!(f.inside, None);
+        assert!(f.dddt.is_empty() && f.cross.is_empty() && f.worst.is_empty());
+        assert!(roots_text(&f.cross, f.inside).contains("outside the table"));
+    }
+
+    #[test]
+    fn the_worst_temperature_inside_the_range_and_its_excess() {
+        // a delay largest at 20 C: 1% above the slower end
+        let d = |_: f64, t: f64| 1.0 - ((t - 20.0) / 100.0).powi(2);
+        let w = worst_temperature(&d, 1.0).unwrap();
+        assert_eq!(w.temp, 20.0);
+        let ends = d(1.0, -40.0).max(d(1.0, 125.0));
+        assert!((w.excess - (1.0 / ends - 1.0)).abs() < 1e-12, "{}", w.excess);
+        assert!(w.inside());
+        // monotone: the hot end is worst, no excess
+        let w = worst_temperature(&|_, t| 1.0 + 1e-3 * t, 1.0).unwrap();
+        assert_eq!((w.temp, w.excess, w.inside()), (125.0, 0.0, false));
+        // undefined anywhere: no verdict
+        assert!(worst_temperature(&|_, t| if t > 50.0 { f64::NAN } else { 1.0 }, 1.0).is_none());
+        // ranges: contiguous supplies with an inside worst, each with its largest excess
+        let at = |v: f64, e: f64| WorstTemp { vdd: v, temp: if e > 0.0 { 20.0 } else { 125.0 }, excess: e, cold: 1.0, hot: 1.0 };
+        let r = inside_ranges(&[at(1.0, 0.0), at(1.025, 0.01), at(1.05, 0.02), at(1.075, 0.0), at(1.1, 0.005)]);
+        assert_eq!(r.len(), 2);
+        assert_eq!((r[0].0, r[0].1, r[0].2.excess), (1.025, 1.05, 0.02));
+        assert_eq!((r[1].0, r[1].1), (1.1, 1.1));
+    }
+
+    #[test]
+    fn the_data_crossover_follows_the_fits_shape_across_a_gap() {
+        // the data's cold-hot difference is curved; training supplies 0.8, 1.0, 1.2 leave a gap
+        let truth = |v: f64| (v - 1.13) * (v - 0.5);
+        let pts: Vec<(f64, f64)> = [0.8, 1.0, 1.2].iter().flat_map(|&v| [(v, -40.0), (v, 125.0)]).collect();
+        let vals: Vec<f64> = pts.iter().map(|&(v, t)| if t < 0.0 { 10.0 + truth(v) } else { 10.0 }).collect();
+        // the model has the data's shape but sits 0.01 off: its own root is elsewhere
+        let model = |v: f64, t: f64| if t < 0.0 { 10.0 + truth(v) + 0.01 } else { 10.0 };
+        let r = data_crossover(&pts, &vals, &model, (0.45, 1.32)).unwrap();
+        assert!((r - 1.13).abs() < 1e-6, "{r}");
+        // a straight line between the data at 1.0 and 1.2 V misses it by more than 5 mV
+        let (a, b) = (truth(1.0), truth(1.2));
+        let linear = 1.0 + 0.2 * a / (a - b);
+        assert!((linear - 1.13).abs() > 5e-3, "{linear}");
     }
 }

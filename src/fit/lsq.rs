@@ -316,10 +316,24 @@ pub fn fit_drive_guarded(samples: &[Sample], nd: usize, extra_starts: &[Vec<Devi
             starts.extend(default_starts(k));
         }
     }
+    fit_drive_starts(samples, &starts, guard)
+}
+
+/// The drive model refitted from one starting point only (e.g. a full fit's solution, to
+/// refit it on a subset of its training points), guarded as [`fit_drive_guarded`] is.
+pub fn fit_drive_from(samples: &[Sample], start: &[Device], guard: bool) -> Result<FitOutcome> {
+    let np = start.len() * Device::NPAR + start.len() + 1;
+    if samples.len() <= np {
+        bail!("{} training points cannot fit a {}-parameter drive model", samples.len(), np);
+    }
+    fit_drive_starts(samples, &[start.to_vec()], guard)
+}
+
+fn fit_drive_starts(samples: &[Sample], starts: &[Vec<Device>], guard: bool) -> Result<FitOutcome> {
     // (sum of squares, devices' parameters, why the solver stopped, excess between points)
     let mut candidates: Vec<(f64, Vec<f64>, String, f64)> = Vec::new();
     let mut evaluations = 0;
-    for st in &starts {
+    for st in starts {
         let th: Vec<f64> = st.iter().flat_map(|d| d.to_vec()).collect();
         let prob = VarPro { samples, nd: st.len(), theta: na::DVector::from_vec(th), best_seen: Default::default() };
         if prob.solve(prob.theta.as_slice()).is_none() {

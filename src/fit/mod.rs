@@ -9,6 +9,7 @@ pub mod model;
 pub mod cli;
 pub mod data;
 pub mod derate;
+pub mod fixed_entry;
 pub mod plot;
 pub mod report;
 pub mod train;

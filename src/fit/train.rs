@@ -8,7 +8,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::data::{Class, CornerData, NumberId, Pos, load_dir};
-use super::lsq::{FitReport, Sample, fit_drive, fit_drive_guarded, fit_linear};
+use super::lsq::{FitReport, Sample, fit_drive_from, fit_drive_guarded, fit_linear};
 use super::model::{Device, LinearBasis, Model};
 use crate::liberty::Library;
 use crate::point::ProcessCorner;
@@ -25,6 +25,11 @@ pub struct NumberFit {
     /// inversion voltage's uncertainty comes from it
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub covariance: Vec<f64>,
+    /// a delay whose training values reach zero or below (a slow input ramp into a small
+    /// load: the output crosses 50% before the input does), fitted with signed residuals
+    /// ([`signed_delay`]): its model may change sign, and the Liberty from the fit writes it so
+    #[serde(default, skip_serializing_if = "std::ops::Not::not")]
+    pub signed: bool,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -92,41 +97,115 @@ fn constant(vals: &[f64]) -> Option<f64> {
     vals.iter().all(|x| (x - x0).abs() <= 1e-9 * x0.abs().max(1e-30)).then_some(x0)
 }
 
+/// Is a delay series fitted signed? When one of its values is at or below `time_floor` (1 ps):
+/// a delay that reaches zero has no relative error to fit, and one that crosses it cannot be
+/// a sum of positive drive terms. Measured: sg13g2_inv_1 A->Y cell_fall [6][0] at 0.45 V
+/// 150 C is -0.784 ns (a 58.6 ns input ramp into 1 fF; the spot deck gives -0.783 ns).
+pub fn signed_delay(vals: &[f64], time_floor: f64) -> bool {
+    vals.iter().any(|y| *y <= time_floor)
+}
+
+/// The scale a delay entry's error is measured in: its own |value|, or where that is smaller,
+/// `verify.delay_floor_of_transition` times the output transition of the same entry
+/// (spec/limits.toml; a delay near zero has no relative error to speak of). The fit of a
+/// signed delay series and `verify` both use it.
+pub fn delay_scale(delay: f64, transition: f64) -> f64 {
+    delay.abs().max(crate::spec::limits().verify.delay_floor_of_transition.value * transition.abs())
+}
+
 /// Fit one number's series. `scale` is the per-point residual scale for classes judged
-/// against their table (constraint, power).
+/// against their table (constraint, power); `transition` the series of a delay entry's
+/// transition at the same position (the scale of a signed delay's residuals).
+/// The training samples of one number's series, with each one's residual scale: relative to
+/// the value for delay (or its delay scale when the series is signed), transition and axes;
+/// relative to the table (`scale`, mean |value| per point) for constraint and power. Returns
+/// the samples and whether the series is a signed delay.
+pub fn series_samples(
+    id: &NumberId,
+    pts: &[(f64, f64)],
+    vals: &[f64],
+    scale: Option<&Vec<f64>>,
+    transition: Option<&Vec<f64>>,
+    time_floor: f64,
+) -> Result<(Vec<Sample>, bool)> {
+    let signed = id.class == Class::Delay && signed_delay(vals, time_floor);
+    let table_scale = |k: usize| scale.map(|s| s[k]).unwrap_or(vals[k].abs()).max(time_floor);
+    let sc: Vec<f64> = match id.class {
+        // a delay through zero: residuals in the entry's delay scale
+        Class::Delay if signed => {
+            let tr = transition.ok_or_else(|| anyhow!("{id}: reaches {} and has no transition series to scale it", vals.iter().cloned().fold(f64::INFINITY, f64::min)))?;
+            (0..vals.len()).map(|k| delay_scale(vals[k], tr[k]).max(time_floor)).collect()
+        }
+        Class::Delay | Class::Transition | Class::SlewAxis => {
+            if let Some((k, _)) = vals.iter().enumerate().find(|(_, y)| !(**y > 0.0)) {
+                bail!("{id}: value {} at {} V {} C is not positive", vals[k], pts[k].0, pts[k].1);
+            }
+            vals.to_vec()
+        }
+        Class::Constraint | Class::Power => (0..vals.len()).map(table_scale).collect(),
+        Class::Leakage => vals.iter().map(|y| y.abs()).collect(),
+        Class::Capacitance | Class::LoadAxis => vals.iter().map(|y| y.abs().max(1e-30)).collect(),
+    };
+    let samples = pts.iter().zip(vals).zip(sc).map(|((&(v, t), &y), scale)| Sample { v, t, y, scale }).collect();
+    Ok((samples, signed))
+}
+
+/// The drive fits that must stay between their training values: constraints are differences
+/// of delays, and a signed delay's terms cancel too; their fitted terms can cancel at the
+/// training points and swing between them.
+fn guarded(class: Class, signed: bool) -> bool {
+    class == Class::Constraint || signed
+}
+
+/// Fit one number's series (see [`series_samples`] for the residual scales).
+#[allow(clippy::too_many_arguments)]
 fn fit_number(
     id: &NumberId,
     pts: &[(f64, f64)],
     vals: &[f64],
     scale: Option<&Vec<f64>>,
+    transition: Option<&Vec<f64>>,
     nd: usize,
     warm: &[Vec<Device>],
     time_floor: f64,
-) -> Result<(Model, FitReport, Vec<f64>)> {
+) -> Result<(Model, FitReport, Vec<f64>, bool)> {
     if let Some(v) = constant(vals) {
         let r = FitReport { stop: "constant over the training points".into(), evaluations: 0, n: vals.len(), p: 1, rms: 0.0, max: 0.0, starts: 0, stray: 0.0 };
-        return Ok((Model::Constant { value: v }, r, vec![]));
+        return Ok((Model::Constant { value: v }, r, vec![], false));
     }
-    let samples = |sc: &dyn Fn(usize) -> f64| -> Vec<Sample> {
-        pts.iter().zip(vals).enumerate().map(|(k, (&(v, t), &y))| Sample { v, t, y, scale: sc(k) }).collect()
-    };
-    let table_scale = |k: usize| scale.map(|s| s[k]).unwrap_or(vals[k].abs()).max(time_floor);
+    let (samples, signed) = series_samples(id, pts, vals, scale, transition, time_floor)?;
     let out = match id.class {
-        Class::Delay | Class::Transition | Class::SlewAxis => {
-            if let Some((k, _)) = vals.iter().enumerate().find(|(_, y)| !(**y > 0.0)) {
-                bail!("{id}: value {} at {} V {} C is not positive", vals[k], pts[k].0, pts[k].1);
-            }
-            fit_drive(&samples(&|k| vals[k]), nd, warm)?
+        Class::Delay | Class::Transition | Class::SlewAxis | Class::Constraint => {
+            fit_drive_guarded(&samples, nd, warm, guarded(id.class, signed))?
         }
-        // constraints are differences of delays: their fitted terms can cancel at the training
-        // points and swing between them, so the solution must stay between its training values
-        Class::Constraint => fit_drive_guarded(&samples(&table_scale), nd, warm, true)?,
-        Class::Power => fit_linear(LinearBasis::Energy, &samples(&table_scale))?,
-        Class::Leakage => fit_linear(LinearBasis::LogLeakage, &samples(&|k| vals[k].abs()))?,
-        Class::Capacitance | Class::LoadAxis => fit_linear(LinearBasis::Capacitance, &samples(&|k| vals[k].abs().max(1e-30)))?,
+        Class::Power => fit_linear(LinearBasis::Energy, &samples)?,
+        Class::Leakage => fit_linear(LinearBasis::LogLeakage, &samples)?,
+        Class::Capacitance | Class::LoadAxis => fit_linear(LinearBasis::Capacitance, &samples)?,
     };
     let keep_cov = matches!(id.class, Class::Delay | Class::Constraint);
-    Ok((out.model, out.report, if keep_cov { out.covariance } else { vec![] }))
+    Ok((out.model, out.report, if keep_cov { out.covariance } else { vec![] }, signed))
+}
+
+/// A fitted number refitted on a subset of its training points (`pts`, `vals`: the subset),
+/// its drive model started from the full fit's devices alone: how much the model moves when
+/// a supply row is left out (the inversion voltage's jackknife).
+pub fn refit(
+    n: &NumberFit,
+    pts: &[(f64, f64)],
+    vals: &[f64],
+    scale: Option<&Vec<f64>>,
+    transition: Option<&Vec<f64>>,
+    time_floor: f64,
+) -> Result<Model> {
+    if let Some(v) = constant(vals) {
+        return Ok(Model::Constant { value: v });
+    }
+    let (samples, signed) = series_samples(&n.id, pts, vals, scale, transition, time_floor)?;
+    Ok(match &n.model {
+        Model::Drive { devices, .. } => fit_drive_from(&samples, devices, guarded(n.id.class, signed))?.model,
+        Model::Linear { basis, .. } => fit_linear(*basis, &samples)?.model,
+        Model::Constant { .. } => bail!("{}: constant in the full fit, varying on a subset of its points", n.id),
+    })
 }
 
 /// Fit every number of one corner. Tables are fitted in parallel; entries of one table in
@@ -145,6 +224,12 @@ pub fn fit_corner(d: &CornerData, nd: usize, threads: usize) -> Result<CornerFit
         }
         groups.last_mut().unwrap().push(k);
     }
+    // each delay entry's transition series at the same position (cell_rise -> rise_transition)
+    let by_id: BTreeMap<&NumberId, &Vec<f64>> = d.series.iter().map(|(id, v)| (id, v)).collect();
+    let transition_of = |id: &NumberId| -> Option<&Vec<f64>> {
+        let kind = transition_kind(&id.kind)?;
+        by_id.get(&NumberId { kind: kind.to_string(), class: Class::Transition, ..id.clone() }).copied()
+    };
     let next = std::sync::atomic::AtomicUsize::new(0);
     let results: std::sync::Mutex<Vec<Option<Result<NumberFit>>>> = std::sync::Mutex::new(Vec::new());
     results.lock().unwrap().resize_with(d.series.len(), || None);
@@ -158,11 +243,11 @@ pub fn fit_corner(d: &CornerData, nd: usize, threads: usize) -> Result<CornerFit
                     for &k in members {
                         let (id, vals) = &d.series[k];
                         let scale = d.table_scale.get(&id.table_key());
-                        let r = fit_number(id, &pts, vals, scale, nd, &warm, time_floor).map(|(model, report, covariance)| {
+                        let r = fit_number(id, &pts, vals, scale, transition_of(id), nd, &warm, time_floor).map(|(model, report, covariance, signed)| {
                             if let Model::Drive { devices, .. } = &model {
                                 warm = vec![devices.clone()];
                             }
-                            NumberFit { id: id.clone(), model, report, covariance }
+                            NumberFit { id: id.clone(), model, report, covariance, signed }
                         });
                         results.lock().unwrap()[k] = Some(r.with_context(|| format!("fitting {id} ({})", d.corner)));
                     }
@@ -184,6 +269,15 @@ pub fn fit_corner(d: &CornerData, nd: usize, threads: usize) -> Result<CornerFit
         skeleton: d.skeleton.clone(),
         numbers,
     })
+}
+
+/// The transition table kind of a delay table kind: cell_rise -> rise_transition.
+pub fn transition_kind(delay_kind: &str) -> Option<&'static str> {
+    match delay_kind {
+        "cell_rise" => Some("rise_transition"),
+        "cell_fall" => Some("fall_transition"),
+        _ => None,
+    }
 }
 
 /// Residual summary of a corner's fit per class: (numbers, rms of rms, worst).

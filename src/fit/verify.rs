@@ -28,8 +28,9 @@ pub struct EntryError {
     pub pos: Pos,
     pub direct: f64,
     pub fit: f64,
-    /// relative error (fit - direct) / direct for delay, transition, axes, capacitance,
-    /// leakage; (fit - direct) in ps for constraints; relative to the table's mean |value|
+    /// relative error (fit - direct) / direct for transition, axes, capacitance, leakage, and
+    /// for delay in the entry's delay scale (its |value|, or near zero a fraction of its
+    /// transition: `train::delay_scale`); (fit - direct) in ps for constraints; relative to the table's mean |value|
     /// for power
     pub err: f64,
     /// constraints: the absolute bound (ps) this entry is held to
@@ -209,6 +210,15 @@ pub fn compare_libs(
             continue;
         }
         let cq = if d.class == Class::Constraint { clock_to_output_ps(direct, &d.cell) } else { None };
+        // a delay entry's scale: its |value|, or a fraction of the output transition at the
+        // same entry where the delay is near zero (train::delay_scale)
+        let transition = crate::fit::train::transition_kind(&d.kind)
+            .and_then(|k| dtabs.iter().find(|t| t.cell == d.cell && t.group == d.group && t.kind == k))
+            .map(|t| &t.table);
+        if d.class == Class::Delay && transition.is_none() {
+            unmatched.push(format!("{} {} {}: no transition table beside it in the direct run", d.cell, d.group, d.kind));
+            continue;
+        }
         let scale = dt.values.iter().flatten().map(|x| x.abs()).sum::<f64>() / dt.values.iter().flatten().count().max(1) as f64;
         let base = match (kit, &d.key) {
             // 2-D tables only: `Table::lookup` reads a 1-D table (min_pulse_width) as a column,
@@ -224,6 +234,7 @@ pub fn compare_libs(
                 let metric = |z: f64| match d.class {
                     Class::Constraint => (z - y) * time_ps,
                     Class::Power => (z - y) / scale.max(1e-300),
+                    Class::Delay => (z - y) / crate::fit::train::delay_scale(y, transition.map(|t| t.values[i][j]).unwrap_or(0.0)),
                     _ => (z - y) / y,
                 };
                 let baselines = base
