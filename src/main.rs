@@ -195,6 +195,10 @@ enum Cmd {
         #[arg(required = true)]
         libs: Vec<PathBuf>,
     },
+    /// One arc at a fixed input slew and load, run directly (the spot deck of `check`) at every
+    /// (V, T) of a grid: a CSV of delays, and where dD/dT = 0 at 25 C, where D(-40 C) = D(125 C)
+    /// and where a temperature inside the range is the slowest
+    DirectSweep(zetherm::validate::sweep::SweepArgs),
     /// Fit every number of our Liberty files against V and T; report inversion voltages
     Fit(zetherm::fit::cli::FitArgs),
     /// Write Liberty at (V, T) points from a fit alone, no simulation
@@ -330,6 +334,7 @@ fn real_main() -> Result<()> {
                 bail!("{} against the kit: {} judgement(s) failed:\n{}", lib[0].display(), bad.len(), lines.join("\n"));
             }
         }
+        Cmd::DirectSweep(a) => zetherm::validate::sweep::run_cli(a)?,
         Cmd::Fit(a) => zetherm::fit::cli::fit(a)?,
         Cmd::LibertyFromFit(a) => zetherm::fit::cli::liberty_from_fit(a)?,
         Cmd::Verify(a) => {

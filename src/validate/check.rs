@@ -21,6 +21,7 @@ use crate::characterize::Setup;
 use crate::deck::stimulus::{node, port_nodes};
 use crate::deck::{render, sp};
 use crate::kit::Kit;
+use crate::kit::header::Thresholds;
 use crate::kit::netlist::subckt_ports;
 use crate::liberty::read::read_library;
 use crate::liberty::{Library, Table};
@@ -134,16 +135,16 @@ struct SpotCtx {
 /// One spot: a stimulus of a cell at one (slew, load), with the lib's own delay and transition
 /// there setting the window (widened on retry).
 #[derive(Clone)]
-struct Spot {
-    cell: usize,
-    stimulus: String,
-    slew: f64,
-    load: f64,
+pub(crate) struct Spot {
+    pub(crate) cell: usize,
+    pub(crate) stimulus: String,
+    pub(crate) slew: f64,
+    pub(crate) load: f64,
     /// index position in the lib's tables
-    at: (usize, usize),
+    pub(crate) at: (usize, usize),
     /// expected time scale: the lib's delay and transition at this entry (s)
-    d: f64,
-    t: f64,
+    pub(crate) d: f64,
+    pub(crate) t: f64,
 }
 
 impl Spot {
@@ -154,19 +155,20 @@ impl Spot {
     }
 }
 
-/// Render one spot deck. `widen` multiplies the window.
-fn spot_deck(
+/// Render one spot deck with the library's thresholds `th`. `ramp0` is the 0-100% ramp of the
+/// preparatory steps; `widen` multiplies the window.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn spot_deck(
     spec: &CellSpec,
     ports: &[String],
     st: &DelayStimulus,
     p: &OperatingPoint,
-    lib: &Library,
+    th: &Thresholds,
     netlist: &str,
     s: &Spot,
     ramp0: f64,
     widen: f64,
 ) -> Result<String> {
-    let th = &lib.header.thresholds;
     let rps = th.slew_derate / ((th.slew_upper_rise - th.slew_lower_rise) / 100.0);
     let ramp = s.slew * rps;
     let settle = 3.0 * (s.d.max(1e-12) + 2.0 * s.t.max(1e-12)) * widen;
@@ -239,7 +241,9 @@ fn spot_deck(
     render("spot.sp", &ctx)
 }
 
-fn parse_spot(text: &str, nprobes: usize) -> Option<Vec<(f64, f64)>> {
+/// The (delay, transition) of every probe from a spot deck's results (s); None when any probe's
+/// edge did not complete in the window.
+pub(crate) fn parse_spot(text: &str, nprobes: usize) -> Option<Vec<(f64, f64)>> {
     let mut v = vec![None; nprobes];
     for l in text.lines() {
         let t: Vec<&str> = l.split_whitespace().collect();
@@ -604,7 +608,7 @@ fn spot_runs(o: &CheckOptions, lib: &Library, p: &OperatingPoint, specs: &[CellS
             let th = &lib.header.thresholds;
             let rps = th.slew_derate / ((th.slew_upper_rise - th.slew_lower_rise) / 100.0);
             let ramp0 = lib.cells[s.cell].arcs().filter_map(|(_, t)| t.tables.first()).map(|t| t.table.index_1.first().copied().unwrap_or(0.0)).fold(f64::INFINITY, f64::min) * tu * rps;
-            let text = spot_deck(spec, &ports, st, p, lib, &netlist, s, if ramp0.is_finite() { ramp0 } else { 0.0 }, widen)?;
+            let text = spot_deck(spec, &ports, st, p, &lib.header.thresholds, &netlist, s, if ramp0.is_finite() { ramp0 } else { 0.0 }, widen)?;
             jobs.push(DeckJob {
                 label: format!("spot {} {} at {:?} (try {})", spec.cell, s.stimulus, s.at, attempt + 1),
                 key: setup.inputs.key(&text),

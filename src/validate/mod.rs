@@ -13,5 +13,6 @@ pub mod faults;
 pub mod playback;
 pub mod power_playback;
 pub mod signoff;
+pub mod sweep;
 pub mod tools;
 pub mod truth;

@@ -34,6 +34,7 @@ variable names another kit) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm check --lib FILE` | every arc against independent references: the cell files (type, sense), the kit's tables at its corners (median at most 25%), direct spot runs of `templates/spot.sp` at three entries of every delay and transition table (worst at most 5%), every combinational `function` against a DC truth table, and independent simulations of every other entry type (constraints and pulse widths by a search of its own, leakage per state by a DC operating point, pin capacitance by charge, output and `when` input internal power by runs of `templates/check_power.sp` at two entries of every table, structure against the indices and cell files), each type with its tolerance in spec/limits.toml; prints each row in or out and per type the worst error and the margins of a x2 and a swap; writes `<lib>.check.md` (`--constraint-entries 1..3`) |
 | `zetherm faults` | plants each listed fault and requires `check` to catch it on its own arc (see below) |
 | `zetherm fit --libs DIR --out FIT.json` | fits every table entry against V and T, with each arc's temperature-inversion voltage ([docs/fit.md](docs/fit.md)) |
+| `zetherm direct-sweep --cell C --pin P --related R [--timing-type T] [--when W] --slew NS --load PF [--corner tt] (--vdd V1,V2,... \| --vdd-from A --vdd-to B --vdd-step S) [--temp=-40,15,25,35,125] --out FILE.csv [--report FILE.md]` | one arc at one (slew, load), run directly with `check`'s spot deck at every (V, T): a CSV row per (table, V, T), and per cell_rise/cell_fall the supplies where dD/dT = 0 at 25 C and where D(-40 C) = D(125 C), and where a temperature inside -40..125 C is slower than both ends ([below](#direct-sweep-of-one-arc)) |
 | `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
 | `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms (`--constraints-only`, `--independent-from DIR`: see docs/fit.md) |
 | `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
@@ -291,6 +292,32 @@ points with two devices). The reference itself is not exact there: an independen
 the same entries (`characterize --process-per-point`) differs by a median 44 ps and up to
 20.5 ns at 0.55 V -40 C (2.7 ps median at 0.85 V -20 C); `verify --independent-from DIR`
 also allows each entry that difference, which leaves 20 outside: not yet good enough.
+
+## Direct sweep of one arc
+
+`zetherm direct-sweep` checks the fitted model's inversion voltages (`src/fit/inversion.rs`)
+against direct transistor-level runs, with decks that share nothing with the characterisation
+templates: `templates/spot.sp`, the deck `zetherm check` uses, one per (V, T, stimulus) for the
+stimuli the cell file names for the arc's cell_rise and cell_fall. `--slew` is the Liberty's
+slew in ns (20-80% with the kit's slew_derate, as the spot deck reads it), `--load` in pF; the
+thresholds come from the kit's typical Liberty header, so no characterised Liberty is needed.
+The window starts from the kit's typical table at (slew, load) scaled for the supply and
+temperature; an edge that does not complete is run again with the window widened x4 (up to
+4096x, as `check`); then the decks of one supply run at every temperature with one window and
+one time step, set by the delays and transitions measured there, and a supply is accepted when
+what they measure is within 1.5x of what they were set for (12 passes at most). A run that
+fails or never completes is an error naming the cell, arc, point and deck; nothing is given a
+default. At this step the differences between temperatures are converged: sg13g2_inv_1 cell_rise
+at 1.2 V reads D(35 C) - D(15 C) = 0.151 ps with the production step and with one eighth of it.
+
+The CSV (`corner,cell,arc,table,vdd,temp,slew_ns,load_pf,delay_ns,transition_ns`) is read by
+`validate::sweep::figures`, which gives per table: (a) the supplies where dD/dT = 0 at 25 C,
+dD/dT from the nearest sampled temperatures either side of 25 C ((D(35) - D(15)) / 20 on the
+default grid), each root interpolated linearly between the adjacent supplies where it changes
+sign; (b) the supplies where D(-40 C) = D(125 C) (the models' qualified ends), interpolated the
+same way; (c) at each supply the slowest sampled temperature of -40..125 C and by how much it
+exceeds the slower end (0 when an end is the slowest). The report (`--report`, else stdout)
+prints them with every sampled delay.
 
 ## Sign-off checks
 
