@@ -151,6 +151,24 @@ training data agrees within 0.02 V (`reports/fit/inversion.md`). Below these sup
 the slow corner. Over a whole table the inversion voltage spreads 1.00-1.32 V; entries whose
 inversion lies above 1.32 V say so ("entries with one").
 
+Direct check at a fixed input slew (`zetherm direct-sweep`, README "Direct sweep of one arc"):
+sg13g2_dfrbpq_1 CLK->Q at slew 0.3294 ns and load 0.0648 pF (the kit's middle entry), tt,
+0.45-1.325 V in 25 mV steps x -40/15/25/35/125 C, spot decks only: dD/dT = 0 at 25 C at
+**1.229 V** (cell_rise) and **1.213 V** (cell_fall), D(-40 C) = D(125 C) at 1.237 V and
+1.199 V; the fit's 1.173 V and 1.172 V lie 56 mV and 41 mV below. The two are not the same
+quantity: the characterisation scales each cell's slew axis with the point (at 1.2 V the middle
+slew is 0.310 ns at -40 C, 0.327 ns at 15 C, 0.331 ns at 35 C and 0.345 ns at 125 C), so the
+fit's middle entry moves to slower inputs as it warms, which adds +0.054 ps/C (1.2 V) and
++0.060 ps/C (1.25 V) to the cell_rise dD/dT there. At those same slews the spot decks agree
+with the characterised middle entries to 0.18 ps (0.05%) or better at 1.2 and 1.25 V,
+-40/15/35/125 C (cell_rise 1.2 V 15 C 425.697 against 425.547 ps, 35 C 426.296 against
+426.143 ps: dD/dT +0.030 ps/C both, against -0.024 ps/C at the fixed slew): the difference is
+the moving slew axis, not the decks. The inversion voltage of an input of fixed slew is the
+direct sweep's. sg13g2_inv_1 A->Y (not in the fit) at the same entry: 1.179 V (rise) and
+1.271 V (fall), crossovers 1.237 V and 1.243 V; its rise is slower at a middle temperature than
+at both -40 C and 125 C from 1.05 V to 1.325 V (at most +1.24%, 1.225 V, 35 C), the flop's
+only at 1.225 V (+0.06%).
+
 ### Constraints (corner tt, six cells)
 
 Setup, hold, recovery, removal, non-sequential and pulse-width tables of the six cells come from
