@@ -147,6 +147,8 @@ stage "characterise the unseen points directly (3x3 entries)" \
 stage "fit against direct runs at unseen points (limit: spec verify.unseen_worst), its Liberty read by OpenSTA and Yosys" \
   "$z" verify --fit "$work/fit/FIT.json" --corner tt --vdd 0.55,1.05 --temp=-40,85 \
   --direct-from "$work/direct" --out "$work/verify"
+stage "inversion voltages at the kit's middle slew and load, each with its jackknife uncertainty, and the worst temperature per supply (no ngspice)" \
+  "$z" inversion --fit "$work/fit/FIT.json" --corner tt --out "$work/inversion"
 
 # 7. the energy side: inverter-chain Vmin by model and by sweep (limit: spec energy.vmin_agreement_v)
 stage "energy: 50-stage inverter chain, Vmin model against sweep" \

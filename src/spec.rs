@@ -62,6 +62,12 @@ pub struct Verify {
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct Inversion {
+    pub root_se_multiple: Limit,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Constraint {
     pub bisection_floor_ps: Limit,
     pub bisection_fraction: Limit,
@@ -152,6 +158,7 @@ pub struct Limits {
     pub compare: Compare,
     pub check: Check,
     pub verify: Verify,
+    pub inversion: Inversion,
     pub constraint: Constraint,
     pub playback: Playback,
     pub energy: Energy,

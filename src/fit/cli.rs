@@ -47,7 +47,7 @@ pub fn fit(a: FitArgs) -> Result<()> {
     let mut worst = String::new();
     for (c, d) in f.corners.iter().zip(&data) {
         let train: BTreeMap<String, Vec<f64>> = d.series.iter().map(|(id, v)| (id.to_string(), v.clone())).collect();
-        let rows = arc_inversions(c, &train);
+        let rows = arc_inversions(c, &train, Some(d), a.threads.unwrap_or_else(threads))?;
         md.push_str(&markdown(c, &rows));
         md.push('\n');
         let (slew, load) = kit_middle(c)?;
@@ -55,7 +55,7 @@ pub fn fit(a: FitArgs) -> Result<()> {
         let u = &c.skeleton.header.units;
         md.push_str(&fixed_markdown(c, &fixed, u.time_s / 1e-9, u.cap_f / 1e-12));
         md.push('\n');
-        let w = worst_csv(c, &fixed, u.time_s / 1e-9);
+        let w = worst_csv(c, &fixed, u.time_s / 1e-9, u.cap_f / 1e-12);
         worst.push_str(if worst.is_empty() { &w } else { w.split_once('\n').map(|x| x.1).unwrap_or("") });
         print_fixed(c, &fixed);
         let t = csv(c, &rows);
@@ -136,9 +136,14 @@ pub struct InversionArgs {
     /// the fit names as its sources)
     #[arg(long)]
     pub libs: Option<PathBuf>,
-    /// Write inversion.md and worst_temperature.csv of this slew and load here
+    /// Write inversion.md and worst_temperature.csv of this slew and load here (and
+    /// inversion_check.md with --direct)
     #[arg(long)]
     pub out: Option<PathBuf>,
+    /// CSVs of `zetherm direct-sweep` at the same slew and load: every fitted supply must lie
+    /// within its stated uncertainty of the sweep's (the command fails otherwise)
+    #[arg(long, value_delimiter = ',')]
+    pub direct: Vec<PathBuf>,
     #[arg(long)]
     pub threads: Option<usize>,
 }
@@ -148,6 +153,12 @@ pub struct InversionArgs {
 pub fn inversion(a: InversionArgs) -> Result<()> {
     let f = FitFile::load(&a.fit)?;
     let mut c = f.corner(ProcessCorner::parse(&a.corner)?)?.clone();
+    let mut sweeps = Vec::new();
+    for p in &a.direct {
+        let text = std::fs::read_to_string(p).map_err(|e| anyhow::anyhow!("reading the direct sweep {}: {e}", p.display()))?;
+        let rows = crate::validate::sweep::from_csv(&text).map_err(|e| anyhow::anyhow!("{}: {e:#}", p.display()))?;
+        sweeps.extend(crate::validate::sweep::figures(&rows).map_err(|e| anyhow::anyhow!("{}: {e:#}", p.display()))?);
+    }
     if !a.cells.is_empty() {
         for cell in &a.cells {
             if !c.skeleton.cells.iter().any(|k| &k.name == cell) {
@@ -189,8 +200,22 @@ pub fn inversion(a: InversionArgs) -> Result<()> {
     if let Some(dir) = &a.out {
         std::fs::create_dir_all(dir)?;
         write_atomic(&dir.join("inversion.md"), &fixed_markdown(&c, &rows, u.time_s / 1e-9, u.cap_f / 1e-12))?;
-        write_atomic(&dir.join("worst_temperature.csv"), &worst_csv(&c, &rows, u.time_s / 1e-9))?;
+        write_atomic(&dir.join("worst_temperature.csv"), &worst_csv(&c, &rows, u.time_s / 1e-9, u.cap_f / 1e-12))?;
         println!("wrote inversion.md and worst_temperature.csv in {}", dir.display());
+    }
+    if !sweeps.is_empty() {
+        use crate::validate::inversion_check;
+        let checks = inversion_check::check(&rows, &sweeps, u.time_s / 1e-9, u.cap_f / 1e-12)?;
+        let md = inversion_check::markdown(&checks);
+        print!("{md}");
+        if let Some(dir) = &a.out {
+            write_atomic(&dir.join("inversion_check.md"), &md)?;
+        }
+        let out = checks.iter().filter(|c| !c.pass).count();
+        if out > 0 {
+            bail!("{out} of {} inversion voltages lie outside their stated uncertainty of the direct sweep", checks.len());
+        }
+        println!("every one of {} inversion voltages within its stated uncertainty of the direct sweep", checks.len());
     }
     Ok(())
 }

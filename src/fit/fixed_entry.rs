@@ -199,6 +199,29 @@ pub fn jackknife_tables(tf: &TableFit, c: &CornerFit, d: &CornerData, slew: f64,
     Ok(out)
 }
 
+/// One fitted number refitted without each training supply in turn (leave one supply out),
+/// in supply order.
+pub fn jackknife_number(n: &NumberFit, d: &CornerData) -> Result<Vec<Model>> {
+    let series: BTreeMap<&NumberId, &Vec<f64>> = d.series.iter().map(|(id, v)| (id, v)).collect();
+    let Some(vals) = series.get(&n.id) else { bail!("the training data lacks {}", n.id) };
+    let tr = transition_kind(&n.id.kind).and_then(|k| series.get(&NumberId { kind: k.to_string(), class: Class::Transition, ..n.id.clone() }));
+    let scale = d.table_scale.get(&n.id.table_key());
+    let time_floor = 1e-12 / d.skeleton.header.units.time_s;
+    let pts: Vec<(f64, f64)> = d.points.iter().map(|p| (p.vdd, p.temp)).collect();
+    let mut supplies: Vec<f64> = pts.iter().map(|p| p.0).collect();
+    supplies.sort_by(|a, b| a.total_cmp(b));
+    supplies.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    supplies
+        .iter()
+        .map(|&vout| {
+            let keep: Vec<usize> = (0..pts.len()).filter(|&k| (pts[k].0 - vout).abs() > 1e-9).collect();
+            let sub = |x: &Vec<f64>| keep.iter().map(|&k| x[k]).collect::<Vec<f64>>();
+            let kpts: Vec<(f64, f64)> = keep.iter().map(|&k| pts[k]).collect();
+            refit(n, &kpts, &sub(vals), scale.map(sub).as_ref(), tr.map(|x| sub(x)).as_ref(), time_floor)
+        })
+        .collect()
+}
+
 /// Jackknife standard error of an estimate from its leave-one-out values:
 /// sqrt((n-1)/n * sum (x_i - mean)^2).
 pub fn jackknife_se(xs: &[f64]) -> f64 {

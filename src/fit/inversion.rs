@@ -9,7 +9,7 @@ use std::fmt::Write as _;
 use anyhow::Result;
 
 use super::data::{Class, CornerData, Pos};
-use super::fixed_entry::{TableFit, jackknife_se, jackknife_tables, lookup_inside, training_tables};
+use super::fixed_entry::{TableFit, jackknife_number, jackknife_se, jackknife_tables, lookup_inside, training_tables};
 use super::model::Model;
 use super::train::{CornerFit, NumberFit};
 
@@ -162,9 +162,53 @@ pub struct ArcInversion {
     pub spread: Option<(f64, f64)>,
     pub with_root: usize,
     pub entries: usize,
+    /// the first root's uncertainty by the jackknife ([`root_se_multiple`] standard errors; NaN
+    /// where a replicate finds no root near it), when the training data was given
+    pub jackknife_u: Option<f64>,
 }
 
-pub fn arc_inversions(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>) -> Vec<ArcInversion> {
+/// Every table's middle-entry figures. With the training data `d`, the first root's
+/// uncertainty is also taken by the jackknife (the middle entry refitted without each training
+/// supply in turn); tables are worked in parallel.
+pub fn arc_inversions(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>, d: Option<&CornerData>, threads: usize) -> Result<Vec<ArcInversion>> {
+    let mut rows = arc_inversions_model(c, train);
+    let Some(d) = d else { return Ok(rows) };
+    let mids: Vec<Option<&NumberFit>> = rows
+        .iter()
+        .map(|r| c.numbers.iter().find(|n| n.id.cell == r.cell && n.id.group == r.arc && n.id.kind == r.kind && n.id.pos == Pos::Value(r.middle.0, r.middle.1)))
+        .collect();
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let us: std::sync::Mutex<Vec<Option<Result<f64>>>> = std::sync::Mutex::new(Vec::new());
+    us.lock().unwrap().resize_with(rows.len(), || None);
+    std::thread::scope(|s| {
+        for _ in 0..threads.max(1) {
+            s.spawn(|| {
+                loop {
+                    let k = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                    if k >= rows.len() {
+                        break;
+                    }
+                    let r = &rows[k];
+                    let u = match (mids[k], r.at_middle.roots.first()) {
+                        (Some(n), Some(_)) => jackknife_number(n, d).map(|reps| {
+                            let rr: Vec<Vec<f64>> = reps.iter().map(|m| roots_of(&|v| m.d_dt(v, T_REF), c.vdd_range.0, c.vdd_range.1)).collect();
+                            with_uncertainty(&r.at_middle.roots[..1], &rr)[0].1
+                        }),
+                        _ => Ok(f64::NAN),
+                    };
+                    us.lock().unwrap()[k] = Some(u);
+                }
+            });
+        }
+    });
+    for (r, u) in rows.iter_mut().zip(us.into_inner().unwrap()) {
+        r.jackknife_u = Some(u.expect("every table visited")?);
+    }
+    Ok(rows)
+}
+
+/// [`arc_inversions`] from the models alone (no jackknife).
+pub fn arc_inversions_model(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>) -> Vec<ArcInversion> {
     let mut tables: BTreeMap<(String, String, String), Vec<&NumberFit>> = BTreeMap::new();
     for n in &c.numbers {
         if matches!(n.id.class, Class::Delay | Class::Constraint) && matches!(n.id.pos, Pos::Value(..)) {
@@ -199,6 +243,7 @@ pub fn arc_inversions(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>) -> Vec<
             spread,
             with_root: firsts.len(),
             entries: entries.len(),
+            jackknife_u: None,
         });
     }
     out
@@ -275,8 +320,11 @@ pub struct FixedInversion {
     pub worst: Vec<WorstTemp>,
 }
 
-/// The uncertainty a stated root carries: this many jackknife standard errors.
-pub const ROOT_SE_MULTIPLE: f64 = 2.0;
+/// The uncertainty a stated root carries: this many jackknife standard errors (spec/limits.toml
+/// inversion.root_se_multiple).
+pub fn root_se_multiple() -> f64 {
+    crate::spec::limits().inversion.root_se_multiple.value
+}
 
 fn dddt_of(tf: &TableFit, slew: f64, load: f64) -> impl Fn(f64) -> f64 + '_ {
     move |v| match (tf.at(v, T_REF + 0.5, slew, load), tf.at(v, T_REF - 0.5, slew, load)) {
@@ -302,7 +350,7 @@ fn with_uncertainty(full: &[f64], replicates: &[Vec<f64>]) -> Vec<(f64, f64)> {
                 .iter()
                 .filter_map(|rs| rs.iter().copied().min_by(|a, b| (a - r).abs().total_cmp(&(b - r).abs())).filter(|x| (x - r).abs() <= 0.1))
                 .collect();
-            let u = if near.len() == replicates.len() { ROOT_SE_MULTIPLE * jackknife_se(&near) } else { f64::NAN };
+            let u = if near.len() == replicates.len() { root_se_multiple() * jackknife_se(&near) } else { f64::NAN };
             (r, u)
         })
         .collect()
@@ -422,8 +470,9 @@ pub fn fixed_markdown(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64,
         s,
         "## At a fixed input slew and load: {:.4} ns, {:.4} pF, corner {}
 
-         Every library read at the same physical slew and load (bilinear, as a timing tool reads it), the slew axes          being the fit's own at each (V, T). dD/dT = 0: the supply where the delay does not change with temperature at          {T_REF} C. Crossing: the supply where the {tc} C and {th} C delays are equal; only the crossing decides which          corner is the slower one. ± is {ROOT_SE_MULTIPLE} jackknife standard errors: the table refitted without each          training supply in turn. Data: the training libraries' own crossing, read with the fit's shape between the          supplies characterised at both ends. Worst temperature inside: the supplies (every {WORST_V_STEP} V) where          the delay is largest at a temperature between the corners, with the largest excess over the slower corner.
+ Every library read at the same physical slew and load (bilinear, as a timing tool reads it), the slew axes being the fit's own at each (V, T). dD/dT = 0: the supply where the delay does not change with temperature at {T_REF} C. Crossing: the supply where the {tc} C and {th} C delays are equal; only the crossing decides which corner is the slower one. ± is {} jackknife standard errors: the table refitted without each training supply in turn. Data: the training libraries' own crossing, read with the fit's shape between the supplies characterised at both ends. Worst temperature inside: the supplies (every {WORST_V_STEP} V) where the delay is largest at a temperature between the corners, with the largest excess over the slower corner.
 ",
+        root_se_multiple(),
         r0.slew * time_unit_ns,
         r0.load * cap_unit_pf,
         c.corner
@@ -457,19 +506,19 @@ pub fn fixed_markdown(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64,
 }
 
 /// Every (table, supply) of the worst-temperature scan as CSV.
-pub fn worst_csv(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64) -> String {
-    let mut s = String::from("corner,cell,arc,table,slew_ns,load_units,vdd,worst_temp,excess,delay_cold_ns,delay_hot_ns\n");
+pub fn worst_csv(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64, cap_unit_pf: f64) -> String {
+    let mut s = String::from("corner,cell,arc,table,slew_ns,load_pf,vdd,worst_temp,excess,delay_cold_ns,delay_hot_ns\n");
     for r in rows {
         for w in &r.worst {
             let _ = writeln!(
                 s,
-                "{},{},\"{}\",{},{:.4},{},{:.3},{:.0},{:.5},{:.5},{:.5}",
+                "{},{},\"{}\",{},{:.4},{:.4},{:.3},{:.0},{:.5},{:.5},{:.5}",
                 c.corner,
                 r.cell,
                 r.arc,
                 r.kind,
                 r.slew * time_unit_ns,
-                r.load,
+                r.load * cap_unit_pf,
                 w.vdd,
                 w.temp,
                 w.excess,
@@ -494,7 +543,11 @@ impl ArcInversion {
                 } else {
                     String::new()
                 };
-                format!("{v:.3} V ± {:.3} V{more}", self.at_middle.sigma)
+                match self.jackknife_u {
+                    Some(u) if u.is_finite() => format!("{v:.3} V ± {u:.3} V{more}"),
+                    Some(_) => format!("{v:.3} V (± not determined: a supply left out moves it past 0.1 V){more}"),
+                    None => format!("{v:.3} V ± {:.3} V (covariance){more}", self.at_middle.sigma),
+                }
             }
             None => format!(
                 "no inversion in {:.2}-{:.2} V: {} is slower everywhere",
@@ -511,10 +564,17 @@ pub fn markdown(c: &CornerFit, rows: &[ArcInversion]) -> String {
     let _ = writeln!(s, "# Temperature-inversion voltages, corner {}\n", c.corner);
     let _ = writeln!(
         s,
-        "Inversion voltage: the supply where dD/dT = 0 at {T_REF} C on the fitted model, at the middle table entry, with its \
-         standard error from the fit's parameter covariance. Crossover: the supply where the {} C and {} C values \
-         are equal (model; and fit-free, interpolated between training supplies). Spread: the inversion voltage over every \
-         entry of the table. Fit range {:.2}-{:.2} V, {}-{} C, {} training points.\n",
+        "## Along the cell's own slew: the middle table entry\n\n\
+         Away from the kit's corners each slew axis is the kit's scaled by the cell's own transition ratio at the \
+         point, so the middle entry is a different input slew at every (V, T): these figures mix the arc's \
+         temperature sensitivity with its input slew's (the next section holds the slew fixed). Inversion voltage: \
+         the supply where dD/dT = 0 at {T_REF} C on the fitted model, at the middle table entry, ± {} jackknife \
+         standard errors (the entry refitted without each training supply in turn; the fit's parameter covariance \
+         alone understated it, see docs/fit.md). Crossover: the supply where the {} C and {} C values are equal \
+         (model; and from the training data, read with the fit's shape between the supplies characterised at both \
+         ends). Spread: the inversion voltage over every entry of the table. Fit range {:.2}-{:.2} V, {}-{} C, {} \
+         training points.\n",
+        root_se_multiple(),
         cold_hot().0,
         cold_hot().1,
         c.vdd_range.0,
@@ -523,7 +583,7 @@ pub fn markdown(c: &CornerFit, rows: &[ArcInversion]) -> String {
         c.temp_range.1,
         c.points.len()
     );
-    let _ = writeln!(s, "| cell | arc | table | inversion voltage (middle entry) | crossover -40/125 C, model | crossover, data | spread over the table | entries with one |");
+    let _ = writeln!(s, "| cell | arc | table | dD/dT = 0 at 25 C (middle entry) | crossover -40/125 C, model | crossover, data | spread over the table | entries with one |");
     let _ = writeln!(s, "|---|---|---|---|---|---|---|---|");
     for r in rows {
         let spread = r.spread.map(|(a, b)| format!("{a:.3}-{b:.3} V")).unwrap_or_else(|| "none".into());
@@ -547,11 +607,11 @@ pub fn markdown(c: &CornerFit, rows: &[ArcInversion]) -> String {
 }
 
 pub fn csv(c: &CornerFit, rows: &[ArcInversion]) -> String {
-    let mut s = String::from("corner,cell,arc,table,entry,inversion_v,sigma_v,other_roots,low_side_slower,crossover_model_v,crossover_data_v,spread_min_v,spread_max_v,entries_with_root,entries\n");
+    let mut s = String::from("corner,cell,arc,table,entry,inversion_v,sigma_v,jackknife_u_v,other_roots,low_side_slower,crossover_model_v,crossover_data_v,spread_min_v,spread_max_v,entries_with_root,entries\n");
     for r in rows {
         let _ = writeln!(
             s,
-            "{},{},\"{}\",{},{}x{},{},{},{},{},{},{},{},{},{},{}",
+            "{},{},\"{}\",{},{}x{},{},{},{},{},{},{},{},{},{},{},{}",
             c.corner,
             r.cell,
             r.arc,
@@ -560,6 +620,7 @@ pub fn csv(c: &CornerFit, rows: &[ArcInversion]) -> String {
             r.middle.1,
             r.at_middle.roots.first().map(|v| format!("{v:.4}")).unwrap_or_default(),
             r.at_middle.roots.first().map(|_| format!("{:.4}", r.at_middle.sigma)).unwrap_or_default(),
+            r.jackknife_u.filter(|_| !r.at_middle.roots.is_empty()).map(|u| format!("{u:.4}")).unwrap_or_default(),
             r.at_middle.roots.iter().skip(1).map(|v| format!("{v:.4}")).collect::<Vec<_>>().join(" "),
             if r.at_middle.low_sign > 0.0 { "hot" } else { "cold" },
             r.at_middle.crossover.map(|v| format!("{v:.4}")).unwrap_or_default(),

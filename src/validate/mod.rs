@@ -10,6 +10,7 @@ pub mod check_constraint;
 pub mod compare;
 pub mod entry;
 pub mod faults;
+pub mod inversion_check;
 pub mod playback;
 pub mod power_playback;
 pub mod signoff;
