@@ -9,6 +9,7 @@ use std::time::Instant;
 
 use super::from_fit::write_at;
 use super::inversion::{FixedInversion, arc_inversions, csv, fixed_inversions, fixed_markdown, markdown, worst_csv};
+use super::data::CornerData;
 use super::train::CornerFit;
 use super::report::{fit_markdown, write_verify};
 use super::train::{FitFile, FitOptions, run_fit};
@@ -42,35 +43,51 @@ pub fn fit(a: FitArgs) -> Result<()> {
     let (f, data) = run_fit(&FitOptions { libs: a.libs.clone(), out: a.out.clone(), devices: a.devices, threads: a.threads.unwrap_or_else(threads) })?;
     let dir = a.out.parent().map(Path::to_path_buf).unwrap_or_default();
     write_atomic(&dir.join("fit.md"), &fit_markdown(&f, &a.out))?;
-    let mut md = String::new();
-    let mut cs = String::new();
-    let mut worst = String::new();
+    let mut reports = InversionReports::default();
     for (c, d) in f.corners.iter().zip(&data) {
-        let train: BTreeMap<String, Vec<f64>> = d.series.iter().map(|(id, v)| (id.to_string(), v.clone())).collect();
-        let rows = arc_inversions(c, &train, Some(d), a.threads.unwrap_or_else(threads))?;
-        md.push_str(&markdown(c, &rows));
-        md.push('\n');
         let (slew, load) = kit_middle(c)?;
-        let fixed = fixed_inversions(c, Some(d), slew, load, a.threads.unwrap_or_else(threads))?;
-        let u = &c.skeleton.header.units;
-        md.push_str(&fixed_markdown(c, &fixed, u.time_s / 1e-9, u.cap_f / 1e-12));
-        md.push('\n');
-        let w = worst_csv(c, &fixed, u.time_s / 1e-9, u.cap_f / 1e-12);
-        worst.push_str(if worst.is_empty() { &w } else { w.split_once('\n').map(|x| x.1).unwrap_or("") });
-        print_fixed(c, &fixed);
-        let t = csv(c, &rows);
-        cs.push_str(if cs.is_empty() { &t } else { t.split_once('\n').map(|x| x.1).unwrap_or("") });
-        for r in &rows {
-            println!("{} {} {} {}: {}", c.corner, r.cell, r.arc, r.kind, r.statement(c.vdd_range));
-        }
+        inversion_reports(c, d, slew, load, a.threads.unwrap_or_else(threads), &mut reports)?;
         for (class, n, rms, worst) in super::train::residual_summary(c) {
             println!("{} {}: {n} numbers, rms residual {:.2}%, worst {:.2}%", c.corner, class.name(), 100.0 * rms, 100.0 * worst);
         }
     }
+    let (md, cs, worst) = (reports.md, reports.csv, reports.worst);
     write_atomic(&dir.join("inversion.md"), &md)?;
     write_atomic(&dir.join("inversion.csv"), &cs)?;
     write_atomic(&dir.join("worst_temperature.csv"), &worst)?;
     println!("wrote {} ({:.1} s); reports fit.md, inversion.md, inversion.csv, worst_temperature.csv in {}", a.out.display(), t0.elapsed().as_secs_f64(), dir.display());
+    Ok(())
+}
+
+/// inversion.md, inversion.csv and worst_temperature.csv, corner after corner.
+#[derive(Default)]
+pub struct InversionReports {
+    pub md: String,
+    pub csv: String,
+    pub worst: String,
+    pub fixed: Vec<FixedInversion>,
+}
+
+/// One corner's inversion figures: along the cell's own slew (middle entry) and at a fixed
+/// (slew, load), each with its jackknife uncertainty from the training data `d`, and the worst
+/// temperature per supply; printed and added to `out`.
+pub fn inversion_reports(c: &CornerFit, d: &CornerData, slew: f64, load: f64, threads: usize, out: &mut InversionReports) -> Result<()> {
+    let train: BTreeMap<String, Vec<f64>> = d.series.iter().map(|(id, v)| (id.to_string(), v.clone())).collect();
+    let rows = arc_inversions(c, &train, Some(d), threads)?;
+    out.md.push_str(&markdown(c, &rows));
+    out.md.push('\n');
+    let fixed = fixed_inversions(c, Some(d), slew, load, threads)?;
+    let u = &c.skeleton.header.units;
+    out.md.push_str(&fixed_markdown(c, &fixed, u.time_s / 1e-9, u.cap_f / 1e-12));
+    out.md.push('\n');
+    let join = |acc: &mut String, t: String| acc.push_str(if acc.is_empty() { &t } else { t.split_once('\n').map(|x| x.1).unwrap_or("") });
+    join(&mut out.worst, worst_csv(c, &fixed, u.time_s / 1e-9, u.cap_f / 1e-12));
+    join(&mut out.csv, csv(c, &rows));
+    print_fixed(c, &fixed);
+    for r in &rows {
+        println!("{} {} {} {}: {}", c.corner, r.cell, r.arc, r.kind, r.statement(c.vdd_range));
+    }
+    out.fixed.extend(fixed);
     Ok(())
 }
 
@@ -136,7 +153,7 @@ pub struct InversionArgs {
     /// the fit names as its sources)
     #[arg(long)]
     pub libs: Option<PathBuf>,
-    /// Write inversion.md and worst_temperature.csv of this slew and load here (and
+    /// Write inversion.md, inversion.csv and worst_temperature.csv of this slew and load here (and
     /// inversion_check.md with --direct)
     #[arg(long)]
     pub out: Option<PathBuf>,
@@ -195,14 +212,16 @@ pub fn inversion(a: InversionArgs) -> Result<()> {
     if pts != c.points {
         bail!("the libraries in {} are not the fit's training set ({} points against the fit's {})", libs.display(), pts.len(), c.points.len());
     }
-    let rows = fixed_inversions(&c, Some(&d), slew, load, a.threads.unwrap_or_else(threads))?;
-    print_fixed(&c, &rows);
+    let mut reports = InversionReports::default();
+    inversion_reports(&c, &d, slew, load, a.threads.unwrap_or_else(threads), &mut reports)?;
     if let Some(dir) = &a.out {
         std::fs::create_dir_all(dir)?;
-        write_atomic(&dir.join("inversion.md"), &fixed_markdown(&c, &rows, u.time_s / 1e-9, u.cap_f / 1e-12))?;
-        write_atomic(&dir.join("worst_temperature.csv"), &worst_csv(&c, &rows, u.time_s / 1e-9, u.cap_f / 1e-12))?;
-        println!("wrote inversion.md and worst_temperature.csv in {}", dir.display());
+        write_atomic(&dir.join("inversion.md"), &reports.md)?;
+        write_atomic(&dir.join("inversion.csv"), &reports.csv)?;
+        write_atomic(&dir.join("worst_temperature.csv"), &reports.worst)?;
+        println!("wrote inversion.md, inversion.csv and worst_temperature.csv in {}", dir.display());
     }
+    let rows = reports.fixed;
     if !sweeps.is_empty() {
         use crate::validate::inversion_check;
         let checks = inversion_check::check(&rows, &sweeps, u.time_s / 1e-9, u.cap_f / 1e-12)?;

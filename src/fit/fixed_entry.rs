@@ -87,11 +87,59 @@ impl TableFit {
         lookup_inside(&tab, slew, load)
     }
 
-    /// The (row, column) entries the look-up at (slew, load) reads at (V, T).
+    /// The delay at (V, T) read with a curved look-up along the slew axis: a quadratic through
+    /// the two bracketing entries and the nearer next one, linear along the load as before.
+    /// Its difference from [`TableFit::at`] measures what the bilinear look-up misses between
+    /// the entries (the slew axis moves with (V, T), so a fixed slew falls at a different place
+    /// between two entries at each point).
+    pub fn at_curved(&self, v: f64, t: f64, slew: f64, load: f64) -> Result<f64, Outside> {
+        let tab = self.table_at(v, t);
+        lookup_inside(&tab, slew, load)?;
+        let x = &tab.index_1;
+        if x.len() < 3 {
+            return lookup_inside(&tab, slew, load);
+        }
+        let i = segment(x, slew);
+        let k = if i == 0 {
+            i + 2
+        } else if i + 2 >= x.len() || (slew - x[i - 1]).abs() < (x[i + 2] - slew).abs() {
+            i - 1
+        } else {
+            i + 2
+        };
+        let idx = [i, i + 1, k];
+        let along = |col: usize| -> f64 {
+            let mut y = 0.0;
+            for (a, &ia) in idx.iter().enumerate() {
+                let mut w = 1.0;
+                for (b, &ib) in idx.iter().enumerate() {
+                    if a != b {
+                        w *= (slew - x[ib]) / (x[ia] - x[ib]);
+                    }
+                }
+                y += w * tab.values[ia][col];
+            }
+            y
+        };
+        let z = &tab.index_2;
+        let j = segment(z, load);
+        if z.len() < 2 {
+            return Ok(along(0));
+        }
+        let f = (load - z[j]) / (z[j + 1] - z[j]);
+        Ok(along(j) * (1.0 - f) + along(j + 1) * f)
+    }
+
+    /// The (row, column) entries the look-up at (slew, load) reads at (V, T) with a weight
+    /// other than zero (a load on an index value reads one column).
     pub fn touched(&self, v: f64, t: f64, slew: f64, load: f64) -> Vec<(usize, usize)> {
         let tab = self.table_at(v, t);
         let (i, j) = (segment(&tab.index_1, slew), segment(&tab.index_2, load));
-        vec![(i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1)]
+        let w = |ax: &[f64], k: usize, x: f64| (x - ax[k]) / (ax[k + 1] - ax[k]);
+        let (fi, fj) = (w(&tab.index_1, i, slew), w(&tab.index_2, j, load));
+        let rows: Vec<usize> = [(i, 1.0 - fi), (i + 1, fi)].iter().filter(|(_, w)| w.abs() > 1e-12).map(|(k, _)| *k).collect();
+        let cols: Vec<usize> = [(j, 1.0 - fj), (j + 1, fj)].iter().filter(|(_, w)| w.abs() > 1e-12).map(|(k, _)| *k).collect();
+        rows.iter().flat_map(|&r| cols.iter().map(move |&c| (r, c))).collect()
     }
 }
 
@@ -146,10 +194,9 @@ pub fn training_tables(d: &CornerData, cell: &str, group: &str, kind: &str) -> R
         .collect()
 }
 
-/// The table refitted without each supply row of the training grid in turn (leave one supply
-/// out), only the numbers a look-up at (slew, load) reads anywhere on `probe` (V, T) points:
-/// the others keep the full fit's models. One table per supply left out, in supply order.
-pub fn jackknife_tables(tf: &TableFit, c: &CornerFit, d: &CornerData, slew: f64, load: f64, probe: &[(f64, f64)]) -> Result<Vec<(f64, TableFit)>> {
+/// The table refitted without each row of the training grid in turn, only the numbers a
+/// look-up at (slew, load) reads anywhere on `probe` (V, T) points: the others keep the full fit's models. One table per row left out ([`left_out_rows`]).
+pub fn jackknife_tables(tf: &TableFit, c: &CornerFit, d: &CornerData, slew: f64, load: f64, probe: &[(f64, f64)]) -> Result<Vec<(String, TableFit)>> {
     let mut rows: BTreeSet<usize> = BTreeSet::new();
     let mut cols: BTreeSet<usize> = BTreeSet::new();
     for &(v, t) in probe {
@@ -173,13 +220,9 @@ pub fn jackknife_tables(tf: &TableFit, c: &CornerFit, d: &CornerData, slew: f64,
         ids.push(id(Pos::Index2(j), Class::LoadAxis));
     }
     let pts: Vec<(f64, f64)> = d.points.iter().map(|p| (p.vdd, p.temp)).collect();
-    let mut supplies: Vec<f64> = pts.iter().map(|p| p.0).collect();
-    supplies.sort_by(|a, b| a.total_cmp(b));
-    supplies.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
     let scale = d.table_scale.get(&(tf.cell.clone(), tf.group.clone(), tf.kind.clone()));
     let mut out = Vec::new();
-    for &vout in &supplies {
-        let keep: Vec<usize> = (0..pts.len()).filter(|&k| (pts[k].0 - vout).abs() > 1e-9).collect();
+    for (label, keep) in left_out_rows(&pts) {
         let sub = |x: &Vec<f64>| keep.iter().map(|&k| x[k]).collect::<Vec<f64>>();
         let kpts: Vec<(f64, f64)> = keep.iter().map(|&k| pts[k]).collect();
         let mut t = tf.clone();
@@ -194,13 +237,34 @@ pub fn jackknife_tables(tf: &TableFit, c: &CornerFit, d: &CornerData, slew: f64,
                 Pos::Scalar => {}
             }
         }
-        out.push((vout, t));
+        out.push((label, t));
     }
     Ok(out)
 }
 
-/// One fitted number refitted without each training supply in turn (leave one supply out),
-/// in supply order.
+/// The training rows the jackknife leaves out, one at a time: every supply (all its
+/// temperatures) and every temperature between the coldest and the hottest (all its
+/// supplies); each with a label and the indices of the points kept. The end temperatures stay:
+/// without one the cold/hot crossing would rest on an extrapolation the fit is never used for.
+pub fn left_out_rows(pts: &[(f64, f64)]) -> Vec<(String, Vec<usize>)> {
+    let distinct = |f: fn(&(f64, f64)) -> f64| {
+        let mut v: Vec<f64> = pts.iter().map(f).collect();
+        v.sort_by(|a, b| a.total_cmp(b));
+        v.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+        v
+    };
+    let (supplies, temps) = (distinct(|p| p.0), distinct(|p| p.1));
+    let mut out = Vec::new();
+    for &v in &supplies {
+        out.push((format!("{v} V"), (0..pts.len()).filter(|&k| (pts[k].0 - v).abs() > 1e-9).collect()));
+    }
+    for &t in temps.iter().skip(1).take(temps.len().saturating_sub(2)) {
+        out.push((format!("{t} C"), (0..pts.len()).filter(|&k| (pts[k].1 - t).abs() > 1e-9).collect()));
+    }
+    out
+}
+
+/// One fitted number refitted without each training row in turn ([`left_out_rows`]).
 pub fn jackknife_number(n: &NumberFit, d: &CornerData) -> Result<Vec<Model>> {
     let series: BTreeMap<&NumberId, &Vec<f64>> = d.series.iter().map(|(id, v)| (id, v)).collect();
     let Some(vals) = series.get(&n.id) else { bail!("the training data lacks {}", n.id) };
@@ -208,13 +272,9 @@ pub fn jackknife_number(n: &NumberFit, d: &CornerData) -> Result<Vec<Model>> {
     let scale = d.table_scale.get(&n.id.table_key());
     let time_floor = 1e-12 / d.skeleton.header.units.time_s;
     let pts: Vec<(f64, f64)> = d.points.iter().map(|p| (p.vdd, p.temp)).collect();
-    let mut supplies: Vec<f64> = pts.iter().map(|p| p.0).collect();
-    supplies.sort_by(|a, b| a.total_cmp(b));
-    supplies.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
-    supplies
-        .iter()
-        .map(|&vout| {
-            let keep: Vec<usize> = (0..pts.len()).filter(|&k| (pts[k].0 - vout).abs() > 1e-9).collect();
+    left_out_rows(&pts)
+        .into_iter()
+        .map(|(_, keep)| {
             let sub = |x: &Vec<f64>| keep.iter().map(|&k| x[k]).collect::<Vec<f64>>();
             let kpts: Vec<(f64, f64)> = keep.iter().map(|&k| pts[k]).collect();
             refit(n, &kpts, &sub(vals), scale.map(sub).as_ref(), tr.map(|x| sub(x)).as_ref(), time_floor)
@@ -244,6 +304,27 @@ mod tests {
         assert_eq!(lookup_inside(&tab, 0.3, 0.01), Ok(3.0));
         assert_eq!(lookup_inside(&tab, 0.09, 0.02), Err(Outside));
         assert_eq!(lookup_inside(&tab, 0.2, 0.031), Err(Outside));
+    }
+
+    #[test]
+    fn the_curved_look_up_is_exact_for_a_quadratic_in_slew_where_the_bilinear_one_is_not() {
+        let q = |s: f64| 1.0 + 2.0 * s + 3.0 * s * s;
+        let x = [0.1, 0.2, 0.4, 0.8];
+        let m = |y: f64| Model::Constant { value: y };
+        let tf = TableFit {
+            cell: "c".into(),
+            group: "a".into(),
+            kind: "cell_rise".into(),
+            values: x.iter().map(|&s| vec![m(q(s)), m(q(s))]).collect(),
+            index_1: x.iter().map(|&s| m(s)).collect(),
+            index_2: vec![m(0.01), m(0.02)],
+        };
+        for s in [0.15, 0.3, 0.55, 0.8] {
+            assert!((tf.at_curved(1.0, 25.0, s, 0.015).unwrap() - q(s)).abs() < 1e-12, "{s}");
+        }
+        // between the entries the bilinear look-up reads the chord: 0.3 gives 1.90 against 1.87
+        assert!((tf.at(1.0, 25.0, 0.3, 0.015).unwrap() - 1.90).abs() < 1e-12);
+        assert_eq!(tf.at_curved(1.0, 25.0, 0.05, 0.015), Err(Outside));
     }
 
     #[test]

@@ -192,7 +192,7 @@ pub fn arc_inversions(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>, d: Opti
                     let u = match (mids[k], r.at_middle.roots.first()) {
                         (Some(n), Some(_)) => jackknife_number(n, d).map(|reps| {
                             let rr: Vec<Vec<f64>> = reps.iter().map(|m| roots_of(&|v| m.d_dt(v, T_REF), c.vdd_range.0, c.vdd_range.1)).collect();
-                            with_uncertainty(&r.at_middle.roots[..1], &rr)[0].1
+                            root_se_multiple() * with_uncertainty(&r.at_middle.roots[..1], &rr)[0].1
                         }),
                         _ => Ok(f64::NAN),
                     };
@@ -307,11 +307,16 @@ pub struct FixedInversion {
     pub load: f64,
     /// supplies where (slew, load) lies inside the table at the cold end, 25 C and the hot end
     pub inside: Option<(f64, f64)>,
-    /// supplies where dD/dT = 0 at 25 C, each with its uncertainty (2 jackknife standard
-    /// errors, V; NaN where a replicate finds no root near it)
+    /// supplies where dD/dT = 0 at 25 C, each with its uncertainty (V; NaN where it cannot be
+    /// determined): [`root_se_multiple`] times the root-sum-square of `dddt_parts`
     pub dddt: Vec<(f64, f64)>,
     /// supplies where D(cold) = D(hot), each with its uncertainty
     pub cross: Vec<(f64, f64)>,
+    /// each root's three terms (V), each taken as one standard error: the fit's (the jackknife
+    /// standard error), the table's (how far the root moves read with [`TableFit::at_curved`]
+    /// instead of the bilinear look-up) and the model form's ([`form_terms`])
+    pub dddt_parts: Vec<[f64; 3]>,
+    pub cross_parts: Vec<[f64; 3]>,
     /// the data's crossover read with the fit's shape ([`data_crossover`])
     pub data_cross: Option<f64>,
     /// which end is slower at the bottom of the inside range: "cold" or "hot"
@@ -326,31 +331,118 @@ pub fn root_se_multiple() -> f64 {
     crate::spec::limits().inversion.root_se_multiple.value
 }
 
-fn dddt_of(tf: &TableFit, slew: f64, load: f64) -> impl Fn(f64) -> f64 + '_ {
-    move |v| match (tf.at(v, T_REF + 0.5, slew, load), tf.at(v, T_REF - 0.5, slew, load)) {
+/// The look-up a figure reads: [`TableFit::at`] (bilinear, as a timing tool) or
+/// [`TableFit::at_curved`].
+fn look(tf: &TableFit, curved: bool, v: f64, t: f64, slew: f64, load: f64) -> Result<f64, super::fixed_entry::Outside> {
+    if curved { tf.at_curved(v, t, slew, load) } else { tf.at(v, t, slew, load) }
+}
+
+fn dddt_of(tf: &TableFit, slew: f64, load: f64, curved: bool) -> impl Fn(f64) -> f64 + '_ {
+    move |v| match (look(tf, curved, v, T_REF + 0.5, slew, load), look(tf, curved, v, T_REF - 0.5, slew, load)) {
         (Ok(a), Ok(b)) => a - b,
         _ => f64::NAN,
     }
 }
 
-fn cross_of(tf: &TableFit, slew: f64, load: f64) -> impl Fn(f64) -> f64 + '_ {
+fn cross_of(tf: &TableFit, slew: f64, load: f64, curved: bool) -> impl Fn(f64) -> f64 + '_ {
     let (tc, th) = cold_hot();
-    move |v| match (tf.at(v, tc, slew, load), tf.at(v, th, slew, load)) {
+    move |v| match (look(tf, curved, v, tc, slew, load), look(tf, curved, v, th, slew, load)) {
         (Ok(a), Ok(b)) => a - b,
         _ => f64::NAN,
     }
 }
 
-/// Each root of `full` with 2 jackknife standard errors from the replicates' roots (the
-/// replicate root nearest to it; NaN when a replicate has none within 0.1 V).
+/// Which inversion figure a root is of.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Figure {
+    /// dD/dT = 0 at [`T_REF`]
+    Dddt,
+    /// D(cold) = D(hot)
+    Cross,
+}
+
+/// The model form's term of each root's uncertainty (V): how well the fit reproduces the very
+/// differences the figure is made of, at the training supplies either side of the root. For
+/// dD/dT = 0: the larger error of the model's mean slope over each trained temperature step
+/// next to [`T_REF`] ((e(T2) - e(T1)) / (T2 - T1), e the model's error at a training point);
+/// for the crossing: the error of the cold-hot difference (e(cold) - e(hot)). Either, divided
+/// by how fast the figure's quantity changes with the supply at the root, is the supply the
+/// root moves by. Why: the jackknife measures how much the fit depends on any one training
+/// row, not a bias of its form; sg13g2_inv_1 A->Y cell_fall's dD/dT = 0 at the kit's middle
+/// entry was 86 mV below a direct sweep against a jackknife term of 47 mV, its dD/dT there
+/// only 0.25 ps/C per V (a 0.3% error of the delay's temperature shape moves it 80 mV).
+pub fn form_terms(points: &[(f64, f64)], data: &[f64], model: &dyn Fn(f64, f64) -> f64, roots: &[f64], figure: Figure) -> Vec<f64> {
+    let key = |x: f64| (x * 1e6).round() as i64;
+    let err: BTreeMap<(i64, i64), f64> = points
+        .iter()
+        .zip(data)
+        .filter(|(_, y)| y.is_finite())
+        .map(|(&(v, t), &y)| ((key(v), key(t)), model(v, t) - y))
+        .filter(|(_, e)| e.is_finite())
+        .collect();
+    let mut temps: Vec<f64> = points.iter().map(|p| p.1).collect();
+    temps.sort_by(|a, b| a.total_cmp(b));
+    temps.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    let mut supplies: Vec<f64> = points.iter().map(|p| p.0).collect();
+    supplies.sort_by(|a, b| a.total_cmp(b));
+    supplies.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    let (tc, th) = cold_hot();
+    let e = |v: f64, t: f64| err.get(&(key(v), key(t))).copied();
+    // the figure's error at one training supply (library units of its quantity)
+    let at = |v: f64| -> Option<f64> {
+        match figure {
+            Figure::Dddt => {
+                let k = temps.iter().position(|t| (t - T_REF).abs() < 1e-9)?;
+                let mut worst: Option<f64> = None;
+                for (a, b) in [(k.checked_sub(1), Some(k)), (Some(k), Some(k + 1))] {
+                    if let (Some(a), Some(b)) = (a, b) {
+                        if let (Some(ta), Some(tb)) = (temps.get(a), temps.get(b)) {
+                            let d = (e(v, *tb)? - e(v, *ta)?) / (tb - ta);
+                            worst = Some(worst.map_or(d.abs(), |w: f64| w.max(d.abs())));
+                        }
+                    }
+                }
+                worst
+            }
+            Figure::Cross => Some((e(v, tc)? - e(v, th)?).abs()),
+        }
+    };
+    let quantity = |v: f64| match figure {
+        Figure::Dddt => model(v, T_REF + 0.5) - model(v, T_REF - 0.5),
+        Figure::Cross => model(v, tc) - model(v, th),
+    };
+    roots
+        .iter()
+        .map(|&r| {
+            let below = supplies.iter().rev().find(|&&v| v <= r + 1e-9 && at(v).is_some());
+            let above = supplies.iter().find(|&&v| v >= r - 1e-9 && at(v).is_some());
+            let (Some(&a), Some(&b)) = (below, above) else { return f64::NAN };
+            let d = at(a).unwrap().max(at(b).unwrap());
+            let h = 5e-3;
+            let slope = (quantity(r + h) - quantity(r - h)) / (2.0 * h);
+            d / slope.abs()
+        })
+        .collect()
+}
+
+/// For each root of `full`, how far the nearest root of `other` lies (NaN when none within
+/// [`JACK_WINDOW_V`]).
+fn shifts(full: &[f64], other: &[f64]) -> Vec<f64> {
+    full.iter()
+        .map(|&r| other.iter().map(|o| o - r).filter(|d| d.abs() <= JACK_WINDOW_V).min_by(|a, b| a.abs().total_cmp(&b.abs())).unwrap_or(f64::NAN))
+        .collect()
+}
+
+/// Each root of `full` with its jackknife standard error from the replicates' roots (the
+/// replicate root nearest to it; NaN when a replicate has none within [`JACK_WINDOW_V`]).
 fn with_uncertainty(full: &[f64], replicates: &[Vec<f64>]) -> Vec<(f64, f64)> {
     full.iter()
         .map(|&r| {
             let near: Vec<f64> = replicates
                 .iter()
-                .filter_map(|rs| rs.iter().copied().min_by(|a, b| (a - r).abs().total_cmp(&(b - r).abs())).filter(|x| (x - r).abs() <= 0.1))
+                .filter_map(|rs| rs.iter().copied().min_by(|a, b| (a - r).abs().total_cmp(&(b - r).abs())).filter(|x| (x - r).abs() <= JACK_WINDOW_V))
                 .collect();
-            let u = if near.len() == replicates.len() { root_se_multiple() * jackknife_se(&near) } else { f64::NAN };
+            let u = if near.len() == replicates.len() { jackknife_se(&near) } else { f64::NAN };
             (r, u)
         })
         .collect()
@@ -366,24 +458,48 @@ pub fn fixed_inversion(tf: &TableFit, c: &CornerFit, d: Option<&CornerData>, sle
     let ok = |v: f64| [tc, T_REF, th].iter().all(|&t| tf.at(v, t, slew, load).is_ok());
     let defined: Vec<f64> = grid.iter().copied().filter(|&v| ok(v)).collect();
     let inside = defined.first().map(|&a| (a, *defined.last().unwrap()));
-    let h = dddt_of(tf, slew, load);
-    let x = cross_of(tf, slew, load);
+    let h = dddt_of(tf, slew, load, false);
+    let x = cross_of(tf, slew, load, false);
     let dddt_full = roots_of(&h, lo, hi);
     let cross_full = roots_of(&x, lo, hi);
-    let (dddt, cross, data_cross) = match d {
+    // what the bilinear look-up misses between the entries: the roots read with a curved one
+    let dddt_table = shifts(&dddt_full, &roots_of(&dddt_of(tf, slew, load, true), lo, hi));
+    let cross_table = shifts(&cross_full, &roots_of(&cross_of(tf, slew, load, true), lo, hi));
+    let (dddt, cross, data_cross, dddt_form, cross_form) = match d {
         Some(d) => {
-            let probe: Vec<(f64, f64)> = defined.iter().flat_map(|&v| [(v, tc), (v, T_REF - 0.5), (v, T_REF + 0.5), (v, th)]).collect();
+            // the refits need only the entries read near the roots (within JACK_WINDOW_V)
+            let near = |v: f64| dddt_full.iter().chain(&cross_full).any(|r| (v - r).abs() <= JACK_WINDOW_V);
+            let probe: Vec<(f64, f64)> = defined.iter().filter(|&&v| near(v)).flat_map(|&v| [(v, tc), (v, T_REF - 0.5), (v, T_REF + 0.5), (v, th)]).collect();
             let reps = jackknife_tables(tf, c, d, slew, load, &probe)?;
-            let r_dddt: Vec<Vec<f64>> = reps.iter().map(|(_, t)| roots_of(&dddt_of(t, slew, load), lo, hi)).collect();
-            let r_cross: Vec<Vec<f64>> = reps.iter().map(|(_, t)| roots_of(&cross_of(t, slew, load), lo, hi)).collect();
+            let r_dddt: Vec<Vec<f64>> = reps.iter().map(|(_, t)| roots_of(&dddt_of(t, slew, load, false), lo, hi)).collect();
+            let r_cross: Vec<Vec<f64>> = reps.iter().map(|(_, t)| roots_of(&cross_of(t, slew, load, false), lo, hi)).collect();
             let tabs = training_tables(d, &tf.cell, &tf.group, &tf.kind)?;
             let pts: Vec<(f64, f64)> = d.points.iter().map(|p| (p.vdd, p.temp)).collect();
             let vals: Vec<f64> = tabs.iter().map(|t| lookup_inside(t, slew, load).unwrap_or(f64::NAN)).collect();
             let model = |v: f64, t: f64| tf.at(v, t, slew, load).unwrap_or(f64::NAN);
-            (with_uncertainty(&dddt_full, &r_dddt), with_uncertainty(&cross_full, &r_cross), data_crossover(&pts, &vals, &model, c.vdd_range))
+            (
+                with_uncertainty(&dddt_full, &r_dddt),
+                with_uncertainty(&cross_full, &r_cross),
+                data_crossover(&pts, &vals, &model, c.vdd_range),
+                form_terms(&pts, &vals, &model, &dddt_full, Figure::Dddt),
+                form_terms(&pts, &vals, &model, &cross_full, Figure::Cross),
+            )
         }
-        None => (dddt_full.iter().map(|&r| (r, f64::NAN)).collect(), cross_full.iter().map(|&r| (r, f64::NAN)).collect(), None),
+        None => (
+            dddt_full.iter().map(|&r| (r, f64::NAN)).collect::<Vec<_>>(),
+            cross_full.iter().map(|&r| (r, f64::NAN)).collect::<Vec<_>>(),
+            None,
+            vec![f64::NAN; dddt_full.len()],
+            vec![f64::NAN; cross_full.len()],
+        ),
     };
+    let combine = |with_fit: &[(f64, f64)], table: &[f64], form: &[f64]| -> (Vec<(f64, f64)>, Vec<[f64; 3]>) {
+        let parts: Vec<[f64; 3]> = with_fit.iter().zip(table).zip(form).map(|((&(_, u), &t), &f)| [u, t.abs(), f]).collect();
+        let total = with_fit.iter().zip(&parts).map(|(&(r, _), p)| (r, root_se_multiple() * p.iter().map(|x| x * x).sum::<f64>().sqrt())).collect();
+        (total, parts)
+    };
+    let (dddt, dddt_parts) = combine(&dddt, &dddt_table, &dddt_form);
+    let (cross, cross_parts) = combine(&cross, &cross_table, &cross_form);
     let slower_low = match inside {
         Some((a, _)) if x(a) < 0.0 => "hot",
         _ => "cold",
@@ -399,8 +515,13 @@ pub fn fixed_inversion(tf: &TableFit, c: &CornerFit, d: Option<&CornerData>, sle
             }
         }
     }
-    Ok(FixedInversion { cell: tf.cell.clone(), arc: tf.group.clone(), kind: tf.kind.clone(), slew, load, inside, dddt, cross, data_cross, slower_low, worst })
+    Ok(FixedInversion { cell: tf.cell.clone(), arc: tf.group.clone(), kind: tf.kind.clone(), slew, load, inside, dddt, cross, dddt_parts, cross_parts, data_cross, slower_low, worst })
 }
+
+/// The supplies around each root whose look-ups the jackknife refits (V): a replicate's root
+/// farther than this from the full fit's is not counted as the same root
+/// ([`with_uncertainty`]), so entries read farther away cannot move it.
+pub const JACK_WINDOW_V: f64 = 0.1;
 
 /// Every delay table's fixed-entry figures, in parallel over tables.
 pub fn fixed_inversions(c: &CornerFit, d: Option<&CornerData>, slew: f64, load: f64, threads: usize) -> Result<Vec<FixedInversion>> {
@@ -447,7 +568,7 @@ pub fn inside_ranges(w: &[WorstTemp]) -> Vec<(f64, f64, WorstTemp)> {
     out
 }
 
-fn roots_text(r: &[(f64, f64)], range: Option<(f64, f64)>) -> String {
+fn roots_text(r: &[(f64, f64)], parts: &[[f64; 3]], range: Option<(f64, f64)>) -> String {
     if r.is_empty() {
         return match range {
             Some((a, b)) => format!("none in {a:.3}-{b:.3} V"),
@@ -455,7 +576,11 @@ fn roots_text(r: &[(f64, f64)], range: Option<(f64, f64)>) -> String {
         };
     }
     r.iter()
-        .map(|(v, u)| if u.is_finite() { format!("{v:.3} V ± {u:.3}") } else { format!("{v:.3} V (± not determined)") })
+        .zip(parts.iter().map(Some).chain(std::iter::repeat(None)))
+        .map(|((v, u), p)| {
+            let p = p.map(|[f, t, m]| format!(" (fit {f:.3}, table {t:.3}, form {m:.3})")).unwrap_or_default();
+            if u.is_finite() { format!("{v:.3} V ± {u:.3}{p}") } else { format!("{v:.3} V (± not determined){p}") }
+        })
         .collect::<Vec<_>>()
         .join(", ")
 }
@@ -470,7 +595,7 @@ pub fn fixed_markdown(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64,
         s,
         "## At a fixed input slew and load: {:.4} ns, {:.4} pF, corner {}
 
- Every library read at the same physical slew and load (bilinear, as a timing tool reads it), the slew axes being the fit's own at each (V, T). dD/dT = 0: the supply where the delay does not change with temperature at {T_REF} C. Crossing: the supply where the {tc} C and {th} C delays are equal; only the crossing decides which corner is the slower one. ± is {} jackknife standard errors: the table refitted without each training supply in turn. Data: the training libraries' own crossing, read with the fit's shape between the supplies characterised at both ends. Worst temperature inside: the supplies (every {WORST_V_STEP} V) where the delay is largest at a temperature between the corners, with the largest excess over the slower corner.
+ Every library read at the same physical slew and load (bilinear, as a timing tool reads it), the slew axes being the fit's own at each (V, T). dD/dT = 0: the supply where the delay does not change with temperature at {T_REF} C. Crossing: the supply where the {tc} C and {th} C delays are equal; only the crossing decides which corner is the slower one. ± is {} standard errors, the root-sum-square of three terms each taken as one: the fit's, the jackknife standard error (the entries read refitted without each training supply, and each temperature between the ends, in turn); the table's, how far the root moves when the slew axis is read with a quadratic through the nearest three entries instead of linearly (what a look-up between the entries misses); and the form's, how far the fit's error in the differences the figure is made of (the slope over the trained temperature steps next to 25 C; the cold-hot difference) at the training supplies either side moves it. Data: the training libraries' own crossing, read with the fit's shape between the supplies characterised at both ends. Worst temperature inside: the supplies (every {WORST_V_STEP} V) where the delay is largest at a temperature between the corners, with the largest excess over the slower corner.
 ",
         root_se_multiple(),
         r0.slew * time_unit_ns,
@@ -495,8 +620,8 @@ pub fn fixed_markdown(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64,
             r.cell,
             r.arc,
             r.kind,
-            roots_text(&r.dddt, r.inside),
-            roots_text(&r.cross, r.inside),
+            roots_text(&r.dddt, &r.dddt_parts, r.inside),
+            roots_text(&r.cross, &r.cross_parts, r.inside),
             v3(r.data_cross),
             if r.inside.is_some() { r.slower_low } else { "-" },
             worst
@@ -754,7 +879,7 @@ mod tests {
         let f = fixed_inversion(&tabs[0], &c, None, 0.5, 0.01).unwrap();
         assert_eq!(f.inside, None);
         assert!(f.dddt.is_empty() && f.cross.is_empty() && f.worst.is_empty());
-        assert!(roots_text(&f.cross, f.inside).contains("outside the table"));
+        assert!(roots_text(&f.cross, &f.cross_parts, f.inside).contains("outside the table"));
     }
 
     #[test]
@@ -793,5 +918,29 @@ mod tests {
         let (a, b) = (truth(1.0), truth(1.2));
         let linear = 1.0 + 0.2 * a / (a - b);
         assert!((linear - 1.13).abs() > 5e-3, "{linear}");
+    }
+
+    #[test]
+    fn the_form_term_is_how_far_the_models_error_moves_the_root() {
+        // data: dD/dT = 0.01 (V - 1.2) per C, so the data's root is 1.2 V; the model adds
+        // 0.001 per C: its root is 1.1 V, and the form term says 0.1 V
+        let pts: Vec<(f64, f64)> = [1.0, 1.1, 1.2, 1.3].iter().flat_map(|&v| [-40.0, 25.0, 85.0, 125.0].map(|t| (v, t))).collect();
+        let data = |v: f64, t: f64| 5.0 + 0.01 * (v - 1.2) * (t - 25.0);
+        let vals: Vec<f64> = pts.iter().map(|&(v, t)| data(v, t)).collect();
+        let model = |v: f64, t: f64| data(v, t) + 0.001 * (t - 25.0);
+        let r = roots_of(&|v| model(v, T_REF + 0.5) - model(v, T_REF - 0.5), 1.0, 1.3);
+        assert!((r[0] - 1.1).abs() < 1e-9, "{r:?}");
+        let f = form_terms(&pts, &vals, &model, &r, Figure::Dddt);
+        assert!((f[0] - 0.1).abs() < 1e-6, "{f:?}");
+        // crossing: D(-40) - D(125) = 0.1 (V - 1.2) in the data, the model 0.01 high at -40 C
+        let data = |v: f64, t: f64| 5.0 + if t < 0.0 { 0.1 * (v - 1.2) } else { 0.0 };
+        let vals: Vec<f64> = pts.iter().map(|&(v, t)| data(v, t)).collect();
+        let model = |v: f64, t: f64| data(v, t) + if t < 0.0 { 0.01 } else { 0.0 };
+        let r = roots_of(&|v| model(v, -40.0) - model(v, 125.0), 1.0, 1.3);
+        assert!((r[0] - 1.1).abs() < 1e-9, "{r:?}");
+        let f = form_terms(&pts, &vals, &model, &r, Figure::Cross);
+        assert!((f[0] - 0.1).abs() < 1e-6, "{f:?}");
+        // a root outside the trained supplies has no term
+        assert!(form_terms(&pts, &vals, &model, &[1.35], Figure::Cross)[0].is_nan());
     }
 }

@@ -8,7 +8,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::data::{Class, CornerData, NumberId, Pos, load_dir};
-use super::lsq::{FitReport, Sample, fit_drive_from, fit_drive_guarded, fit_linear};
+use super::lsq::{FitReport, MAX_INTERPOLATION_EXCESS, Sample, fit_drive_from, fit_drive_guarded, fit_linear, interpolation_excess};
 use super::model::{Device, LinearBasis, Model};
 use crate::liberty::Library;
 use crate::point::ProcessCorner;
@@ -99,8 +99,8 @@ fn constant(vals: &[f64]) -> Option<f64> {
 
 /// Is a delay series fitted signed? When one of its values is at or below `time_floor` (1 ps):
 /// a delay that reaches zero has no relative error to fit, and one that crosses it cannot be
-/// a sum of positive drive terms. Measured: sg13g2_inv_1 A->Y cell_fall [6][0] at 0.45 V
-/// 150 C is -0.784 ns (a 58.6 ns input ramp into 1 fF; the spot deck gives -0.783 ns).
+/// a sum of positive drive terms. Measured: sg13g2_inv_1 A->Y cell_rise [6][0] at 0.45 V
+/// 150 C is -0.784 ns (a 58.6 ns input slew into 1 fF; the spot deck gives -0.783 ns).
 pub fn signed_delay(vals: &[f64], time_floor: f64) -> bool {
     vals.iter().any(|y| *y <= time_floor)
 }
@@ -176,7 +176,18 @@ fn fit_number(
     let (samples, signed) = series_samples(id, pts, vals, scale, transition, time_floor)?;
     let out = match id.class {
         Class::Delay | Class::Transition | Class::SlewAxis | Class::Constraint => {
-            fit_drive_guarded(&samples, nd, warm, guarded(id.class, signed))?
+            let g = guarded(id.class, signed);
+            let out = fit_drive_guarded(&samples, nd, warm, g)?;
+            // a timing fit that swings between its training points is fitted again guarded:
+            // sg13g2_nand2_1 B->Y cell_rise [5][0] (0.09 to 238 ns over the grid, a slow ramp
+            // into a small load) fitted 1.1% rms unguarded with two terms cancelling, and gave
+            // -0.63 ns at 0.65 V 10 C. Fits that stay are kept as they are (the guarded choice
+            // would be the same one: the least residual among those that stay).
+            if !g && interpolation_excess(&out.model, &samples) > MAX_INTERPOLATION_EXCESS {
+                fit_drive_guarded(&samples, nd, warm, true)?
+            } else {
+                out
+            }
         }
         Class::Power => fit_linear(LinearBasis::Energy, &samples)?,
         Class::Leakage => fit_linear(LinearBasis::LogLeakage, &samples)?,
@@ -334,4 +345,35 @@ pub fn run_fit(o: &FitOptions) -> Result<(FitFile, Vec<CornerData>)> {
     let f = FitFile { format: FIT_FORMAT, zetherm: env!("CARGO_PKG_VERSION").into(), corners };
     crate::liberty::write::write_atomic(&o.out, &serde_json::to_string(&f)?)?;
     Ok((f, data))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A real series (tests/cases/fit_series_nand2_1_b_y_rise_5_0.csv, our own grid) whose
+    /// least-residual fit without the guard swung below zero between training points: the
+    /// fit now stays between its training values and positive at the point it failed.
+    #[test]
+    fn a_delay_fit_that_swings_between_its_points_is_fitted_guarded() {
+        let text = include_str!("../../tests/cases/fit_series_nand2_1_b_y_rise_5_0.csv");
+        let rows: Vec<Vec<f64>> = text
+            .lines()
+            .filter(|l| !l.starts_with('#') && !l.starts_with("vdd"))
+            .map(|l| l.split(',').map(|x| x.parse().unwrap()).collect())
+            .collect();
+        assert_eq!(rows.len(), 65);
+        let pts: Vec<(f64, f64)> = rows.iter().map(|r| (r[0], r[1])).collect();
+        let vals: Vec<f64> = rows.iter().map(|r| r[2]).collect();
+        let tr: Vec<f64> = rows.iter().map(|r| r[3]).collect();
+        let id = NumberId { cell: "sg13g2_nand2_1".into(), group: "B->Y combinational".into(), kind: "cell_rise".into(), pos: Pos::Value(5, 0), class: Class::Delay };
+        let (model, report, _, signed) = fit_number(&id, &pts, &vals, None, Some(&tr), 3, &[], 1e-3).unwrap();
+        assert!(!signed);
+        let (samples, _) = series_samples(&id, &pts, &vals, None, Some(&tr), 1e-3).unwrap();
+        assert!(interpolation_excess(&model, &samples) <= MAX_INTERPOLATION_EXCESS, "strays {}", interpolation_excess(&model, &samples));
+        // the direct run at 0.65 V 10 C (an unseen point of docs/fit.md) reads 3.61087 ns
+        let y = model.eval(0.65, 10.0);
+        assert!((y / 3.61087 - 1.0).abs() < 0.05, "{y}");
+        assert!(report.max < 0.10, "training residual {}", report.max);
+    }
 }

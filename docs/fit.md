@@ -62,14 +62,58 @@ Numbers that need no drive current use linear least squares on a fixed basis:
 
 ### Temperature-inversion voltage
 
-For every delay and constraint table, at the middle entry: the supply where `dD/dT = 0` at
-25 C on the fitted model, found by scanning the fit's supply range and bisecting each sign
-change. Its standard error comes from the fit's parameter covariance `s^2 (J^T J)^+` by the
-delta method: `sigma_V = sqrt(g' C g) / |d(dD/dT)/dV|`, `g` the gradient of `dD/dT` with respect
-to the parameters. The report also gives the supply where the -40 C and 125 C values cross
-(on the model, and fit-free by interpolating the training data), and the spread of the
-inversion voltage over every entry of the table. A table without a sign change in range says
-so and which side is slower.
+Two figures per arc, each named for what it is (`inversion.md` beside FIT.json; any slew and
+load with `zetherm inversion --fit FIT.json --slew NS --load PF`):
+
+- **At a fixed input slew and load** (default the kit's middle index values, 0.3294 ns and
+  0.0648 pF): every library read at the same physical slew and load by the bilinear look-up a
+  timing tool makes, the slew axes being the fit's own at each (V, T). This is the figure a
+  design's path sees. Away from the kit's corners our slew axes are the kit's scaled by the
+  cell's own transition ratio, so an entry number is a different slew at every point.
+- **Along the cell's own slew**: the middle table entry [3][3] (the figure this report gave
+  alone before): it mixes the arc's temperature sensitivity with its input slew's, which moves
+  to slower inputs as the cell warms (dfrbpq_1's [3][3] clock slew at 1.20 V: 310 ps at -40 C,
+  345 ps at 125 C).
+
+For each: the supply where `dD/dT = 0` at 25 C, and the supply where the -40 C and 125 C
+delays cross (the models' qualified ends); only the crossing decides which corner is slower.
+Roots are found by scanning the fit's supply range in 400 steps and bisecting each sign change.
+The training data's own crossing is read with the fit's shape: the model's cold-hot difference
+plus the data's residual from it, that residual interpolated linearly between the supplies
+characterised at both ends (a straight line across the data's own values, as before, misplaced
+the inverter's root by 21 mV across the 1.0-1.2 V gap of the grid).
+
+**Uncertainty.** The parameter covariance's delta method (`sigma_V = sqrt(g' C g) /
+|d(dD/dT)/dV|`) understated the error: sg13g2_inv_1 A->Y rise was 15.6 mV off a dense direct
+sweep against a stated 2.4 mV. It measures the noise of the residuals, not how much the model's
+form bends between training supplies. Each voltage is now stated ± `inversion.root_se_multiple`
+(2) jackknife standard errors: the entries the figure reads are refitted with each training
+supply left out in turn (13 refits on the committed grid, each started from the full fit's
+devices), the root found again on each, and `SE = sqrt((n-1)/n sum (V_i - mean)^2)`. A root that
+some refit loses (none within 0.1 V) is stated "not determined". `zetherm inversion --direct
+CSV` compares each fitted voltage with a direct sweep of `zetherm direct-sweep` at the same
+slew and load and fails when one lies outside its stated uncertainty.
+
+**Worst temperature.** At each supply (every 25 mV of the range where the slew and load lie
+inside the tables), the temperature of -40..125 C (1 C steps) where the fixed-entry delay is
+largest, and by how much it exceeds the larger of the -40 C and 125 C delays
+(`worst_temperature.csv`); `inversion.md` lists the supplies where it lies inside the range.
+There, signing off at -40 C and 125 C alone is optimistic by that excess.
+
+A table without a sign change in range says so and which side is slower.
+
+### Delays through zero
+
+A slow input ramp into a small load makes the output cross 50% before the input does: the
+delay is negative (sg13g2_inv_1 A->Y cell_rise [6][0] at 0.45 V 150 C: -0.784 ns, a 58.6 ns
+slew into 1 fF; the spot deck gives -0.783 ns). A delay series with a value at or below 1 ps is
+fitted **signed**: the same drive form (its amplitudes are signed anyway), residuals measured
+in the entry's delay scale, the larger of |D| and `verify.delay_floor_of_transition` (10%) of the
+output transition at the same entry (a delay near zero has no relative error to speak of), and
+guarded between its training values like a constraint. `verify` judges every delay entry in the
+same scale (the plain relative error wherever |D| exceeds 10% of its transition), and
+`liberty-from-fit` writes a signed entry negative where its model is; an entry whose training
+values were all positive is still refused a non-positive value.
 
 ### Valid range
 
