@@ -34,6 +34,7 @@ variable names another kit) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm check --lib FILE` | every arc against independent references: the cell files (type, sense), the kit's tables at its corners (median at most 25%), direct spot runs of `templates/spot.sp` at three entries of every delay and transition table (worst at most 5%), every combinational `function` against a DC truth table, and independent simulations of every other entry type (constraints and pulse widths by a search of its own, leakage per state by a DC operating point, pin capacitance by charge, output and `when` input internal power by runs of `templates/check_power.sp` at two entries of every table, structure against the indices and cell files), each type with its tolerance in spec/limits.toml; prints each row in or out and per type the worst error and the margins of a x2 and a swap; writes `<lib>.check.md` (`--constraint-entries 1..3`) |
 | `zetherm faults` | plants each listed fault and requires `check` to catch it on its own arc (see below) |
 | `zetherm fit --libs DIR --out FIT.json` | fits every table entry against V and T, with each arc's temperature-inversion voltage ([docs/fit.md](docs/fit.md)) |
+| `zetherm inversion --fit FIT.json [--slew NS] [--load PF] [--cells a,b] [--direct CSV,..] [--out DIR]` | per arc, at a fixed input slew and load (default the kit's middle index values), the supply where dD/dT = 0 at 25 C and the supply where the -40 C and 125 C delays cross, each with its stated uncertainty, the worst temperature at each supply, and the same along the cell's own slew (middle entry); with `--direct`, every voltage against a `direct-sweep` CSV, failing outside its uncertainty ([docs/fit.md](docs/fit.md)) |
 | `zetherm direct-sweep --cell C --pin P --related R [--timing-type T] [--when W] --slew NS --load PF [--corner tt] (--vdd V1,V2,... \| --vdd-from A --vdd-to B --vdd-step S) [--temp=-40,15,25,35,125] --out FILE.csv [--report FILE.md]` | one arc at one (slew, load), run directly with `check`'s spot deck at every (V, T): a CSV row per (table, V, T), and per cell_rise/cell_fall the supplies where dD/dT = 0 at 25 C and where D(-40 C) = D(125 C), and where a temperature inside -40..125 C is slower than both ends ([below](#direct-sweep-of-one-arc)) |
 | `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
 | `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms (`--constraints-only`, `--independent-from DIR`: see docs/fit.md) |
