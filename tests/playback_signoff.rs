@@ -88,6 +88,7 @@ fn played_back_paths_within_the_path_limit() {
         jobs: 2,
         cache: zetherm::sim::cache::default_cache_dir(),
         work: d.path().to_path_buf(),
+        only: vec![],
     };
     let res = playback(&libs[0], lib.corner, lib.vdd, lib.temp, &opts).unwrap();
     assert!(res.len() >= 3);

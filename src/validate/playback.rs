@@ -722,12 +722,21 @@ pub struct Options {
     pub cache: PathBuf,
     /// folder for the STA files
     pub work: PathBuf,
+    /// the paths to play back, by name (empty: every path of the file)
+    pub only: Vec<String>,
 }
 
 /// Play back every path of `opts.paths_file` at (corner, vdd, temp): OpenSTA with `lib` (and
 /// the extra libraries) against ngspice on the kit's netlists.
 pub fn playback(lib: &Path, corner: ProcessCorner, vdd: f64, temp: f64, opts: &Options) -> Result<Vec<PathResult>> {
-    let pf = PathsFile::load(&opts.paths_file)?;
+    let mut pf = PathsFile::load(&opts.paths_file)?;
+    if !opts.only.is_empty() {
+        let names: Vec<&str> = pf.path.iter().map(|p| p.name.as_str()).collect();
+        if let Some(n) = opts.only.iter().find(|n| !names.contains(&n.as_str())) {
+            bail!("{}: no path named {n} (paths: {})", opts.paths_file.display(), names.join(", "));
+        }
+        pf.path.retain(|p| opts.only.contains(&p.name));
+    }
     let dir = opts.paths_file.parent().unwrap_or(Path::new("."));
     let design = dir.join(&pf.design);
     let sdc = dir.join(&pf.sdc);
@@ -873,6 +882,10 @@ pub struct PlaybackArgs {
     /// The paths to play back (default: tests/cases/scan_regs.paths.toml)
     #[arg(long)]
     pub paths: Option<PathBuf>,
+    /// Play back only the path of this name (give it several times for several; default: every
+    /// path of the file)
+    #[arg(long = "path")]
+    pub only: Vec<String>,
     #[arg(long)]
     pub corner: Option<String>,
     #[arg(long)]
@@ -913,6 +926,7 @@ pub fn run_cli(a: PlaybackArgs) -> Result<bool> {
         jobs: a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2)),
         cache: a.cache.clone().unwrap_or_else(crate::sim::cache::default_cache_dir),
         work: dir.join(format!("{stem}.playback")),
+        only: a.only.clone(),
     };
     let res = playback(&a.lib, corner, vdd, temp, &opts)?;
     let mut title = format!("{} at mos_{corner} {vdd} V {temp} C", a.lib.display());
@@ -958,5 +972,23 @@ mod tests {
         assert_eq!(c.a.max_error, crate::spec::limits().playback.path_worst.value);
         let c = Cli::try_parse_from(["zetherm", "--lib", "x.lib", "--max-error", "0.2"]).unwrap();
         assert_eq!(c.a.max_error, 0.2);
+    }
+
+    #[test]
+    fn a_path_name_the_file_lacks_is_refused_before_anything_runs() {
+        let c = Cli::try_parse_from(["zetherm", "--lib", "x.lib", "--path", "ff_gates_ff_rise", "--path", "b"]).unwrap();
+        assert_eq!(c.a.only, vec!["ff_gates_ff_rise".to_string(), "b".to_string()]);
+        let d = tempfile::tempdir().unwrap();
+        let opts = Options {
+            extra_libs: vec![],
+            paths_file: default_paths_file(),
+            jobs: 1,
+            cache: d.path().join("cache"),
+            work: d.path().join("work"),
+            only: vec!["ff_gates_ff_rise".into(), "no_such_path".into()],
+        };
+        let e = playback(Path::new("x.lib"), ProcessCorner::Tt, 1.2, 25.0, &opts).unwrap_err().to_string();
+        assert!(e.contains("no path named no_such_path (paths: ff_gates_ff_rise, ff_gates_ff_fall"), "{e}");
+        assert!(!d.path().join("work").exists() && !d.path().join("cache").exists());
     }
 }

@@ -79,3 +79,28 @@ to = "u_sff2/D"
 init = { clk = 1, d0 = 0, si = 0, se = 0, rst_n = 0, set_n = 1, n3 = 0, q3 = 1, q2 = 1, ge = 0 }
 steps = [{ rst_n = 1 }, { clk = 0 }, { clk = 1 }, { clk = 0, q3 = 0 }]
 edge = { clk = 1 }
+
+# The gated dfrbpq_1 launches Q into the low-transparent latch dllrq_1's D, checked where the
+# latch opens on the clock's fall: at the SDC's period the design's worst setup path
+# (zetherm block-inversion). Both flops load gclk, so the stimulus is the clock-gate paths'.
+[[path]]
+name = "gated_ff_latch_rise"
+kind = "clock gate CLK -> GCLK -> flop -> latch"
+from = ["u_ff3/CLK", "rise"]
+clock_points = [["u_icg/GCLK", "rise"]]
+points = [["u_ff3/Q", "rise"]]
+to = "u_lat0/D"
+init = { clk = 0, d0 = 0, si = 0, se = 0, rst_n = 0, set_n = 1, n2 = 0, sel = 0, n6 = 0, ge = 1, n4 = 1 }
+steps = [{ rst_n = 1 }]
+edge = { clk = 1 }
+
+[[path]]
+name = "gated_ff_latch_fall"
+kind = "clock gate CLK -> GCLK -> flop -> latch"
+from = ["u_ff3/CLK", "rise"]
+clock_points = [["u_icg/GCLK", "rise"]]
+points = [["u_ff3/Q", "fall"]]
+to = "u_lat0/D"
+init = { clk = 0, d0 = 0, si = 0, se = 0, rst_n = 0, set_n = 1, n2 = 0, sel = 0, n6 = 0, ge = 1, n4 = 1 }
+steps = [{ rst_n = 1 }, { clk = 1 }, { clk = 0 }]
+edge = { clk = 1 }
