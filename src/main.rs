@@ -216,6 +216,9 @@ enum Cmd {
     /// The layout spine: the scan design through the flow, the kit's DRC and LVS, and OpenSTA
     /// on the routed netlist with its SPEF and our Liberty alone, at every Liberty of --libs
     Signoff(zetherm::validate::signoff::SignoffArgs),
+    /// The supply where the design's worst setup path is as slow at -40 C as at 125 C: OpenSTA
+    /// with each Liberty of --libs alone, per supply both ends, the crossing interpolated
+    BlockInversion(zetherm::validate::block_inversion::BlockInversionArgs),
     /// Print a value of spec/limits.toml by its dotted key (`ci.minutes`), or every limit
     Spec {
         key: Option<String>,
@@ -376,6 +379,7 @@ fn real_main() -> Result<()> {
                 bail!("sign-off failed (see {})", out.join("signoff.md").display());
             }
         }
+        Cmd::BlockInversion(a) => zetherm::validate::block_inversion::run_cli(a)?,
         Cmd::Spec { key } => match key {
             Some(k) => println!("{}", zetherm::spec::lookup(&k)?),
             None => print!("{}", zetherm::spec::LIMITS_TOML),

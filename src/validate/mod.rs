@@ -1,6 +1,7 @@
 //! Checks of our Liberty against independent references: the kit's shipped tables
 //! (`compare`), and the timing tools that must read every file we write (`tools`).
 
+pub mod block_inversion;
 pub mod bounds;
 pub mod check;
 pub mod check_leakage;
