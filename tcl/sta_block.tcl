@@ -31,6 +31,8 @@ set zetherm_sources [get_property $zetherm_clk sources]
 # the waveform's edges as fractions of the period (both in seconds here)
 set zetherm_wave [lmap e [$zetherm_clk waveform] {expr {$e / [$zetherm_clk period]}}]
 puts "zetherm-clock $zetherm_clk_name $zetherm_period"
+# the full path reports below with 4 decimals (ps in ns), as report_checks -digits 4
+sta::set_report_path_digits 4
 
 # The clock at period p, its waveform scaled with it; every other constraint keeps referring
 # to it by name (input and output delays, propagation).

@@ -36,7 +36,8 @@ variable names another kit) and copies the kit's `.spiceinit` beside each deck.
 | `zetherm fit --libs DIR --out FIT.json` | fits every table entry against V and T, with each arc's temperature-inversion voltage ([docs/fit.md](docs/fit.md)) |
 | `zetherm liberty-from-fit --fit FIT.json --corner tt --vdd V --temp T --out DIR` | a Liberty at a point the fit never saw, from the fit alone |
 | `zetherm verify --fit FIT.json --vdd ... --temp ...` | the fit's Liberty against direct characterisation at those points, beside k-factor derating and corner interpolation of the kit's tables, with histograms (`--constraints-only`, `--independent-from DIR`: see docs/fit.md) |
-| `zetherm playback --lib FILE` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths ([docs/playback.md](docs/playback.md)) |
+| `zetherm playback --lib FILE [--path NAME]` | OpenSTA path delays of the scan design against transistor-level ngspice runs of the same paths (every path of `tests/cases/scan_regs.paths.toml`, or the named ones) ([docs/playback.md](docs/playback.md)) |
+| `zetherm block-inversion --libs DIR [--design scan_regs] --out REPORT.md` | OpenSTA with each Liberty of DIR alone (one corner, each supply at -40 C and 125 C): register-to-register and all-path worst setup path at the SDC's period, its slack and needed period, and the minimum period; per supply the slower end, and the supply where the two ends are equal ([below](#fit-against-v-and-t), [reports/block_inversion.md](reports/block_inversion.md)) |
 | `zetherm power-playback --lib FILE [--design V] [--sdc S] [--cycles N] [--seed S] [--out DIR]` | OpenSTA `report_power` of the scan design with the activity of one ngspice run of fixed vectors, against that run's supply power; fails outside `playback.power_total` (10%, issue 15) ([below](#design-power-playback)) |
 | `zetherm signoff [--libs DIR] [--out DIR]` | the layout spine of scan_regs: the flow, the kit's DRC and LVS, OpenSTA on the routed netlist with its SPEF and our Liberty alone at every Liberty of `--libs` ([below](#the-layout-spine)) |
 | `zetherm energy chain` / `zetherm energy ffbank` | minimum-energy supply of a 50-stage inverter chain and of a flop bank ([reports/energy/README.md](reports/energy/README.md)) |
@@ -291,6 +292,22 @@ points with two devices). The reference itself is not exact there: an independen
 the same entries (`characterize --process-per-point`) differs by a median 44 ps and up to
 20.5 ns at 0.55 V -40 C (2.7 ps median at 0.85 V -20 C); `verify --independent-from DIR`
 also allows each entry that difference, which leaves 20 outside: not yet good enough.
+
+A block inverts where its limiting path does, not where a cell's arc does.
+`zetherm block-inversion` times scan_regs with our Liberty alone at each supply, -40 C and
+125 C, and interpolates where the two ends are equally slow
+([reports/block_inversion.md](reports/block_inversion.md), tt, 1.10-1.30 V): the worst setup
+path at the SDC's 4 ns (u_ff3 into the latch u_lat0, register to register, at every point)
+crosses at 1.147 V; the minimum period at 1.118 V register to register (u_sff0 -> u_sff1) and
+at 1.185 V with the I/O paths (d1 -> u_sff1). ngspice playback of the first two paths, and of
+the closest playable path to the third (an input port cannot launch a played-back path), at
+1.10 and 1.20 V gives OpenSTA's cold/hot order on both sides, within 2 ps. For sign-off the
+block's figure is a band, set by whichever path limits, so it moves with the design and its
+constraints and need not match any arc's inversion voltage (1.13-1.24 V at the middle entries,
+reports/fit/inversion.md): below it -40 C is the slow corner, above it 125 C, and inside it
+(here 1.12-1.19 V) neither end is the slow one for every path, so both are timed (at 1.15 V
+the ends differ by at most 12 ps); outside it a sign-off at the wrong end alone misses 2% at
+1.10 V and 8.5% at 1.30 V.
 
 ## Sign-off checks
 
