@@ -24,9 +24,9 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use crate::liberty::read::read_library;
 use crate::point::{OperatingPoint, ProcessCorner, model_temp_range};
 use crate::validate::playback::Netlist;
+use crate::validate::signoff::libraries_for;
 use crate::validate::tools::{problem_lines, repo_file};
 
 // ---------------------------------------------------------------------------------------------
@@ -221,21 +221,6 @@ pub fn run_block_sta(lib: &Path, design: &Path, sdc: &Path, log: &Path) -> Resul
 // ---------------------------------------------------------------------------------------------
 // The Liberty files and their points
 
-/// The `*.lib` files of `dir`, sorted; none is an error naming the folder.
-pub fn liberty_files(dir: &Path) -> Result<Vec<PathBuf>> {
-    let mut v: Vec<PathBuf> = std::fs::read_dir(dir)
-        .with_context(|| format!("reading the Liberty folder {}", dir.display()))?
-        .filter_map(|e| e.ok())
-        .map(|e| e.path())
-        .filter(|p| p.is_file() && p.extension().is_some_and(|x| x == "lib"))
-        .collect();
-    if v.is_empty() {
-        bail!("no Liberty file (*.lib) in {}", dir.display());
-    }
-    v.sort();
-    Ok(v)
-}
-
 /// One swept supply: the indices of its cold and hot Liberty.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Supply {
@@ -280,20 +265,17 @@ pub fn pair_points(libs: &[(PathBuf, OperatingPoint)], corner: ProcessCorner) ->
     Ok(v)
 }
 
-/// Read each Liberty's point; a file that is not one of ours, or that lacks a cell of the
-/// design, is an error naming it.
-pub fn read_points(files: &[PathBuf], cells: &[String]) -> Result<Vec<(PathBuf, OperatingPoint)>> {
-    let mut v = Vec::new();
-    for f in files {
-        let lib = read_library(f)?;
-        let p = crate::validate::compare::point_of(&lib).with_context(|| format!("{}", f.display()))?;
-        let missing: Vec<&str> = cells.iter().filter(|c| lib.cell(c).is_none()).map(String::as_str).collect();
-        if !missing.is_empty() {
-            bail!("{}: lacks cells of the design: {}", f.display(), missing.join(", "));
-        }
-        v.push((f.clone(), p));
+/// Every Liberty of `dir` with its point (`signoff::libraries_for`); a folder without one, a
+/// file that is not one of ours, or one lacking a cell of the design is an error naming it.
+pub fn read_points(dir: &Path, cells: &[String]) -> Result<Vec<(PathBuf, OperatingPoint)>> {
+    let (ok, lacking) = libraries_for(dir, cells)?;
+    if let Some((f, missing)) = lacking.first() {
+        bail!("{}: lacks cells of the design: {}", f.display(), missing.join(", "));
     }
-    Ok(v)
+    if ok.is_empty() {
+        bail!("no Liberty file (*.lib) in {}", dir.display());
+    }
+    Ok(ok)
 }
 
 // ---------------------------------------------------------------------------------------------
@@ -496,8 +478,7 @@ pub fn run_cli(a: BlockInversionArgs) -> Result<()> {
     let mut cells: Vec<String> = netlist.instances.iter().map(|i| i.cell.clone()).collect();
     cells.sort();
     cells.dedup();
-    let files = liberty_files(&a.libs)?;
-    let points = read_points(&files, &cells)?;
+    let points = read_points(&a.libs, &cells)?;
     let supplies = pair_points(&points, corner)?;
     let logs = a.out.with_extension("sta");
     let mut timed = Vec::new();
@@ -644,7 +625,7 @@ mod tests {
     fn a_folder_without_liberty_is_refused_naming_it() {
         let d = tempfile::tempdir().unwrap();
         std::fs::write(d.path().join("notes.md"), "x").unwrap();
-        let e = liberty_files(d.path()).unwrap_err().to_string();
+        let e = read_points(d.path(), &["sg13g2_inv_1".to_string()]).unwrap_err().to_string();
         assert_eq!(e, format!("no Liberty file (*.lib) in {}", d.path().display()));
     }
 
@@ -656,11 +637,15 @@ mod tests {
         let f = d.path().join("other.lib");
         std::fs::write(&f, text.replacen("library (sg13g2_zetherm_tt_1p20V_25C)", "library (sg13g2_zetherm_ss_1p20V_25C)", 1)).unwrap();
         let cells = vec!["sg13g2_inv_1".to_string()];
-        let pts = read_points(&liberty_files(d.path()).unwrap(), &cells).unwrap();
+        let pts = read_points(d.path(), &cells).unwrap();
         let e = pair_points(&pts, ProcessCorner::Tt).unwrap_err().to_string();
         assert!(e.starts_with(&format!("{}: a Liberty at corner ss", f.display())), "{e}");
-        // and one lacking a cell of the design is refused naming it
-        let e = read_points(&[f.clone()], &["sg13g2_mux2_1".to_string()]).unwrap_err().to_string();
+        // one lacking a cell of the design is refused naming it
+        let e = read_points(d.path(), &["sg13g2_mux2_1".to_string()]).unwrap_err().to_string();
         assert_eq!(e, format!("{}: lacks cells of the design: sg13g2_mux2_1", f.display()));
+        // and one that is not ours (its library name gives no point) likewise
+        std::fs::write(&f, text.replacen("library (sg13g2_zetherm_tt_1p20V_25C)", "library (other_tt_1p20V_25C)", 1)).unwrap();
+        let e = format!("{:#}", read_points(d.path(), &cells).unwrap_err());
+        assert!(e.starts_with(&format!("{}: library other_tt_1p20V_25C is not named", f.display())), "{e}");
     }
 }

@@ -383,7 +383,8 @@ pub fn libraries_for(dir: &Path, cells: &[String]) -> Result<(Vec<(PathBuf, Oper
         let lib = read_library(&f)?;
         let missing: Vec<String> = cells.iter().filter(|c| lib.cell(c).is_none()).cloned().collect();
         if missing.is_empty() {
-            ok.push((f, super::compare::point_of(&lib)?));
+            let p = super::compare::point_of(&lib).with_context(|| f.display().to_string())?;
+            ok.push((f, p));
         } else {
             lacking.push((f, missing));
         }
