@@ -162,8 +162,9 @@ pub struct ArcInversion {
     pub spread: Option<(f64, f64)>,
     pub with_root: usize,
     pub entries: usize,
-    /// the first root's uncertainty by the jackknife ([`root_se_multiple`] standard errors; NaN
-    /// where a replicate finds no root near it), when the training data was given
+    /// the first root's uncertainty, when the training data was given: [`root_se_multiple`]
+    /// standard errors of the jackknife's and the form's terms ([`form_terms`]); NaN where a
+    /// replicate finds no root near it
     pub jackknife_u: Option<f64>,
 }
 
@@ -192,7 +193,11 @@ pub fn arc_inversions(c: &CornerFit, train: &BTreeMap<String, Vec<f64>>, d: Opti
                     let u = match (mids[k], r.at_middle.roots.first()) {
                         (Some(n), Some(_)) => jackknife_number(n, d).map(|reps| {
                             let rr: Vec<Vec<f64>> = reps.iter().map(|m| roots_of(&|v| m.d_dt(v, T_REF), c.vdd_range.0, c.vdd_range.1)).collect();
-                            root_se_multiple() * with_uncertainty(&r.at_middle.roots[..1], &rr)[0].1
+                            let se = with_uncertainty(&r.at_middle.roots[..1], &rr)[0].1;
+                            // the form's term as at a fixed entry (no table term: the entry is read as it is)
+                            let vals = train.get(&n.id.to_string()).cloned().unwrap_or_default();
+                            let form = form_terms(&c.points, &vals, &|v, t| n.model.eval(v, t), &r.at_middle.roots[..1], Figure::Dddt)[0];
+                            root_se_multiple() * (se * se + form * form).sqrt()
                         }),
                         _ => Ok(f64::NAN),
                     };
@@ -595,12 +600,12 @@ pub fn fixed_markdown(c: &CornerFit, rows: &[FixedInversion], time_unit_ns: f64,
         s,
         "## At a fixed input slew and load: {:.4} ns, {:.4} pF, corner {}
 
- Every library read at the same physical slew and load (bilinear, as a timing tool reads it), the slew axes being the fit's own at each (V, T). dD/dT = 0: the supply where the delay does not change with temperature at {T_REF} C. Crossing: the supply where the {tc} C and {th} C delays are equal; only the crossing decides which corner is the slower one. ± is {} standard errors, the root-sum-square of three terms each taken as one: the fit's, the jackknife standard error (the entries read refitted without each training supply, and each temperature between the ends, in turn); the table's, how far the root moves when the slew axis is read with a quadratic through the nearest three entries instead of linearly (what a look-up between the entries misses); and the form's, how far the fit's error in the differences the figure is made of (the slope over the trained temperature steps next to 25 C; the cold-hot difference) at the training supplies either side moves it. Data: the training libraries' own crossing, read with the fit's shape between the supplies characterised at both ends. Worst temperature inside: the supplies (every {WORST_V_STEP} V) where the delay is largest at a temperature between the corners, with the largest excess over the slower corner.
+Every library read at the same physical slew and load (bilinear, as a timing tool reads it), the slew axes being the fit's own at each (V, T). dD/dT = 0: the supply where the delay does not change with temperature at {T_REF} C. Crossing: the supply where the {tc} C and {th} C delays are equal; only the crossing decides which corner is the slower one. ± is {} standard errors, the root-sum-square of three terms each taken as one: the fit's, the jackknife standard error (the entries read refitted without each training supply, and each temperature between the ends, in turn); the table's, how far the root moves when the slew axis is read with a quadratic through the nearest three entries instead of linearly (what a look-up between the entries misses); and the form's, how far the fit's error in the differences the figure is made of (the slope over the trained temperature steps next to 25 C; the cold-hot difference) at the training supplies either side moves it. Data: the training libraries' own crossing, read with the fit's shape between the supplies characterised at both ends. Worst temperature inside: the supplies (every {WORST_V_STEP} V) where the delay is largest at a temperature between the corners, with the largest excess over the slower corner.
 ",
-        root_se_multiple(),
         r0.slew * time_unit_ns,
         r0.load * cap_unit_pf,
-        c.corner
+        c.corner,
+        root_se_multiple()
     );
     let _ = writeln!(s, "| cell | arc | table | dD/dT = 0 at {T_REF} C | crossing {tc}/{th} C | crossing, data | slower corner at low supply | worst temperature inside the range |");
     let _ = writeln!(s, "|---|---|---|---|---|---|---|---|");
@@ -693,9 +698,9 @@ pub fn markdown(c: &CornerFit, rows: &[ArcInversion]) -> String {
          Away from the kit's corners each slew axis is the kit's scaled by the cell's own transition ratio at the \
          point, so the middle entry is a different input slew at every (V, T): these figures mix the arc's \
          temperature sensitivity with its input slew's (the next section holds the slew fixed). Inversion voltage: \
-         the supply where dD/dT = 0 at {T_REF} C on the fitted model, at the middle table entry, ± {} jackknife \
-         standard errors (the entry refitted without each training supply in turn; the fit's parameter covariance \
-         alone understated it, see docs/fit.md). Crossover: the supply where the {} C and {} C values are equal \
+         the supply where dD/dT = 0 at {T_REF} C on the fitted model, at the middle table entry, ± {} standard \
+         errors of two terms, the jackknife's (the entry refitted without each training row in turn) and the form's \
+         (as at a fixed entry, below; the fit's parameter covariance alone understated it, see docs/fit.md). Crossover: the supply where the {} C and {} C values are equal \
          (model; and from the training data, read with the fit's shape between the supplies characterised at both \
          ends). Spread: the inversion voltage over every entry of the table. Fit range {:.2}-{:.2} V, {}-{} C, {} \
          training points.\n",

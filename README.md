@@ -281,9 +281,25 @@ least squares (nalgebra) inside Levenberg-Marquardt over the nonlinear parameter
 the training grid's range (the commands refuse points outside it). The derivation, the
 training grid and its justification, and the measured residuals are in
 [docs/fit.md](docs/fit.md); inversion voltages and the verification at unseen points in
-`reports/fit/`: the six first-release cells at tt, three devices, 65 training points
-(0.45-1.32 V, -40-150 C), worst delay/transition error 4.15% over 25872 entries at eight
-unseen points, against 45-99% for k-factor derating and 48-135% for corner interpolation.
+`reports/fit/`: seven cells at tt (dfrbp_2, dfrbpq_1, inv_1, buf_1, buf_4, nand2_1, mux2_1),
+three devices, 65 training points (0.45-1.32 V, -40-150 C): at eight unseen points 22732 of
+22736 delay and transition entries within 5% (the four outside, up to 10.2%, are the slowest
+slew into the smallest load of inv_1's and nand2_1's rising output, a row of UNMET.md), against
+46-241% worst for k-factor derating and 81-536% for corner interpolation (the six first-release
+cells' fit of 2026-12-16: 4.15% worst over 25872 entries). Delays that reach zero and below
+(a slow input ramp into a small load) are fitted in a signed form (docs/fit.md).
+
+**Temperature inversion, for sign-off.** `zetherm inversion` gives per arc, at a fixed input
+slew and load, the supply where dD/dT = 0 at 25 C and the supply where the -40 C and 125 C
+delays cross, each with a stated uncertainty that a direct sweep has been checked against
+(`reports/fit/direct_check/`: dfrbpq_1 CLK->Q and inv_1 A->Y, 8 of 8 inside, the fit 1-86 mV
+low, intervals of 24-137 mV). Only the crossing decides which corner is slower: below it -40 C,
+above it 125 C. Near it, the slowest temperature can lie between the corners: inv_1 A->Y's
+rising delay at the kit's middle entry is slowest at 15-35 C from 1.05 V to 1.325 V (by up to
+1.24% over the slower corner at 1.225 V, direct sweep), so a sign-off at -40 C and 125 C alone
+is optimistic there; `worst_temperature.csv` gives, per arc and supply, the temperature to time
+as well. The figure at the middle table entry (the cell's own slew) differs, by up to 88 mV for
+the inverter, because our slew axes scale with the point.
 Constraints of the same cells are fitted from their own 55-point `--constraints-only` grid
 (25 mV steps below 0.7 V, 1.2 V, a -10 C row) with three devices, each fit kept only if it
 stays between its training values (the interpolation guard, docs/fit.md), in
@@ -305,8 +321,8 @@ at 1.185 V with the I/O paths (d1 -> u_sff1). ngspice playback of the first two 
 the closest playable path to the third (an input port cannot launch a played-back path), at
 1.10 and 1.20 V gives OpenSTA's cold/hot order on both sides, within 2 ps. For sign-off the
 block's figure is a band, set by whichever path limits, so it moves with the design and its
-constraints and need not match any arc's inversion voltage (1.13-1.24 V at the middle entries,
-reports/fit/inversion.md): below it -40 C is the slow corner, above it 125 C, and inside it
+constraints and need not match any arc's inversion voltage (dfrbpq_1 CLK->Q crosses at 1.199-1.237 V at the kit's middle slew and load, direct sweep,
+reports/fit/direct_check/): below it -40 C is the slow corner, above it 125 C, and inside it
 (here 1.12-1.19 V) neither end is the slow one for every path, so both are timed (at 1.15 V
 the ends differ by at most 12 ps); outside it a sign-off at the wrong end alone misses 2% at
 1.10 V and 8.5% at 1.30 V.

@@ -11,6 +11,7 @@ a row, and a row leaves only when CI measures its figure met or the part is buil
 | Constraint search: simulations per entry at tt 1.2 V 25 C (after calibration) | at most 3.0 on average over the six first-release cells, same answers within the convergence bound | 5.7 (dfrbpq_1, bench/report.md, 2026-12-16) | `bash bench/run.sh` |
 | Constraint search: simulations per entry at tt 0.55 V -40 C | at most 3.0 on average over the six first-release cells | not measured | `zetherm characterize --cells <six> --vdd 0.55 --temp=-40` (run report) |
 | Fit: constraint entries outside their bound at the 8 unseen points (six cells, tt) | 0 of 6624 | 20 of 6624 (22 without the independent search; 15 at 0.55 V -40 C) | `zetherm verify --fit FIT.json --corner tt --constraints-only --independent-from DIR ...` |
+| Fit: delay of the slowest input slew into the smallest load of a combinational cell's rising output at the unseen points (seven cells, tt) | worst at most 5% (the specification's bar) | 4 of 22736 delay and transition entries outside: nand2_1 A->Y cell_rise [6][0] -10.2% (1.15 V 110 C), +9.8% (0.95 V 40 C), -6.1% (0.65 V 10 C); inv_1 A->Y cell_rise [6][0] +5.5% (0.55 V -40 C) (reports/fit/verify.md) | `zetherm verify --fit FIT.json --corner tt --vdd 0.55,... --temp=-40,...` (docs/fit.md) |
 | Fit at tt on the current code for sg13g2_sdfbbp_1, dlhq_1, dllrq_1, slgcp_1: inversion voltages at a fixed slew and load with their jackknife uncertainties, the worst temperature per supply, verify at the 8 unseen points | in reports/fit/ beside the other seven described cells | not rerun: the committed fit holds 7 of the 11 described cells (their 65-point delay grid took about 5 hours of 8 cores on 2026-12-17); the four cells' own-slew figures of 2026-12-16 (covariance errors) are in git history | `zetherm characterize --cells <four> --delay-only ...` (docs/fit.md grid), then `zetherm fit --libs DIR --devices 3` |
 | Fitted inversion voltages at a fixed slew and load against a direct sweep (`zetherm inversion --direct`) | every fitted arc, each voltage within its stated uncertainty | 2 arcs swept (sg13g2_dfrbpq_1 CLK->Q, sg13g2_inv_1 A->Y, tt, 0.3294 ns, 0.0648 pF; reports/fit/direct_check/) | `zetherm direct-sweep ...`, then `zetherm inversion --fit FIT.json --direct CSV` |
 | The flow's gcd: the supply where its worst setup path is equally slow at -40 C and 125 C | from OpenSTA with our Liberty on a supply sweep, confirmed by playback | not built (gcd's cells are not all described: issue 18) | `zetherm block-inversion --libs DIR --design gcd` |

@@ -1,4 +1,4 @@
-# Fit work/fit6/fit65d3/FIT.json
+# Fit FIT.json (seven cells, 65-point grid, docs/fit.md)
 
 ## Corner tt
 
@@ -6,30 +6,30 @@
 
 | class | numbers | rms residual | worst residual |
 |---|---|---|---|
-| delay | 1617 | 0.16% | 1.37% |
-| transition | 1617 | 0.17% | 5.83% |
-| power | 1624 | 4.22% | 70.60% |
-| slew axis | 713 | 0.03% | 0.11% |
+| delay | 1421 | 0.28% | 19.82% |
+| transition | 1421 | 0.27% | 6.32% |
+| power | 1424 | 9.45% | 172.37% |
+| slew axis | 623 | 0.19% | 1.43% |
 
 Why the solver stopped:
 
-- Converged { ftol: false, xtol: true }: 3632
+- Converged { ftol: false, xtol: true }: 3095
 - Converged { ftol: true, xtol: false }: 16
-- Converged { ftol: true, xtol: true }: 1
-- LostPatience: 298
-- constant over the training points: 716
-- linear least squares (SVD): 1677
+- LostPatience: 351
+- User("residuals"): 3
+- constant over the training points: 628
+- linear least squares (SVD): 1463
 
 Largest residuals:
 
 | number | rms | worst |
 |---|---|---|
-| sg13g2_slgcp_1 internal_power GCLK related CLK fall_power [6][0] | 28.29% | 70.60% |
-| sg13g2_slgcp_1 internal_power GCLK related CLK fall_power [6][1] | 26.93% | 68.09% |
-| sg13g2_slgcp_1 internal_power GCLK related CLK fall_power [6][2] | 26.67% | 67.28% |
-| sg13g2_slgcp_1 internal_power GCLK related CLK fall_power [6][3] | 26.39% | 66.53% |
-| sg13g2_slgcp_1 internal_power GCLK related CLK fall_power [6][4] | 26.17% | 65.91% |
-| sg13g2_slgcp_1 internal_power GCLK related CLK fall_power [6][5] | 26.02% | 65.48% |
-| sg13g2_slgcp_1 internal_power GCLK related CLK fall_power [6][6] | 25.84% | 65.08% |
-| sg13g2_slgcp_1 internal_power GCLK related CLK rise_power [6][0] | 22.81% | 60.27% |
+| sg13g2_inv_1 internal_power Y related A fall_power [6][1] | 63.12% | 172.37% |
+| sg13g2_nand2_1 internal_power Y related B fall_power [6][0] | 69.69% | 171.04% |
+| sg13g2_nand2_1 internal_power Y related B fall_power [6][1] | 61.74% | 168.12% |
+| sg13g2_inv_1 internal_power Y related A fall_power [6][0] | 69.23% | 166.33% |
+| sg13g2_inv_1 internal_power Y related A fall_power [6][2] | 58.35% | 166.13% |
+| sg13g2_nand2_1 internal_power Y related B fall_power [6][2] | 56.37% | 161.05% |
+| sg13g2_nand2_1 internal_power Y related A fall_power [6][0] | 64.16% | 157.45% |
+| sg13g2_inv_1 internal_power Y related A fall_power [6][3] | 52.06% | 154.39% |
 
